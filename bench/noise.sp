@@ -1,0 +1,70 @@
+Keastep sampled output noise estimate
+.include build/bench/keastep_probed.sp
+
+* Supplies
+Vvdda vdda 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Btemp temperature 0 v = temper
+
+* Hold: phi2 closed, x held at DC by a noiseless 1 Mohm bench path from out
+Vhvin hvsource 0 0.9 ac 1
+Rhvin hvsource hvin 1k
+Vhvcm hcsource 0 0.9
+Rhvcm hcsource hvcm 1k
+Ihref 0 href 10u
+Rhref href 0 5Meg
+Chref href 0 2p
+Vhen hen 0 {dvdd}
+Vhphi1 hphi1 0 0
+Vhphi1e hphi1e 0 0
+Vhphi2 hphi2 0 {dvdd}
+Xhold hvin hvcm href hen hphi1 hphi1e hphi2 hout vdda dvdd 0 hout hx keastep_probed
+Rhdc hout hx 1Meg noisy=0
+Chload hout 0 1p
+
+* Reset: phi1 and phi1e closed, the noise that x keeps when the reset opens
+Vrvin rvsource 0 0.9 ac 1
+Rrvin rvsource rvin 1k
+Vrvcm rcsource 0 0.9
+Rrvcm rcsource rvcm 1k
+Irref 0 rref 10u
+Rrref rref 0 5Meg
+Crref rref 0 2p
+Vren ren 0 {dvdd}
+Vrphi1 rphi1 0 {dvdd}
+Vrphi1e rphi1e 0 {dvdd}
+Vrphi2 rphi2 0 0
+Xreset rvin rvcm rref ren rphi1 rphi1e rphi2 rout vdda dvdd 0 rout rx keastep_probed
+Crload rout 0 1p
+
+.control
+op
+let kelvin = v(temperature) + 273.15
+let hold_out = v(hout)
+let reset_out = v(rout)
+if abs(hold_out - 0.9) gt 0.05 | abs(reset_out - 0.9) gt 0.05
+  echo "error: out sits at $&hold_out V in hold and $&reset_out V in reset, not at vcm"
+  quit 1
+end
+
+* Integrate the output noise of both configurations
+noise v(hout) vhvin dec 20 10k 10G
+set hold_noise = "$&onoise_total"
+noise v(rout) vrvin dec 20 10k 10G
+set reset_noise = "$&onoise_total"
+let hold_v = $hold_noise
+let reset_v = $reset_noise
+
+* Add the kT/C of sampling onto Cs, taken at its nominal 1 pF
+let sampling_v = sqrt(1.380649e-23 * kelvin / 1e-12)
+let total_v = sqrt(sampling_v^2 + hold_v^2 + reset_v^2)
+let noise_uv = total_v * 1e6
+let sampling_uv = sampling_v * 1e6
+let hold_uv = hold_v * 1e6
+let reset_uv = reset_v * 1e6
+echo "sampling_uv = $&sampling_uv"
+echo "hold_uv = $&hold_uv"
+echo "reset_uv = $&reset_uv"
+echo "noise_uv = $&noise_uv"
+.endc
+.end

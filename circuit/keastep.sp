@@ -1,0 +1,56 @@
+* Keastep sample-and-hold
+.subckt keastep vin vcm iref en phi1 phi1e phi2 out vdda dvdd vss
+
+* Amplifier and bias
+Xota vcm x out vtail vcasn vcasp vdda vss keastep_ota
+Xbias iref bias_en bias_enb vtail vcasn vcasp vdda vss keastep_bias
+
+* Gate phases, one driver each
+Xdrive_enable en bias_en bias_enb dvdd vss keastep_driver
+Xdrive_phi1 phi1 phi1_n phi1_p dvdd vss keastep_driver
+Xdrive_phi1e phi1e phi1e_n phi1e_p dvdd vss keastep_driver
+Xdrive_phi2 phi2 phi2_n phi2_p dvdd vss keastep_driver
+
+* Sampling, hold and reset switches at the gate's default size, 1.2 kOhm at 0.9 V at ss_cold
+Xswitch_phi1 p vin phi1_n phi1_p vdda vss keastep_tgate
+Xswitch_phi2 p vcm phi2_n phi2_p vdda vss keastep_tgate
+Xswitch_reset x out phi1e_n phi1e_p vdda vss keastep_tgate
+
+* Half-size dummy on x, closed in antiphase, takes back the charge that the reset gate leaves on x.
+* Without it the held output carries about -2 mV at tt and -11 mV at ff_hot.
+Xswitch_dummy x x phi1e_p phi1e_n vdda vss keastep_tgate wn=20 wp=60 nfn=2 nfp=6
+
+* Cs and Cf, 1 pF each, top plates on x to keep the bottom-plate parasitic off the summing node
+XCs x p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCf x out sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* vcm decoupling, 3 pF so that it stays above 2 pF at the low capacitance corner
+XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* Bottom plates of Cs and Cf, metal 3 over substrate, wire load estimate
+Cw_plate_p p vss 12f
+Cw_plate_out out vss 12f
+
+* Signal nets, wire load estimate
+Cw_x x vss 10f
+Cw_out out vss 30f
+Cw_p p vss 15f
+Cw_vcm vcm vss 20f
+
+* Phase lines, wire load estimate
+Cw_phi1_n phi1_n vss 15f
+Cw_phi1_p phi1_p vss 15f
+Cw_phi1e_n phi1e_n vss 15f
+Cw_phi1e_p phi1e_p vss 15f
+Cw_phi2_n phi2_n vss 15f
+Cw_phi2_p phi2_p vss 15f
+
+* Bias lines, wire load estimate
+Cw_bias_en bias_en vss 10f
+Cw_bias_enb bias_enb vss 10f
+Cw_vtail vtail vss 10f
+Cw_vcasn vcasn vss 10f
+Cw_vcasp vcasp vss 10f
+.ends keastep

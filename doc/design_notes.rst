@@ -1,0 +1,127 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and
+the fix. Figures are from the schematic at the corner named.
+
+OTA and bias
+------------
+
+Headroom at ss_cold
+   With M3 and M4 at 32 um and M7 and M8 at 24 um, M3 left saturation because
+   the diode node sat at 0.446 V. M7 and M8 were widened to 48 um and M3 and M4
+   to 96 um, which leaves 160 mV of headroom at ss_cold.
+
+Cascode gates on the reference node
+   The first bias hung the OTA's cascode gates on ``iref``. At wake the channel
+   charge of M3 and M4, whose sources had fallen near 0 V in sleep, kicked the
+   reference up by 310 mV, and it took 200 to 300 ns to settle. vcasn now has
+   its own 30 uA feed into a long diode, and only mirror gates hang on
+   ``iref``. vcasn is not held in sleep and recharges in about 30 ns.
+
+vcasn over corners
+   A moderate-inversion diode for vcasn sat higher at ss_cold than at ff_hot,
+   the opposite of what the cascodes need. A long diode in strong inversion
+   near its zero temperature coefficient holds 1.09 to 1.17 V at every corner.
+
+Reference in strong inversion
+   A 1.1 V reference diode gave its mirror sinks a Vdsat of 0.47 V, which did
+   not fit under vbp and vcasp at ss_cold. The reference diode now runs in weak
+   inversion.
+
+Power-down switches in the feeds
+   A drain switch in the vcasn feed dropped 0.17 to 0.77 V and starved the
+   diode, and a source switch on one branch cost 30 % of its current. Every
+   PMOS mirror unit now sits on one rail, ``vddb``, cut by a single switch.
+
+Mirror and tail ratios
+   One 4 um PMOS against a 2 um one gave an 11 % ratio error from the narrow
+   width effect, so mirrors use repeated unit devices. DIBL between the tail
+   diode and M0 at 0.5 um cost 11 % of the tail current, so the diode width is
+   trimmed to 14 um.
+
+Leakage of short PMOS
+   A 0.15 um PMOS leaks about 82 nA/um at ff_hot. Every bias switch is 0.5 um
+   long.
+
+Gain at the ends of the swing
+   Gain at 1.15 V at ss_hot was 59.8 dB with 42 mV of margin on M6, and at
+   0.65 V at ff_hot 60.3 dB. Widening M5 and M6, then M3 and M4, gives 63.5 and
+   62.7 dB. The full 0.60 to 1.30 V swing of the plan with 60 dB is not
+   reached. At 1.30 V the gain falls to 43 dB at ss_hot because M6 runs out of
+   VDS.
+
+Switches
+--------
+
+Reset pedestal without a dummy
+   A plain reset gate sized for ss_cold carries tens of fC of channel charge,
+   and its NMOS and PMOS shares move differently with corner. The held output
+   sat 2.3 mV low at tt and 11.4 mV low at ff_hot. A width ratio of 3.3 did not
+   cancel it either (+1.8 mV at tt and +5.9 mV at ff_hot on the 2 pF node),
+   because the channel charge in weak and moderate inversion tracks each
+   device's own threshold. A half-size dummy on x, closed in antiphase, brings
+   the pedestal to within 0.1 mV at every corner. The gates keep a 3:1 ratio,
+   which holds Ron flat from 0.85 to 1.0 V at ss_cold.
+
+Pedestal tolerance
+   At reltol 1e-4 the pedestal moved by about 15 uV between two runs of the
+   same circuit. The switch bench sets reltol 1e-5 before its transient.
+
+Oxide voltage at wake
+   With out and x left at vdda by a long sleep, the wake kicks a floating node
+   past the rails. Closing phi1 at the ``bias_en`` edge lifts x and out to
+   2.02 V at ff_hot, across the reset gate's PMOS with its gate at 0 V.
+   Holding phi1 open for the first 40 ns of the wake, so the OTA holds x and out
+   first, made it worse: p floated and was pulled to -0.39 V as x fell, which
+   put 2.28 V across the phi1 and phi2 gates. That change was reverted. The
+   row switch_oxide_wake stays open, at 2.02 V against 1.94 V at ff_hot and
+   1.88 V against 1.76 V at ss_hot. A defined level for x, p and out in sleep
+   is the next step.
+
+Sequencer and co-simulation
+---------------------------
+
+Parameter override
+   ``iverilog -P`` overrides only parameters of a root module. The Makefile
+   sets ``-P keastep_seq.BIAS_CYCLES``, and the compiled file holds the
+   sequencer alone, because the d_cosim shim binds the first top-level module.
+
+Path of the compiled sequencer
+   A relative ``sim_args`` path fails, because ngspice runs in the bench's own
+   folder. The harness names ``$ROOT/build/rtl/keastep_seq.vvp``.
+
+Benches
+-------
+
+Hold-loop DC path
+   A 1 TOhm path from out to x let the switches' leakage move x by volts at the
+   hot corners, and the loop bench stopped on its own check. The path is now
+   1 MOhm, whose corner at 160 kHz is far below the crossover.
+
+Start of the settling step
+   The phi1 gate opening 5 ns before phi2 closes kicks out by 45 mV, so the
+   step started outside the 20 mV window of its end level. The start is
+   checked within 0.1 V and the final value within 20 mV.
+
+Direction of the settling step
+   Sampling at vin = 0.65 V and then moving vin to 0.4 V with phi1 closed puts
+   out at 1.15 V, not 0.65 V, because out moves opposite to the input plate.
+   The bench samples 1.15 V and moves vin to 1.4 V for the rising step, and
+   samples 0.65 V and moves vin to 0.4 V for the falling one.
+
+Bias restart
+   Every switch edge after the first reset kicks vcasp by up to 7 %, so a
+   search over the whole run reported the first hold as the restart. The
+   restart is searched from ``bias_en`` to the first fall of phi1e.
+
+Sleep window
+   Windows 200 and 400 ns after ``bias_en`` falls gave 3.8 and 2.5 nA at
+   ff_hot, because floating nodes keep a slow leakage tail. Windows 5.0 and
+   5.4 us after the edge agree within 4 %.
+
+Noise estimate
+   The estimate is 281 uV at tt and 321 uV at ff_hot, about twice the plan's
+   135 uV. The hold-phase term alone is 228 uV at tt, with an output density
+   near 21 nV/rtHz up to the loop bandwidth. The contributions by device have
+   not been broken out yet.

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan of Keastep was broken by reviewers who had only the specification and
+the plan, working concrete cases by hand. This table keeps each fault that they
+showed, how the design answers it, and the test or run that covers it. A
+second reading of the plan added the cases S1 to S3. Figures are from the
+schematic, run with ``signoff sim signoff/keastep.toml BENCH --corner CORNER``
+one bench and one corner at a time, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, with its figures
+   * - R1
+     - critical
+     - At ss_cold both devices of a switch at 0.9 V sit in weak inversion. A
+       small reset gate is 7 to 15 kOhm and leaves tens of millivolts of the
+       last sample in the next one.
+     - Plain transmission gates, Wn = 40 um and Wp = 120 um at 0.15 um, for all
+       three switches. A half-size dummy on x, closed in antiphase, takes back
+       the reset gate's charge, because a width ratio alone did not cancel it
+       across corners. No clock-boosted gate was needed.
+     - ``switch`` at every corner (rows switch_reset_ron and
+       switch_sample_ron): reset gate 1159 Ohm and sampling gates 1399 Ohm at
+       ss_cold, against 1.5 and 2 kOhm. Pedestal on the held output -0.040 mV
+       at tt, -0.023 to +0.097 mV over the corners. ``function`` at ss_cold
+       scores every sample of the full-scale burst: worst error 0.37 mV.
+   * - R2
+     - critical
+     - With every device at 0.5 um the gain is 54 to 59 dB, under the 60 dB
+       row.
+     - M1 to M4 at L = 1 um, M5 to M8 at 0.5 um and wide.
+     - ``ota_ac`` at every corner: 67.8 to 70.1 dB at 0.9 V, 62.7 to 69.3 dB
+       at 0.65 V and 63.5 to 67.7 dB at 1.15 V.
+   * - R3
+     - major
+     - The reset loop crosses over at twice the hold loop's frequency, and the
+       diode node squeezes M1 and M3 at ss_cold.
+     - Mirror pole kept at 7 to 9 times the reset crossover (M7 and M8 at
+       0.5 um), diode node headroom at least 50 mV at ss_cold.
+     - ``loop`` at every corner with the real reset gate and Cs through the
+       1 kOhm source: reset margin 73.5 to 77.7 deg, hold margin 76.7 to
+       86.7 deg. ``ota_ac`` operating-point check at ss_cold: VDS - Vdsat of
+       M0 to M8 at least 78 mV, diode node headroom 160 mV.
+   * - R4
+     - major
+     - In hold, x has no DC path, so the operating point rails the OTA and a
+       bench reads a false margin or a false settling time.
+     - ``loop`` holds x by a 1 MOhm bench path from out (its loop gain below
+       160 kHz only) and checks that out and x sit at vcm. ``settle`` sets x
+       by a real reset before each step and checks that out reaches both ends
+       of the step.
+     - Both benches rerun on a copy without the DC path
+       (``tests/cases/loop_without_dc_path.patch``,
+       ``tests/cases/settle_without_reset.patch``, run by the test suite):
+       each stops with an error and prints no figure.
+   * - R5
+     - major
+     - The wake figure could compare a sample with itself, read the reset
+       level, fall inside reltol, depend on the synchroniser phase, or start
+       from a uic state with the iref pin at 0 V.
+     - ``keastep.wake`` takes the final value from samples 6 to 8 (within
+       0.1 mV), reads out 1 ns before phi2 falls, and measures in the first
+       sample that ready flags. ``en`` rises 0.1 ns after a clock edge. No
+       uic. A sample outside the band gives the run length as the figure.
+     - Measurement tests on synthetic waveforms: overshoot, a first sample
+       2 mV off, a missing strobe, a truncated file, disagreeing finals.
+       ``wake`` at ss_cold with reltol 1e-4 and 1e-5 (a copy of the
+       configuration): 155.22 and 156.55 ns both times.
+   * - R6
+     - major
+     - A short BIAS_CYCLES lets ready rise on a bad first sample.
+     - BIAS_CYCLES stays 10. No power-down switch closes a large gate onto
+       iref. The sequencer's own bench that checks ready against the
+       measured wake time is not built yet.
+     - ``wake`` prints bias_restart_ns at every corner, with out and x
+       starting at the rail farther from vin: 33 to 45 ns, wake 151.5 to
+       156.6 ns (ss_cold 155.2 and 156.6 ns, ss_hot 155.5 and 155.8 ns).
+   * - R7
+     - major
+     - The model's offset from the OTA alone misses the reset pedestal.
+     - The model is not built yet. Its held offset must come from a run of
+       the whole circuit at vin = vcm at the same corner.
+     - Pending (model bench at tt and ss_cold).
+   * - R8
+     - minor
+     - Stepping the input plate of Cs directly skips the phi2 gate and the
+       kick on the vcm node.
+     - ``settle`` samples through the real phi1 gate and closes the real phi2
+       gate onto the real vcm node with its 1 kOhm source.
+     - ``settle``: 33.0 ns at ss_cold, 31.6 ns at ss_hot (28.5 at tt, 27.0 at
+       ff_hot).
+   * - R9
+     - minor
+     - The function bench never lands where neither phi1 device is strongly
+       on, and never steps full scale.
+     - The burst scores 0.65, 1.15, 0.65, 0.8, 0.95, 1.0, 1.15 and 0.9 V.
+     - ``function`` at ss_cold 0.37 mV and ff_hot 0.45 mV.
+   * - R10
+     - minor
+     - A sleep window that opens at the ``en`` edge measures the recharge of
+       vcasp.
+     - Two 1 us windows, 5.0 and 5.4 us after bias_en falls, must agree
+       within 10 %, and the larger is reported. Windows 200 and 400 ns after
+       the edge did not agree, because floating nodes leak down slowly.
+     - ``supply`` at ff_hot: 0.55 and 0.54 nA. Tests on synthetic waveforms
+       check that a decaying window is refused.
+   * - R11
+     - minor
+     - The noise estimate at 100 C, with the reset term, exceeds the 150 uV
+       stretch row.
+     - No limit changes. The estimate is printed per corner with its three
+       terms.
+     - ``noise`` at every corner: 271 to 321 uV, so the stretch row is unmet
+       everywhere (see the design notes).
+   * - S1
+     - major
+     - ``ready`` that rises at the end of the first hold and stays high lets a
+       consumer on the next edge read the reset level, and flags no later
+       sample.
+     - ``ready`` is a strobe from 50 ns into each hold to the end of the hold,
+       so a consumer captures out on the edge that closes the hold. wake_ns is
+       measured in the first sample that ready flags.
+     - ``function`` and ``wake`` read every sample through the strobe, and
+       ``keastep.function`` refuses a strobe outside a hold phase.
+   * - S2
+     - major
+     - A boosted gate at vcm + dvdd puts up to 2.79 V across the oxide of a
+       1.8 V device.
+     - No gate is boosted. ``function`` and ``wake`` print the largest
+       gate-to-channel voltage of every switch device. A wake with out and x
+       starting at vdda still kicks a floating node past the rails: 2.02 V at
+       ff_hot and 1.88 V at ss_hot. That case stays open.
+     - Rows switch_oxide_function (met) and switch_oxide_wake (open, listed
+       in ``signoff/pending``).
+   * - S3
+     - major
+     - A settle figure read against the value at the end of a 60 ns hold can
+       pass a loop that needs 83 ns to settle to 0.1 %.
+     - ``settle`` holds phi2 closed for 250 ns and takes the final value at
+       its end. ``keastep.settle`` refuses a hold shorter than 200 ns.
+     - Measurement test ``test_settle_refuses_short_hold``.

@@ -1,0 +1,1 @@
+"""Keastep measurements."""

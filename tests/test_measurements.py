@@ -1,0 +1,346 @@
+"""Measurements on synthetic waveforms with known answers."""
+
+import math
+
+import pytest
+
+from keastep import function, probed, settle, stress, supply, wake
+from keastep.waveform import MeasurementError, average, last_exit, load
+from tests import synthetic
+
+NS = 1e-9
+LEVEL = 0.9
+
+
+# Waveform files
+
+def test_load_reads_columns(tmp_path):
+    path = synthetic.write(tmp_path / "a.dat", 10 * NS, {"v(out)": lambda t: 2 * t})
+    waveform = load(path, ("out",))
+    assert waveform.value_at("out", 5 * NS) == pytest.approx(10 * NS)
+
+
+def test_load_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        load(tmp_path / "none.dat")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time out\n0 1\n",
+    "out time\n0 1\n1 2\n2 3\n",
+    "time out\n0 1\n1 x\n2 3\n",
+    "time out\n0 1\n1 2 3\n2 3\n",
+    "time out\n0 1\n2 2\n1 3\n",
+    "time out\n0 1\n1 nan\n2 3\n",
+])
+def test_load_refuses_garbled_file(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        load(path)
+
+
+def test_load_refuses_missing_column(tmp_path):
+    path = synthetic.write(tmp_path / "a.dat", 10 * NS, {"out": lambda t: 0.0})
+    with pytest.raises(MeasurementError):
+        load(path, ("out", "phi2"))
+
+
+def test_last_exit_of_exponential(tmp_path):
+    path = synthetic.write(tmp_path / "a.dat", 100 * NS, {"out": synthetic.settling(0.0, 0.5, 5 * NS, 10 * NS)})
+    waveform = load(path)
+    expected = 10 * NS + 5 * NS * math.log(0.5 / 0.5e-3)
+    assert last_exit(waveform, "out", 0.5, 0.5e-3, 10 * NS, 100 * NS) == pytest.approx(expected, abs=0.05 * NS)
+
+
+def test_average_of_ramp(tmp_path):
+    path = synthetic.write(tmp_path / "a.dat", 100 * NS, {"i": lambda t: t / NS})
+    assert average(load(path), "i", 20 * NS, 40 * NS) == pytest.approx(30.0, rel=1e-6)
+
+
+# Wake
+
+def wake_waveform(path, first_tau=5 * NS, first_offset=0.0, flag_first=True, samples=9, overshoot=0.0):
+    en_rise, bias_rise, first_hold = 10 * NS, 30 * NS, 140 * NS
+    holds = [(first_hold + 100 * NS * k, first_hold + 100 * NS * k + 60 * NS) for k in range(samples)]
+    strobes = [(rise + 50 * NS, fall) for rise, fall in holds]
+    if not flag_first:
+        strobes = strobes[1:]
+    final = 0.65
+
+    def out(time):
+        for index, (rise, fall) in enumerate(holds):
+            if rise <= time <= fall:
+                tau = first_tau if index == 0 else 5 * NS
+                target = final + (first_offset if index == 0 else 0.0)
+                value = synthetic.settling(0.9, target, tau, rise)(time)
+                if overshoot:
+                    value -= overshoot * math.exp(-(time - rise - 40 * NS) ** 2 / (2 * NS) ** 2)
+                return value
+        return 0.9
+
+    signals = {
+        "en": synthetic.logic([(en_rise, 2000 * NS)]),
+        "bias_en": synthetic.logic([(bias_rise, 2000 * NS)]),
+        "phi1e": synthetic.logic([(bias_rise, first_hold - 10 * NS)] + [(fall + 5 * NS, fall + 70 * NS) for _, fall in holds]),
+        "phi2": synthetic.logic(holds),
+        "ready": synthetic.logic(strobes),
+        "v(out)": out,
+        "v(xdut.vtail)": synthetic.settling(0.0, 0.6, 8 * NS, bias_rise),
+        "v(xdut.vcasn)": synthetic.settling(0.3, 0.9, 4 * NS, bias_rise),
+        "v(xdut.vcasp)": synthetic.settling(1.8, 0.8, 2 * NS, bias_rise),
+    }
+    return synthetic.write(path, holds[-1][1] + 20 * NS, signals)
+
+
+def test_wake_known_answer(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat"))
+    result, final = wake.wake_time(waveform, LEVEL)
+    expected = 140 * NS + 5 * NS * math.log(0.25 / 1e-3) - 10 * NS
+    assert final == pytest.approx(0.65, abs=1e-5)
+    assert result == pytest.approx(expected, abs=0.1 * NS)
+
+
+def test_wake_slower_first_sample(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat", first_tau=10 * NS))
+    expected = 140 * NS + 10 * NS * math.log(0.25 / 1e-3) - 10 * NS
+    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(expected, abs=0.1 * NS)
+
+
+def test_wake_counts_overshoot(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat", overshoot=5e-3))
+    clean = 140 * NS + 5 * NS * math.log(0.25 / 1e-3) - 10 * NS
+    assert wake.wake_time(waveform, LEVEL)[0] > clean + 10 * NS
+
+
+def test_wake_first_sample_off_gives_run_length(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat", first_offset=2e-3))
+    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(waveform.end - 10 * NS, abs=0.2 * NS)
+
+
+def test_wake_waits_for_ready(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat", flag_first=False))
+    expected = 240 * NS + 5 * NS * math.log(0.25 / 1e-3) - 10 * NS
+    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(expected, abs=0.1 * NS)
+
+
+def test_wake_refuses_truncated_run(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat", samples=6))
+    with pytest.raises(MeasurementError):
+        wake.wake_time(waveform, LEVEL)
+
+
+def test_wake_refuses_disagreeing_finals(tmp_path):
+    path = wake_waveform(tmp_path / "w.dat")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("v(out)")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if float(fields[0]) > 800 * NS:
+            fields[column] = f"{float(fields[column]) + 1e-3:.12e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(MeasurementError):
+        wake.wake_time(load(path), LEVEL)
+
+
+def test_bias_restart_is_slowest_node(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat"))
+    expected = 8 * NS * math.log(0.6 / (0.01 * 0.6))
+    assert wake.bias_restart(waveform, LEVEL) == pytest.approx(expected, abs=0.1 * NS)
+
+
+# Settling
+
+def settle_waveform(path, tau_up, tau_down, hold=250 * NS, step=0.5, up_first=True):
+    first = (20 * NS, 20 * NS + hold)
+    second = (first[1] + 40 * NS, first[1] + 40 * NS + hold)
+    low, high = 0.65, 0.65 + step
+    pairs = [(low, high, tau_up), (high, low, tau_down)]
+    if not up_first:
+        pairs.reverse()
+
+    def out(time):
+        if time < first[0]:
+            return pairs[0][0]
+        if time <= first[1]:
+            return synthetic.settling(pairs[0][0], pairs[0][1], pairs[0][2], first[0])(time)
+        if time < second[0]:
+            return pairs[1][0]
+        return synthetic.settling(pairs[1][0], pairs[1][1], pairs[1][2], second[0])(time)
+
+    return synthetic.write(path, second[1] + 10 * NS, {"phi2": synthetic.logic([first, second]), "out": out})
+
+
+@pytest.mark.parametrize("tau_up, tau_down, up_first", [
+    (4 * NS, 8 * NS, True),
+    (8 * NS, 4 * NS, True),
+    (4 * NS, 8 * NS, False),
+    (8 * NS, 4 * NS, False),
+])
+def test_settle_takes_slower_direction(tmp_path, monkeypatch, tau_up, tau_down, up_first):
+    settle_waveform(tmp_path / "settle.dat", tau_up, tau_down, up_first=up_first)
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    figures = settle.measure(tmp_path)
+    expected = max(tau_up, tau_down) * math.log(0.5 / 0.5e-3)
+    assert figures["settle_ns"] == pytest.approx(expected / NS, abs=0.1)
+    assert figures["settle_up_ns"] == pytest.approx(tau_up * math.log(1000) / NS, abs=0.1)
+
+
+def test_settle_refuses_short_hold(tmp_path, monkeypatch):
+    settle_waveform(tmp_path / "settle.dat", 4 * NS, 4 * NS, hold=60 * NS)
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    with pytest.raises(MeasurementError):
+        settle.measure(tmp_path)
+
+
+def test_settle_refuses_missing_step(tmp_path, monkeypatch):
+    settle_waveform(tmp_path / "settle.dat", 4 * NS, 4 * NS, step=0.05)
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    with pytest.raises(MeasurementError):
+        settle.measure(tmp_path)
+
+
+def test_settle_needs_a_logic_level(tmp_path, monkeypatch):
+    settle_waveform(tmp_path / "settle.dat", 4 * NS, 4 * NS)
+    monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasurementError):
+        settle.measure(tmp_path)
+
+
+# Function
+
+def function_waveform(path, errors, flagged=None):
+    levels = [0.65, 1.15, 0.65, 0.8, 0.95, 1.0, 1.15, 0.9]
+    start = 100 * NS
+    samples = [(start + 100 * NS * k) for k in range(len(levels))]
+    sampling = [(begin - 95 * NS, begin - 65 * NS) for begin in samples]
+    holds = [(begin - 60 * NS, begin) for begin in samples]
+    strobes = [(fall - 10 * NS, fall) for _, fall in holds]
+    if flagged is not None:
+        strobes = strobes[:flagged]
+
+    def source(time):
+        for index, (rise, fall) in enumerate(holds):
+            if time < rise + 30 * NS:
+                return levels[index]
+        return levels[-1]
+
+    def out(time):
+        for index, (rise, fall) in enumerate(holds):
+            if rise <= time <= fall:
+                return levels[index] + errors[index]
+        return 0.9
+
+    signals = {
+        "vsource": source,
+        "out": out,
+        "phi1": synthetic.logic(sampling),
+        "phi2": synthetic.logic(holds),
+        "ready": synthetic.logic(strobes),
+    }
+    return synthetic.write(path, holds[-1][1] + 20 * NS, signals)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ([1e-3, -2e-3, 0, 0, 0.5e-3, 0, 0, 3e-3], 3.0),
+    ([-3e-3, 2e-3, 0, 0, 0.5e-3, 0, 0, 1e-3], 3.0),
+    ([0, 0, 0, 0, 0, 0, 0, -4e-3], 4.0),
+])
+def test_function_worst_error(tmp_path, errors, worst):
+    waveform = load(function_waveform(tmp_path / "f.dat", errors))
+    result = function.held_errors(waveform, LEVEL)
+    assert max(abs(error) for _, error in result) * 1e3 == pytest.approx(worst, abs=1e-6)
+    assert [source for source, _ in result] == pytest.approx([0.65, 1.15, 0.65, 0.8, 0.95, 1.0, 1.15, 0.9])
+    assert [error for _, error in result] == pytest.approx(errors, abs=1e-9)
+
+
+def test_function_refuses_short_burst(tmp_path):
+    waveform = load(function_waveform(tmp_path / "f.dat", [0] * 8, flagged=6))
+    with pytest.raises(MeasurementError):
+        function.held_errors(waveform, LEVEL)
+
+
+# Supply
+
+def supply_waveform(path, active, sleep, recharge=0.0):
+    holds = [(40 * NS + 100 * NS * k, 100 * NS + 100 * NS * k) for k in range(5)]
+    off = 600 * NS
+
+    def current(time):
+        if time < off:
+            return active * (1.5 if any(rise <= time <= fall for rise, fall in holds) else 0.5)
+        return sleep + recharge * math.exp(-(time - off) / (2000 * NS))
+
+    signals = {
+        "ivdda": current,
+        "bias_en": synthetic.logic([(10 * NS, off)]),
+        "phi2": synthetic.logic(holds),
+    }
+    return synthetic.write(path, off + 6500 * NS, signals, step=1 * NS)
+
+
+def test_supply_known_answer(tmp_path, monkeypatch):
+    supply_waveform(tmp_path / "supply.dat", 200e-6, 30e-9)
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    figures = supply.measure(tmp_path)
+    assert figures["active_ua"] == pytest.approx(200 * (1.5 * 0.6 + 0.5 * 0.4), rel=0.01)
+    assert figures["powerdown_na"] == pytest.approx(30, rel=0.01)
+
+
+def test_supply_refuses_window_in_recharge(tmp_path, monkeypatch):
+    supply_waveform(tmp_path / "supply.dat", 200e-6, 30e-9, recharge=2e-6)
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    with pytest.raises(MeasurementError):
+        supply.measure(tmp_path)
+
+
+# Probed top
+
+TOP = """* top
+.subckt keastep vin vcm iref en phi1 phi1e phi2 out vdda dvdd vss
+Xota vcm x out vtail vcasn vcasp vdda vss keastep_ota
+Xreset x out on onb vdda vss keastep_tgate wn=4
++ wp=13
+Cw1 x vss 10f
+.ends
+"""
+
+
+def test_probed_moves_ota_output():
+    text = probed.probed(TOP)
+    assert ".subckt keastep_probed vin vcm iref en phi1 phi1e phi2 out vdda dvdd vss out_ota x" in text
+    assert "Xota vcm x out_ota vtail vcasn vcasp vdda vss keastep_ota" in text
+    assert "Xreset x out on onb vdda vss keastep_tgate wn=4 wp=13" in text
+
+
+@pytest.mark.parametrize("broken", [
+    TOP.replace("keastep_ota", "other_ota"),
+    TOP.replace("Xota vcm x out", "Xota vcm x y"),
+    TOP.replace(".ends", ""),
+    TOP.replace("x", "z"),
+])
+def test_probed_refuses_unexpected_top(broken):
+    with pytest.raises(ValueError):
+        probed.probed(broken)
+
+
+# Oxide voltage of the switches
+
+def stress_waveform(path, x_peak):
+    signals = {name: (lambda t: 1.8) for name in stress.SWITCHES}
+    signals.update({name: (lambda t: 0.9) for name in ("xdut.p", "vin", "vcm", "out")})
+    signals["xdut.phi1e_p"] = lambda t: 0.0
+    signals["xdut.x"] = lambda t: x_peak if 4 * NS < t < 6 * NS else 0.9
+    return synthetic.write(path, 10 * NS, signals)
+
+
+@pytest.mark.parametrize("x_peak, excess", [(1.0, 0.0), (1.84, 0.0), (2.0, 150.0), (-0.2, 150.0)])
+def test_oxide_excess(tmp_path, monkeypatch, x_peak, excess):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    figures = stress.oxide_figures(load(stress_waveform(tmp_path / "s.dat", x_peak)))
+    assert figures["oxide_excess_mv"] == pytest.approx(excess, abs=0.5)
