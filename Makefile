@@ -1,6 +1,6 @@
 # Keastep build
 
-BIAS_CYCLES ?= 10
+BIAS_CYCLES ?= 8
 BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/keastep.toml

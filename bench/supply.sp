@@ -3,7 +3,7 @@ Keastep supply current in a burst and in sleep
 
 * Burst of five samples, then sleep for 6.4 us, because floating nodes keep a slow leakage tail
 Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 552.6n {dvdd} 552.7n 0)
-Vvin vsource 0 pwl(0 0.65 212.7n 0.65 213.7n 1.15 312.7n 1.15 313.7n 0.9)
+Vvin vsource 0 pwl(0 0.65 192.7n 0.65 193.7n 1.15 292.7n 1.15 293.7n 0.9)
 
 .control
 save v(bias_en) v(phi2) i(vvdda)

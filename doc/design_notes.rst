@@ -74,10 +74,11 @@ Oxide voltage at wake
    2.02 V at ff_hot, across the reset gate's PMOS with its gate at 0 V.
    Holding phi1 open for the first 40 ns of the wake, so the OTA holds x and out
    first, made it worse: p floated and was pulled to -0.39 V as x fell, which
-   put 2.28 V across the phi1 and phi2 gates. That change was reverted. The
-   row switch_oxide_wake stays open, at 2.02 V against 1.94 V at ff_hot and
-   1.88 V against 1.76 V at ss_hot. A defined level for x, p and out in sleep
-   is the next step.
+   put 2.28 V across the phi1 and phi2 gates. That change was reverted. Small
+   transmission gates now clamp x, p and out to vcm in sleep, driven by the
+   bias enable. Off, the clamp on x sits at vcm at both ends and leaks next to
+   nothing. The wake bench still starts out and x at a rail, and no switch
+   device now sees more than dvdd (1.89 V at ff_hot, 1.71 V at ss_hot).
 
 Sequencer and co-simulation
 ---------------------------
@@ -125,3 +126,9 @@ Noise estimate
    135 uV. The hold-phase term alone is 228 uV at tt, with an output density
    near 21 nV/rtHz up to the loop bandwidth. The contributions by device have
    not been broken out yet.
+
+Wake time
+   With BIAS_CYCLES at its placeholder of 10, the wake took 152 to 157 ns and
+   missed the 150 ns stretch row. The bias restarts in at most 37 ns, so
+   BIAS_CYCLES is now 8, which leaves 23 ns beyond the restart and the 20 ns
+   of reset settling. The wake takes 132 to 137 ns.

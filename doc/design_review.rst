@@ -45,7 +45,7 @@ one bench and one corner at a time, unless the row says otherwise.
      - Mirror pole kept at 7 to 9 times the reset crossover (M7 and M8 at
        0.5 um), diode node headroom at least 50 mV at ss_cold.
      - ``loop`` at every corner with the real reset gate and Cs through the
-       1 kOhm source: reset margin 73.5 to 77.7 deg, hold margin 76.7 to
+       1 kOhm source: reset margin 73.4 to 77.7 deg, hold margin 76.7 to
        86.7 deg. ``ota_ac`` operating-point check at ss_cold: VDS - Vdsat of
        M0 to M8 at least 78 mV, diode node headroom 160 mV.
    * - R4
@@ -72,16 +72,20 @@ one bench and one corner at a time, unless the row says otherwise.
      - Measurement tests on synthetic waveforms: overshoot, a first sample
        2 mV off, a missing strobe, a truncated file, disagreeing finals.
        ``wake`` at ss_cold with reltol 1e-4 and 1e-5 (a copy of the
-       configuration): 155.22 and 156.55 ns both times.
+       configuration): 135.39 and 136.72 ns (vin 0.65 and 1.15 V) with
+       either tolerance.
    * - R6
      - major
      - A short BIAS_CYCLES lets ready rise on a bad first sample.
-     - BIAS_CYCLES stays 10. No power-down switch closes a large gate onto
-       iref. The sequencer's own bench that checks ready against the
-       measured wake time is not built yet.
+     - BIAS_CYCLES is 8: the measured restart of at most 37 ns plus 20 ns of
+       reset settling, with 23 ns to spare. No power-down switch closes a
+       large gate onto iref. The sequencer's own bench that checks ready
+       against the measured wake time is not built yet.
      - ``wake`` prints bias_restart_ns at every corner, with out and x
-       starting at the rail farther from vin: 33 to 45 ns, wake 151.5 to
-       156.6 ns (ss_cold 155.2 and 156.6 ns, ss_hot 155.5 and 155.8 ns).
+       starting at the rail farther from vin: 32 to 37 ns, wake 131.7 to
+       136.7 ns (ss_cold 135.4 and 136.7 ns, ss_hot 135.7 and 136.0 ns).
+       With BIAS_CYCLES = 7 the first flagged sample was still settled at
+       ss_cold and ss_hot (125.4 to 126.7 ns).
    * - R7
      - major
      - The model's offset from the OTA alone misses the reset pedestal.
@@ -94,7 +98,7 @@ one bench and one corner at a time, unless the row says otherwise.
        kick on the vcm node.
      - ``settle`` samples through the real phi1 gate and closes the real phi2
        gate onto the real vcm node with its 1 kOhm source.
-     - ``settle``: 33.0 ns at ss_cold, 31.6 ns at ss_hot (28.5 at tt, 27.0 at
+     - ``settle``: 33.2 ns at ss_cold, 31.9 ns at ss_hot (28.7 at tt, 27.2 at
        ff_hot).
    * - R9
      - minor
@@ -109,7 +113,7 @@ one bench and one corner at a time, unless the row says otherwise.
      - Two 1 us windows, 5.0 and 5.4 us after bias_en falls, must agree
        within 10 %, and the larger is reported. Windows 200 and 400 ns after
        the edge did not agree, because floating nodes leak down slowly.
-     - ``supply`` at ff_hot: 0.55 and 0.54 nA. Tests on synthetic waveforms
+     - ``supply`` at ff_hot: 0.48 and 0.47 nA. Tests on synthetic waveforms
        check that a decaying window is refused.
    * - R11
      - minor
@@ -117,7 +121,7 @@ one bench and one corner at a time, unless the row says otherwise.
        stretch row.
      - No limit changes. The estimate is printed per corner with its three
        terms.
-     - ``noise`` at every corner: 271 to 321 uV, so the stretch row is unmet
+     - ``noise`` at every corner: 270 to 321 uV, so the stretch row is unmet
        everywhere (see the design notes).
    * - S1
      - major
@@ -134,11 +138,13 @@ one bench and one corner at a time, unless the row says otherwise.
      - A boosted gate at vcm + dvdd puts up to 2.79 V across the oxide of a
        1.8 V device.
      - No gate is boosted. ``function`` and ``wake`` print the largest
-       gate-to-channel voltage of every switch device. A wake with out and x
-       starting at vdda still kicks a floating node past the rails: 2.02 V at
-       ff_hot and 1.88 V at ss_hot. That case stays open.
-     - Rows switch_oxide_function (met) and switch_oxide_wake (open, listed
-       in ``signoff/pending``).
+       gate-to-channel voltage of every switch device. The plain gates still
+       saw 2.02 V at ff_hot when a wake found out and x at vdda, because the
+       floating nodes were kicked past the rail. x, p and out are now clamped
+       to vcm in sleep.
+     - Rows switch_oxide_function and switch_oxide_wake at every corner:
+       at most dvdd (1.89 V at ff_hot) in the wake from either rail, and
+       1.19 to 1.28 V in the burst.
    * - S3
      - major
      - A settle figure read against the value at the end of a 60 ns hold can

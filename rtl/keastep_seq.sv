@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module keastep_seq #(
-    parameter int BIAS_CYCLES = 10
+    parameter int BIAS_CYCLES = 8
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -38,17 +38,17 @@ the run. CI reruns all of them with `signoff run`, whose table is in
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | dc_gain (dB) | ota_ac | >= 60 | 69.2 | 70.1 | 68.8 | 67.8 |
-| phase_margin (deg) | loop | >= 60 | 77.5 | 86.7 | 78.4 | 76.7 |
-| reset_phase_margin (deg) | loop | >= 60 | 76.6 | 73.5 | 77.7 | 77.0 |
-| settling (ns) | settle | <= 60 | 28.5 | 33.0 | 31.6 | 27.0 |
+| phase_margin (deg) | loop | >= 60 | 77.6 | 86.7 | 78.5 | 76.7 |
+| reset_phase_margin (deg) | loop | >= 60 | 76.6 | 73.4 | 77.7 | 77.1 |
+| settling (ns) | settle | <= 60 | 28.7 | 33.2 | 31.9 | 27.2 |
 | offset_sigma (mV), 40 samples | offset | <= 3 | 1.20 | | | |
-| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 152.6 / 153.1 | 155.2 / 156.6 | 155.5 / 155.8 | 151.5 / 152.1 |
-| wake_fast (ns), stretch | wake | <= 150 | missed | missed | missed | missed |
+| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 132.7 / 133.2 | 135.4 / 136.7 | 135.7 / 136.0 | 131.7 / 132.3 |
+| wake_fast (ns), stretch | wake | <= 150 | met | met | met | met |
 | hold_accuracy_tt (mV) | function | <= 3 | 0.36 | | | |
 | hold_accuracy (mV) | function | <= 5 | 0.36 | 0.37 | 0.36 | 0.45 |
 | active_current (uA) | supply | <= 400 | 274 | | | |
-| powerdown_current (nA) | supply | <= 100 | | | | 0.55 |
-| noise (uV), stretch estimate | noise | <= 150 | 281 | 271 | 308 | 321 |
+| powerdown_current (nA) | supply | <= 100 | | | | 0.48 |
+| noise (uV), stretch estimate | noise | <= 150 | 280 | 270 | 308 | 321 |
 
 The noise figure is an estimate from `.noise` of the hold and reset
 configurations plus kT/Cs, because ngspice has no periodic noise analysis.
@@ -97,8 +97,10 @@ from a clean clone: installs what it needs, builds, tests, signs off and prints
 
 Each sample lasts 100 ns. After `en`, a two-stage synchroniser raises
 `bias_en` 10 to 20 ns later, and phi1 and phi1e close at the same edge so the
-OTA restarts in unity gain while Cs tracks vin. `BIAS_CYCLES` (10) clocks
-later the first reset opens and samples repeat:
+OTA restarts in unity gain while Cs tracks vin. `BIAS_CYCLES` clocks later
+the first reset opens and samples repeat. `BIAS_CYCLES` is 8, set from the
+measured bias restart (at most 37 ns, at ss_hot) plus 20 ns for the reset
+loop, with 23 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
 
 | Signal | Rises (ns) | Falls (ns) |
 |---|---|---|
@@ -108,7 +110,9 @@ later the first reset opens and samples repeat:
 | ready | 90 | 100 |
 
 Capture `out` on the rising clock edge that ends a `ready` strobe. Dropping
-`en` ends the burst after the current sample.
+`en` ends the burst after the current sample. In sleep every phase is low and
+small switches clamp x, p and out to vcm, so a wake starts from a known
+state.
 
 ## Repository
 
