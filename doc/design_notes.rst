@@ -47,9 +47,9 @@ Leakage of short PMOS
 Gain at the ends of the swing
    Gain at 1.15 V at ss_hot was 59.8 dB with 42 mV of margin on M6, and at
    0.65 V at ff_hot 60.3 dB. Widening M5 and M6, then M3 and M4, gives 63.5 and
-   62.7 dB. The full 0.60 to 1.30 V swing of the plan with 60 dB is not
-   reached. At 1.30 V the gain falls to 43 dB at ss_hot because M6 runs out of
-   VDS.
+   62.7 dB. The full 0.60 to 1.30 V swing of the Keastep architecture
+   (section Budgets) with 60 dB is not reached. At 1.30 V the gain falls to
+   43 dB at ss_hot because M6 runs out of VDS.
 
 Switches
 --------
@@ -122,10 +122,10 @@ Sleep window
    5.4 us after the edge agree within 4 %.
 
 Noise estimate
-   The estimate is 281 uV at tt and 321 uV at ff_hot, about twice the plan's
-   135 uV. The hold-phase term alone is 228 uV at tt, with an output density
-   near 21 nV/rtHz up to the loop bandwidth. The contributions by device have
-   not been broken out yet.
+   The estimate is 280 uV at tt and 321 uV at ff_hot, about twice the 135 uV
+   of the Keastep architecture (section Budgets). The hold-phase term alone is
+   228 uV at tt, with an output density near 21 nV/rtHz up to the loop
+   bandwidth. The contributions by device have not been broken out yet.
 
 Wake time
    With BIAS_CYCLES at its placeholder of 10, the wake took 152 to 157 ns and
