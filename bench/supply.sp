@@ -1,7 +1,7 @@
 Keastep supply current in a burst and in sleep
 .include $ROOT/bench/keastep_burst.sp
 
-* Burst of five samples, then sleep for 6.4 us, because floating nodes keep a slow leakage tail
+* Burst of five samples, then sleep for 6.4 us, because the sleep current keeps decaying for microseconds
 Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 552.6n {dvdd} 552.7n 0)
 Vvin vsource 0 pwl(0 0.65 192.7n 0.65 193.7n 1.15 292.7n 1.15 293.7n 0.9)
 

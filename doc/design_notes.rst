@@ -118,8 +118,10 @@ Bias restart
 
 Sleep window
    Windows 200 and 400 ns after ``bias_en`` falls gave 3.8 and 2.5 nA at
-   ff_hot, because floating nodes keep a slow leakage tail. Windows 5.0 and
-   5.4 us after the edge agree within 4 %.
+   ff_hot, because the sleep current keeps decaying for microseconds after a
+   burst. It still does with x, p and out clamped (6.8 nA at 0.2 us, 0.86 nA
+   at 2 us), so the node that leaks down is inside the OTA or the bias and has
+   not been found. Windows 5.0 and 5.4 us after the edge agree within 4 %.
 
 Noise estimate
    The estimate is 280 uV at tt and 321 uV at ff_hot, about twice the 135 uV

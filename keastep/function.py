@@ -7,6 +7,8 @@ from keastep.waveform import MeasurementError, load, logic_level, pulses, run_fi
 
 SAMPLES = 8
 BEFORE_FALL = 1e-9
+STEADY = 10e-9
+STEADY_TOLERANCE = 1e-4
 
 
 def held_errors(waveform, level, samples=SAMPLES):
@@ -23,6 +25,12 @@ def held_errors(waveform, level, samples=SAMPLES):
         if not sampled:
             raise MeasurementError(f"no sampling phase ends before the hold at {window[0] * 1e9:.1f} ns")
         source = waveform.value_at("vsource", sampled[-1])
+
+        # Check that vin stood still as the sample was taken
+        # The input steps are placed for one BIAS_CYCLES, so another value can move them into phi1.
+        earlier = waveform.value_at("vsource", sampled[-1] - STEADY)
+        if abs(source - earlier) > STEADY_TOLERANCE:
+            raise MeasurementError(f"vin moves while the sample that ends at {sampled[-1] * 1e9:.1f} ns is taken")
         held = waveform.value_at("out", window[1] - BEFORE_FALL)
         errors.append((source, held - source))
     if len(errors) < samples:

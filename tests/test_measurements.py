@@ -344,3 +344,18 @@ def test_oxide_excess(tmp_path, monkeypatch, x_peak, excess):
     monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
     figures = stress.oxide_figures(load(stress_waveform(tmp_path / "s.dat", x_peak)))
     assert figures["oxide_excess_mv"] == pytest.approx(excess, abs=0.5)
+
+
+def test_function_refuses_input_moving_during_sampling(tmp_path):
+    path = function_waveform(tmp_path / "f.dat", [0] * 8)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("vsource")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if 128 * NS < float(fields[0]) < 135.5 * NS:
+            fields[column] = f"{float(fields[column]) + 0.01:.12e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(MeasurementError):
+        function.held_errors(load(path), LEVEL)
