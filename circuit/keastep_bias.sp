@@ -37,11 +37,4 @@ XUB vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XDT vtail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUC vcasp en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSC vcasp en nc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire load estimate
-Cwvddb vddb vss 5f
-Cwvbp vbp vss 5f
-Cwvtail vtail vss 10f
-Cwvcasn vcasn vss 10f
-Cwvcasp vcasp vss 10f
 .ends keastep_bias

@@ -20,13 +20,4 @@ XM6 out vcasp s6 vdda sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=4 ad=8.12 as=12.18 p
 * PMOS mirror, short for a fast diode node and sized for the d5 headroom at ss_cold
 XM7 s5 d5 vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XM8 s6 d5 vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-
-* wire load estimate
-Cwtail tail vss 5f
-Cwd1 d1 vss 3f
-Cwd2 d2 vss 3f
-Cwd5 d5 vss 8f
-Cws5 s5 vss 3f
-Cws6 s6 vss 3f
-Cwout out vss 10f
 .ends keastep_ota
