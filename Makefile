@@ -5,8 +5,12 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/keastep.toml
 CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_hot
+CROSSINGS := sf_cold fs_cold sf_hot fs_hot ff_hot_low ff_cold ss_cold_high ss_cold_caplow ff_hot_caphigh
+CROSSING_BENCHES := ota_ac switch loop settle
+SAMPLES ?= 20
 
-.PHONY: all rtl benches test run signoff clean FORCE
+.PHONY: all rtl benches test run signoff diagnostics mismatch crossings clean FORCE
 
 all: rtl benches
 
@@ -41,6 +45,30 @@ run: all
 # Sign off every row at every corner
 signoff: all
 	signoff run $(CONFIG)
+
+# Print Vdsat margins and gm of the OTA, which need the schematic's instance names
+diagnostics: all
+	for corner in $(CORNERS); do signoff sim $(CONFIG) ota_op --corner $$corner --schematic || exit 1; done
+
+# Run the whole circuit with fixed-seed mismatch, outside CI
+mismatch: all
+	status=0; \
+	for bench in function wake; do \
+	  for corner in tt ss_cold; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SAMPLES) || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: all
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim bench/crossings/keastep.toml $$bench --corner $$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,20 +1,21 @@
 Keastep burst with every held sample scored
 .include $ROOT/bench/keastep_burst.sp
 
-* Enable 0.1 ns after a rising clock edge
-Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd})
+* Enable 0.1 ns after a rising clock edge, dropped in the hold of the eighth sample
+* The burst must end after that sample, so its strobe is the last one scored.
+Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 877.6n {dvdd} 877.7n 0)
 
 * Full-scale input sequence, each level changed 30 ns into a hold phase
 Vvin vsource 0 pwl(0 0.65 192.7n 0.65 193.7n 1.15 292.7n 1.15 293.7n 0.65 392.7n 0.65 393.7n 0.8
 + 492.7n 0.8 493.7n 0.95 592.7n 0.95 593.7n 1.0 692.7n 1.0 693.7n 1.15 792.7n 1.15 793.7n 0.9)
 
 .control
-save v(vsource) v(out) v(phi1) v(phi2) v(ready)
+save v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready)
 save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p) v(xdut.p) v(xdut.x) v(vin) v(vcm)
-tran 0.1n 940n
+tran 0.1n 960n
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(vsource) v(out) v(phi1) v(phi2) v(ready)
+wrdata function.dat v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready)
 + v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p) v(xdut.p) v(xdut.x) v(vin) v(vcm)
 .endc
 .end

@@ -27,29 +27,23 @@ if abs(vos_mv) > 50
   echo "error: out is $&vos_mv mV away from inp, so the OTA is not in linear feedback"
   quit 1
 end
-let m0 = abs(@m.xota.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat])
-let m1 = abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let m2 = abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let m3 = abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let m4 = abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let m5 = abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat])
-let m6 = abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let m7 = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let m8 = abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins = vector(9)
-let margins[0] = m0
-let margins[1] = m1
-let margins[2] = m2
-let margins[3] = m3
-let margins[4] = m4
-let margins[5] = m5
-let margins[6] = m6
-let margins[7] = m7
-let margins[8] = m8
-let sat_margin_mv = vecmin(margins)*1000
-echo "sat_margin_mv = $&sat_margin_mv"
-if sat_margin_mv <= 0
-  echo "error: an OTA device is out of saturation, worst VDS - Vdsat is $&sat_margin_mv mV"
+
+* check VDS of M0 to M8 from labelled nets, as in ota_ac
+let vds_floor = 0.05
+let vds = vector(9)
+let vds[0] = v(xota.tail)
+let vds[1] = v(xota.d1) - v(xota.tail)
+let vds[2] = v(xota.d2) - v(xota.tail)
+let vds[3] = v(xota.d5) - v(xota.d1)
+let vds[4] = v(out) - v(xota.d2)
+let vds[5] = v(xota.s5) - v(xota.d5)
+let vds[6] = v(xota.s6) - v(out)
+let vds[7] = v(vdda) - v(xota.s5)
+let vds[8] = v(vdda) - v(xota.s6)
+let vds_least_mv = vecmin(vds)*1000
+echo "vds_least_mv = $&vds_least_mv"
+if vecmin(vds) < vds_floor
+  echo "error: an OTA device has $&vds_least_mv mV across it, so it is out of saturation"
   quit 1
 end
 

@@ -74,78 +74,55 @@ if abs(v(out_high) - 1.15) > 0.003
   quit 1
 end
 
-* collect VDS - Vdsat of M0 to M8 at 0.9 V
-let m0 = abs(@m.xota_mid.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota_mid.xm0.msky130_fd_pr__nfet_01v8[vdsat])
-let m1 = abs(@m.xota_mid.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota_mid.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let m2 = abs(@m.xota_mid.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota_mid.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let m3 = abs(@m.xota_mid.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota_mid.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let m4 = abs(@m.xota_mid.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota_mid.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let m5 = abs(@m.xota_mid.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota_mid.xm5.msky130_fd_pr__pfet_01v8[vdsat])
-let m6 = abs(@m.xota_mid.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota_mid.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let m7 = abs(@m.xota_mid.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota_mid.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let m8 = abs(@m.xota_mid.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota_mid.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins = vector(9)
-let margins[0] = m0
-let margins[1] = m1
-let margins[2] = m2
-let margins[3] = m3
-let margins[4] = m4
-let margins[5] = m5
-let margins[6] = m6
-let margins[7] = m7
-let margins[8] = m8
-let sat_margin_mv = vecmin(margins)*1000
-let m0_margin_mv = m0*1000
-let m1_margin_mv = m1*1000
-let m2_margin_mv = m2*1000
-let m3_margin_mv = m3*1000
-let m4_margin_mv = m4*1000
-let m5_margin_mv = m5*1000
-let m6_margin_mv = m6*1000
-let m7_margin_mv = m7*1000
-let m8_margin_mv = m8*1000
-echo "m0_margin_mv = $&m0_margin_mv"
-echo "m1_margin_mv = $&m1_margin_mv"
-echo "m2_margin_mv = $&m2_margin_mv"
-echo "m3_margin_mv = $&m3_margin_mv"
-echo "m4_margin_mv = $&m4_margin_mv"
-echo "m5_margin_mv = $&m5_margin_mv"
-echo "m6_margin_mv = $&m6_margin_mv"
-echo "m7_margin_mv = $&m7_margin_mv"
-echo "m8_margin_mv = $&m8_margin_mv"
-echo "sat_margin_mv = $&sat_margin_mv"
-if sat_margin_mv <= 0
-  echo "error: an OTA device is out of saturation at 0.9 V, worst VDS - Vdsat is $&sat_margin_mv mV"
+* check VDS of M0 to M8 at 0.9 V from labelled nets
+* A device under the floor is in its linear region whatever its inversion
+* level. Margins to Vdsat need instance reads, so they are in ota_op, which
+* runs on the schematic only.
+let vds_floor = 0.05
+let vds = vector(9)
+let vds[0] = v(xota_mid.tail)
+let vds[1] = v(xota_mid.d1) - v(xota_mid.tail)
+let vds[2] = v(xota_mid.d2) - v(xota_mid.tail)
+let vds[3] = v(xota_mid.d5) - v(xota_mid.d1)
+let vds[4] = v(out_mid) - v(xota_mid.d2)
+let vds[5] = v(xota_mid.s5) - v(xota_mid.d5)
+let vds[6] = v(xota_mid.s6) - v(out_mid)
+let vds[7] = v(vdda) - v(xota_mid.s5)
+let vds[8] = v(vdda) - v(xota_mid.s6)
+let vds_least_mv = vecmin(vds)*1000
+echo "vds_least_mv = $&vds_least_mv"
+if vecmin(vds) < vds_floor
+  echo "error: an OTA device has $&vds_least_mv mV across it at 0.9 V, so it is out of saturation"
   quit 1
 end
 
-* operating figures at 0.9 V
-let gm1_ms = @m.xota_mid.xm1.msky130_fd_pr__nfet_01v8[gm]*1000
-let gm7_ms = @m.xota_mid.xm7.msky130_fd_pr__pfet_01v8[gm]*1000
-let itail_ua = abs(@m.xota_mid.xm0.msky130_fd_pr__nfet_01v8[id])*1e6
-let d5_headroom_mv = (v(xota_mid.d5) - v(xota_mid.tail) - abs(@m.xota_mid.xm1.msky130_fd_pr__nfet_01v8[vdsat]) - abs(@m.xota_mid.xm3.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "gm1_ms = $&gm1_ms"
-echo "gm7_ms = $&gm7_ms"
-echo "itail_ua = $&itail_ua"
-echo "d5_headroom_mv = $&d5_headroom_mv"
-
 * read the gain at 1 Hz and 10 Hz, far below the dominant pole
 ac dec 1 1 10
-let gain_all = db(v(out_mid)/v(in_mid))
+let gain_mid_all = db(v(out_mid)/v(in_mid))
 let gain_low_all = db(v(out_low)/v(in_low))
 let gain_high_all = db(v(out_high)/v(in_high))
-let gain_db = gain_all[0]
+let gain_mid_db = gain_mid_all[0]
 let gain_low_db = gain_low_all[0]
 let gain_high_db = gain_high_all[0]
 
 * fail when the DC loop still acts at 1 Hz
-let droop = vecmax(abs(gain_all - gain_db)) + vecmax(abs(gain_low_all - gain_low_db)) + vecmax(abs(gain_high_all - gain_high_db))
+let droop = vecmax(abs(gain_mid_all - gain_mid_db)) + vecmax(abs(gain_low_all - gain_low_db)) + vecmax(abs(gain_high_all - gain_high_db))
 if droop > 0.05
   echo "error: the gain changes by $&droop dB between 1 Hz and 10 Hz, so the DC loop is not open"
   quit 1
 end
-echo "gain_db = $&gain_db"
+
+* take the lowest gain over the held range
+let gain_db = gain_mid_db
+if gain_low_db < gain_db
+  let gain_db = gain_low_db
+end
+if gain_high_db < gain_db
+  let gain_db = gain_high_db
+end
+echo "gain_mid_db = $&gain_mid_db"
 echo "gain_low_db = $&gain_low_db"
 echo "gain_high_db = $&gain_high_db"
+echo "gain_db = $&gain_db"
 .endc
 .end

@@ -2,25 +2,24 @@
 
 import os
 
+from keastep.capture import captures
 from keastep.stress import NETS, oxide_figures
-from keastep.waveform import MeasurementError, load, logic_level, pulses, run_figures
+from keastep.waveform import MeasurementError, load, logic_level, run_figures
 
 SAMPLES = 8
-BEFORE_FALL = 1e-9
 STEADY = 10e-9
 STEADY_TOLERANCE = 1e-4
 
 
 def held_errors(waveform, level, samples=SAMPLES):
-    """Held output minus sampled input for every sample that ready flags."""
-    holds = pulses(waveform, "phi2", level)
-    strobes = pulses(waveform, "ready", level)
+    """Held output at its capture edge minus the sampled input, for every flagged sample.
+
+    en drops during the last sample of the burst, so ready must flag exactly
+    that many samples, each captured while bias_en is still high.
+    """
     sampling_ends = waveform.crossings("phi1", level, -1)
     errors = []
-    for strobe_rise, _ in strobes:
-        window = next((hold for hold in holds if hold[0] <= strobe_rise <= hold[1]), None)
-        if window is None:
-            raise MeasurementError(f"ready rises at {strobe_rise * 1e9:.1f} ns outside every hold phase")
+    for window, capture in captures(waveform, level):
         sampled = [when for when in sampling_ends if when < window[0]]
         if not sampled:
             raise MeasurementError(f"no sampling phase ends before the hold at {window[0] * 1e9:.1f} ns")
@@ -31,15 +30,17 @@ def held_errors(waveform, level, samples=SAMPLES):
         earlier = waveform.value_at("vsource", sampled[-1] - STEADY)
         if abs(source - earlier) > STEADY_TOLERANCE:
             raise MeasurementError(f"vin moves while the sample that ends at {sampled[-1] * 1e9:.1f} ns is taken")
-        held = waveform.value_at("out", window[1] - BEFORE_FALL)
+        if waveform.value_at("bias_en", capture) < level:
+            raise MeasurementError(f"bias_en is low at the capture edge at {capture * 1e9:.1f} ns")
+        held = waveform.value_at("out", capture)
         errors.append((source, held - source))
-    if len(errors) < samples:
+    if len(errors) != samples:
         raise MeasurementError(f"ready flags {len(errors)} samples, the burst has {samples}")
-    return errors[:samples]
+    return errors
 
 
 def measure(folder):
-    waveform = load(os.path.join(folder, "function.dat"), ("vsource", "out", "phi1", "phi2", "ready") + NETS)
+    waveform = load(os.path.join(folder, "function.dat"), ("vsource", "out", "clk", "bias_en", "phi1", "phi2", "ready") + NETS)
     errors = held_errors(waveform, logic_level())
     figures = {"error_mv": max(abs(error) for _, error in errors) * 1e3, **oxide_figures(waveform)}
     for number, (source, error) in enumerate(errors, start=1):

@@ -19,6 +19,7 @@ module keastep_seq #(
   localparam int LAST_SLOT = 9;
   localparam int TRACK_END = 3;
   localparam int HOLD_START = 4;
+  localparam int STROBE_SLOT = 8;
   localparam int COUNT_WIDTH = BIAS_CYCLES > 1 ? $clog2(BIAS_CYCLES) : 1;
 
   // Reject a wake shorter than one clock
@@ -28,6 +29,7 @@ module keastep_seq #(
 
   logic                   enable_meta;
   logic                   waking;
+  logic                   closing;
   logic                   track;
   logic                   track_late;
   logic                   hold;
@@ -36,7 +38,9 @@ module keastep_seq #(
   logic [COUNT_WIDTH-1:0] wake_count;
 
   logic                   burst_next;
+  logic                   sampling_next;
   logic                   waking_next;
+  logic                   closing_next;
   logic [            3:0] slot_next;
   logic [COUNT_WIDTH-1:0] wake_count_next;
 
@@ -52,6 +56,7 @@ module keastep_seq #(
   always_comb begin
     burst_next      = bias_en;
     waking_next     = waking;
+    closing_next    = 1'b0;
     slot_next       = slot;
     wake_count_next = wake_count;
 
@@ -68,19 +73,28 @@ module keastep_seq #(
       end else begin
         wake_count_next = wake_count - 1'b1;
       end
+    end else if (closing) begin
+      burst_next = 1'b0;
     end else if (slot == 4'(LAST_SLOT)) begin
-      slot_next  = '0;
-      burst_next = enable_meta;
+      slot_next    = '0;
+      closing_next = !enable_meta;
     end else begin
       slot_next = slot + 1'b1;
     end
   end
+
+  // Keep the bias one clock past the last hold
+  // The last sample is captured 10 ns before its phi2 opens, and bias_en
+  // falls a clock after that, so neither the sleep clamps nor the bias
+  // shutdown can move out while it is captured.
+  assign sampling_next = burst_next && !closing_next;
 
   // Register state and rising-edge phases
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bias_en    <= 1'b0;
       waking     <= 1'b0;
+      closing    <= 1'b0;
       slot       <= '0;
       wake_count <= '0;
       track      <= 1'b0;
@@ -89,11 +103,12 @@ module keastep_seq #(
     end else begin
       bias_en    <= burst_next;
       waking     <= waking_next;
+      closing    <= closing_next;
       slot       <= slot_next;
       wake_count <= wake_count_next;
-      track      <= burst_next && (waking_next || slot_next < 4'(TRACK_END));
-      hold       <= burst_next && !waking_next && slot_next >= 4'(HOLD_START);
-      strobe     <= burst_next && !waking_next && slot_next == 4'(LAST_SLOT);
+      track      <= sampling_next && (waking_next || slot_next < 4'(TRACK_END));
+      hold       <= sampling_next && !waking_next && slot_next >= 4'(HOLD_START);
+      strobe     <= sampling_next && !waking_next && slot_next == 4'(STROBE_SLOT);
     end
   end
 

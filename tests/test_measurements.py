@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from keastep import function, probed, settle, stress, supply, wake
+from keastep import function, probed, settle, stress, wake
 from keastep.waveform import MeasurementError, average, last_exit, load
 from tests import synthetic
 
@@ -61,10 +61,16 @@ def test_average_of_ramp(tmp_path):
 
 # Wake
 
-def wake_waveform(path, first_tau=5 * NS, first_offset=0.0, flag_first=True, samples=9, overshoot=0.0):
+def clock(until):
+    """100 MHz clock with rising edges on whole multiples of 10 ns."""
+    return synthetic.logic([(10 * NS * k, 10 * NS * k + 5 * NS) for k in range(int(until / (10 * NS)) + 1)])
+
+
+def wake_waveform(path, first_tau=5 * NS, first_offset=0.0, flag_first=True, samples=9, overshoot=0.0,
+                  tail_tau=8 * NS):
     en_rise, bias_rise, first_hold = 10 * NS, 30 * NS, 140 * NS
     holds = [(first_hold + 100 * NS * k, first_hold + 100 * NS * k + 60 * NS) for k in range(samples)]
-    strobes = [(rise + 50 * NS, fall) for rise, fall in holds]
+    strobes = [(rise + 40.2 * NS, rise + 50.2 * NS) for rise, _ in holds]
     if not flag_first:
         strobes = strobes[1:]
     final = 0.65
@@ -76,42 +82,54 @@ def wake_waveform(path, first_tau=5 * NS, first_offset=0.0, flag_first=True, sam
                 target = final + (first_offset if index == 0 else 0.0)
                 value = synthetic.settling(0.9, target, tau, rise)(time)
                 if overshoot:
-                    value -= overshoot * math.exp(-(time - rise - 40 * NS) ** 2 / (2 * NS) ** 2)
+                    value -= overshoot * math.exp(-(time - rise - 30 * NS) ** 2 / (2 * NS) ** 2)
                 return value
         return 0.9
 
+    end = holds[-1][1] + 20 * NS
     signals = {
+        "clk": clock(end),
         "en": synthetic.logic([(en_rise, 2000 * NS)]),
         "bias_en": synthetic.logic([(bias_rise, 2000 * NS)]),
-        "phi1e": synthetic.logic([(bias_rise, first_hold - 10 * NS)] + [(fall + 5 * NS, fall + 70 * NS) for _, fall in holds]),
+        "phi1e": synthetic.logic([(bias_rise, first_hold - 10 * NS)] + [(fall + 5 * NS, fall + 30 * NS) for _, fall in holds]),
         "phi2": synthetic.logic(holds),
         "ready": synthetic.logic(strobes),
         "v(out)": out,
-        "v(xdut.vtail)": synthetic.settling(0.0, 0.6, 8 * NS, bias_rise),
+        "tail_sense": synthetic.settling(0.0, 25e-6, tail_tau, bias_rise),
         "v(xdut.vcasn)": synthetic.settling(0.3, 0.9, 4 * NS, bias_rise),
         "v(xdut.vcasp)": synthetic.settling(1.8, 0.8, 2 * NS, bias_rise),
     }
-    return synthetic.write(path, holds[-1][1] + 20 * NS, signals)
+    return synthetic.write(path, end, signals)
+
+
+def settled_at(hold_rise, tau):
+    """Last exit from 1 mV of the final value, which samples 6 to 8 give 50 ns into a hold."""
+    residue = 0.25 * math.exp(-50 * NS / (5 * NS))
+    return hold_rise + tau * math.log(0.25 / (1e-3 + residue))
 
 
 def test_wake_known_answer(tmp_path):
     waveform = load(wake_waveform(tmp_path / "w.dat"))
     result, final = wake.wake_time(waveform, LEVEL)
-    expected = 140 * NS + 5 * NS * math.log(0.25 / 1e-3) - 10 * NS
-    assert final == pytest.approx(0.65, abs=1e-5)
-    assert result == pytest.approx(expected, abs=0.1 * NS)
+    assert final == pytest.approx(0.65 + 0.25 * math.exp(-10), abs=1e-6)
+    assert result == pytest.approx(settled_at(140 * NS, 5 * NS) - 10 * NS, abs=0.1 * NS)
 
 
 def test_wake_slower_first_sample(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat", first_tau=8 * NS))
+    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(settled_at(140 * NS, 8 * NS) - 10 * NS, abs=0.1 * NS)
+
+
+def test_wake_reads_the_capture_edge(tmp_path):
+    # 1.7 mV off at the capture edge and settled 9 ns later, so the first sample does not count
     waveform = load(wake_waveform(tmp_path / "w.dat", first_tau=10 * NS))
-    expected = 140 * NS + 10 * NS * math.log(0.25 / 1e-3) - 10 * NS
-    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(expected, abs=0.1 * NS)
+    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(waveform.end - 10 * NS, abs=0.2 * NS)
 
 
 def test_wake_counts_overshoot(tmp_path):
     waveform = load(wake_waveform(tmp_path / "w.dat", overshoot=5e-3))
     clean = 140 * NS + 5 * NS * math.log(0.25 / 1e-3) - 10 * NS
-    assert wake.wake_time(waveform, LEVEL)[0] > clean + 10 * NS
+    assert wake.wake_time(waveform, LEVEL)[0] > clean + 2 * NS
 
 
 def test_wake_first_sample_off_gives_run_length(tmp_path):
@@ -121,8 +139,7 @@ def test_wake_first_sample_off_gives_run_length(tmp_path):
 
 def test_wake_waits_for_ready(tmp_path):
     waveform = load(wake_waveform(tmp_path / "w.dat", flag_first=False))
-    expected = 240 * NS + 5 * NS * math.log(0.25 / 1e-3) - 10 * NS
-    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(expected, abs=0.1 * NS)
+    assert wake.wake_time(waveform, LEVEL)[0] == pytest.approx(settled_at(240 * NS, 5 * NS) - 10 * NS, abs=0.1 * NS)
 
 
 def test_wake_refuses_truncated_run(tmp_path):
@@ -149,8 +166,21 @@ def test_wake_refuses_disagreeing_finals(tmp_path):
 
 def test_bias_restart_is_slowest_node(tmp_path):
     waveform = load(wake_waveform(tmp_path / "w.dat"))
-    expected = 8 * NS * math.log(0.6 / (0.01 * 0.6))
-    assert wake.bias_restart(waveform, LEVEL) == pytest.approx(expected, abs=0.1 * NS)
+    times = wake.restart_times(waveform, LEVEL)
+    assert times["tail_sense"] == pytest.approx(8 * NS * math.log(100), abs=0.1 * NS)
+    assert times["xdut.vcasn"] == pytest.approx(4 * NS * math.log(0.6 / (0.01 * 0.9)), abs=0.1 * NS)
+    assert wake.bias_restart(waveform, LEVEL) == pytest.approx(8 * NS * math.log(100), abs=0.1 * NS)
+
+
+def test_bias_restart_past_the_reset_gives_run_length(tmp_path):
+    # A tail that needs 138 ns is still 3.6 % off when the first reset opens at 100 ns
+    waveform = load(wake_waveform(tmp_path / "w.dat", tail_tau=30 * NS))
+    assert wake.bias_restart(waveform, LEVEL) == pytest.approx(waveform.end - 30 * NS, abs=0.2 * NS)
+
+
+def test_bias_restart_just_inside_the_reset(tmp_path):
+    waveform = load(wake_waveform(tmp_path / "w.dat", tail_tau=20 * NS))
+    assert wake.bias_restart(waveform, LEVEL) == pytest.approx(20 * NS * math.log(100), abs=0.2 * NS)
 
 
 # Settling
@@ -214,15 +244,16 @@ def test_settle_needs_a_logic_level(tmp_path, monkeypatch):
 
 # Function
 
-def function_waveform(path, errors, flagged=None):
+def function_waveform(path, errors, flagged=None, late_kick=0.0, bias_off=None):
     levels = [0.65, 1.15, 0.65, 0.8, 0.95, 1.0, 1.15, 0.9]
     start = 100 * NS
     samples = [(start + 100 * NS * k) for k in range(len(levels))]
     sampling = [(begin - 95 * NS, begin - 65 * NS) for begin in samples]
     holds = [(begin - 60 * NS, begin) for begin in samples]
-    strobes = [(fall - 10 * NS, fall) for _, fall in holds]
+    strobes = [(fall - 19.8 * NS, fall - 9.8 * NS) for _, fall in holds]
     if flagged is not None:
-        strobes = strobes[:flagged]
+        strobes = strobes[:flagged] if flagged <= len(strobes) else strobes + [(holds[-1][1] + 80.2 * NS, holds[-1][1] + 90.2 * NS)]
+    end = holds[-1][1] + 120 * NS
 
     def source(time):
         for index, (rise, fall) in enumerate(holds):
@@ -233,17 +264,20 @@ def function_waveform(path, errors, flagged=None):
     def out(time):
         for index, (rise, fall) in enumerate(holds):
             if rise <= time <= fall:
-                return levels[index] + errors[index]
+                # Move out after the capture edge, which the measurement must not see
+                return levels[index] + errors[index] + (late_kick if time > fall - 9.5 * NS else 0.0)
         return 0.9
 
     signals = {
+        "clk": clock(end),
+        "bias_en": synthetic.logic([(0.0, bias_off if bias_off else end + NS)]),
         "vsource": source,
         "out": out,
         "phi1": synthetic.logic(sampling),
-        "phi2": synthetic.logic(holds),
+        "phi2": synthetic.logic(holds + ([(end - 40 * NS, end - 0.5 * NS)] if flagged and flagged > len(levels) else [])),
         "ready": synthetic.logic(strobes),
     }
-    return synthetic.write(path, holds[-1][1] + 20 * NS, signals)
+    return synthetic.write(path, end, signals)
 
 
 @pytest.mark.parametrize("errors, worst", [
@@ -259,44 +293,44 @@ def test_function_worst_error(tmp_path, errors, worst):
     assert [error for _, error in result] == pytest.approx(errors, abs=1e-9)
 
 
+def test_function_reads_the_capture_edge(tmp_path):
+    errors = [1e-3, -2e-3, 0, 0, 0.5e-3, 0, 0, 3e-3]
+    waveform = load(function_waveform(tmp_path / "f.dat", errors, late_kick=10e-3))
+    assert [error for _, error in function.held_errors(waveform, LEVEL)] == pytest.approx(errors, abs=1e-9)
+
+
 def test_function_refuses_short_burst(tmp_path):
-    waveform = load(function_waveform(tmp_path / "f.dat", [0] * 8, flagged=6))
+    waveform = load(function_waveform(tmp_path / "f.dat", [0] * 8, flagged=7))
     with pytest.raises(MeasurementError):
         function.held_errors(waveform, LEVEL)
 
 
-# Supply
-
-def supply_waveform(path, active, sleep, recharge=0.0):
-    holds = [(40 * NS + 100 * NS * k, 100 * NS + 100 * NS * k) for k in range(5)]
-    off = 600 * NS
-
-    def current(time):
-        if time < off:
-            return active * (1.5 if any(rise <= time <= fall for rise, fall in holds) else 0.5)
-        return sleep + recharge * math.exp(-(time - off) / (2000 * NS))
-
-    signals = {
-        "ivdda": current,
-        "bias_en": synthetic.logic([(10 * NS, off)]),
-        "phi2": synthetic.logic(holds),
-    }
-    return synthetic.write(path, off + 6500 * NS, signals, step=1 * NS)
-
-
-def test_supply_known_answer(tmp_path, monkeypatch):
-    supply_waveform(tmp_path / "supply.dat", 200e-6, 30e-9)
-    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
-    figures = supply.measure(tmp_path)
-    assert figures["active_ua"] == pytest.approx(200 * (1.5 * 0.6 + 0.5 * 0.4), rel=0.01)
-    assert figures["powerdown_na"] == pytest.approx(30, rel=0.01)
-
-
-def test_supply_refuses_window_in_recharge(tmp_path, monkeypatch):
-    supply_waveform(tmp_path / "supply.dat", 200e-6, 30e-9, recharge=2e-6)
-    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+def test_function_refuses_sample_after_the_burst(tmp_path):
+    waveform = load(function_waveform(tmp_path / "f.dat", [0] * 8, flagged=9))
     with pytest.raises(MeasurementError):
-        supply.measure(tmp_path)
+        function.held_errors(waveform, LEVEL)
+
+
+def test_function_refuses_bias_off_at_capture(tmp_path):
+    # bias_en falls 2 ns before the last capture edge at 790 ns
+    waveform = load(function_waveform(tmp_path / "f.dat", [0] * 8, bias_off=788 * NS))
+    with pytest.raises(MeasurementError):
+        function.held_errors(waveform, LEVEL)
+
+
+def test_function_refuses_input_moving_during_sampling(tmp_path):
+    path = function_waveform(tmp_path / "f.dat", [0] * 8)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("vsource")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if 128 * NS < float(fields[0]) < 135.5 * NS:
+            fields[column] = f"{float(fields[column]) + 0.01:.12e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(MeasurementError):
+        function.held_errors(load(path), LEVEL)
 
 
 # Probed top
@@ -344,18 +378,3 @@ def test_oxide_excess(tmp_path, monkeypatch, x_peak, excess):
     monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
     figures = stress.oxide_figures(load(stress_waveform(tmp_path / "s.dat", x_peak)))
     assert figures["oxide_excess_mv"] == pytest.approx(excess, abs=0.5)
-
-
-def test_function_refuses_input_moving_during_sampling(tmp_path):
-    path = function_waveform(tmp_path / "f.dat", [0] * 8)
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index("vsource")
-    rows = []
-    for line in lines[1:]:
-        fields = line.split()
-        if 128 * NS < float(fields[0]) < 135.5 * NS:
-            fields[column] = f"{float(fields[column]) + 0.01:.12e}"
-        rows.append(" ".join(fields))
-    path.write_text("\n".join([lines[0]] + rows) + "\n")
-    with pytest.raises(MeasurementError):
-        function.held_errors(load(path), LEVEL)
