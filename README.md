@@ -107,12 +107,14 @@ loop, with 23 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
 | phi1 | 5 | 35 |
 | phi1e | 5 | 30 |
 | phi2 | 40 | 100 |
-| ready | 90 | 100 |
+| ready | 80 | 90 |
 
-Capture `out` on the rising clock edge that ends a `ready` strobe. Dropping
-`en` ends the burst after the current sample. In sleep every phase is low and
-small switches clamp x, p and out to vcm, so a wake starts from a known
-state.
+Capture `out` on the rising clock edge that ends a `ready` strobe, 10 ns
+before phi2 opens. The edge that opens phi2 kicks `out` within a nanosecond,
+so it must never be used. Dropping `en` ends the burst after the current
+sample, and `bias_en` falls one clock after that sample's phi2 falls. In sleep
+every phase is low and small switches clamp x, p and out to vcm, so a wake
+starts from a known state.
 
 ## Repository
 
