@@ -5,8 +5,10 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/keastep.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl benches test run signoff clean FORCE
+.PHONY: all rtl benches layout layout-png test run signoff clean FORCE
 
 all: rtl benches
 
@@ -27,6 +29,15 @@ benches: $(BUILD)/bench/keastep_probed.sp
 
 $(BUILD)/bench/keastep_probed.sp: circuit/keastep.sp keastep/probed.py
 	$(PYTHON) -m keastep.probed circuit/keastep.sp $@
+
+# Draw the core cells with Magic into build/mag and build/gds
+layout:
+	@mkdir -p $(BUILD)/mag $(BUILD)/gds
+	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/keastep_core.tcl < /dev/null
+
+# Render the drawn cells into doc
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
 
 # Run the measurement tests
 test:

@@ -1,0 +1,43 @@
+"""Keastep core layout pictures."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+CELLS = ["keastep_ota", "keastep_bias"]
+LAYER_PROPERTIES = os.path.join(
+    os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"
+)
+
+
+def render(gds, png):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 420, 900)
+
+
+def main():
+    os.makedirs("doc", exist_ok=True)
+    for cell in CELLS:
+        gds = os.path.join("build", "gds", cell + ".gds")
+        png = os.path.join("doc", cell + "_layout.png")
+
+        # Skip a cell that is not drawn yet
+        if not os.path.exists(gds):
+            print(f"png: no {gds}, skipping {cell}")
+            continue
+
+        # Write the committed picture, which only this script generates
+        render(gds, png)
+        print(f"png: wrote {png} ({os.path.getsize(png) // 1024} kB)")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
