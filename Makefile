@@ -9,10 +9,12 @@ CORNERS := tt ss_cold ss_hot ff_hot
 CROSSINGS := sf_cold fs_cold sf_hot fs_hot ff_hot_low ff_cold ss_cold_high ss_cold_caplow ff_hot_caphigh
 CROSSING_BENCHES := ota_ac switch loop settle
 SAMPLES ?= 20
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl benches test run signoff diagnostics mismatch crossings clean FORCE
+.PHONY: all rtl benches layout layout-png test run signoff diagnostics mismatch crossings clean FORCE
 
-all: rtl benches
+all: rtl benches layout
 
 # Compile the sequencer for d_cosim
 rtl: $(BUILD)/rtl/keastep_seq.vvp
@@ -31,6 +33,15 @@ benches: $(BUILD)/bench/keastep_probed.sp
 
 $(BUILD)/bench/keastep_probed.sp: circuit/keastep.sp keastep/probed.py
 	$(PYTHON) -m keastep.probed circuit/keastep.sp $@
+
+# Draw the core cells with Magic into build/mag and build/gds
+layout:
+	@mkdir -p $(BUILD)/mag $(BUILD)/gds
+	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/keastep_core.tcl < /dev/null
+
+# Render the drawn cells into doc
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
 
 # Run the measurement tests
 test:

@@ -1,0 +1,494 @@
+# Keastep core layout
+
+# Place the outputs under build, whatever folder Magic starts in
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build mag] [file join $root build gds]
+cd [file join $root build mag]
+foreach old [glob -nocomplain *.mag *.ext] { file delete $old }
+units microns
+snap internal
+
+# Round a coordinate to the 5 nm grid
+proc q {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
+    paint $layer
+}
+
+proc pin {net layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $net c $layer
+    port make
+}
+
+proc tag {net layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $net c $layer
+}
+
+# Draw a via with its landing pads
+proc via {level x y} {
+    switch $level {
+        1 { set cut 0.13; set pad 0.16; set lower metal1; set upper metal2 }
+        2 { set cut 0.14; set pad 0.19; set lower metal2; set upper metal3 }
+        3 { set cut 0.16; set pad 0.20; set lower metal3; set upper metal4 }
+    }
+    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# Draw a horizontal metal2 bus of 0.4 um
+proc bus {x0 x1 y} {
+    rect metal2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+}
+
+# Draw a vertical metal3 riser of 0.4 um between two via2
+proc riser {x y0 y1} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+    via 2 $x $y0
+    via 2 $x $y1
+}
+
+# Place a kit transistor with its guard ring centred on x y
+proc device {kind name x y w l nf args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf {*}$args
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [q [expr {$x - ($x1 - $x0) / 2.0}]]um [q [expr {$y - ($y1 - $y0) / 2.0}]]um
+    select clear
+}
+
+# Return the centre of source or drain strip k
+proc strip {x l nf k} {
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# Return the half height of a guard ring with gate contacts at both ends
+proc ring {kind w} {
+    return [expr {$w / 2.0 + ($kind eq "nfet" ? 0.87 : 0.915)}]
+}
+
+# Tie the contacted side of a row of guard rings with metal1, reach extra beyond it
+proc tie {kind y w side x0 x1 {extra 0.0}} {
+    set edge [ring $kind $w]
+    if {$side eq "top"} {
+        rect metal1 $x0 [expr {$y + $edge - 0.2}] $x1 [expr {$y + $edge + 0.03 + $extra}]
+    } else {
+        rect metal1 $x0 [expr {$y - $edge - 0.03 - $extra}] $x1 [expr {$y - $edge + 0.2}]
+    }
+}
+
+# Join the gate contacts at one end of a device and drop a via1 at xv
+# The kit's gate contacts sit 0.16 um (nfet) or 0.205 um (pfet) beyond the diffusion.
+proc gate {kind x y w l nf side xv} {
+    set edge [expr {$w / 2.0 + ($kind eq "nfet" ? 0.16 : 0.205)}]
+    if {$side eq "top"} {
+        set y0 [expr {$y + $edge}]
+    } else {
+        set y0 [expr {$y - $edge - 0.32}]
+    }
+    rect metal1 [strip $x $l $nf 0] $y0 [strip $x $l $nf $nf] [expr {$y0 + 0.32}]
+    via 1 $xv [expr {$y0 + 0.16}]
+    return [expr {$y0 + 0.16}]
+}
+
+proc draw_keastep_ota {} {
+    load keastep_ota
+    box 0um 0um 0um 0um
+
+    # Set the row centres, bottom to top
+    set y0 0.0
+    set y1 21.0
+    set y2 40.0
+    set y3 62.8
+    set y4 86.0
+    set y5 101.85
+
+    # Draw the tail M0 with its sources on vss
+    device nfet m0 0 $y0 20 0.5 8 viagb 100
+    tie nfet $y0 20 bottom -3.0 3.0 1.1
+    bus -10.25 10.25 -6.0
+    bus -3.4 3.4 4.0
+    for {set k 0} {$k <= 8} {incr k} {
+        via 1 [strip 0 0.5 8 $k] [expr {$k % 2 ? 4.0 : -6.0}]
+    }
+    set vtail_y [gate nfet 0 $y0 20 0.5 8 top -2.8]
+    bus -12.0 -2.5 $vtail_y
+
+    # Draw the input pair, ABBA over BAAB, with dummies at the row ends
+    set columns {-7.5 -4.5 -1.5 1.5 4.5 7.5}
+    set rows [list $y1 {dummy a b b a dummy} $y2 {dummy b a a b dummy}]
+    set unit 0
+    foreach {y pattern} $rows {
+        tie nfet $y 16 bottom -10.25 10.25
+        bus -5.3 5.3 [expr {$y - 4.0}]
+        bus -5.3 5.3 $y
+        bus -5.3 5.3 [expr {$y + 4.0}]
+        foreach x $columns side $pattern {
+            incr unit
+            device nfet u$unit $x $y 16 1 1 viagb 100
+            set outer [expr {$x < 0 ? $x - 0.645 : $x + 0.645}]
+            set inner [expr {$x < 0 ? $x + 0.645 : $x - 0.645}]
+            switch $side {
+                dummy {
+                    # Short the dummy's gate, source and drain to its tied ring
+                    rect metal1 [expr {$x - 0.76}] [expr {$y - [ring nfet 16] + 0.1}] \
+                        [expr {$x + 0.76}] [expr {$y + 8.39}]
+                }
+                a {
+                    via 1 $outer [expr {$y - 4.0}]
+                    via 1 $inner $y
+                    set inp_y($y) [gate nfet $x $y 16 1 1 top $x]
+                }
+                b {
+                    via 1 $outer [expr {$y - 4.0}]
+                    via 1 $inner [expr {$y + 4.0}]
+                    set inn_y($y) [gate nfet $x $y 16 1 1 bottom $x]
+                }
+            }
+        }
+    }
+    bus -4.9 12.0 $inp_y($y1)
+    bus -12.0 1.9 $inn_y($y1)
+    bus -1.9 6.7 $inp_y($y2)
+    bus -6.7 4.9 $inn_y($y2)
+
+    # Join the tail and the pair rows
+    riser 0 4.0 [expr {$y1 - 4.0}]
+    riser 0 [expr {$y1 - 4.0}] [expr {$y2 - 4.0}]
+    riser -3.0 $y1 $y2
+    riser 3.0 [expr {$y1 + 4.0}] [expr {$y2 + 4.0}]
+    riser -6.3 $inn_y($y1) $inn_y($y2)
+    riser 6.3 $inp_y($y1) $inp_y($y2)
+
+    # Draw the NMOS cascodes M3 and M4 as a mirror pair
+    tie nfet $y3 24 bottom -10.25 10.25
+    foreach name {m3 m4} x {-3.7 3.7} {
+        device nfet $name $x $y3 24 1 4 viagb 100
+        bus [expr {$x - 2.8}] [expr {$x + 2.8}] [expr {$y3 - 6.0}]
+        bus [expr {$x - 1.5}] [expr {$x + 1.5}] [expr {$y3 + 6.0}]
+        for {set k 0} {$k <= 4} {incr k} {
+            via 1 [strip $x 1 4 $k] [expr {$k % 2 ? $y3 + 6.0 : $y3 - 6.0}]
+        }
+        set vcasn_y [gate nfet $x $y3 24 1 4 top $x]
+    }
+    bus -12.0 4.0 $vcasn_y
+    riser -3.0 $y2 [expr {$y3 - 6.0}]
+    riser 3.0 [expr {$y2 + 4.0}] [expr {$y3 - 6.0}]
+
+    # Draw the PMOS cascodes M5 and M6 as a mirror pair
+    tie pfet $y4 14 top -10.25 10.25
+    foreach name {m5 m6} x {-3.0 3.0} {
+        device pfet $name $x $y4 14 0.5 4 viagt 100
+        bus [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$y4 - 3.0}]
+        bus [expr {$x - 1.8}] [expr {$x + 1.8}] [expr {$y4 + 3.0}]
+        for {set k 0} {$k <= 4} {incr k} {
+            via 1 [strip $x 0.5 4 $k] [expr {$k % 2 ? $y4 - 3.0 : $y4 + 3.0}]
+        }
+        set vcasp_y [gate pfet $x $y4 14 0.5 4 top $x]
+    }
+    bus -12.0 3.3 $vcasp_y
+    bus 3.0 12.0 [expr {$y4 - 3.0}]
+    riser -3.0 [expr {$y3 + 6.0}] [expr {$y4 - 3.0}]
+    riser 3.0 [expr {$y3 + 6.0}] [expr {$y4 - 3.0}]
+
+    # Interleave the mirror units of M7 and M8 about one centroid
+    set columns {-8.75 -6.25 -3.75 -1.25 1.25 3.75 6.25 8.75}
+    set pattern {m7 m8 m8 m7 m7 m8 m8 m7}
+    bus -8.6 8.6 [expr {$y5 - 2.0}]
+    bus -6.1 6.1 [expr {$y5 + 1.0}]
+    bus -10.25 10.25 [expr {$y5 + 4.0}]
+    foreach x $columns side $pattern {
+        incr unit
+        device pfet u$unit $x $y5 12 0.5 1 viagt 100
+        set outer [expr {$x < 0 ? $x - 0.395 : $x + 0.395}]
+        set inner [expr {$x < 0 ? $x + 0.395 : $x - 0.395}]
+        via 1 $outer [expr {$y5 + 4.0}]
+        via 1 $inner [expr {$side eq "m7" ? $y5 - 2.0 : $y5 + 1.0}]
+        set d5_y [gate pfet $x $y5 12 0.5 1 bottom $x]
+    }
+    bus -9.0 9.0 $d5_y
+    riser -3.0 [expr {$y4 - 3.0}] $d5_y
+    riser -4.4 [expr {$y4 + 3.0}] [expr {$y5 - 2.0}]
+    riser 4.4 [expr {$y4 + 3.0}] [expr {$y5 + 1.0}]
+
+    # Merge the PMOS wells into one
+    rect nwell -10.4 77.5 10.4 109.2
+
+    # Draw the supply rails and the spines that tie the rings
+    tie pfet $y5 12 top -10.25 10.25 0.57
+    rect metal1 -10.25 -12.6 10.25 -12.0
+    set vdda_y0 [expr {$y5 + [ring pfet 12] - 0.2}]
+    set vdda_y1 [expr {$y5 + [ring pfet 12] + 0.6}]
+    foreach x {-10.0 10.0} {
+        rect metal1 [expr {$x - 0.25}] -12.6 [expr {$x + 0.25}] [expr {$y3 - [ring nfet 24] + 0.2}]
+        rect metal1 [expr {$x - 0.25}] [expr {$y4 + [ring pfet 14] - 0.2}] [expr {$x + 0.25}] $vdda_y1
+        via 1 $x -6.0
+        via 1 $x [expr {$y5 + 4.0}]
+    }
+
+    # Shield inn with grounded metal3 beside it and metal4 over it
+    foreach x {-7.4 -5.2} {
+        rect metal3 [expr {$x - 0.2}] -6.2 [expr {$x + 0.2}] [expr {$inn_y($y2) + 0.6}]
+        via 2 $x -6.0
+    }
+    rect metal4 -12.0 [expr {$inn_y($y1) - 0.6}] 2.3 [expr {$inn_y($y1) + 0.6}]
+    rect metal4 -7.6 [expr {$inn_y($y1) - 0.6}] -5.0 [expr {$inn_y($y2) + 0.6}]
+    rect metal4 -7.6 [expr {$inn_y($y2) - 0.6}] 5.3 [expr {$inn_y($y2) + 0.6}]
+    foreach x {-7.4 -5.2} {
+        foreach y [list $inn_y($y1) 22.0 $inn_y($y2)] {
+            via 3 $x $y
+        }
+    }
+
+    # Label the inner nets that benches probe
+    tag tail metal2 -3.4 3.8 3.4 4.2
+    tag d1 metal2 -5.3 [expr {$y1 - 0.2}] 5.3 [expr {$y1 + 0.2}]
+    tag d2 metal2 -5.3 [expr {$y1 + 3.8}] 5.3 [expr {$y1 + 4.2}]
+    tag d5 metal2 -5.2 [expr {$y3 + 5.8}] -2.2 [expr {$y3 + 6.2}]
+    tag s5 metal2 -4.8 [expr {$y4 + 2.8}] -1.2 [expr {$y4 + 3.2}]
+    tag s6 metal2 1.2 [expr {$y4 + 2.8}] 4.8 [expr {$y4 + 3.2}]
+
+    # Make the ports in the schematic's order
+    pin inp metal2 11.6 [expr {$inp_y($y1) - 0.2}] 12.0 [expr {$inp_y($y1) + 0.2}]
+    pin inn metal2 -12.0 [expr {$inn_y($y1) - 0.2}] -11.6 [expr {$inn_y($y1) + 0.2}]
+    pin out metal2 11.6 [expr {$y4 - 3.2}] 12.0 [expr {$y4 - 2.8}]
+    pin vtail metal2 -12.0 [expr {$vtail_y - 0.2}] -11.6 [expr {$vtail_y + 0.2}]
+    pin vcasn metal2 -12.0 [expr {$vcasn_y - 0.2}] -11.6 [expr {$vcasn_y + 0.2}]
+    pin vcasp metal2 -12.0 [expr {$vcasp_y - 0.2}] -11.6 [expr {$vcasp_y + 0.2}]
+    pin vdda metal1 -10.25 $vdda_y0 10.25 $vdda_y1
+    pin vss metal1 -10.25 -12.6 10.25 -12.0
+}
+
+proc draw_keastep_bias {} {
+    puts "keastep_bias: placing devices"
+
+    load keastep_bias
+
+    # Set the channel tracks between the NMOS and PMOS rows
+    set track_y0 17.6
+    set pitch 0.7
+    set index 0
+    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
+        set track($net) [expr {$track_y0 + $index * $pitch}]
+        incr index
+    }
+
+    # Set the rows and their ties
+    set nmos_bottom 2.0
+    set ptap_y 16.665
+    set ntap_y 24.165
+    set pmos_bottom 24.85
+    set switch_ntap_y 22.665
+
+    # List name, type, w, l, centre x, diffusion bottom, left net and right net
+    # Type n (NMOS) and s (the supply switch) have the gate contact below and run
+    # their strips up into the channel, and type p runs them down from above.
+    set devices [subst {
+        DB0   n  10    1    1.2   $nmos_bottom  vss    vss
+        XMR   n  10    1    3.6   $nmos_bottom  iref   vss
+        XMB   n  10    1    6.0   $nmos_bottom  nb     vss
+        XNP1  n  10    1    8.4   $nmos_bottom  nc     vss
+        XNP2  n  10    1    10.8  $nmos_bottom  nc     vss
+        DB1   n  10    1    13.2  $nmos_bottom  vss    vss
+        XSB   n  2     0.5  15.6  $nmos_bottom  nb     vbp
+        XSC   n  4     0.5  17.6  $nmos_bottom  nc     vcasp
+        XDT   n  1     0.5  19.6  $nmos_bottom  vss    vtail
+        XNT   n  14    0.5  21.6  $nmos_bottom  vtail  vss
+        XNC   n  2.9   3.5  25.0  $nmos_bottom  vcasn  vss
+        XSW   s  20    0.5  28.4  $nmos_bottom  vddb   vdda
+        DA0   p  2     0.5  1.0   $pmos_bottom  vdda   vdda
+        XPB   p  2     0.5  3.0   $pmos_bottom  vbp    vddb
+        XPT1  p  2     0.5  5.0   $pmos_bottom  vtail  vddb
+        XPT2  p  2     0.5  7.0   $pmos_bottom  vtail  vddb
+        XPN1  p  2     0.5  9.0   $pmos_bottom  vcasn  vddb
+        XPN2  p  2     0.5  11.0  $pmos_bottom  vcasn  vddb
+        XPN3  p  2     0.5  13.0  $pmos_bottom  vcasn  vddb
+        DA1   p  2     0.5  15.0  $pmos_bottom  vdda   vdda
+        XUB   p  1     0.5  17.0  $pmos_bottom  vbp    vdda
+        XUC   p  2     0.5  19.0  $pmos_bottom  vcasp  vdda
+        XPC   p  1.15  0.5  21.0  $pmos_bottom  vcasp  vdda
+    }]
+
+    foreach {name type w l x bottom left right} $devices {
+        set top [expr {$bottom + $w}]
+        set half [expr {$l / 2.0}]
+
+        # Place the generator so that its diffusion lands at x, bottom
+        switch $type {
+            n {
+                set x0 [expr {$x - $half - 0.29}]
+                set y0 [expr {$bottom - 0.44}]
+                box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
+                magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
+                set gate_y0 [expr {$bottom - 0.39}]
+                set gate_y1 [expr {$bottom - 0.16}]
+            }
+            s {
+                set x0 [expr {$x - $half - 0.47}]
+                set y0 [expr {$bottom - 0.5}]
+                box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
+                magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
+                set gate_y0 [expr {$bottom - 0.435}]
+                set gate_y1 [expr {$bottom - 0.205}]
+            }
+            p {
+                set x0 [expr {$x - $half - 0.47}]
+                set y0 [expr {$bottom - 0.31}]
+                box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
+                magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 guard 0 topc 1 botc 0
+                set gate_y0 [expr {$top + 0.205}]
+                set gate_y1 [expr {$top + 0.435}]
+            }
+        }
+        set gate($name) [list [expr {$x - $half + 0.02}] $gate_y0 [expr {$x + $half - 0.02}] $gate_y1]
+
+        # Run each source and drain strip to its track
+        foreach net [list $left $right] side {-1 1} {
+            set strip [expr {$x + $side * ($half + 0.145)}]
+            set strip_x($name,$side) $strip
+            if {$net eq "iref"} continue
+            set y $track($net)
+            if {$type eq "p"} {
+                rect metal1 [expr {$strip - 0.115}] [expr {$y - 0.16}] [expr {$strip + 0.115}] $bottom
+            } else {
+                rect metal1 [expr {$strip - 0.115}] $top [expr {$strip + 0.115}] [expr {$y + 0.16}]
+            }
+            rect metal1 [expr {$strip - 0.13}] [expr {$y - 0.16}] [expr {$strip + 0.13}] [expr {$y + 0.16}]
+            rect via1 [expr {$strip - 0.13}] [expr {$y - 0.13}] [expr {$strip + 0.13}] [expr {$y + 0.13}]
+
+            # Tie supply strips to the tap row they cross
+            if {$net eq "vss"} {
+                rect mcon [expr {$strip - 0.085}] [expr {$ptap_y - 0.085}] [expr {$strip + 0.085}] [expr {$ptap_y + 0.085}]
+            } elseif {$net eq "vdda"} {
+                set tap_y [expr {$type eq "s" ? $switch_ntap_y : $ntap_y}]
+                rect mcon [expr {$strip - 0.085}] [expr {$tap_y - 0.085}] [expr {$strip + 0.085}] [expr {$tap_y + 0.085}]
+            }
+        }
+
+        # Short dummies, and diodes from the left strip to the gate
+        if {[string match D* $name] || $name in {XMR XNT XNC XPB XPC}} {
+            set outer_left [expr {$strip_x($name,-1) - 0.115}]
+            if {[string match D* $name]} {
+                set outer_right [expr {$strip_x($name,1) + 0.115}]
+                set strips {-1 1}
+            } else {
+                set outer_right [lindex $gate($name) 2]
+                set strips {-1}
+            }
+            foreach side $strips {
+                set strip $strip_x($name,$side)
+                if {$type eq "p"} {
+                    rect metal1 [expr {$strip - 0.115}] $top [expr {$strip + 0.115}] $gate_y1
+                } else {
+                    rect metal1 [expr {$strip - 0.115}] $gate_y0 [expr {$strip + 0.115}] $bottom
+                }
+            }
+            rect metal1 $outer_left $gate_y0 $outer_right $gate_y1
+        }
+    }
+
+    puts "keastep_bias: drawing taps and wells"
+
+    # Draw the substrate tie row over the NMOS devices
+    rect psd 0.2 [expr {$ptap_y - 0.265}] 27.2 [expr {$ptap_y + 0.265}]
+    rect li 0.32 [expr {$ptap_y - 0.145}] 27.08 [expr {$ptap_y + 0.145}]
+    rect psc 0.4 [expr {$ptap_y - 0.085}] 27.0 [expr {$ptap_y + 0.085}]
+
+    # Draw the PMOS well and its tie row
+    rect nwell 0.0 [expr {$ntap_y - 0.445}] 22.0 27.6
+    rect nsd 0.3 [expr {$ntap_y - 0.265}] 21.7 [expr {$ntap_y + 0.265}]
+    rect li 0.42 [expr {$ntap_y - 0.145}] 21.58 [expr {$ntap_y + 0.145}]
+    rect nsc 0.5 [expr {$ntap_y - 0.085}] 21.5 [expr {$ntap_y + 0.085}]
+
+    # Give the supply switch its own well and tie
+    rect nwell 27.5 1.5 30.05 [expr {$switch_ntap_y + 0.445}]
+    rect nsd 27.7 [expr {$switch_ntap_y - 0.265}] 29.83 [expr {$switch_ntap_y + 0.265}]
+    rect li 27.82 [expr {$switch_ntap_y - 0.145}] 28.98 [expr {$switch_ntap_y + 0.145}]
+    rect nsc 27.9 [expr {$switch_ntap_y - 0.085}] 28.9 [expr {$switch_ntap_y + 0.085}]
+
+    # Run a tie along the switch so that its far end stays within the latch-up distance
+    rect nsd 29.3 2.0 29.83 [expr {$switch_ntap_y + 0.265}]
+    rect li 29.445 2.12 29.685 22.3
+    rect nsc 29.48 2.2 29.65 22.22
+
+    puts "keastep_bias: wiring gates"
+
+    # Join the reference mirror gates (iref carries gates only)
+    set x0 [expr {$strip_x(XMR,-1) - 0.115}]
+    set x1 [lindex $gate(XNP2) 2]
+    pin iref metal1 $x0 [lindex $gate(XMR) 1] $x1 [lindex $gate(XMR) 3]
+
+    # Join the PMOS mirror gates to the XPB diode
+    set x0 [expr {$strip_x(XPB,-1) - 0.115}]
+    set x1 [lindex $gate(XPN3) 2]
+    rect metal1 $x0 [lindex $gate(XPB) 1] $x1 [lindex $gate(XPB) 3]
+
+    # Join the enable gates of XSB and XSC and lift en to the PMOS row on metal3
+    set en_x 16.6
+    set en_low [expr {([lindex $gate(XSB) 1] + [lindex $gate(XSB) 3]) / 2.0}]
+    set en_high [expr {([lindex $gate(XUC) 1] + [lindex $gate(XUC) 3]) / 2.0}]
+    rect metal1 [lindex $gate(XSB) 0] [lindex $gate(XSB) 1] [lindex $gate(XSC) 2] [lindex $gate(XSC) 3]
+    foreach y [list $en_low $en_high] {
+        rect metal1 [expr {$en_x - 0.16}] [expr {$y - 0.16}] [expr {$en_x + 0.16}] [expr {$y + 0.16}]
+        rect via1 [expr {$en_x - 0.13}] [expr {$y - 0.13}] [expr {$en_x + 0.13}] [expr {$y + 0.13}]
+        rect metal2 [expr {$en_x - 0.19}] [expr {$y - 0.19}] [expr {$en_x + 0.19}] [expr {$y + 0.19}]
+        rect via2 [expr {$en_x - 0.14}] [expr {$y - 0.14}] [expr {$en_x + 0.14}] [expr {$y + 0.14}]
+    }
+    pin en metal3 [expr {$en_x - 0.2}] [expr {$en_low - 0.25}] [expr {$en_x + 0.2}] [expr {$en_high + 0.25}]
+
+    # Join XUB and XUC gates, stepping up from the shorter XUB
+    set ub_x [expr {([lindex $gate(XUB) 0] + [lindex $gate(XUB) 2]) / 2.0}]
+    rect metal1 [expr {$ub_x - 0.115}] [lindex $gate(XUB) 1] [expr {$ub_x + 0.115}] [lindex $gate(XUC) 3]
+    rect metal1 [expr {$en_x - 0.16}] [expr {$en_high - 0.16}] [expr {$ub_x + 0.115}] [lindex $gate(XUC) 3]
+    rect metal1 [expr {$en_x - 0.16}] [lindex $gate(XUC) 1] [lindex $gate(XUC) 2] [lindex $gate(XUC) 3]
+
+    # Drop both enb gates to one metal2 line under the NMOS row
+    set enb_y 0.75
+    foreach name {XDT XSW} {
+        set x [expr {([lindex $gate($name) 0] + [lindex $gate($name) 2]) / 2.0}]
+        rect metal1 [expr {$x - 0.13}] [expr {$enb_y - 0.16}] [expr {$x + 0.13}] [lindex $gate($name) 3]
+        rect via1 [expr {$x - 0.13}] [expr {$enb_y - 0.13}] [expr {$x + 0.13}] [expr {$enb_y + 0.13}]
+        lappend enb_ends $x
+    }
+    pin enb metal2 [expr {[lindex $enb_ends 0] - 0.2}] [expr {$enb_y - 0.15}] [expr {[lindex $enb_ends 1] + 0.2}] [expr {$enb_y + 0.15}]
+
+    puts "keastep_bias: drawing tracks"
+
+    # Draw the channel tracks, ports and inner nets alike
+    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
+        set y $track($net)
+        if {$net in {vss vtail vcasn vcasp vdda}} {
+            pin $net metal2 0.3 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
+        } else {
+            tag $net metal2 0.3 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
+        }
+    }
+}
+
+# Draw, check and save every cell
+# A Tcl error would leave Magic at its prompt, so stop with a failing status instead.
+if {[catch {
+    foreach cell {keastep_ota keastep_bias} {
+        puts "== drawing $cell"
+        draw_$cell
+        select top cell
+        drc style drc(full)
+        drc check
+        drc catchup
+        puts "== $cell: [drc list count total] Magic DRC errors"
+        gds write [file join $root build gds $cell.gds]
+    }
+    cellname delete (UNNAMED)
+    writeall force
+} problem]} {
+    puts "== layout failed: $problem"
+    exit 1
+}
+puts "== wrote [lsort [glob *.mag]]"
+quit -noprompt
