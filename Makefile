@@ -12,7 +12,7 @@ SAMPLES ?= 20
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl benches layout layout-png test run signoff diagnostics mismatch crossings clean FORCE
+.PHONY: all rtl benches layout extract layout-png test run signoff diagnostics mismatch crossings clean FORCE
 
 all: rtl benches layout
 
@@ -38,6 +38,11 @@ $(BUILD)/bench/keastep_probed.sp: circuit/keastep.sp keastep/probed.py
 layout:
 	@mkdir -p $(BUILD)/mag $(BUILD)/gds
 	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/keastep_core.tcl < /dev/null
+
+# Extract the core and print the coupling from inn to out, which adds to Cf
+extract: layout
+	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias
+	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_ota.spice inn out keastep_ota
 
 # Render the drawn cells into doc
 layout-png: layout
