@@ -12,7 +12,7 @@ Xdrive_reset closed reset_n reset_p dvdd 0 keastep_driver
 Xsample level sample_b sample_n sample_p vdda 0 keastep_tgate
 Xhold level hold_b hold_n hold_p vdda 0 keastep_tgate
 Xreset level reset_b reset_n reset_p vdda 0 keastep_tgate
-Xreset_dummy level level reset_p reset_n vdda 0 keastep_tgate wn=20 wp=60 nfn=2 nfp=6
+Xreset_dummy level level reset_p reset_n vdda 0 keastep_tgate_dummy
 
 * Sweep level, 1 mV across each gate
 Vlevel level 0 0.9
@@ -25,7 +25,7 @@ Vphase phase 0 dc {dvdd} pulse({dvdd} 0 5n 100p 100p 20n 40n)
 Rphase phase phase_in 1k
 Xdrive_pedestal phase_in pedestal_n pedestal_p dvdd 0 keastep_driver
 Xpedestal x out pedestal_n pedestal_p vdda 0 keastep_tgate
-Xpedestal_dummy x x pedestal_p pedestal_n vdda 0 keastep_tgate wn=20 wp=60 nfn=2 nfp=6
+Xpedestal_dummy x x pedestal_p pedestal_n vdda 0 keastep_tgate_dummy
 Cx x 0 2p
 Vout out 0 0.9
 

@@ -18,15 +18,15 @@ Xswitch_reset x out phi1e_n phi1e_p vdda vss keastep_tgate
 
 * Half-size dummy on x, closed in antiphase, takes back the charge that the reset gate leaves on x.
 * Without it the held output carries about -2 mV at tt and -11 mV at ff_hot.
-Xswitch_dummy x x phi1e_p phi1e_n vdda vss keastep_tgate wn=20 wp=60 nfn=2 nfp=6
+Xswitch_dummy x x phi1e_p phi1e_n vdda vss keastep_tgate_dummy
 
 * Sleep clamps to vcm, about 12 kOhm at ss_cold
 * x, p and out would otherwise float in sleep, and a wake from a rail kicks them
 * past the supply across the switch oxides. Off, the clamp on x sits at vcm at
 * both ends, so it leaks next to nothing onto the summing node.
-Xclamp_x x vcm bias_enb bias_en vdda vss keastep_tgate wn=4 wp=12 nfn=2 nfp=4
-Xclamp_p p vcm bias_enb bias_en vdda vss keastep_tgate wn=4 wp=12 nfn=2 nfp=4
-Xclamp_out out vcm bias_enb bias_en vdda vss keastep_tgate wn=4 wp=12 nfn=2 nfp=4
+Xclamp_x x vcm bias_enb bias_en vdda vss keastep_tgate_clamp
+Xclamp_p p vcm bias_enb bias_en vdda vss keastep_tgate_clamp
+Xclamp_out out vcm bias_enb bias_en vdda vss keastep_tgate_clamp
 
 * Cs and Cf, 1 pF each, top plates on x to keep the bottom-plate parasitic off the summing node
 XCs x p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -471,10 +471,91 @@ proc draw_keastep_bias {} {
     }
 }
 
+# Draw a transmission gate, NMOS below and PMOS above, from finger widths and counts
+# Strips alternate b, a, b, ... so that a takes the inner strips and the smaller junction.
+# Metal1 covers only the lower fifth of the a strips and the upper fifth of the b strips, because
+# a to b coupling on the reset gate adds to Cf (27 fF with full strips, 11 fF so). The li
+# carries the current along the rest of each strip, which a capacitance-only extraction omits.
+# The kit staggers the gate contacts of 0.15 um fingers between both ends, so both ends are joined.
+proc draw_tgate {cell wn nfn wp nfp} {
+    load $cell
+    box 0um 0um 0um 0um
+    set l 0.15
+    set pitch 0.48
+
+    # Set the row centres and the columns of the gate lines and the risers
+    set yn 0.0
+    set yp [expr {[ring nfet $wn] + [ring pfet $wp] + 1.5}]
+    set right [expr {$nfp / 2.0 * $pitch + 1.0}]
+    set a_x $right
+    set b_x [expr {$right + 2.4}]
+
+    # Place the devices with their rings tied on the outer side
+    device nfet mn 0 $yn $wn $l $nfn viagb 100 viasrc +20 viadrn -20
+    device pfet mp 0 $yp $wp $l $nfp viagt 100 viasrc +20 viadrn -20
+
+    foreach kind {nfet pfet} y [list $yn $yp] nf [list $nfn $nfp] w [list $wn $wp] {
+        set first [expr {-$nf / 2.0 * $pitch}]
+        set last [expr {$nf / 2.0 * $pitch}]
+
+        # Join the strips on metal2, a below the centre and b above
+        set offset [expr {max($w / 4.0, $w / 2.0 - 0.8)}]
+        set a_y($kind) [expr {$y - $offset}]
+        set b_y($kind) [expr {$y + $offset}]
+        bus [expr {$first + $pitch - 0.16}] [expr {$a_x + 0.2}] $a_y($kind)
+        bus [expr {$first - 0.16}] [expr {$b_x + 0.2}] $b_y($kind)
+        for {set k 0} {$k <= $nf} {incr k} {
+            via 1 [expr {$first + $k * $pitch}] [expr {$k % 2 ? $a_y($kind) : $b_y($kind)}]
+        }
+
+        # Join the gate contacts at both ends and tie the ends on metal2 left of the strips
+        set edge [expr {$w / 2.0 + ($kind eq "nfet" ? 0.16 : 0.205)}]
+        set gate_x($kind) [expr {$first - 0.6}]
+        set gate_top($kind) [expr {$y + $edge + 0.16}]
+        set gate_bottom($kind) [expr {$y - $edge - 0.16}]
+        foreach gate_y [list $gate_top($kind) $gate_bottom($kind)] {
+            rect metal1 [expr {$gate_x($kind) - 0.16}] [expr {$gate_y - 0.16}] $last [expr {$gate_y + 0.16}]
+            via 1 $gate_x($kind) $gate_y
+        }
+    }
+
+    # Tie the rings
+    set half [expr {$b_x + 0.4}]
+    tie nfet $yn $wn bottom [expr {-$half}] $half
+    tie pfet $yp $wp top [expr {-$half}] $half
+    set vss_y [expr {$yn - [ring nfet $wn]}]
+    set vdda_y [expr {$yp + [ring pfet $wp]}]
+
+    # Make the ports in the schematic's order, a and b on metal3 risers
+    riser $a_x $a_y(nfet) $a_y(pfet)
+    riser $b_x $b_y(nfet) $b_y(pfet)
+    pin a metal3 [expr {$a_x - 0.2}] [expr {$a_y(nfet) - 0.2}] [expr {$a_x + 0.2}] [expr {$a_y(pfet) + 0.2}]
+    pin b metal3 [expr {$b_x - 0.2}] [expr {$b_y(nfet) - 0.2}] [expr {$b_x + 0.2}] [expr {$b_y(pfet) + 0.2}]
+    pin on metal2 [expr {$gate_x(nfet) - 0.2}] [expr {$gate_bottom(nfet) - 0.16}] [expr {$gate_x(nfet) + 0.2}] [expr {$gate_top(nfet) + 0.16}]
+    pin onb metal2 [expr {$gate_x(pfet) - 0.2}] [expr {$gate_bottom(pfet) - 0.16}] [expr {$gate_x(pfet) + 0.2}] [expr {$gate_top(pfet) + 0.16}]
+    pin vdda metal1 [expr {-$half}] [expr {$vdda_y - 0.2}] $half [expr {$vdda_y + 0.03}]
+    pin vss metal1 [expr {-$half}] [expr {$vss_y - 0.03}] $half [expr {$vss_y + 0.2}]
+}
+
+# Phase and reset gates, 40/120 um
+proc draw_keastep_tgate {} {
+    draw_tgate keastep_tgate 10 4 10 12
+}
+
+# Half-size reset dummy, 20/60 um
+proc draw_keastep_tgate_dummy {} {
+    draw_tgate keastep_tgate_dummy 10 2 10 6
+}
+
+# Sleep clamps, 4/12 um
+proc draw_keastep_tgate_clamp {} {
+    draw_tgate keastep_tgate_clamp 2 2 3 4
+}
+
 # Draw, check and save every cell
 # A Tcl error would leave Magic at its prompt, so stop with a failing status instead.
 if {[catch {
-    foreach cell {keastep_ota keastep_bias} {
+    foreach cell {keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp} {
         puts "== drawing $cell"
         draw_$cell
         select top cell
