@@ -39,10 +39,11 @@ layout:
 	@mkdir -p $(BUILD)/mag $(BUILD)/gds
 	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/keastep_core.tcl < /dev/null
 
-# Extract the core and print the coupling from inn to out, which adds to Cf
+# Extract the drawn cells and print the couplings from x to out, which add to Cf
 extract: layout
-	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias
+	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_ota.spice inn out keastep_ota
+	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_tgate.spice a b keastep_tgate
 
 # Render the drawn cells into doc
 layout-png: layout

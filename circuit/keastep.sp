@@ -11,7 +11,7 @@ Xdrive_phi1 phi1 phi1_n phi1_p dvdd vss keastep_driver
 Xdrive_phi1e phi1e phi1e_n phi1e_p dvdd vss keastep_driver
 Xdrive_phi2 phi2 phi2_n phi2_p dvdd vss keastep_driver
 
-* Sampling, hold and reset switches at the gate's default size, 1.2 kOhm at 0.9 V at ss_cold
+* Sampling, hold and reset switches, 1.2 kOhm at 0.9 V at ss_cold
 Xswitch_phi1 p vin phi1_n phi1_p vdda vss keastep_tgate
 Xswitch_phi2 p vcm phi2_n phi2_p vdda vss keastep_tgate
 Xswitch_reset x out phi1e_n phi1e_p vdda vss keastep_tgate
@@ -29,8 +29,11 @@ Xclamp_p p vcm bias_enb bias_en vdda vss keastep_tgate_clamp
 Xclamp_out out vcm bias_enb bias_en vdda vss keastep_tgate_clamp
 
 * Cs and Cf, 1 pF each, top plates on x to keep the bottom-plate parasitic off the summing node
+* Cf is drawn 11.4 fF short, because the drawn reset gate couples x to out by
+* that much and any capacitance from x to out adds to Cf. Recheck it with
+* make extract whenever the reset gate's layout changes.
 XCs x p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCf x out sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCf x out sky130_fd_pr__cap_mim_m3_1 w=22.08 l=22.08
 
 * vcm decoupling, 3 pF so that it stays above 2 pF at the low capacitance corner
 XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
