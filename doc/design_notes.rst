@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was built, with its cause and
-the fix. Figures are from the schematic at the corner named.
+Each note is a failure met while the design was built, with its cause and the
+fix. Figures are from the schematic at the corner named, unless the note says
+that they come from the extracted layout.
 
 OTA and bias
 ------------
@@ -79,6 +80,60 @@ Oxide voltage at wake
    bias enable. Off, the clamp on x sits at vcm at both ends and leaks next to
    nothing. The wake bench still starts out and x at a rail, and no switch
    device now sees more than dvdd (1.89 V at ff_hot, 1.71 V at ss_hot).
+
+Layout
+------
+
+Generator placement
+   ``magic::gencell`` places a device at the box's lower left corner, and a
+   ``box`` command with two coordinates does not move the box. The first bias
+   layout had its devices piled at the origin and 245 DRC errors. Each device
+   is now placed after ``box values`` on a single point.
+
+Stale cells on disk
+   Magic's ``load`` reads an old ``.mag`` of the same name, so a rerun drew on
+   top of the previous layout. The script deletes every ``.mag`` in
+   ``build/mag`` before it draws, and drops Magic's empty start-up cell, which
+   ``writeall force`` otherwise tries to save.
+
+Bias switch latch-up distance
+   The far end of the 20 um supply switch was more than 15 um from its only
+   n-tap (rule LU.3). A second tap now runs beside the switch inside its well.
+   A 0.125 um metal1 notch beside the en via stack (rule met1.2) was filled.
+
+Finger pitch of short devices
+   At L = 0.15 um the kit's finger pitch is 0.48 um, not L + 0.29 um as at
+   0.5 um and above, and the gate contacts alternate between the ends of the
+   fingers. The transmission gate procedure has its own pitch and joins the
+   gate contacts at both ends.
+
+Coupling from x to out in the reset gate
+   Extracted, the reset gate's full metal1 strips coupled x to out by 26.8 fF,
+   which adds to Cf and put the held output 7.0 mV off at tt. Metal1 now
+   covers only the end of each strip, with x on one end and out on the other,
+   and the two risers are 2 um apart, which leaves 11.4 fF in the local
+   interconnect. That still gave 3.22 mV at tt against the 3 mV of
+   hold_accuracy_tt, because the error grows with the distance from vcm. Cf is
+   now drawn 11.4 fF short (w = l = 22.08 um), which brings the function bench
+   back to 0.36 mV at tt on the extracted gates. The trim must follow the
+   reset gate's layout, and ``make extract`` prints the coupling.
+
+Local interconnect in the reset gate
+   With metal1 cut back, current runs along about 8 um of local interconnect
+   in each strip. The extraction is capacitance only, so that resistance
+   (estimated at 30 to 50 Ohm on the reset gate, not simulated) is missing
+   from every figure. The extracted reset gate reads 1180 Ohm at ss_cold
+   against 1159 Ohm on the schematic. The cause of that difference has not
+   been found.
+
+Junctions of single-finger units
+   The input pair and the mirror are drawn as single-finger units, so both
+   source and drain of each unit sit at a diffusion edge. The extracted OTA
+   carries more junction area on d1, d2, tail, s5 and s6 than the schematic
+   (18.6 um² a side for M1 against 9.28 and 13.92 um²). At tt, with the OTA
+   and bias extracted and the switches still schematic, the gain at 0.9 V
+   stayed at 69.2 dB and the hold and reset phase margins went from 77.6 and
+   76.6 degrees (schematic with wire-load estimates) to 77.0 and 75.6 degrees.
 
 Sequencer and co-simulation
 ---------------------------
