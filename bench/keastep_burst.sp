@@ -4,8 +4,11 @@
 .include $ROOT/bench/keastep_seq_cosim.sp
 
 * Supplies
+* Feed keastep's dvdd pin from its own source, so that the supply bench can
+* tell it from the sequencer's standard cells, which keep dvdd.
 Vvdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
+Vdvdd_dut dvdd_dut 0 {dvdd}
 
 * Input, common mode and reference through their source impedances
 Rvin vsource vin 1k
@@ -21,5 +24,5 @@ Vrst rst_n 0 pwl(0 0 5n 0 5.1n {dvdd})
 
 * Sequencer, circuit and load
 Xseq clk rst_n en bias_en phi1 phi1e phi2 ready dvdd 0 keastep_seq_cosim
-Xdut vin vcm iref bias_en phi1 phi1e phi2 out vdda dvdd 0 keastep
+Xdut vin vcm iref bias_en phi1 phi1e phi2 out vdda dvdd_dut 0 keastep
 Cload out 0 1p

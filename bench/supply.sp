@@ -6,11 +6,14 @@ Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 552.6n {dvdd} 552.7n 0)
 Vvin vsource 0 pwl(0 0.65 192.7n 0.65 193.7n 1.15 292.7n 1.15 293.7n 0.9)
 
 .control
-save v(bias_en) v(phi2) i(vvdda)
+save v(bias_en) v(phi2) i(vvdda) i(vdvdd_dut)
 tran 0.1n 7100n
+
+* Take the current into each of keastep's supply pins
 let ivdda = -i(vvdda)
+let idvdd = -i(vdvdd_dut)
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat ivdda v(bias_en) v(phi2)
+wrdata supply.dat ivdda idvdd v(bias_en) v(phi2)
 .endc
 .end

@@ -4,43 +4,60 @@ import os
 
 from keastep.waveform import MeasurementError, average, load, logic_level, pulses, run_figures
 
+PINS = ("vdda", "dvdd")
 SLEEP_DELAYS = (5e-6, 5.4e-6)
 SLEEP_WINDOW = 1e-6
 SLEEP_AGREEMENT = 0.10
 
 
-def active_current(waveform, level):
-    """Average analog supply current over the whole samples of the burst."""
+def pin_currents(waveform, start, stop):
+    """Average current into each supply pin over [start, stop].
+
+    Each pin counts by its magnitude, so that a pin whose current flows out
+    cannot hide the other pin's draw.
+    """
+    return {pin: abs(average(waveform, "i" + pin, start, stop)) for pin in PINS}
+
+
+def active_currents(waveform, level):
+    """Supply currents over the whole samples of the burst."""
     holds = pulses(waveform, "phi2", level)
     if len(holds) < 3:
         raise MeasurementError(f"{len(holds)} samples in the burst, at least three are needed")
-    return average(waveform, "ivdda", holds[1][0], holds[-1][0])
+    return pin_currents(waveform, holds[1][0], holds[-1][0])
 
 
 def sleep_currents(waveform, level):
-    """Average analog supply current over two sleep windows that start apart."""
+    """Supply currents over two sleep windows that start apart, early one first."""
     falls = waveform.crossings("bias_en", level, -1)
     if not falls:
         raise MeasurementError("bias_en never falls")
-    currents = [average(waveform, "ivdda", falls[-1] + delay, falls[-1] + delay + SLEEP_WINDOW) for delay in SLEEP_DELAYS]
-    low, high = sorted(abs(current) for current in currents)
+    windows = [pin_currents(waveform, falls[-1] + delay, falls[-1] + delay + SLEEP_WINDOW) for delay in SLEEP_DELAYS]
+
+    # Compare the totals, which the power-down figure is taken from
+    early, late = (sum(window.values()) for window in windows)
+    low, high = sorted((early, late))
     if high > low * (1 + SLEEP_AGREEMENT):
         raise MeasurementError(
-            f"sleep current {currents[0] * 1e9:.2f} nA and {currents[1] * 1e9:.2f} nA from the two window starts differ by over 10%"
+            f"sleep current {early * 1e9:.2f} nA and {late * 1e9:.2f} nA from the two window starts differ by over 10%"
         )
-    return currents
+    return windows
 
 
 def measure(folder):
-    waveform = load(os.path.join(folder, "supply.dat"), ("ivdda", "bias_en", "phi2"))
+    waveform = load(os.path.join(folder, "supply.dat"), ["i" + pin for pin in PINS] + ["bias_en", "phi2"])
     level = logic_level()
+    active = active_currents(waveform, level)
     early, late = sleep_currents(waveform, level)
-    return {
-        "active_ua": abs(active_current(waveform, level)) * 1e6,
-        "powerdown_na": max(abs(early), abs(late)) * 1e9,
-        "powerdown_early_na": abs(early) * 1e9,
-        "powerdown_late_na": abs(late) * 1e9,
-    }
+    worst = max((early, late), key=lambda window: sum(window.values()))
+
+    figures = {"active_ua": sum(active.values()) * 1e6}
+    figures.update({f"active_{pin}_ua": active[pin] * 1e6 for pin in PINS})
+    figures["powerdown_na"] = sum(worst.values()) * 1e9
+    figures.update({f"powerdown_{pin}_na": worst[pin] * 1e9 for pin in PINS})
+    figures["powerdown_early_na"] = sum(early.values()) * 1e9
+    figures["powerdown_late_na"] = sum(late.values()) * 1e9
+    return figures
 
 
 if __name__ == "__main__":
