@@ -52,6 +52,39 @@ Gain at the ends of the swing
    (section Budgets) with 60 dB is not reached. At 1.30 V the gain falls to
    43 dB at ss_hot because M6 runs out of VDS.
 
+Switch drivers
+--------------
+
+Sleep leakage on dvdd
+   With dvdd counted, the drivers drew 2698 nA in sleep at ff_hot (5.4 nA at
+   tt), against 0.5 nA from vdda. In sleep every driver input is low, and the
+   four devices that close a switch (MN0, MPM, MPON and MNOB) were 0.15 um
+   devices with dvdd across them. These four now hang from a 0.5 um header
+   and footer that a slow sleep detector turns off about 1 us after the input
+   falls, and small 0.5 um devices hold the gated rails in sleep. The sleep
+   current is 4.12 nA at ff_hot (3.59 nA of it from dvdd).
+
+Long output devices
+   Making the closing devices 0.5 um long removed the leakage, but their
+   channel charge kicked the gate line 180 mV above dvdd as the switch opened,
+   and the reset pedestal moved from -0.04 to -1.71 mV at tt. The closing
+   devices stay short behind the header and footer.
+
+Stacked short devices
+   Stacked 0.15 um PMOS pairs still leak about 1.2 nA/um at ff_hot. Stacked
+   0.18 um pairs leak little, but their inner nodes settle over microseconds,
+   so the two sleep windows drifted 7 % apart at tt and the pedestal moved by
+   0.77 mV. A floating gated ground, pushed to -0.11 V as the footer turned
+   off, drifted the same way. No node of the driver floats in sleep now.
+
+Sleep detector sizing
+   A 20 um weak NMOS in the detector made the operating point fail at
+   ss_cold, and 10 um works. A weak pull-up gated by the driver input loaded
+   the input and moved the ff_hot pedestal by 0.16 mV, so its gate is tied to
+   vss at a cost of about 1 uA while the input is high. With 2 um detector
+   devices the first close after a sleep came 4.8 ns late at ss_cold, and at
+   6 um it comes 2.1 ns late, which adds about 2 ns to the wake.
+
 Switches
 --------
 
