@@ -552,10 +552,134 @@ proc draw_keastep_tgate_clamp {} {
     draw_tgate keastep_tgate_clamp 2 2 3 4
 }
 
+# Switch driver, one row of single-finger units under a channel of metal2 tracks
+# NMOS units sit left and PMOS units right, each with its gate contact below, and
+# every gate rises on metal3 over its own unit to the channel. The two output
+# stages meet at the well edge in the same order on both sides, so on and onb
+# are equally short, with the dvdd track between them.
+proc draw_keastep_driver {} {
+    load keastep_driver
+    box 0um 0um 0um 0um
+
+    # Set the tap row and the channel tracks above the units
+    set tap_y 8.9
+    set track_y0 10.0
+    set pitch 0.7
+    set index 0
+    foreach net {vss middle delayed top on dvdd onb bottom inb in sleep awake} {
+        set track($net) [expr {$track_y0 + $index * $pitch}]
+        incr index
+    }
+
+    # List name, units, type, finger w, l, gate net, left net and right net
+    set devices {
+        XMNA   1  n  0.42  10    sleep    awake   vss
+        XMNS   2  n  3     0.5   in       sleep   vss
+        XMNF   10 n  8     0.5   awake    bottom  vss
+        XMNT   1  n  0.5   0.5   sleep    top     vss
+        XMN0   1  n  1     0.15  in       inb     bottom
+        XMND   1  n  1     0.15  dvdd     inb     delayed
+        XMNM   1  n  1.5   0.15  inb      middle  vss
+        XMNON  2  n  2     0.15  delayed  on      vss
+        XMNOB  2  n  2.5   0.15  middle   onb     bottom
+        XMPON  2  p  6     0.15  delayed  on      top
+        XMPOB  2  p  6     0.15  middle   onb     dvdd
+        XMPM   1  p  3.5   0.15  inb      middle  top
+        XMPD   1  p  2.5   0.15  vss      inb     delayed
+        XMP0   1  p  2.5   0.15  in       inb     dvdd
+        XMPB   1  p  0.5   0.5   awake    bottom  dvdd
+        XMPH   20 p  7.5   0.5   sleep    top     dvdd
+        XMPA   2  p  3     0.5   sleep    awake   dvdd
+        XMPS   1  p  0.42  10    vss      sleep   dvdd
+    }
+
+    set x 1.0
+    set gap 0.9
+    set first_n ""
+    set first_p ""
+    foreach {name units type w l gate_net left right} $devices {
+        set half [expr {$l / 2.0}]
+        for {set unit 0} {$unit < $units} {incr unit} {
+
+            # Leave room between the NMOS and PMOS halves for the well edge
+            if {$type eq "p" && $first_p eq ""} {
+                set x [expr {$x + 2.5}]
+            }
+            set x [expr {$x + $half + 0.29}]
+            if {$type eq "n" && $first_n eq ""} { set first_n [expr {$x - $half - 0.29}] }
+            if {$type eq "p" && $first_p eq ""} { set first_p [expr {$x - $half - 0.29}] }
+
+            # Place the unit with its diffusion bottom on y = 0
+            if {$type eq "n"} {
+                box values [format %.3fum [expr {$x - $half - 0.29}]] [format %.3fum -0.44] \
+                    [format %.3fum [expr {$x - $half - 0.29}]] [format %.3fum -0.44]
+                magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_$unit w $w l $l nf 1 guard 0 topc 0 botc 1
+                set bar_y -0.16
+                set via_y -0.75
+                set last_n [expr {$x + $half + 0.29}]
+            } else {
+                box values [format %.3fum [expr {$x - $half - 0.47}]] [format %.3fum -0.5] \
+                    [format %.3fum [expr {$x - $half - 0.47}]] [format %.3fum -0.5]
+                magic::gencell sky130::sky130_fd_pr__pfet_01v8 ${name}_$unit w $w l $l nf 1 guard 0 topc 0 botc 1
+                set bar_y -0.205
+                set via_y -0.8
+                set last_p [expr {$x + $half + 0.29}]
+            }
+
+            # Raise the gate to its track
+            rect metal1 [expr {$x - 0.145}] $via_y [expr {$x + 0.145}] $bar_y
+            via 1 $x $via_y
+            riser $x $via_y $track($gate_net)
+            lappend reach($gate_net) $x
+
+            # Run each strip up to its track and tie supply strips to the tap row
+            foreach net [list $left $right] side {-1 1} {
+                set strip [expr {$x + $side * ($half + 0.145)}]
+                set y $track($net)
+                lappend reach($net) $strip
+                rect metal1 [expr {$strip - 0.115}] $w [expr {$strip + 0.115}] [expr {$y + 0.16}]
+                rect metal1 [expr {$strip - 0.13}] [expr {$y - 0.16}] [expr {$strip + 0.13}] [expr {$y + 0.16}]
+                rect via1 [expr {$strip - 0.13}] [expr {$y - 0.13}] [expr {$strip + 0.13}] [expr {$y + 0.13}]
+                if {($net eq "vss" && $type eq "n") || ($net eq "dvdd" && $type eq "p")} {
+                    rect mcon [expr {$strip - 0.085}] [expr {$tap_y - 0.085}] [expr {$strip + 0.085}] [expr {$tap_y + 0.085}]
+                }
+            }
+            set x [expr {$x + $half + 0.29 + $gap}]
+        }
+    }
+
+    # Draw the substrate tie over the NMOS units
+    set x0 [expr {$first_n - 0.3}]
+    set x1 [expr {$last_n + 0.3}]
+    rect psd $x0 [expr {$tap_y - 0.265}] $x1 [expr {$tap_y + 0.265}]
+    rect li [expr {$x0 + 0.12}] [expr {$tap_y - 0.145}] [expr {$x1 - 0.12}] [expr {$tap_y + 0.145}]
+    rect psc [expr {$x0 + 0.2}] [expr {$tap_y - 0.085}] [expr {$x1 - 0.2}] [expr {$tap_y + 0.085}]
+
+    # Draw the PMOS well, on dvdd, and its tie
+    set x0 [expr {$first_p - 0.3}]
+    set x1 [expr {$last_p + 0.3}]
+    rect nwell [expr {$x0 - 0.8}] -1.5 [expr {$x1 + 0.8}] [expr {$tap_y + 0.445}]
+    rect nsd $x0 [expr {$tap_y - 0.265}] $x1 [expr {$tap_y + 0.265}]
+    rect li [expr {$x0 + 0.12}] [expr {$tap_y - 0.145}] [expr {$x1 - 0.12}] [expr {$tap_y + 0.145}]
+    rect nsc [expr {$x0 + 0.2}] [expr {$tap_y - 0.085}] [expr {$x1 - 0.2}] [expr {$tap_y + 0.085}]
+
+    # Draw each track only as far as its own strips and gates, ports first in the schematic's order
+    foreach net {in on onb dvdd vss bottom delayed middle inb top sleep awake} {
+        set y $track($net)
+        set left [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.4}]
+        set right [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.4}]
+        if {$net in {in on onb dvdd vss}} {
+            pin $net metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        } else {
+            tag $net metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        }
+    }
+}
+
 # Draw, check and save every cell
 # A Tcl error would leave Magic at its prompt, so stop with a failing status instead.
 if {[catch {
-    foreach cell {keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp} {
+    foreach cell {keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver} {
         puts "== drawing $cell"
         draw_$cell
         select top cell
