@@ -9,6 +9,9 @@ CORNERS := tt ss_cold ss_hot ff_hot
 CROSSINGS := sf_cold fs_cold sf_hot fs_hot ff_hot_low ff_cold ss_cold_high ss_cold_caplow ff_hot_caphigh
 CROSSING_BENCHES := ota_ac switch loop settle
 SAMPLES ?= 20
+JOBS ?= 4
+comma := ,
+space := $(subst ,, )
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -41,7 +44,7 @@ layout:
 
 # Extract the drawn cells and print the couplings from x to out, which add to Cf
 extract: layout
-	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp
+	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_ota.spice inn out keastep_ota
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_tgate.spice a b keastep_tgate
 
@@ -69,23 +72,11 @@ diagnostics: all
 
 # Run the whole circuit with fixed-seed mismatch, outside CI
 mismatch: all
-	status=0; \
-	for bench in function wake; do \
-	  for corner in tt ss_cold; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SAMPLES) || status=1; \
-	  done; \
-	done; \
-	exit $$status
+	signoff sim $(CONFIG) function wake --corner tt,ss_cold --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/signoff/mismatch
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: all
-	status=0; \
-	for bench in $(CROSSING_BENCHES); do \
-	  for corner in $(CROSSINGS); do \
-	    signoff sim bench/crossings/keastep.toml $$bench --corner $$corner || status=1; \
-	  done; \
-	done; \
-	exit $$status
+	signoff sim bench/crossings/keastep.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) -j $(JOBS) --out $(BUILD)/signoff/crossings
 
 clean:
 	rm -rf $(BUILD)
