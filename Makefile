@@ -71,8 +71,10 @@ diagnostics: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ota_op --corner $$corner --schematic || exit 1; done
 
 # Run the whole circuit with fixed-seed mismatch, outside CI
+# Samples take no value from a row's "at", so the wake runs name vin itself.
 mismatch: all
-	signoff sim $(CONFIG) function wake --corner tt,ss_cold --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/signoff/mismatch
+	signoff sim $(CONFIG) function --corner tt,ss_cold --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/signoff/mismatch_function
+	signoff sim $(CONFIG) wake --corner tt,ss_cold --samples $(SAMPLES) --at vin=0.65,1.15 -j $(JOBS) --out $(BUILD)/signoff/mismatch_wake
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: all

@@ -62,7 +62,12 @@ Sleep leakage on dvdd
    devices with dvdd across them. These four now hang from a 0.5 um header
    and footer that a slow sleep detector turns off about 1 us after the input
    falls, and small 0.5 um devices hold the gated rails in sleep. The sleep
-   current is 4.12 nA at ff_hot (3.59 nA of it from dvdd).
+   current is 4.12 nA at ff_hot (3.59 nA of it from dvdd), and 5.70 nA with
+   the drivers drawn. The detector's weak pull-up draws about 1 uA a driver
+   while the input is high, so the active current at tt is 297.1 uA with both
+   pins counted. That is over the 280 uA budget line of the Keastep
+   architecture (section Budgets), which left dvdd out, and under the
+   specification's 400 uA.
 
 Long output devices
    Making the closing devices 0.5 um long removed the leakage, but their
@@ -217,8 +222,67 @@ Noise estimate
    228 uV at tt, with an output density near 21 nV/rtHz up to the loop
    bandwidth. The contributions by device have not been broken out yet.
 
+Mismatch samples of the wake bench
+   Mismatch samples take no value from a row's ``at`` list, so every sample
+   of the wake bench stopped on the undefined ``vin`` of its ``.ic`` line. The
+   ``mismatch`` target names ``--at vin=0.65,1.15`` for the wake bench.
+
 Wake time
    With BIAS_CYCLES at its placeholder of 10, the wake took 152 to 157 ns and
    missed the 150 ns stretch row. The bias restarts in at most 37 ns, so
    BIAS_CYCLES is now 8, which leaves 23 ns beyond the restart and the 20 ns
    of reset settling. The wake takes 132 to 137 ns.
+
+Runs outside CI
+---------------
+
+These runs were made once on the committed design, with the OTA, bias,
+transmission gates and drivers simulated from their extracted layout. They
+gate nothing.
+
+Mismatch
+   ``make mismatch`` ran 20 fixed-seed samples of the function bench and of
+   the wake bench (at vin = 0.65 and 1.15 V) at tt and ss_cold. No sample
+   failed a row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+      * - Worst held error of a sample, least, median and largest (mV)
+        - 0.32, 0.88, 2.24
+        - 0.17, 0.67, 2.04
+      * - Mean held error of a sample, mean and sigma (mV)
+        - -0.04, 1.01
+        - -0.10, 1.01
+      * - Wake at vin = 0.65 V, least to largest (ns)
+        - 134.5 to 135.7
+        - 138.0 to 139.0
+      * - Wake at vin = 1.15 V, least to largest (ns)
+        - 135.1 to 136.5
+        - 139.6 to 140.6
+      * - Bias restart, largest (ns)
+        - 38.1
+        - 38.9
+
+   The held error spreads like the OTA offset (offset_sigma 1.51 mV over 40
+   samples), and its largest value stays under the 3 mV of hold_accuracy_tt.
+   The wake moves by less than 1.5 ns, because BIAS_CYCLES, not the bias,
+   sets it.
+
+Crossings
+   ``make crossings`` ran ota_ac, switch, loop and settle at the corners of
+   ``bench/crossings/keastep.toml``: sf and fs at 0 and 100 C (1.71 V, high
+   passives), ff at 100 C and 1.71 V, ff at 0 C and 1.89 V, ss at 0 C and
+   1.89 V, ss at 0 C with low passives, and ff at 100 C with high passives.
+   Every block works and every row that these benches print is met there.
+   The tightest cases are the gain at 0.65 V at sf_hot (61.5 dB, against
+   62.7 dB at ff_hot), the reset-loop phase margin at ss with low passives
+   (67.0 degrees, against 71.8 degrees at ss_cold) and the settling at sf_cold
+   (35.1 ns). The switches stay at or under their ss_cold resistance (1180 and
+   1422 Ohm) at every crossing, and the pedestal stays within -0.48 to
+   +0.22 mV. No case needed mending, so no row
+   was added.
+

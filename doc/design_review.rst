@@ -4,9 +4,13 @@ Design review
 The plan of Keastep was broken by reviewers who had only the specification and
 the plan, working concrete cases by hand. This table keeps each fault that they
 showed, how the design answers it, and the test or run that covers it. A
-second reading of the plan added the cases S1 to S3. Figures are from the
+second reading of the plan added the cases S1 to S3, and a reading of the first
+cut added R12 to R17. Figures in R1 to R11 and S1 to S3 are from the first cut's
 schematic, run with ``signoff sim signoff/keastep.toml BENCH --corner CORNER``
-one bench and one corner at a time, unless the row says otherwise.
+one bench and one corner at a time, unless the row says otherwise. Figures in
+R12 to R17 come from ``signoff sim signoff/keastep.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_hot``, one bench at a time, with the OTA, bias,
+transmission gates and drivers simulated from their extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +156,74 @@ one bench and one corner at a time, unless the row says otherwise.
      - ``settle`` holds phi2 closed for 250 ns and takes the final value at
        its end. ``keastep.settle`` refuses a hold shorter than 200 ns.
      - Measurement test ``test_settle_refuses_short_hold``.
+   * - R12
+     - major
+     - The supply bench read vdda alone. With keastep's dvdd pin fed apart
+       from the sequencer's buffers, the IP drew 2698 nA from dvdd in sleep at
+       ff_hot, 27 times the power-down limit.
+     - The supply bench feeds keastep's dvdd from its own source, and both
+       supply figures are the sum of the two pins, with each part printed.
+       The four driver devices that close a switch hang from a 0.5 um header
+       and footer that a slow sleep detector turns off in sleep, and no driver
+       node floats in sleep.
+     - ``supply`` at every corner: powerdown_current 5.70 nA at ff_hot
+       (0.69 nA vdda, 5.01 nA dvdd), 0.89 nA at tt. active_current 297.1 uA at
+       tt (274.4 uA vdda, 22.7 uA dvdd), 321.4 uA at ff_hot. Measurement tests
+       in ``tests/test_supply.py`` check each pin's part and its order.
+   * - R13
+     - minor
+     - gain_db was read at out = 0.9 V only, which hid the lower gain at the
+       ends of the held range.
+     - gain_db is the lowest of the gains at 0.65, 0.9 and 1.15 V, and all
+       three are printed.
+     - ``ota_ac`` at every corner: gain_db 62.7 dB at ff_hot (0.65 V), 63.6 dB
+       at ss_hot (1.15 V), 67.6 and 67.7 dB at tt and ss_cold. At the crossings the
+       lowest is 61.5 dB (sf_hot, 0.65 V).
+   * - R14
+     - major
+     - ``ota_ac`` and ``offset`` read device operating points by schematic
+       instance names, which void on an extracted netlist.
+     - The rows' benches check VDS of M0 to M8 from the labelled nets tail,
+       d1, d2, d5, s5 and s6 against a 50 mV floor. Vdsat margins, gm and the
+       diode-node headroom moved to ``ota_op``, which ``make diagnostics``
+       runs with ``--schematic``.
+     - ``ota_ac`` and ``offset`` on the extracted OTA and bias at every
+       corner (least VDS 155 mV at ss_cold). ``make diagnostics``: least
+       VDS - Vdsat 66.7 mV (M8, ff_hot), diode-node headroom 160 mV at
+       ss_cold.
+   * - R15
+     - major
+     - The capture edge was the edge that opens phi2, and ``bias_en`` fell
+       on it after the last sample, so the sleep clamps pulled out by up to
+       78 mV while it was captured.
+     - ``ready`` is high from 80 to 90 ns of each sample and out is captured
+       on the edge that ends it. ``bias_en`` falls one clock after the last
+       phi2 falls. The function and wake measurements read out at that edge.
+     - ``function`` drops ``en`` in the hold of the eighth sample and scores
+       that sample, and refuses a run where ready flags another count or
+       ``bias_en`` is low at a capture edge: 0.33 mV at tt, 0.07 mV at
+       ss_cold, 0.08 mV at ss_hot and 0.86 mV at ff_hot. Measurement tests move out just
+       after the capture edge. The sequencer's own bench is not built yet.
+   * - R16
+     - major, once drawn
+     - Any capacitance from inn to out in the drawn OTA adds to Cf and moves
+       the held output's gain.
+     - The inn route runs far from out under grounded metal3 and metal4.
+       The reset gate couples x to out too, so Cf is drawn 11.4 fF short to
+       make up for it (see the design notes).
+     - ``make extract``: inn to out 0 fF in the extracted OTA (no capacitor
+       between the two nets), x to out 11.4 fF in the extracted reset gate.
+       The model bench that takes these capacitances is not built yet.
+   * - R17
+     - minor
+     - The restart search stopped at the first phi1e fall and printed the
+       window's length for a slower bias, and the vtail band allowed an 8 %
+       tail current error.
+     - A bias figure still outside its band at the phi1e fall gives the run
+       length. The tail is judged by the current of a small copy of M0 on
+       vtail in the bench, within 1 % of its final value.
+     - ``wake`` at every corner prints bias_restart_ns and each part. At
+       ss_hot the restart is 41.1 and 41.4 ns (vin 0.65 and 1.15 V), set by
+       vcasn, and at most 37.7 ns at the other corners. Measurement tests
+       of a restart past the reset (run length) and just inside it.
+

@@ -20,7 +20,11 @@ def render(gds, png):
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 420, 900)
+
+    # Keep the cell's aspect ratio within 900 pixels
+    box = view.active_cellview().cell.dbbox()
+    scale = 900.0 / max(box.width(), box.height())
+    view.save_image(png, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
 
 
 def main():

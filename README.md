@@ -29,32 +29,53 @@ and strobes `ready` on each held sample.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and was
-made by `signoff sim signoff/keastep.toml BENCH --corner CORNER`, one bench
-and one corner at a time, on the circuits as committed. The Bench column names
-the run. CI reruns all of them with `signoff run`, whose table is in
+Every figure below comes from `signoff sim signoff/keastep.toml BENCH
+--corner tt,ss_cold,ss_hot,ff_hot`, one bench at a time, on the circuits as
+committed. The Bench column names the run. The OTA, the bias, the
+transmission gates and the switch drivers are simulated from their extracted
+layout (capacitance only), the sequencer's buffers from the kit's extracted
+layout, and the wiring between blocks in `keastep` from wire-load estimates.
+CI reruns all of them with `signoff run`, whose table is in
 `build/signoff/keastep/spec/table.md`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_gain (dB) | ota_ac | >= 60 | 69.2 | 70.1 | 68.8 | 67.8 |
-| phase_margin (deg) | loop | >= 60 | 77.6 | 86.7 | 78.5 | 76.7 |
-| reset_phase_margin (deg) | loop | >= 60 | 76.6 | 73.4 | 77.7 | 77.1 |
-| settling (ns) | settle | <= 60 | 28.7 | 33.2 | 31.9 | 27.2 |
-| offset_sigma (mV), 40 samples | offset | <= 3 | 1.20 | | | |
-| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 132.7 / 133.2 | 135.4 / 136.7 | 135.7 / 136.0 | 131.7 / 132.3 |
+| dc_gain (dB), lowest of 0.65, 0.9 and 1.15 V | ota_ac | >= 60 | 67.6 | 67.7 | 63.6 | 62.7 |
+| phase_margin (deg) | loop | >= 60 | 77.1 | 85.9 | 78.0 | 76.4 |
+| reset_phase_margin (deg) | loop | >= 60 | 75.4 | 71.8 | 76.5 | 76.1 |
+| settling (ns) | settle | <= 60 | 31.2 | 36.4 | 34.9 | 29.3 |
+| offset_sigma (mV), 40 samples | offset | <= 3 | 1.51 | 1.51 | 1.51 | 1.51 |
+| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 135.2 / 135.9 | 138.6 / 140.2 | 138.9 / 139.4 | 133.9 / 134.6 |
 | wake_fast (ns), stretch | wake | <= 150 | met | met | met | met |
-| hold_accuracy_tt (mV) | function | <= 3 | 0.36 | | | |
-| hold_accuracy (mV) | function | <= 5 | 0.36 | 0.37 | 0.36 | 0.45 |
-| active_current (uA) | supply | <= 400 | 274 | | | |
-| powerdown_current (nA) | supply | <= 100 | | | | 0.48 |
-| noise (uV), stretch estimate | noise | <= 150 | 280 | 270 | 308 | 321 |
+| hold_accuracy_tt (mV) | function | <= 3 | 0.33 | | | |
+| hold_accuracy (mV) | function | <= 5 | 0.33 | 0.07 | 0.08 | 0.86 |
+| active_current (uA), vdda and dvdd | supply | <= 400 | 297.1 | | | |
+| powerdown_current (nA), vdda and dvdd | supply | <= 100 | | | | 5.70 |
+| noise (uV), stretch estimate | noise | <= 150 | 279 | 270 | 306 | 320 |
 
 The noise figure is an estimate from `.noise` of the hold and reset
 configurations plus kT/Cs, because ngspice has no periodic noise analysis.
-The model, the sequencer's own bench and its flow are not built yet, so their
-rows are open. Everything that is not met stands in `signoff/pending`, with
-its reason and best figure.
+`signoff run signoff/keastep_core.toml` judges the drawn cells alone: zero
+DRC errors and an LVS match for each, and dc_gain on the extracted OTA and
+bias. The model, the sequencer's own bench and its flow are not built yet, so
+their rows are open. Everything that is not met stands in `signoff/pending`,
+with its reason and best figure.
+
+## Layout
+
+Every leaf cell of the IP is drawn by `layout/keastep_core.tcl` from the
+kit's device generators. The OTA (24 by 122 um) stacks the tail, the input
+pair in a common-centroid ABBA over BAAB pattern with dummies at both row
+ends, the NMOS and PMOS cascodes as mirror pairs, and the mirror M7 and M8 as
+interdigitated units on one centroid. inn runs far from out under grounded
+metal3 and metal4. The bias (812 um²) keeps its PMOS and NMOS mirror units in
+two rows with dummies. The switch gates, their dummy, the sleep clamps and the
+drivers are drawn as their own cells. The top `keastep`, with Cs, Cf and the
+vcm capacitors, is not drawn yet.
+
+The two pictures below are generated from the GDS by `make layout-png`.
+
+![OTA layout](doc/keastep_ota_layout.png) ![Bias layout](doc/keastep_bias_layout.png)
 
 ## Sign-off
 
@@ -67,17 +88,27 @@ the verdict is SIGNOFF OPEN, which lists what failed against
 ## Getting started
 
 You need ngspice 45 with XSPICE and its Icarus shim (`ivlng`), Icarus Verilog,
-the SKY130 kit under `$PDK_ROOT`, Python 3.11 and `signoff`. Two commands do
-all the work:
+Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit
+under `$PDK_ROOT`, Python 3.11 and `signoff`. Two commands do most of the
+work:
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the sequencer and the generated netlists, then runs the whole circuit with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. |
+| `make run` | Builds the sequencer, the generated netlists and the layout, then runs the whole circuit with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. |
 | `make test` | Runs the measurement tests, and reruns the loop and settle benches on planted copies that must fail. |
 
 `make signoff` runs every row at every corner, and `.ci/run` does what CI does
-from a clean clone: installs what it needs, builds, tests, signs off and prints
-`signoff/pending`.
+from a clean clone: installs what it needs, builds, tests, signs off both
+configurations and prints `signoff/pending`. These targets run outside CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the OTA, bias, transmission gates and drivers with Magic into `build/mag` and `build/gds` |
+| `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf |
+| `make layout-png` | Renders the OTA and bias layouts into `doc/` |
+| `make diagnostics` | Prints the OTA's Vdsat margins and gm on the schematic at the four corners |
+| `make mismatch` | Runs the function and wake benches with 20 fixed-seed mismatch samples at tt and ss_cold |
+| `make crossings` | Runs ota_ac, switch, loop and settle at the process, supply, temperature and passive crossings of `bench/crossings/keastep.toml` |
 
 ## Ports
 
@@ -99,8 +130,8 @@ Each sample lasts 100 ns. After `en`, a two-stage synchroniser raises
 `bias_en` 10 to 20 ns later, and phi1 and phi1e close at the same edge so the
 OTA restarts in unity gain while Cs tracks vin. `BIAS_CYCLES` clocks later
 the first reset opens and samples repeat. `BIAS_CYCLES` is 8, set from the
-measured bias restart (at most 37 ns, at ss_hot) plus 20 ns for the reset
-loop, with 23 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
+measured bias restart (at most 41.4 ns, at ss_hot, on the extracted bias) plus
+20 ns for the reset loop, with 18.6 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
 
 | Signal | Rises (ns) | Falls (ns) |
 |---|---|---|
@@ -121,9 +152,10 @@ starts from a known state.
 | Folder | Holds |
 |---|---|
 | circuit/ | One SPICE subcircuit a block, and the top `keastep` |
-| bench/ | ngspice benches, and the sequencer's d_cosim harness |
+| bench/ | ngspice benches, the sequencer's d_cosim harness, and the crossings configuration |
 | rtl/ | The sequencer |
+| layout/ | The Magic script that draws every leaf cell, and the script that renders the layout pictures |
 | keastep/ | Python measurements that the benches call |
-| tests/ | Tests, with cases/ (inputs written here) |
-| signoff/ | Configuration, the copy of the locked limits, and pending |
-| doc/ | Design review and design notes |
+| tests/ | Tests, with cases/ (inputs written here) and faults/ (planted faults) |
+| signoff/ | Configurations, the copies of the locked limits, and pending |
+| doc/ | Design review, design notes and layout pictures |
