@@ -38,9 +38,12 @@ $(BUILD)/bench/keastep_probed.sp: circuit/keastep.sp keastep/probed.py
 	$(PYTHON) -m keastep.probed circuit/keastep.sp $@
 
 # Draw the core cells with Magic into build/mag and build/gds
+# Magic's own report goes to build/layout.log, and only the script's lines are shown
 layout:
 	@mkdir -p $(BUILD)/mag $(BUILD)/gds
-	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/keastep_core.tcl < /dev/null
+	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/keastep_core.tcl < /dev/null > $(CURDIR)/$(BUILD)/layout.log 2>&1 \
+	  || { tail -n 40 $(CURDIR)/$(BUILD)/layout.log; exit 1; }
+	@grep '^==' $(BUILD)/layout.log
 
 # Extract the drawn cells and print the couplings from x to out, which add to Cf
 extract: layout

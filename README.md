@@ -44,7 +44,7 @@ CI reruns all of them with `signoff run`, whose table is in
 | phase_margin (deg) | loop | >= 60 | 77.1 | 85.9 | 78.0 | 76.4 |
 | reset_phase_margin (deg) | loop | >= 60 | 75.4 | 71.8 | 76.5 | 76.1 |
 | settling (ns) | settle | <= 60 | 31.2 | 36.4 | 34.9 | 29.3 |
-| offset_sigma (mV), 40 samples | offset | <= 3 | 1.51 | 1.51 | 1.51 | 1.51 |
+| offset_sigma (mV), 40 samples | offset | <= 3 | 1.51 | | | |
 | wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 135.2 / 135.9 | 138.6 / 140.2 | 138.9 / 139.4 | 133.9 / 134.6 |
 | wake_fast (ns), stretch | wake | <= 150 | met | met | met | met |
 | hold_accuracy_tt (mV) | function | <= 3 | 0.33 | | | |
