@@ -15,7 +15,7 @@ space := $(subst ,, )
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl benches layout extract layout-png test run signoff diagnostics mismatch crossings clean FORCE
+.PHONY: all rtl benches layout extract layout-png test run signoff diagnostics model-params mismatch crossings clean FORCE
 
 all: rtl benches layout
 
@@ -72,6 +72,11 @@ signoff: all
 # Print Vdsat margins and gm of the OTA, which need the schematic's instance names
 diagnostics: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ota_op --corner $$corner --schematic || exit 1; done
+
+# Calibrate the model at the typical corner and keep its parameters for the logic benches
+model-params: all
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/signoff/model_params
+	cp $(BUILD)/signoff/model_params/spec/model/tt/keastep_model.params model/keastep_tt.params
 
 # Run the whole circuit with fixed-seed mismatch, outside CI
 # Samples take no value from a row's "at", so the wake runs name vin itself.

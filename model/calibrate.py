@@ -1,0 +1,446 @@
+"""Keastep model bench: parameters from block runs, then model against transistors."""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+from keastep.capture import captures
+from keastep.coupling import logical_lines, spice_number
+from keastep.waveform import MeasurementError, last_exit, load, logic_level
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuit" / "keastep.sp"
+PROBED = ROOT / "build" / "bench" / "keastep_probed.sp"
+BURST = ROOT / "bench" / "keastep_burst.sp"
+DECKS = ROOT / "model" / "decks"
+SOURCES = [ROOT / "rtl" / "keastep_seq.sv", ROOT / "model" / "keastep_model.sv", ROOT / "model" / "keastep_burst_tb.sv"]
+
+VCM = 0.9
+GAIN_LEVELS = (0.65, 0.7, 0.775, 0.85, 0.9, 0.95, 1.025, 1.1, 1.15)
+RESTART_BAND = 0.01
+RESTART_NODES = ("tail", "xdut.vcasn", "xdut.vcasp")
+CAP_FREQUENCY = 1e6
+
+# Burst timing of the function bench: en 0.1 ns after a rising clock edge,
+# vin changed 30 ns into each hold phase
+ENABLE_NS = 52.65
+FIRST_CHANGE_NS = 192.7
+SAMPLE_NS = 100.0
+CALIBRATION_LEVELS = (VCM,) * 3
+LEVELS = (0.65, 1.15, 0.7, 1.1, 0.8, 1.0, 0.85, 0.95)
+TIMING_AGREEMENT_NS = 0.5
+DECK_TIMEOUT_S = 1200
+SEQUENCER = ROOT / "build" / "rtl" / "keastep_seq.vvp"
+FAILURE = re.compile(r"^\s*error|unable to open|mismatched xspice", re.I | re.M)
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"${name} is not set; run this through signoff")
+    return value
+
+
+# Decks
+
+def expand(path):
+    """Text of a deck fragment with its includes inlined and $ROOT made absolute.
+
+    The sequencer's compiled file is named ./keastep_seq.vvp, and each deck that
+    uses it gets its own copy beside it, as signoff's own runs do.
+    """
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.replace("$ROOT/build/rtl/keastep_seq.vvp", "./keastep_seq.vvp").replace("$ROOT", str(ROOT))
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if match:
+            included = pathlib.Path(match.group(1))
+            lines.append(expand(included if included.is_absolute() else ROOT / included))
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(folder, name, title, body, top=None):
+    text = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    if top is not None:
+        if not top.is_file():
+            raise MeasurementError(f"{top} is missing; run make all first")
+        text.append(f".include {top}")
+    # Run each deck in its own folder
+    (folder / name).mkdir(exist_ok=True)
+    deck = folder / name / f"{name}.sp"
+    if "keastep_seq.vvp" in body:
+        if not SEQUENCER.is_file():
+            raise MeasurementError(f"{SEQUENCER} is missing; run make all first")
+        shutil.copy(SEQUENCER, folder / name / "keastep_seq.vvp")
+    deck.write_text("\n".join(text) + "\n" + body)
+    return deck
+
+
+def run_deck(deck):
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=DECK_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice ran past {DECK_TIMEOUT_S} s on {deck.name}") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0 or FAILURE.search(output):
+        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
+    return output
+
+
+def echoed(output, name):
+    match = re.search(rf"^{name} = (\S+)", output, re.M)
+    if not match:
+        raise MeasurementError(f"the deck printed no {name}")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return value
+
+
+# Netlist capacitances
+
+def subcircuits(text):
+    """Ports, capacitors and instances of every subcircuit in a netlist."""
+    cells = {}
+    current = None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = {"ports": [field.lower() for field in fields[2:] if "=" not in field], "caps": [], "instances": []}
+            cells[fields[1].lower()] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is None:
+            continue
+        elif keyword.startswith("c"):
+            value = fields[3].split("=", 1)[-1]
+            current["caps"].append((fields[1].lower(), fields[2].lower(), spice_number(value)))
+        elif keyword.startswith("x"):
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            current["instances"].append((fields[0], nodes[:-1], nodes[-1], [field for field in fields[1:] if "=" in field]))
+    return cells
+
+
+def coupling_between(top_text, cells_text, first, second):
+    """Capacitance from first to second in the top keastep, through the cells' own capacitors."""
+    top = subcircuits(top_text).get("keastep")
+    if top is None:
+        raise MeasurementError("no subcircuit keastep in the top netlist")
+    cells = subcircuits(cells_text)
+    wanted = {first, second}
+    total = sum(value for a, b, value in top["caps"] if {a, b} == wanted)
+    for _, nodes, cell, _ in top["instances"]:
+        inner = cells.get(cell)
+        if inner is None:
+            continue
+        mapping = dict(zip(inner["ports"], nodes))
+        for a, b, value in inner["caps"]:
+            if {mapping.get(a), mapping.get(b)} == wanted:
+                total += value
+    return total
+
+
+def capacitor_lines(top_text):
+    """Instance lines of Cs (x to p) and Cf (x to out) in the top keastep."""
+    top = subcircuits(top_text)["keastep"]
+    found = {}
+    for name, nodes, cell, parameters in top["instances"]:
+        if not cell.startswith("sky130_fd_pr__cap_mim"):
+            continue
+        if set(nodes) == {"x", "p"}:
+            found.setdefault("cs", []).append((cell, parameters))
+        elif set(nodes) == {"x", "out"}:
+            found.setdefault("cf", []).append((cell, parameters))
+    for name in ("cs", "cf"):
+        if len(found.get(name, [])) != 1:
+            raise MeasurementError(f"expected one {name} capacitor in keastep, found {len(found.get(name, []))}")
+    return found["cs"][0], found["cf"][0]
+
+
+def capacitance_deck(top_text):
+    (cs_cell, cs_parameters), (cf_cell, cf_parameters) = capacitor_lines(top_text)
+    return "\n".join([
+        "* Keastep model: Cs and Cf at the corner",
+        "Vcs cs_drive 0 dc 0 ac 1",
+        f"XCs cs_drive cs_sense {cs_cell} {' '.join(cs_parameters)}",
+        "Vcs_sense cs_sense 0 0",
+        "Vcf cf_drive 0 dc 0 ac 1",
+        f"XCf cf_drive cf_sense {cf_cell} {' '.join(cf_parameters)}",
+        "Vcf_sense cf_sense 0 0",
+        ".control",
+        f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+        f"let cs_value = mag(i(vcs_sense))/(2*pi*{CAP_FREQUENCY:g})",
+        f"let cf_value = mag(i(vcf_sense))/(2*pi*{CAP_FREQUENCY:g})",
+        'echo "cs = $&cs_value"',
+        'echo "cf = $&cf_value"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# Block figures
+
+def sweep_columns(path, names):
+    """Columns of a DC sweep written by wrdata, whose first column is the swept source."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 3 or rows[0][0] != "v-sweep":
+        raise MeasurementError(f"{path}: not a DC sweep")
+    header = rows[0]
+    columns = []
+    for name in names:
+        if name not in header:
+            raise MeasurementError(f"{path}: no column {name}")
+        index = header.index(name)
+        try:
+            values = [float(row[index]) for row in rows[1:]]
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}: a row is short or not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: a value is not finite")
+        columns.append(values)
+    return columns
+
+
+def chord_gains(folder):
+    out, inn = sweep_columns(folder / "gain" / "gain.dat", ("v(out)", "v(inn)"))
+
+    def at_level(level):
+        for index in range(1, len(out)):
+            if (out[index - 1] - level) * (out[index] - level) <= 0 and out[index] != out[index - 1]:
+                share = (level - out[index - 1]) / (out[index] - out[index - 1])
+                return inn[index - 1] + share * (inn[index] - inn[index - 1])
+        raise MeasurementError(f"the OTA never reaches {level} V in the gain sweep ({out[0]:.3f} to {out[-1]:.3f} V)")
+
+    if len(out) < 10:
+        raise MeasurementError("the gain sweep has too few points")
+    reference = at_level(VCM)
+    gains = {}
+    for level in GAIN_LEVELS:
+        if level == VCM:
+            step = 0.01
+            delta = at_level(VCM - step) - at_level(VCM + step)
+            gains[level] = 2 * step / delta
+        else:
+            gains[level] = (level - VCM) / (reference - at_level(level))
+        if not gains[level] > 0:
+            raise MeasurementError(f"the chord gain at {level} V is not positive")
+    return gains
+
+
+def loop_figures(output):
+    crossover = echoed(output, "crossover_hz")
+    margin = echoed(output, "margin_deg")
+    beta = echoed(output, "beta")
+    if not 0 < margin < 90:
+        raise MeasurementError(f"a phase margin of {margin:.1f} deg cannot come from one integrator and one pole")
+    # Fit one integrator and p2 to the crossover and its phase margin
+    p2 = crossover / math.tan(math.radians(90 - margin))
+    unity = crossover * math.sqrt(1 + (crossover / p2) ** 2)
+    return {"beta": beta, "gbw": unity / beta, "p2": p2, "crossover": crossover, "margin": margin}
+
+
+def restart_time(folder):
+    waveform = load(folder / "restart" / "restart.dat", ("en",) + RESTART_NODES)
+    rises = waveform.crossings("en", float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2, 1)
+    if not rises:
+        raise MeasurementError("en never rises in the restart run")
+    start = rises[0]
+    longest = 0.0
+    for node in RESTART_NODES:
+        final = waveform[node][-1]
+        band = RESTART_BAND * abs(final)
+        if abs(waveform.value_at(node, waveform.end - 20e-9) - final) > band:
+            raise MeasurementError(f"{node} has not settled by the end of the restart run")
+        longest = max(longest, last_exit(waveform, node, final, band, start, waveform.end) - start)
+    return longest
+
+
+def held_samples(folder, name):
+    waveform = load(folder / name / f"{name}.dat", ("vsource", "out", "clk", "phi1", "phi2", "ready", "bias_en"))
+    level = logic_level()
+    held = []
+    for window, capture in captures(waveform, level):
+        held.append((capture, waveform.value_at("out", capture)))
+    return held
+
+
+# Whole-circuit bursts
+
+def stimulus(levels):
+    """Input points of a burst: the first level from the start, each next one 30 ns into a hold."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:]):
+        change = FIRST_CHANGE_NS + index * SAMPLE_NS
+        points += [(change, levels[index]), (change + 1.0, level)]
+    stop = FIRST_CHANGE_NS + (len(levels) - 1) * SAMPLE_NS + 60.0
+    return points, stop
+
+
+def burst_deck(name, levels):
+    points, stop = stimulus(levels)
+    pwl = " ".join(f"{time:g}n {value:g}" for time, value in points)
+    return "\n".join([
+        f"* Keastep model: whole circuit, {name} burst",
+        expand(BURST),
+        f"Ven en 0 pwl(0 0 {ENABLE_NS - 0.05:g}n 0 {ENABLE_NS + 0.05:g}n {{dvdd}})",
+        f"Vvin vsource 0 pwl({pwl})",
+        ".control",
+        "set num_threads=1",
+        "save v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready)",
+        f"tran 0.1n {stop:g}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# Model runs
+
+def write_parameters(path, figures, gains):
+    lines = [
+        f"# Keastep model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
+        "# Generated by model/calibrate.py from block runs of the netlist that signoff simulated;",
+        "# make model-params copies the typical corner's file to model/keastep_tt.params",
+        f"cs {figures['cs']:.6e}",
+        f"cf {figures['cf']:.6e}",
+        f"cxo {figures['cxo']:.6e}",
+        f"beta {figures['beta']:.6f}",
+        f"gbw {figures['gbw']:.6e}",
+        f"p2 {figures['p2']:.6e}",
+        f"vos {figures['vos']:.6e}",
+        f"tau_wake {figures['tau_wake']:.6e}",
+    ]
+    lines += [f"gain {level:.3f} {gain:.2f}" for level, gain in sorted(gains.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    recorded = ROOT / "build" / "rtl" / "bias_cycles"
+    if not recorded.is_file():
+        raise MeasurementError(f"{recorded} is missing; run make all first")
+    binary = folder / "keastep_burst_tb.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", "keastep_burst_tb", f"-Pkeastep_burst_tb.BIAS_CYCLES={recorded.read_text().strip()}",
+               "-o", str(binary)] + [str(source) for source in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError("iverilog failed on the model; see iverilog.log")
+    return binary
+
+
+def run_model(folder, binary, parameters, name, levels):
+    points, stop = stimulus(levels)
+    stimulus_file = folder / f"{name}.stimulus"
+    lines = [f"enable {ENABLE_NS:g} 0", f"stop {stop:g}"] + [f"vin {time:g} {value:.6f}" for time, value in points]
+    stimulus_file.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+keastep_params={parameters}", f"+stimulus={stimulus_file}",
+                             f"+trace={folder / (name + '.model.txt')}"], capture_output=True, text=True)
+    (folder / f"{name}.model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasurementError(f"the model run {name} failed; see {name}.model.log")
+    held = []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "sample":
+            value = float(fields[3])
+            if not math.isfinite(value):
+                raise MeasurementError(f"the model's sample {fields[1]} is unknown at its capture edge")
+            held.append((float(fields[2]) * 1e-9, value))
+    return held
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    top_text = TOP.read_text()
+    cells_text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+
+    # Write every deck
+    decks = {
+        "gain": write_deck(folder, "gain", "Keastep model: OTA chord gain", expand(DECKS / "gain.sp")),
+        "loop": write_deck(folder, "loop", "Keastep model: hold loop", expand(DECKS / "loop.sp"), PROBED),
+        "restart": write_deck(folder, "restart", "Keastep model: bias restart", expand(DECKS / "restart.sp"), TOP),
+        "caps": write_deck(folder, "caps", "Keastep model: capacitors", capacitance_deck(top_text)),
+        "offset": write_deck(folder, "offset", "Keastep model: offset at vcm", burst_deck("offset", CALIBRATION_LEVELS)),
+        "levels": write_deck(folder, "levels", "Keastep model: levels", burst_deck("levels", LEVELS)),
+    }
+
+    # Run the decks two at a time
+    progress(f"running {len(decks)} decks in {folder}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run_deck, deck) for name, deck in decks.items()}
+        outputs = {name: future.result() for name, future in futures.items()}
+
+    # Take the model's parameters
+    figures = {}
+    gains = chord_gains(folder)
+    figures.update(loop_figures(outputs["loop"]))
+    figures["cs"] = echoed(outputs["caps"], "cs")
+    figures["cf"] = echoed(outputs["caps"], "cf")
+    figures["cxo"] = coupling_between(top_text, cells_text, "x", "out")
+    restart = restart_time(folder)
+    figures["tau_wake"] = restart / math.log(1 / RESTART_BAND)
+    offsets = [held - VCM for _, held in held_samples(folder, "offset")]
+    if len(offsets) < 2:
+        raise MeasurementError(f"the offset burst flags {len(offsets)} samples")
+    figures["vos"] = offsets[-1]
+    parameters = folder / "keastep_model.params"
+    write_parameters(parameters, figures, gains)
+
+    # Run the model on the same burst and compare held samples
+    binary = compile_model(folder)
+    model = run_model(folder, binary, parameters, "levels", LEVELS)
+    transistors = held_samples(folder, "levels")
+    if len(model) != len(transistors) or len(transistors) != len(LEVELS):
+        raise MeasurementError(f"{len(transistors)} transistor and {len(model)} model samples for {len(LEVELS)} levels")
+    errors = []
+    for number, ((model_time, model_out), (time, out)) in enumerate(zip(model, transistors), start=1):
+        if abs(model_time - time) > TIMING_AGREEMENT_NS * 1e-9:
+            raise MeasurementError(f"sample {number} is captured at {time * 1e9:.2f} ns on transistors, {model_time * 1e9:.2f} ns in the model")
+        errors.append(model_out - out)
+
+    print(f"error_mv = {max(abs(error) for error in errors) * 1e3:.4f}")
+    for number, (level, error) in enumerate(zip(LEVELS, errors), start=1):
+        print(f"sample{number}_vin_v = {level}")
+        print(f"sample{number}_error_mv = {error * 1e3:.4f}")
+    print(f"vos_mv = {figures['vos'] * 1e3:.4f}")
+    print(f"vos_spread_mv = {(max(offsets) - min(offsets)) * 1e3:.4f}")
+    print(f"gain_low = {gains[0.65]:.1f}")
+    print(f"gain_mid = {gains[0.9]:.1f}")
+    print(f"gain_high = {gains[1.15]:.1f}")
+    print(f"beta = {figures['beta']:.5f}")
+    print(f"gbw_mhz = {figures['gbw'] / 1e6:.3f}")
+    print(f"p2_mhz = {figures['p2'] / 1e6:.3f}")
+    print(f"crossover_mhz = {figures['crossover'] / 1e6:.3f}")
+    print(f"margin_deg = {figures['margin']:.2f}")
+    print(f"cs_ff = {figures['cs'] * 1e15:.3f}")
+    print(f"cf_ff = {figures['cf'] * 1e15:.3f}")
+    print(f"cxo_ff = {figures['cxo'] * 1e15:.4f}")
+    print(f"restart_ns = {restart * 1e9:.3f}")
+    print(f"tau_wake_ns = {figures['tau_wake'] * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, OSError, subprocess.CalledProcessError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
