@@ -15,7 +15,7 @@ space := $(subst ,, )
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl benches layout extract layout-png test run signoff diagnostics mismatch crossings clean FORCE
+.PHONY: all rtl benches layout extract layout-png flow test run signoff diagnostics mismatch crossings clean FORCE
 
 all: rtl benches layout
 
@@ -54,6 +54,11 @@ extract: layout
 # Render the drawn cells into doc
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
+
+# Run the sequencer through the OpenROAD flow into build/flow and print its figures
+flow:
+	flow/run.sh $(BUILD)/flow
+	$(PYTHON) -m keastep.flow --read $(BUILD)/flow
 
 # Run the measurement tests
 test:

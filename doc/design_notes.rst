@@ -185,6 +185,49 @@ Path of the compiled sequencer
    A relative ``sim_args`` path fails, because ngspice runs in the bench's own
    folder. The harness names ``$ROOT/build/rtl/keastep_seq.vvp``.
 
+Sequencer flow
+--------------
+
+``make flow`` takes keastep_seq with BIAS_CYCLES = 8 through the stock
+OpenROAD flow on sky130_fd_sc_hd into ``build/flow``, and the bench ``flow``
+does the same inside each sign-off run. The flow repairs and times two
+corners, ss at 1.60 V and -40 C and ff at 1.95 V and -40 C, with a 5 % early
+and late derate at both. The outputs are budgeted 2 ns before the next rising
+edge, counted from the mean clock arrival of the built tree. en and rst_n are
+asynchronous and carry a setup bound of 2 ns and 5 ns with no hold check. The
+run of ``signoff sim signoff/keastep.toml flow --corner tt`` gave these
+figures on the routed layout in 75 s on two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - 0.384
+     - 1.011
+   * - fast
+     - 1.811
+     - 0.268
+
+Detailed routing ends with no violation. The synthesised sequencer has 15
+flops. The tightest setup path is the half-clock path from the falling-edge
+flop ``track_late`` through phi1e to its port, on which the port buffer that
+the flow chose (``sky130_fd_sc_hd__clkdlybuf4s15_1``, at every port) takes
+0.47 ns. The 100 C libraries give more slack on the same layout (0.627 ns
+setup at ss and 0.286 ns hold at ff, from one OpenSTA session), so the -40 C
+libraries bound the range.
+
+Unconstrained synchroniser input
+   The first run bounded en and rst_n with ``set_max_delay`` alone.
+   ``check_setup`` then reported both ports without an input delay and the D
+   pin of ``enable_meta`` as an unconstrained endpoint, although
+   ``report_checks`` timed the bound. Both ports now get an input delay of
+   zero on clk, which starts their paths, and ``check_setup`` is clean. The
+   bound leaves 1.27 ns of slack on en and 4.53 ns on rst_n at the slow
+   corner.
+
 Benches
 -------
 
