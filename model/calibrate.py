@@ -128,6 +128,8 @@ def subcircuits(text):
         elif current is None:
             continue
         elif keyword.startswith("c"):
+            if len(fields) < 4:
+                raise MeasurementError(f"capacitor line with no value: {line}")
             value = fields[3].split("=", 1)[-1]
             current["caps"].append((fields[1].lower(), fields[2].lower(), spice_number(value)))
         elif keyword.startswith("x"):

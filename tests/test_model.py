@@ -1,0 +1,159 @@
+"""Model bench parts, and the real-number model against its own equation."""
+
+import math
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+from keastep.waveform import MeasurementError
+from model.calibrate import capacitor_lines, coupling_between, loop_figures, stimulus
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+SOURCES = [ROOT / "rtl" / "keastep_seq.sv", ROOT / "model" / "keastep_model.sv", ROOT / "model" / "keastep_burst_tb.sv"]
+
+TOP = """* top
+.subckt keastep vin vcm iref en phi1 phi1e phi2 out vdda dvdd vss
+Xswitch_reset x out phi1e_n phi1e_p vdda vss keastep_tgate
+Xswitch_phi1 p vin phi1_n phi1_p vdda vss keastep_tgate
+Xota vcm x out vtail vcasn vcasp vdda vss keastep_ota
+XCs x p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCf x out sky130_fd_pr__cap_mim_m3_1 w=22.08 l=22.08
+Cw_x x vss 10f
+Cw_direct out x 0.5f
+.ends
+"""
+
+CELLS = """* extracted
+.subckt keastep_tgate a b on onb vdda vss
+X0 a on b vss sky130_fd_pr__nfet_01v8 w=40 l=0.15
+C0 a b 11.4f
+C1 a on 3f
+.ends
+.subckt keastep_ota inp inn out vtail vcasn vcasp vdda vss
+C0 inn out 0.2f
+C1 inp out 7f
+.ends
+"""
+
+
+def test_coupling_follows_ports_into_cells():
+    # Reset gate a-b, OTA inn-out and the top's own capacitor; the phi1 gate joins p and vin
+    assert coupling_between(TOP, CELLS, "x", "out") == pytest.approx(12.1e-15)
+
+
+def test_coupling_refuses_top_without_keastep():
+    with pytest.raises(MeasurementError):
+        coupling_between(CELLS, CELLS, "x", "out")
+
+
+def test_capacitor_lines_find_cs_and_cf():
+    (cs_cell, cs_parameters), (cf_cell, cf_parameters) = capacitor_lines(TOP)
+    assert cs_cell == cf_cell == "sky130_fd_pr__cap_mim_m3_1"
+    assert cs_parameters == ["w=22.21", "l=22.21"]
+    assert cf_parameters == ["w=22.08", "l=22.08"]
+
+
+def test_capacitor_lines_refuse_a_second_feedback_capacitor():
+    doubled = TOP.replace("Cw_x x vss 10f", "XCf2 x out sky130_fd_pr__cap_mim_m3_1 w=5 l=5")
+    with pytest.raises(MeasurementError):
+        capacitor_lines(doubled)
+
+
+def test_loop_fit_gives_back_its_pole():
+    # One integrator of 40 MHz and a pole at 120 MHz
+    unity, pole, beta = 40e6, 120e6, 0.4
+    crossover = unity / math.sqrt(1 + (40e6 / pole) ** 2)
+    for _ in range(50):
+        crossover = unity / math.sqrt(1 + (crossover / pole) ** 2)
+    margin = 90 - math.degrees(math.atan(crossover / pole))
+    output = f"crossover_hz = {crossover}\nmargin_deg = {margin}\nbeta = {beta}\n"
+    figures = loop_figures(output)
+    assert figures["p2"] == pytest.approx(pole, rel=1e-6)
+    assert figures["gbw"] == pytest.approx(unity / beta, rel=1e-6)
+
+
+def test_loop_fit_refuses_a_margin_past_ninety_degrees():
+    with pytest.raises(MeasurementError):
+        loop_figures("crossover_hz = 4e7\nmargin_deg = 95\nbeta = 0.4\n")
+
+
+def test_stimulus_changes_each_level_inside_a_hold():
+    points, stop = stimulus((0.65, 1.15, 0.8))
+    assert points == [(0.0, 0.65), (192.7, 0.65), (193.7, 1.15), (292.7, 1.15), (293.7, 0.8)]
+    assert stop == pytest.approx(452.7)
+
+
+def held_level(parameters, vin, vcm=0.9):
+    """Held output from the model's equation, for the parameter files of the cases."""
+    gain = dict(parameters["gain"])
+    levels = sorted(gain)
+    ideal = vcm + parameters["vos"] + parameters["cs"] / (parameters["cf"] + parameters["cxo"]) * (vin - vcm)
+    if ideal <= levels[0]:
+        chord = gain[levels[0]]
+    elif ideal >= levels[-1]:
+        chord = gain[levels[-1]]
+    else:
+        upper = next(level for level in levels if level >= ideal)
+        lower = levels[levels.index(upper) - 1]
+        chord = gain[lower] + (gain[upper] - gain[lower]) * (ideal - lower) / (upper - lower)
+    share = parameters["cs"] / (parameters["cf"] + parameters["cxo"])
+    return vcm + parameters["vos"] + share * (vin - vcm) * (1 - 1 / (chord * parameters["beta"]))
+
+
+def read_parameters(path):
+    parameters = {"gain": []}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] == "gain":
+            parameters["gain"].append((float(fields[1]), float(fields[2])))
+        else:
+            parameters[fields[0]] = float(fields[1])
+    return parameters
+
+
+@pytest.fixture(scope="module")
+def burst(tmp_path_factory):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    binary = tmp_path_factory.mktemp("model") / "burst.vvp"
+    print("compiling the model's burst testbench")
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "keastep_burst_tb", "-o", str(binary)] + [str(source) for source in SOURCES],
+                   check=True)
+    return binary
+
+
+def run_burst(binary, parameters):
+    print(f"running the model with {parameters.name}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+keastep_params={parameters}", f"+stimulus={CASES / 'levels.stimulus'}"],
+                            capture_output=True, text=True)
+    samples = [float(line.split()[3]) for line in result.stdout.splitlines() if line.startswith("sample ")]
+    return result, samples
+
+
+@pytest.mark.parametrize("name", ["ideal.params", "finite_gain.params"])
+def test_model_holds_its_equation(burst, name):
+    result, samples = run_burst(burst, CASES / name)
+    assert result.returncode == 0, result.stdout + result.stderr
+    parameters = read_parameters(CASES / name)
+    levels = (0.65, 1.15, 0.8, 1.0)
+    assert len(samples) >= len(levels)
+    for held, vin in zip(samples, levels):
+        assert held == pytest.approx(held_level(parameters, vin), abs=2e-6)
+
+
+def test_model_refuses_a_missing_parameter(burst):
+    result, _ = run_burst(burst, CASES / "missing.params")
+    assert "FATAL" in result.stdout + result.stderr
+
+
+def test_model_is_unknown_before_its_restart(burst):
+    # A restart of 138 ns outlasts the first reset, so only that sample is unknown
+    result, samples = run_burst(burst, CASES / "slow_restart.params")
+    assert result.returncode == 0
+    assert math.isnan(samples[0])
+    assert samples[1] == pytest.approx(1.15, abs=1e-5)
