@@ -185,6 +185,105 @@ Path of the compiled sequencer
    A relative ``sim_args`` path fails, because ngspice runs in the bench's own
    folder. The harness names ``$ROOT/build/rtl/keastep_seq.vvp``.
 
+Real-number model
+-----------------
+
+The model bench ``model`` (``python3 -m model.calibrate``) takes the model's
+parameters at each corner from block runs of the very netlist that signoff
+simulates, then runs the whole circuit and the model on the same burst of
+eight input levels and compares the held outputs. The run of ``signoff sim
+signoff/keastep.toml model --corner tt,ss_cold,ss_hot,ff_hot`` gave these
+parameters on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chord gain at 0.65 / 0.9 / 1.15 V
+     - beta
+     - GBW (MHz)
+     - p2 (MHz)
+     - Held offset (mV)
+     - Restart (ns)
+     - Model error (mV)
+   * - tt
+     - 2769 / 2895 / 2718
+     - 0.350
+     - 136.2
+     - 203
+     - 0.052
+     - 35.3
+     - 0.062
+   * - ss_cold
+     - 3207 / 3233 / 2911
+     - 0.369
+     - 133.9
+     - 680
+     - 0.005
+     - 36.1
+     - 0.085
+   * - ss_hot
+     - 2533 / 2769 / 2274
+     - 0.373
+     - 112.5
+     - 193
+     - 0.041
+     - 40.6
+     - 0.101
+   * - ff_hot
+     - 2081 / 2439 / 2337
+     - 0.332
+     - 136.0
+     - 181
+     - -0.171
+     - 36.8
+     - 0.089
+
+Cxo is 11.43 fF at every corner, all of it in the reset gate. p2 is the pole
+that, with one integrator, gives the hold loop's crossover and phase margin,
+so it also carries the mirror zero and the switch doublet. At ss_cold the
+margin is 85.9 degrees and the fitted pole moves out to 680 MHz.
+
+Feedback factor
+   The architecture's estimate of beta was 0.47. The hold loop gives 0.33 to
+   0.37, because the input pair's gate and the switch junctions on x add about
+   0.8 pF beside Cs and Cf. The finite-gain error at the ends of the range is
+   about 0.26 mV at tt (0.25 V over A times beta), not 0.19 mV, and the model
+   takes beta from the loop run, not from Cs and Cf.
+
+Unopened sequencer
+   The first model bench included ``bench/keastep_seq_cosim.sp`` as it
+   stands, with ``$ROOT`` in its ``sim_args`` path, which only signoff
+   expands. d_cosim could not open the file, warned of mismatched vector
+   counts and let the run go on without a sequencer, and some runs then hung
+   at the first time point. The bench now inlines every include, gives each
+   deck its own folder with a copy of the compiled sequencer named
+   ``./keastep_seq.vvp``, as signoff's own runs do, and fails on either
+   message.
+
+Sweep header
+   ngspice names the first column of a DC sweep ``v-sweep``, not ``time``, so
+   the waveform reader refused the gain sweep. The model bench reads DC sweeps
+   with its own reader, which checks the header and every row.
+
+String case in Icarus
+   A ``case`` statement on a string matched only its first item in Icarus 13,
+   so the parameter reader stored every value as cs and stopped on missing
+   parameters. It is an if-else chain now.
+
+Planted circuit fault
+   Three candidates for a fault that moves a figure of the model left every
+   row met, so none of them could stand as a planted fault. The mirror at
+   0.25 um (M7 and M8, schematic and layout) gave a worst gain of 61.2 dB
+   (ss_hot), the NMOS cascodes at 0.5 um 62.2 dB (ff_hot), and the mirror at
+   1 um a reset margin of 65.5 degrees (ss_cold). The gain sits 1.3 to
+   1.8 dB lower with either change, so neither side's output resistance sets
+   it alone. The planted fault wires one M7 unit as an M8 unit in the layout.
+   At tt it moves the held offset from 0.05 to 34.1 mV, the chord gain at
+   0.9 V from 2895 to 1709 and p2 from 203 to 171 MHz. The model follows it
+   (0.050 mV against the transistors), because it is calibrated on the same
+   circuit, and hold_accuracy_tt misses with 34.6 mV.
+
 Sequencer flow
 --------------
 

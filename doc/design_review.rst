@@ -8,9 +8,10 @@ second reading of the plan added the cases S1 to S3, and a reading of the first
 cut added R12 to R17. Figures in R1 to R11 and S1 to S3 are from the first cut's
 schematic, run with ``signoff sim signoff/keastep.toml BENCH --corner CORNER``
 one bench and one corner at a time, unless the row says otherwise. Figures in
-R12 to R17 come from ``signoff sim signoff/keastep.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot``, one bench at a time, with the OTA, bias,
-transmission gates and drivers simulated from their extracted layout.
+R12 to R17, and the model figures in R7 and R16, come from ``signoff sim
+signoff/keastep.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot``, one bench at
+a time, with the OTA, bias, transmission gates and drivers simulated from
+their extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +94,14 @@ transmission gates and drivers simulated from their extracted layout.
    * - R7
      - major
      - The model's offset from the OTA alone misses the reset pedestal.
-     - The model is not built yet. Its held offset must come from a run of
-       the whole circuit at vin = vcm at the same corner.
-     - Pending (model bench at tt and ss_cold).
+     - The model bench takes the held offset from a burst of the whole
+       circuit at vin = vcm at the same corner, and the gain, feedback
+       factor, crossover and mirror pole from block runs of the OTA, its bias
+       and the hold loop.
+     - ``model`` at every corner: held offset 0.052 mV at tt, 0.005 mV at
+       ss_cold, 0.041 mV at ss_hot and -0.171 mV at ff_hot, with the OTA's
+       own offset included. Model against transistors on eight other input
+       levels: 0.062, 0.085, 0.101 and 0.089 mV at most, against 1 mV.
    * - R8
      - minor
      - Stepping the input plate of Cs directly skips the phi2 gate and the
@@ -210,10 +216,17 @@ transmission gates and drivers simulated from their extracted layout.
        the held output's gain.
      - The inn route runs far from out under grounded metal3 and metal4.
        The reset gate couples x to out too, so Cf is drawn 11.4 fF short to
-       make up for it (see the design notes).
+       make up for it (see the design notes). The model takes Cs and Cf from
+       the top netlist at the corner, and Cxo from every capacitor between x
+       and out in the top and the simulated cells, so its gain follows the
+       layout. Its chord gain is read over nine levels from 0.65 to 1.15 V.
      - ``make extract``: inn to out 0 fF in the extracted OTA (no capacitor
        between the two nets), x to out 11.4 fF in the extracted reset gate.
-       The model bench that takes these capacitances is not built yet.
+       ``model`` at every corner reads Cxo = 11.43 fF and compares on
+       0.65, 1.15, 0.7, 1.1, 0.8, 1.0, 0.85 and 0.95 V, none of them its
+       calibration point: worst difference 0.101 mV (ss_hot, 0.65 V).
+       Tests in ``tests/test_model.py`` hold the model to its charge
+       equation with a finite gain and an x-to-out coupling.
    * - R17
      - minor
      - The restart search stopped at the first phi1e fall and printed the
