@@ -362,7 +362,35 @@ Noise estimate
    The estimate is 280 uV at tt and 321 uV at ff_hot, about twice the 135 uV
    of the Keastep architecture (section Budgets). The hold-phase term alone is
    228 uV at tt, with an output density near 21 nV/rtHz up to the loop
-   bandwidth. The contributions by device have not been broken out yet.
+   bandwidth. At 1 MHz the input pair gives 80 % of the hold-phase density
+   (M2 19.0 and M1 17.3 nV/rtHz at the output, flicker a little above
+   thermal), the mirror 13 % and the bias's vtail device 4.5 %, from a
+   ``noise`` run with a summary point on the schematic at tt. The output sees
+   the pair's noise times 1/beta, about 2.9.
+
+Noise stretch row, three attempts
+   The stretch row asks for 150 uV. Each attempt below ran the noise bench
+   with ``--schematic`` at tt and ff_hot on a copy of the design, and none
+   was kept. The committed design stays at 270 to 320 uV (extracted).
+
+   1. Input pair twice as wide (M1 and M2 at 128 um): 289 and 334 uV, worse,
+      because the larger gate lowers beta from the x node and the flicker
+      saving is lost in the noise gain. Hold margin at ss_cold 83.6 degrees.
+   2. Input pair twice as long (2 um): 312 and 365 uV, worse for the same
+      reason and a lower gm.
+   3. 1 pF more at out (a fourth MIM capacitor): 221 and 258 uV, and
+      settling at ss_cold moved from 36 to 41 ns. Thermal noise of a
+      single-stage loop goes as the square root of kT over beta times the
+      load, whatever the gm, so 150 uV needs about 6 pF of effective load
+      against 1.65 pF now. Even with the settling margin used up (36 of
+      60 ns at ss_cold), that load needs about 2.2 times the input pair's gm,
+      or some 440 uA of tail current alone, over the 400 uA limit on active
+      current.
+
+   The row stays unmet and is listed in ``signoff/pending`` with its best
+   committed figure. The estimate also overstates the flicker part, because
+   the reset takes back noise slower than a sample period and ``.noise``
+   multiplies it by 1/beta at every frequency. No figure here relies on that.
 
 Mismatch samples of the wake bench
    Mismatch samples take no value from a row's ``at`` list, so every sample
