@@ -15,7 +15,7 @@ space := $(subst ,, )
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl benches layout extract layout-png flow test run signoff diagnostics model-params mismatch crossings clean FORCE
+.PHONY: all rtl benches layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings clean FORCE
 
 all: rtl benches layout
 
@@ -59,6 +59,14 @@ layout-png: layout
 flow:
 	flow/run.sh $(BUILD)/flow
 	$(PYTHON) -m keastep.flow --read $(BUILD)/flow
+
+# Run the sequencer's bench and reset test into build/logic and print their counts
+logic: rtl
+	$(PYTHON) -m keastep.logic --work $(BUILD)/logic
+
+# Run both on a Yosys netlist of sky130_fd_sc_hd cells, outside CI
+logic-netlist: rtl
+	$(PYTHON) -m keastep.logic --netlist --work $(BUILD)/logic_netlist
 
 # Run the measurement tests
 test:

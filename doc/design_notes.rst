@@ -228,6 +228,151 @@ Unconstrained synchroniser input
    bound leaves 1.27 ns of slack on en and 4.53 ns on rst_n at the slow
    corner.
 
+Sequencer bench
+---------------
+
+``tb/keastep_seq_tb.sv`` runs keastep_seq around keastep_model with the
+typical parameters in ``model/keastep_tt.params``, on the clock of the
+transistor benches (rising edges at 2.55 ns plus whole periods). It logs
+every output edge and compares each sample with the phase table of the
+Keastep timing (the sample starts 30 ns before phi1e falls), each restart
+with BIAS_CYCLES clocks, each close with one clock after the last phi2 fall,
+and every rising edge with the synchroniser (bias_en follows en as sampled
+one edge earlier). Outside those windows it holds the levels that apply at
+every instant: no unknown output, no phi2 with phi1 or phi1e, phi1e only
+inside phi1, ready only inside phi2, and nothing high in sleep or reset. At
+each capture edge the model's out must be known, within 1 mV of its value
+at the end of the hold, and within 3 mV of the vin that was sampled. vin
+steps through seven levels from 0.65 to 1.15 V. The bench prints one line for
+each failure and ends with ``failures = N``.
+
+``tb/keastep_seq_reset_tb.sv`` starts with the clock, en, rst_n and every
+register unknown, asserts rst_n, clocks en through 0, 1 and x in reset, and
+releases rst_n with en low for 40 clocks. It reads every output at each of
+its changes and 1 ps after each clock edge, and ends with
+``unknown_outputs = N``, the number of outputs found unknown or floating.
+
+You run both with ``make logic`` (into ``build/logic``), or inside sign-off
+as the bench ``logic``. ``make logic-netlist`` maps the sequencer onto
+sky130_fd_sc_hd with Yosys and runs both benches on the cells' functional
+models (``-DFUNCTIONAL``, zero delay). The scenarios, and what each burst
+must hold, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Samples
+   * - en 0.1 ns after a rising edge, as in the wake bench, dropped in the
+       hold of the eighth sample
+     - 8
+   * - en dropped 0.3 ns before the third capture edge
+     - 3
+   * - en dropped 4.2 ns after the second capture edge
+     - 3
+   * - en dropped in the track of the second sample
+     - 2
+   * - en raised again in the closing clock, and after the last capture edge
+     - 2, then a full restart
+   * - Pulses of 6.5 and 5 ns between two rising edges
+     - none, no output moves
+   * - Pulses of 7 and 1 ns across a rising edge
+     - 1
+   * - en 0.1 ns before a rising edge (shortest latency)
+     - 4
+   * - A 5 ns low pulse of en inside a hold
+     - burst goes on
+   * - A low pulse of en across a capture edge, en high again before the
+       sample ends
+     - 2, then a full restart
+   * - rst_n asserted in a track, in a hold and in the restart
+     - every output low 1 ps later, then a clean wake
+   * - A burst of twelve samples
+     - 12
+
+The run of ``signoff sim signoff/keastep.toml logic --corner tt`` gave
+these figures in 5 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures (20 bursts, 55 samples checked, 1 cut by reset)
+     - 0
+   * - unknown_outputs
+     - 0
+   * - First ready after bias_en
+     - 130.0 ns
+   * - First ready after en, least and largest
+     - 140.1 and 149.9 ns
+   * - out's move after the capture edge, largest
+     - below 0.1 uV
+   * - Held error against vin, largest
+     - 0.27 mV
+
+``make logic-netlist`` gave the same counts on 58 cells of
+sky130_fd_sc_hd (14 dfrtp and one dfrtn). The flow's routed netlist has not
+been simulated.
+
+The planted fault ``tests/faults/logic_strobe_early.patch`` moves the strobe
+one clock early. On a copy with it applied, the bench counted 191 failures:
+three in each of the 55 samples (both ready edges, and no capture edge at
+90 ns), and 26 from the first strobes of 19 bursts, which came before the
+wake figure. Ten other changes of the RTL, each run once on a copy (slot
+constants, BIAS_CYCLES = 6, a burst that never closes, phi1 or phi1e without
+one of their terms, a register left out of the reset), gave 2 to 1289
+failures each.
+
+Reset from time zero
+   The first bench held rst_n low from time zero. The asynchronous reset saw
+   no falling edge, so the falling-edge flop ``track_late`` stayed unknown
+   until the first falling clock edge, and phi1 read x from the release at
+   5.05 ns to 7.55 ns. The bench now asserts rst_n by an edge at 1 ns. The
+   model's burst bench still holds rst_n low from time zero and shows the
+   same 2.5 ns of unknown phi1, which the model ignores because it acts only
+   on a phase that is exactly 1.
+
+$isunknown of a concatenation
+   Icarus 13 returns 1 for ``$isunknown({a, b, c})`` when every bit is 0, so
+   the first bench reported an unknown output at every check. Each output is
+   now compared with 0 and 1 by ``===``.
+
+First ready against the wake figure
+   With en 0.1 ns before a rising edge, bias_en follows 10.1 ns later and
+   ready rises 140.1 ns after en, under the 140.2 ns of the worst wake run.
+   That run raised en 0.1 ns after an edge (19.9 ns of latency), and every
+   event after bias_en is locked to the clock, so the output settles 9.8 ns
+   earlier as well. The bench therefore requires the first ready at least
+   120.3 ns after bias_en in every burst, and at least 140.2 ns after en only
+   where en sits as in the wake bench. The model's check at each capture edge
+   covers the settling itself.
+
+en dropped after a capture edge
+   The burst ends after the first sample whose capture edge sees en low,
+   because the sample's last edge decides from the first synchroniser stage,
+   which took en at the capture edge. A drop in the last 10 ns of a sample
+   gives one more full sample, and a low pulse of en across a capture edge
+   ends the burst although en is high again before the sample ends. bias_en
+   then stays low for exactly one clock and a full restart follows. The RTL
+   was left as it is, because a later decision would need en unsynchronised.
+
+Short pulses of en
+   A pulse that contains no rising edge never reaches the synchroniser and is
+   missed. A pulse across a rising edge, even of 1 ns, wakes a whole burst
+   of one sample with a full restart.
+
+Scenario that never ends
+   A changed sequencer that never closed a burst left the bench waiting for
+   bias_en to fall. The bench now stops with a failure after 20 us of
+   simulated time.
+
+Unit-delay cell models
+   With ``-DUNIT_DELAY=#0.1`` the reset test read all five outputs as x 1 ps
+   after rst_n fell, because the cells take two gate delays to pass the reset
+   on. The netlist run uses zero-delay functional models, on which the 1 ps
+   reads hold.
+
 Benches
 -------
 
