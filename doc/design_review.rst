@@ -1,17 +1,19 @@
 Design review
 =============
 
-The plan of Keastep was broken by reviewers who had only the specification and
-the plan, working concrete cases by hand. This table keeps each fault that they
-showed, how the design answers it, and the test or run that covers it. A
-second reading of the plan added the cases S1 to S3, and a reading of the first
-cut added R12 to R17. Figures in R1 to R11 and S1 to S3 are from the first cut's
-schematic, run with ``signoff sim signoff/keastep.toml BENCH --corner CORNER``
-one bench and one corner at a time, unless the row says otherwise. Figures in
-R12 to R17, and the model figures in R7 and R16, come from ``signoff sim
-signoff/keastep.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot``, one bench at
-a time, with the OTA, bias, transmission gates and drivers simulated from
-their extracted layout.
+The plan of Keastep was reviewed with only the specification and the plan
+at hand, by working concrete cases through it. This table keeps each fault
+that the review showed, how the design answers it, and the test or run that
+covers it. A second reading of the plan added the cases S1 to S3, and a
+reading of the first cut added R12 to R17. Figures in R1 to R11 and S1 to S3
+are from the first cut's schematic, run with ``signoff sim
+signoff/keastep.toml BENCH --corner CORNER`` one bench and one corner at a
+time, unless the row says otherwise. Figures in R12 to R17, and the model
+figures in R7 and R16, come from ``signoff sim signoff/keastep.toml BENCH
+--corner tt,ss_cold,ss_hot,ff_hot``, one bench at a time, with the OTA,
+bias, transmission gates and drivers simulated from their extracted layout.
+The logic figures in R6 and R15 come from ``signoff sim signoff/keastep.toml
+logic --corner tt``, which runs in Icarus with no SPICE corner.
 
 .. list-table::
    :header-rows: 1
@@ -82,15 +84,21 @@ their extracted layout.
    * - R6
      - major
      - A short BIAS_CYCLES lets ready rise on a bad first sample.
-     - BIAS_CYCLES is 8: the measured restart of at most 37 ns plus 20 ns of
-       reset settling, with 23 ns to spare. No power-down switch closes a
-       large gate onto iref. The sequencer's own bench that checks ready
-       against the measured wake time is not built yet.
+     - BIAS_CYCLES is 8: the measured restart of at most 41.4 ns (R17, on the
+       extracted bias) plus 20 ns of reset settling, with 18.6 ns to spare.
+       No power-down switch closes a large gate onto iref. The model keeps
+       out unknown until its bias is within 1 % after ``en``, with the wake
+       time constant of the restart run at the same corner.
      - ``wake`` prints bias_restart_ns at every corner, with out and x
-       starting at the rail farther from vin: 32 to 37 ns, wake 131.7 to
-       136.7 ns (ss_cold 135.4 and 136.7 ns, ss_hot 135.7 and 136.0 ns).
-       With BIAS_CYCLES = 7 the first flagged sample was still settled at
-       ss_cold and ss_hot (125.4 to 126.7 ns).
+       starting at the rail farther from vin: wake 133.9 to 140.2 ns. With
+       BIAS_CYCLES = 7 the first flagged sample was still settled at ss_cold
+       and ss_hot (125.4 to 126.7 ns, first cut). ``logic`` (the
+       sequencer's bench around the model, ``signoff sim
+       signoff/keastep.toml logic --corner tt``): 0 failures over 20 bursts.
+       It checks a restart of at least 41.4 + 20 ns, the first ready at least
+       120.3 ns after bias_en (140.2 ns after en as the wake bench places
+       it), and a known model output within 1 mV of its settled value at
+       every capture edge. The first ready came 130.0 ns after bias_en.
    * - R7
      - major
      - The model's offset from the OTA alone misses the reset pedestal.
@@ -209,7 +217,12 @@ their extracted layout.
        that sample, and refuses a run where ready flags another count or
        ``bias_en`` is low at a capture edge: 0.33 mV at tt, 0.07 mV at
        ss_cold, 0.08 mV at ss_hot and 0.86 mV at ff_hot. Measurement tests move out just
-       after the capture edge. The sequencer's own bench is not built yet.
+       after the capture edge. ``logic`` checks the strobe at 80 to 90 ns,
+       only in hold and once a sample, and bias_en falling one clock after
+       the last phi2 fall with nothing high after it, with en dropped in a
+       hold, in a track, just before and after a capture edge and in the
+       closing clock: 0 failures. The planted fault that strobes one clock
+       early (``tests/faults/logic_strobe_early.patch``) gives 191.
    * - R16
      - major, once drawn
      - Any capacitance from inn to out in the drawn OTA adds to Cf and moves
