@@ -14,8 +14,12 @@ comma := ,
 space := $(subst ,, )
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV := $(BUILD)/venv
+PLOTS := $(BUILD)/plots
+PLOT_JOBS := 2
+PLOT_RUNS := wake settle loop function offset noise supply
 
-.PHONY: all rtl benches layout extract layout-png flow test run signoff diagnostics model-params mismatch crossings clean FORCE
+.PHONY: all rtl benches layout extract layout-png flow test run signoff diagnostics model-params mismatch crossings plots clean FORCE
 
 all: rtl benches layout
 
@@ -92,6 +96,38 @@ mismatch: all
 # Run each block's shortest bench at the crossings, outside CI
 crossings: all
 	signoff sim bench/crossings/keastep.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) -j $(JOBS) --out $(BUILD)/signoff/crossings
+
+# Draw the datasheet plots into doc, after running each bench whose output is missing
+# Delete build/plots to take the plots from fresh runs.
+plots: all layout-png $(foreach run,$(PLOT_RUNS),$(PLOTS)/$(run)/spec/values.csv) $(BUILD)/signoff/mismatch_function/spec/values.csv
+	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements-plots.txt
+	$(VENV)/bin/python doc/plots.py
+
+$(PLOTS)/wake/spec/values.csv: | all
+	signoff sim $(CONFIG) wake --corner tt --at vin=0.65 -j $(PLOT_JOBS) --out $(PLOTS)/wake
+
+$(PLOTS)/settle/spec/values.csv: | all
+	signoff sim $(CONFIG) settle --corner ss_cold -j $(PLOT_JOBS) --out $(PLOTS)/settle
+
+$(PLOTS)/loop/spec/values.csv: | all
+	signoff sim $(CONFIG) loop --corner tt,ss_cold -j $(PLOT_JOBS) --out $(PLOTS)/loop
+
+$(PLOTS)/function/spec/values.csv: | all
+	signoff sim $(CONFIG) function --corner $(subst $(space),$(comma),$(CORNERS)) -j $(PLOT_JOBS) --out $(PLOTS)/function
+
+$(PLOTS)/offset/spec/values.csv: | all
+	signoff sim $(CONFIG) offset --corner tt --samples 40 -j $(PLOT_JOBS) --out $(PLOTS)/offset
+
+$(PLOTS)/noise/spec/values.csv: | all
+	signoff sim $(CONFIG) noise --corner $(subst $(space),$(comma),$(CORNERS)) -j $(PLOT_JOBS) --out $(PLOTS)/noise
+
+$(PLOTS)/supply/spec/values.csv: | all
+	signoff sim $(CONFIG) supply --corner $(subst $(space),$(comma),$(CORNERS)) -j $(PLOT_JOBS) --out $(PLOTS)/supply
+
+# Reuse the function runs of make mismatch when they are there
+$(BUILD)/signoff/mismatch_function/spec/values.csv: | all
+	signoff sim $(CONFIG) function --corner tt,ss_cold --samples $(SAMPLES) -j $(PLOT_JOBS) --out $(BUILD)/signoff/mismatch_function
 
 clean:
 	rm -rf $(BUILD)

@@ -114,5 +114,10 @@ echo "pm_hold_deg = $&pm_hold"
 echo "pm_reset_deg = $&pm_reset"
 echo "fc_hold_mhz = $&fc_hold"
 echo "fc_reset_mhz = $&fc_reset"
+
+* Write both loop gains for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat hold_db hold_phase reset_db reset_phase
 .endc
 .end

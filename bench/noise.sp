@@ -48,8 +48,11 @@ if abs(hold_out - 0.9) gt 0.05 | abs(reset_out - 0.9) gt 0.05
 end
 
 * Integrate the output noise of both configurations
-noise v(hout) vhvin dec 20 10k 10G
+* The 1 after the hold sweep makes ngspice keep each device's integrated noise
+* in the noise2 plot, which print writes to hold_devices.txt for the datasheet.
+noise v(hout) vhvin dec 20 10k 10G 1
 set hold_noise = "$&onoise_total"
+print all > hold_devices.txt
 noise v(rout) vrvin dec 20 10k 10G
 set reset_noise = "$&onoise_total"
 let hold_v = $hold_noise

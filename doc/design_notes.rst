@@ -263,7 +263,12 @@ Noise estimate
    The estimate is 280 uV at tt and 321 uV at ff_hot, about twice the 135 uV
    of the Keastep architecture (section Budgets). The hold-phase term alone is
    228 uV at tt, with an output density near 21 nV/rtHz up to the loop
-   bandwidth. The contributions by device have not been broken out yet.
+   bandwidth. The noise bench also writes each device's integrated share of
+   the hold-phase noise into ``hold_devices.txt`` in its run folder. On the
+   extracted layout at tt the hold term is 228 uV, of which the input pair
+   gives 119 uV (M1) and 124 uV (M2), the mirror 67 uV (M7) and 68 uV (M8),
+   the bias's tail diode and reference mirror 57 uV (NT) and 51 uV (MB), and
+   the bench's 1 kOhm source resistor on vcm 36 uV.
 
 Mismatch samples of the wake bench
    Mismatch samples take no value from a row's ``at`` list, so every sample
@@ -329,3 +334,46 @@ Crossings
    +0.22 mV. No case needed mending, so no row
    was added.
 
+Datasheet plots
+   ``make plots`` runs the benches that the plots read into ``build/plots``,
+   each only when its ``spec/values.csv`` is missing, and takes the mismatch
+   runs from ``build/signoff/mismatch_function`` when ``make mismatch`` has
+   left them there. It then runs the real-number model over 101 input levels
+   in Icarus and draws the plots into ``doc`` with ``doc/plots.py``. Delete
+   ``build/plots`` to draw them from fresh runs. Each plot names its run and
+   netlist in its caption, and every figure below agrees with the Results
+   table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Plot
+        - Run
+        - Main figure
+      * - plot_wake.png
+        - wake at tt, vin = 0.65 V
+        - Wake 135.2 ns
+      * - plot_settling.png
+        - settle at ss_cold
+        - 36.4 ns up, 31.9 ns down
+      * - plot_loop_gain.png
+        - loop at tt and ss_cold
+        - Hold margin 77.1 and 85.9 deg, reset margin 75.4 and 71.8 deg
+      * - plot_held_error.png
+        - function at the four corners
+        - Worst 0.86 mV, at ff_hot
+      * - plot_linearity.png
+        - Model at tt, 101 levels, and function at tt
+        - Model within 7.0 uV of a straight line
+      * - plot_offset.png
+        - offset at tt, 40 samples
+        - Sigma 1.51 mV
+      * - plot_mismatch.png
+        - function at tt and ss_cold, 20 samples
+        - Worst 2.24 mV at tt and 2.04 mV at ss_cold
+      * - plot_noise.png
+        - noise at the four corners
+        - 279 uV at tt, 320 uV at ff_hot
+      * - plot_supply.png
+        - supply at the four corners
+        - 297.1 uA active at tt, 5.70 nA in sleep at ff_hot
