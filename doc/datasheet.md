@@ -95,12 +95,166 @@ Cs tracks `vin`. Eight clocks later (`BIAS_CYCLES`) the first reset opens, and
 (ss_hot), which leaves 18.6 ns of the 80 ns for the reset loop beyond its
 20 ns. When `en` falls, the burst ends after the current sample, and
 `bias_en` falls one clock after that sample's phi2 falls, so the last sample
-is captured with the bias on. In sleep every phase, `bias_en` and `ready` are
+is captured with the bias on. A drop in the last 10 ns of a sample, after its
+capture edge, leaves one more sample. In sleep every phase, `bias_en` and `ready` are
 low, and small switches clamp x, p and out to vcm.
 
-RESULTS
+## Results
 
-PLOTS
+The table is copied from `build/signoff/keastep/spec/table.md` of a run of
+`signoff run signoff/keastep.toml`, which ended in SIGNOFF PASS, with a
+column added for the bench and the view that each figure comes from. Every
+SPICE figure is the worst of the corners tt (1.8 V, 27 C), ss_cold (1.71 V,
+0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), unless a row names
+fewer. "Extracted layout" means that the OTA, the bias, the transmission gates
+and the switch drivers are simulated from their extracted layout (capacitance
+only), the sequencer's output buffers from the kit's extracted cells, and the
+wiring between blocks and the capacitors of the top from wire-load estimates
+and the kit's capacitor model, because the top is not drawn.
+
+| Row | Limit | Worst | Unit | Where | Status | Bench, view |
+|---|---|---|---|---|---|---|
+| OTA open-loop DC gain, lowest of 0.65, 0.9 and 1.15 V | at least 60 | 62.684 | dB | ff_hot | met | ota_ac, extracted layout |
+| Phase margin of the hold-phase loop with a 1 pF load | at least 60 | 76.365 | deg | ff_hot | met | loop, extracted layout |
+| Phase margin of the unity-gain reset loop | at least 60 | 71.762 | deg | ss_cold | met | loop, extracted layout |
+| Hold-phase settling to 0.1 % for a 0.5 V output step | at most 60 | 36.405 | ns | ss_cold | met | settle, extracted layout |
+| OTA input-referred offset sigma, untrimmed, 40 samples | at most 3 | 1.5063 | mV | tt | met | offset, extracted layout |
+| Wake-up from enable to within 1 mV of the final held output | at most 300 | 140.16 | ns | ss_cold, vin = 1.15 V | met | wake, extracted layout |
+| Wake-up within 150 ns (stretch) | at most 150 | 140.16 | ns | ss_cold, vin = 1.15 V | met | wake, extracted layout |
+| Held output against the sampled input, typical | at most 3 | 0.33229 | mV | tt | met | function, extracted layout |
+| Held output against the sampled input | at most 5 | 0.85926 | mV | ff_hot | met | function, extracted layout |
+| Active supply current, vdda and dvdd, bench reference excluded | at most 400 | 297.07 | uA | tt | met | supply, extracted layout |
+| Power-down supply current, vdda and dvdd, bench reference and logic excluded | at most 100 | 5.7041 | nA | ff_hot | met | supply, extracted layout |
+| Sampled output noise, rms, an estimate (stretch) | at most 150 | 319.52 | uV | ff_hot | missed (stretch) | noise, extracted layout |
+| Real-number model against the transistors' settled hold output | at most 1 | 0.1009 | mV | ss_hot | met | model, model against extracted layout |
+| Self-checking sequencer bench failures | at most 0 | 0 | | no corner | met | logic, RTL with the model |
+| Sequencer outputs unknown after reset | at most 0 | 0 | | no corner | met | logic, RTL |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.384 | ns | slow | met | flow, routed sequencer |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.268 | ns | fast | met | flow, routed sequencer |
+| Violations after detailed routing | at most 0 | 0 | | | met | flow, routed sequencer |
+| Reset gate on-resistance at 0.9 V | at most 1500 | 1180.2 | Ohm | ss_cold | met | switch, extracted layout |
+| Worst on-resistance of the phi1 and phi2 gates, 0.65 to 1.15 V | at most 2000 | 1422.4 | Ohm | ss_cold | met | switch, extracted layout |
+| Switch gate-to-channel voltage beyond dvdd plus 50 mV, burst | at most 0 | 0 | mV | every corner | met | function, extracted layout |
+| Switch gate-to-channel voltage beyond dvdd plus 50 mV, wake from the far rail | at most 0 | 0 | mV | every corner | met | wake, extracted layout |
+
+The locked rows name the supply currents "analog supply current". Both
+figures count keastep's vdda and dvdd pins, because the switch drivers sit on
+dvdd. `signoff run signoff/keastep_core.toml` judges the drawn cells alone
+and ended in SIGNOFF PASS: zero DRC errors and an LVS match for the OTA, the
+bias, the three transmission gates and the driver, and the DC gain on the
+extracted OTA and bias.
+
+### Supply currents
+
+Active current is the average over a burst, and sleep current the larger of
+two 1 us windows 5.0 and 5.4 us after `bias_en` falls. The tt and ff_hot
+figures come from the sign-off run above, and those at ss_cold and ss_hot
+from `signoff sim signoff/keastep.toml supply --corner
+tt,ss_cold,ss_hot,ff_hot`, all on the extracted layout.
+
+| Corner | Active vdda (uA) | Active dvdd (uA) | Active total (uA) | Sleep vdda (nA) | Sleep dvdd (nA) | Sleep total (nA) |
+|---|---|---|---|---|---|---|
+| tt | 274.4 | 22.7 | 297.1 | 0.39 | 0.49 | 0.89 |
+| ss_cold | | | 283 | | | 0.74 |
+| ss_hot | | | 299 | | | 3.86 |
+| ff_hot | 290.7 | 30.7 | 321.4 | 0.69 | 5.01 | 5.70 |
+
+In sleep, most of the current at the hot corners flows from dvdd, as leakage
+of the switch drivers.
+
+### Noise
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate:
+the kT/C of sampling onto Cs, the hold-phase output noise from `.noise` of the
+hold configuration, and the noise that x keeps when the reset opens, from
+`.noise` of the reset configuration, added in power. The estimate comes from
+`signoff run signoff/keastep.toml` (bench noise, extracted layout).
+
+| Corner | kT/C of sampling (uV) | Hold phase (uV) | Reset (uV) | Total (uV) |
+|---|---|---|---|---|
+| tt | 64.4 | 228.0 | 147.1 | 278.9 |
+| ss_cold | 61.4 | 203.6 | 165.8 | 269.6 |
+| ss_hot | 71.8 | 248.2 | 164.3 | 306.2 |
+| ff_hot | 71.8 | 267.1 | 160.0 | 319.5 |
+
+In the hold phase at tt, each device's integrated share (from the noise
+bench's `hold_devices.txt`, extracted layout) is 124 uV from M2 and 119 uV
+from M1 of the input pair, 68 and 67 uV from the mirror M8 and M7, 57 and
+51 uV from the bias's tail diode and reference mirror, and 36 uV from the
+bench's 1 kOhm source on vcm. The output sees the input pair's noise times
+1/β, about 2.9. The estimate overstates the flicker part, because the reset
+takes back noise slower than a sample and `.noise` applies 1/β at every
+frequency.
+
+### Linearity and mismatch
+
+The held output's linearity over a fine sweep is run on the model, because a
+record of 101 samples is too long for the transistors in CI. Over 0.65 to
+1.15 V the model's held error spans 0.44 mV and lies within 7 uV of a
+straight line, so the error is a gain error of about -0.09 % and an offset,
+and the transistors' eight function points at tt lie within about 0.06 mV
+of the model's line.
+
+With mismatch, `make mismatch` ran 20 fixed-seed samples of the function
+bench at tt and ss_cold on the extracted layout. The held error of a sample
+has a mean of -0.04 mV and a sigma of 1.01 mV at tt (-0.10 and 1.01 mV at
+ss_cold), and the worst sample's error is 2.24 mV at tt and 2.04 mV at
+ss_cold, under the 3 mV of the typical accuracy row. It follows the OTA offset
+(offset_sigma 1.51 mV over 40 samples).
+
+## Plots
+
+Each plot is generated by `doc/plots.py` (`make plots`) and names its run and
+view in its caption.
+
+The wake at tt with vin = 0.65 V (bench wake, extracted layout). `bias_en`
+follows `en` after the synchroniser, the tail current restarts within about
+40 ns, and out settles within 1 mV in the first hold, 135.2 ns after `en`.
+
+![Wake](plot_wake.png)
+
+A settling step of 0.5 V each way at ss_cold, the slowest corner (bench
+settle, extracted layout): 36.4 ns rising and 31.9 ns falling to 0.5 mV.
+
+![Settling](plot_settling.png)
+
+The hold and reset loop gains at tt and ss_cold (bench loop, extracted
+layout).
+
+![Loop gains](plot_loop_gain.png)
+
+The held error against input at the four corners (bench function, extracted
+layout), with the limits of the accuracy rows.
+
+![Held error](plot_held_error.png)
+
+The held output's linearity over 101 levels on the model at tt, with the
+transistors' function points at tt.
+
+![Linearity](plot_linearity.png)
+
+The offset over 40 mismatch samples at tt (bench offset, extracted layout).
+
+![Offset](plot_offset.png)
+
+The held error of 20 mismatch samples at tt and ss_cold (bench function,
+extracted layout).
+
+![Held error with mismatch](plot_mismatch.png)
+
+The noise estimate by phase at the four corners, and by device in the hold
+phase at tt (bench noise, extracted layout).
+
+![Noise](plot_noise.png)
+
+The supply currents of both pins, active and in sleep, at the four corners
+(bench supply, extracted layout).
+
+![Supply](plot_supply.png)
+
+The drawn OTA and bias, rendered from the GDS by `make layout-png`.
+
+![OTA layout](keastep_ota_layout.png) ![Bias layout](keastep_bias_layout.png)
 
 ## Real-number model
 
@@ -117,4 +271,27 @@ model's header says what it leaves out: noise, the pedestal's input
 dependence, slew, the reset level, the input switch's tracking, supply and
 temperature except through the parameters, mismatch and sleep leakage.
 
-NOTMET
+## What is not met or not run
+
+- The noise stretch row (150 uV) is missed at every corner: 270 to 320 uV,
+  an estimate. Three attempts (a wider input pair, a longer one, and 1 pF
+  more at out) are recorded in the design notes. The noise of a single-stage
+  loop falls only with its load, and a load large enough for 150 uV would need
+  more current than the active limit allows to settle in 60 ns. The row gates
+  nothing and stands in `signoff/pending`.
+- The top `keastep` (Cs, Cf, the vcm capacitors and the wiring between the
+  blocks) is not drawn. Its capacitors come from the kit's model and its
+  wiring from wire-load estimates.
+- The extraction is capacitance only. The resistance of the local
+  interconnect in the reset gate (estimated 30 to 50 Ohm) is in no figure.
+- Supply and temperature inside the ranges but away from the four corners
+  were run only for the shortest benches (`make crossings`: ota_ac, switch,
+  loop and settle), outside CI. The whole circuit ran at the four corners
+  only.
+- The mismatch runs of the whole circuit (`make mismatch`) and the plots run
+  outside CI, once, on the committed design.
+- The sequencer's routed netlist from the flow was not simulated. Its bench
+  ran on the RTL and on a Yosys netlist of the kit's cells with their
+  functional models (`make logic-netlist`), outside CI.
+- The model leaves out noise, the pedestal's input dependence, slew, the
+  reset level, the input switch's tracking and mismatch, as its header says.
