@@ -21,10 +21,10 @@ def render(gds, png):
     view.max_hier()
     view.zoom_fit()
 
-    # Keep the cell's aspect ratio within 900 pixels
+    # Keep the cell's aspect ratio, with the long side near 900 pixels and the short side at least 200
     box = view.active_cellview().cell.dbbox()
-    scale = 900.0 / max(box.width(), box.height())
-    view.save_image(png, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
+    scale = max(900.0 / max(box.width(), box.height()), 200.0 / min(box.width(), box.height()))
+    view.save_image(png, round(box.width() * scale), round(box.height() * scale))
 
 
 def main():

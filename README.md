@@ -127,7 +127,7 @@ configurations and prints `signoff/pending`. These targets run outside CI:
 | `make logic` | Runs the sequencer's self-checking bench and reset test in Icarus into `build/logic` and prints their counts |
 | `make logic-netlist` | Runs both on a Yosys netlist of sky130_fd_sc_hd cells (functional models) into `build/logic_netlist` |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow` and prints its worst setup and hold slack over the slow and fast corners and the routing violations |
-| `make plots` | Runs the benches that the datasheet's plots need, and writes the plots into `doc/` |
+| `make plots` | Runs the benches that the datasheet's plots read into `build/plots` where their figures are missing, reuses the runs of `make mismatch`, and draws the plots into `doc/` with `doc/plots.py`. Delete `build/plots` to draw from fresh runs. |
 
 ## Ports
 
