@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from keastep.waveform import MeasurementError  # noqa: E402
+from keastep.waveform import MeasurementError, crossings, interpolate as value_at  # noqa: E402
 from model.calibrate import compile_model, run_model  # noqa: E402
 
 RUNS = ROOT / "build" / "plots"
@@ -183,34 +183,6 @@ def held_samples(figures, path):
         raise PlotError(f"{path}: no figure sample1_vin_v")
     return samples
 
-
-def crossings(time, values, level, direction):
-    """Times at which values cross level, rising (+1) or falling (-1)."""
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1] - level, values[index] - level
-        if (direction > 0 and before < 0 <= after) or (direction < 0 and before > 0 >= after):
-            found.append(time[index - 1] + before / (before - after) * (time[index] - time[index - 1]))
-    return found
-
-
-def value_at(time, values, when):
-    """Linear interpolation of values at one time inside the run."""
-    if not time[0] <= when <= time[-1]:
-        raise PlotError(f"{when:.4g} s lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    share = 0.0 if span <= 0 else (when - time[low]) / span
-    return values[low] + share * (values[high] - values[low])
-
-
-# Noise by device
 
 def subcircuit_devices(text):
     """Devices of every subcircuit of a netlist: {cell: {name: (model, drain, gate, source)}}.
@@ -737,7 +709,7 @@ def main():
         for plot in PLOTS:
             progress(f"{plot.__name__}")
             figures.update(plot())
-    except PlotError as error:
+    except (PlotError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -155,8 +155,8 @@ tt,ss_cold,ss_hot,ff_hot`, all on the extracted layout.
 | Corner | Active vdda (uA) | Active dvdd (uA) | Active total (uA) | Sleep vdda (nA) | Sleep dvdd (nA) | Sleep total (nA) |
 |---|---|---|---|---|---|---|
 | tt | 274.4 | 22.7 | 297.1 | 0.39 | 0.49 | 0.89 |
-| ss_cold | | | 283 | | | 0.74 |
-| ss_hot | | | 299 | | | 3.86 |
+| ss_cold | 263.1 | 19.9 | 283.1 | 0.36 | 0.38 | 0.74 |
+| ss_hot | 278.2 | 20.7 | 298.8 | 0.67 | 3.19 | 3.86 |
 | ff_hot | 290.7 | 30.7 | 321.4 | 0.69 | 5.01 | 5.70 |
 
 In sleep, most of the current at the hot corners flows from dvdd, as leakage
