@@ -38,13 +38,14 @@ moves onto Cf, so
 where Cxo is the capacitance from x to out in the layout, A the OTA's gain and
 β the hold loop's feedback factor (0.33 to 0.37). Cf is drawn 11.4 fF smaller
 than Cs to make up for the 11.4 fF that the reset switch couples from x to
-out, so the held gain is 1.
+out, so Cs/(Cf + Cxo) is 1 within 0.02 % at tt, and the finite loop gain
+leaves the held gain about 0.09 % below 1.
 
 ## Ports
 
 | Port | Block | Direction | Function |
 |---|---|---|---|
-| vin | keastep | in | Input, 0.65 to 1.15 V, sampled while phi1 is high |
+| vin | keastep | in | Input, 0.65 to 1.15 V, tracked while phi1 is high and sampled when phi1e opens |
 | vcm | keastep | in | 0.9 V common mode, decoupled by 3 pF inside |
 | iref | keastep | in | 10 uA reference current into the pin, also in sleep |
 | en | keastep | in | Bias enable, driven by the sequencer's `bias_en` |
