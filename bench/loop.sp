@@ -68,6 +68,7 @@ alter vrprobe ac = 1
 ac dec 40 10 10G
 let hold_tv = -v(hota)/v(hout)
 let reset_tv = -v(rota)/v(rout)
+let hold_feedback = mag(v(hx)/v(hout))
 alter vhprobe ac = 0
 alter vrprobe ac = 0
 alter ihprobe ac = 1
@@ -114,6 +115,10 @@ echo "pm_hold_deg = $&pm_hold"
 echo "pm_reset_deg = $&pm_reset"
 echo "fc_hold_mhz = $&fc_hold"
 echo "fc_reset_mhz = $&fc_reset"
+
+* Read the hold loop's feedback factor, between the 1 Mohm corner and the crossover
+meas ac beta_hold find hold_feedback at=3e6
+echo "beta_hold = $&beta_hold"
 
 * Write both loop gains for the datasheet plots
 set wr_singlescale

@@ -15,7 +15,7 @@ from keastep.waveform import MeasurementError, last_exit, load, logic_level
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuit" / "keastep.sp"
-PROBED = ROOT / "build" / "bench" / "keastep_probed.sp"
+LOOP = ROOT / "bench" / "loop.sp"
 BURST = ROOT / "bench" / "keastep_burst.sp"
 DECKS = ROOT / "model" / "decks"
 SOURCES = [ROOT / "rtl" / "keastep_seq.sv", ROOT / "model" / "keastep_model.sv", ROOT / "model" / "keastep_burst_tb.sv"]
@@ -52,14 +52,18 @@ def environment(name):
 
 # Decks
 
-def expand(path):
+def expand(path, titled=False):
     """Text of a deck fragment with its includes inlined and $ROOT made absolute.
+
+    A whole bench deck is titled, and its title line is dropped.
 
     The sequencer's compiled file is named ./keastep_seq.vvp, and each deck that
     uses it gets its own copy beside it, as signoff's own runs do.
     """
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing; run make all first")
     lines = []
-    for line in path.read_text().splitlines():
+    for line in path.read_text().splitlines()[1 if titled else 0:]:
         line = line.replace("$ROOT/build/rtl/keastep_seq.vvp", "./keastep_seq.vvp").replace("$ROOT", str(ROOT))
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if match:
@@ -247,9 +251,10 @@ def chord_gains(folder):
 
 
 def loop_figures(output):
-    crossover = echoed(output, "crossover_hz")
-    margin = echoed(output, "margin_deg")
-    beta = echoed(output, "beta")
+    """Hold-loop figures from the loop bench's output."""
+    crossover = echoed(output, "fc_hold_mhz") * 1e6
+    margin = echoed(output, "pm_hold_deg")
+    beta = echoed(output, "beta_hold")
     if not 0 < margin < 90:
         raise MeasurementError(f"a phase margin of {margin:.1f} deg cannot come from one integrator and one pole")
     # Fit one integrator and p2 to the crossover and its phase margin
@@ -378,7 +383,7 @@ def main():
     # Write every deck
     decks = {
         "gain": write_deck(folder, "gain", "Keastep model: OTA chord gain", expand(DECKS / "gain.sp")),
-        "loop": write_deck(folder, "loop", "Keastep model: hold loop", expand(DECKS / "loop.sp"), PROBED),
+        "loop": write_deck(folder, "loop", "Keastep model: hold loop", expand(LOOP, titled=True)),
         "restart": write_deck(folder, "restart", "Keastep model: bias restart", expand(DECKS / "restart.sp"), TOP),
         "caps": write_deck(folder, "caps", "Keastep model: capacitors", capacitance_deck(top_text)),
         "offset": write_deck(folder, "offset", "Keastep model: offset at vcm", burst_deck("offset", CALIBRATION_LEVELS)),

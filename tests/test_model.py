@@ -69,7 +69,7 @@ def test_loop_fit_gives_back_its_pole():
     for _ in range(50):
         crossover = unity / math.sqrt(1 + (crossover / pole) ** 2)
     margin = 90 - math.degrees(math.atan(crossover / pole))
-    output = f"crossover_hz = {crossover}\nmargin_deg = {margin}\nbeta = {beta}\n"
+    output = f"fc_hold_mhz = {crossover / 1e6}\npm_hold_deg = {margin}\nbeta_hold = {beta}\n"
     figures = loop_figures(output)
     assert figures["p2"] == pytest.approx(pole, rel=1e-6)
     assert figures["gbw"] == pytest.approx(unity / beta, rel=1e-6)
@@ -77,7 +77,7 @@ def test_loop_fit_gives_back_its_pole():
 
 def test_loop_fit_refuses_a_margin_past_ninety_degrees():
     with pytest.raises(MeasurementError):
-        loop_figures("crossover_hz = 4e7\nmargin_deg = 95\nbeta = 0.4\n")
+        loop_figures("fc_hold_mhz = 40\npm_hold_deg = 95\nbeta_hold = 0.4\n")
 
 
 def test_stimulus_changes_each_level_inside_a_hold():
