@@ -646,3 +646,23 @@ Datasheet plots
       * - plot_supply.png
         - supply at the four corners
         - 297.1 uA active at tt, 5.70 nA in sleep at ff_hot
+
+Figures of the plots
+   ``spec/values.csv`` holds only the rows' figures, so the per-sample and
+   per-pin figures were missing there. The script reads them from each run's
+   ``post.log`` or ``run.log``. ``signoff sim --samples 20`` also runs the
+   nominal corners (42 folders for 40 samples), so sample folders are picked
+   by name.
+
+Noise by device
+   The extracted devices are renumbered, so the hold-phase shares could not
+   be named by instance. The noise command now ends in a summary point of 1,
+   which gives each device's integrated noise in the noise2 plot, and each
+   extracted unit is matched to its schematic device by model, gate and
+   channel nets. The shares must add up to the total within 1 %.
+
+Aspect of the layout pictures
+   ``layout/png.py`` raised a short side below 200 pixels to 200 without
+   scaling the other, so the OTA (24 by 122 um) was drawn 13 % too wide. The
+   scale now takes the larger of 900 pixels on the long side and 200 on the
+   short side, and both sides follow it.
