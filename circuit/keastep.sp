@@ -29,39 +29,14 @@ Xclamp_p p vcm bias_enb bias_en vdda vss keastep_tgate_clamp
 Xclamp_out out vcm bias_enb bias_en vdda vss keastep_tgate_clamp
 
 * Cs and Cf, 1 pF each, top plates on x to keep the bottom-plate parasitic off the summing node
-* Cf is drawn 11.4 fF short, because the drawn reset gate couples x to out by
-* that much and any capacitance from x to out adds to Cf. Recheck it with
-* make extract whenever the reset gate's layout changes.
+* Both are drawn alike. The reset gate and the wiring couple x to out, which
+* adds to Cf, so the layout couples x to p by as much, which adds to Cs, and
+* the ratio then holds at every capacitance corner. make extract prints it.
 XCs x p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCf x out sky130_fd_pr__cap_mim_m3_1 w=22.08 l=22.08
+XCf x out sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * vcm decoupling, 3 pF so that it stays above 2 pF at the low capacitance corner
 XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* Bottom plates of Cs and Cf, metal 3 over substrate, wire load estimate
-Cw_plate_p p vss 12f
-Cw_plate_out out vss 12f
-
-* Signal nets, wire load estimate
-Cw_x x vss 10f
-Cw_out out vss 30f
-Cw_p p vss 15f
-Cw_vcm vcm vss 20f
-
-* Phase lines, wire load estimate
-Cw_phi1_n phi1_n vss 15f
-Cw_phi1_p phi1_p vss 15f
-Cw_phi1e_n phi1e_n vss 15f
-Cw_phi1e_p phi1e_p vss 15f
-Cw_phi2_n phi2_n vss 15f
-Cw_phi2_p phi2_p vss 15f
-
-* Bias lines, wire load estimate
-Cw_bias_en bias_en vss 10f
-Cw_bias_enb bias_enb vss 10f
-Cw_vtail vtail vss 10f
-Cw_vcasn vcasn vss 10f
-Cw_vcasp vcasp vss 10f
 .ends keastep

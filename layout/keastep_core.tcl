@@ -676,10 +676,12 @@ proc draw_keastep_driver {} {
     }
 }
 
-# Draw, check and save every cell
+source [file join $root layout keastep_macro.tcl]
+
+# Draw, check and save every cell, the macro last
 # A Tcl error would leave Magic at its prompt, so stop with a failing status instead.
 if {[catch {
-    foreach cell {keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver} {
+    foreach cell {keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver keastep} {
         puts "== drawing $cell"
         draw_$cell
         select top cell
@@ -691,6 +693,11 @@ if {[catch {
     }
     cellname delete (UNNAMED)
     writeall force
+
+    # Write the macro's abstract, pins on their metal and the rest obstructed
+    file mkdir [file join $root build lef]
+    load keastep
+    lef write [file join $root build lef keastep.lef] -hide
 } problem]} {
     puts "== layout failed: $problem"
     exit 1

@@ -5,7 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-CELLS = ["keastep_ota", "keastep_bias"]
+CELLS = ["keastep", "keastep_ota", "keastep_bias"]
 LAYER_PROPERTIES = os.path.join(
     os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"
 )
