@@ -6,6 +6,8 @@ PYTHON ?= python3
 CONFIG := signoff/keastep.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_hot
+CAP_CORNERS := tt ss_cold ff_hot
+SOURCE_IMPEDANCES := 1k 2k 3k
 CROSSINGS := sf_cold fs_cold sf_hot fs_hot ff_hot_low ff_cold ss_cold_high ss_cold_caplow ff_hot_caphigh
 CROSSING_BENCHES := ota_ac switch loop settle
 SAMPLES ?= 20
@@ -19,7 +21,7 @@ PLOTS := $(BUILD)/plots
 PLOT_JOBS := 2
 PLOT_RUNS := wake settle loop function offset noise supply
 
-.PHONY: all rtl benches layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings plots clean FORCE
+.PHONY: all rtl benches layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings source-impedance plots clean FORCE
 
 all: rtl benches layout
 
@@ -50,10 +52,14 @@ layout:
 	@grep '^==' $(BUILD)/layout.log
 
 # Extract the drawn cells and print the couplings from x to out, which add to Cf
+# Then print Cxo and the gain ratio of the simulated netlist at the typical,
+# high and low capacitance corners.
 extract: layout
 	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_ota.spice inn out keastep_ota
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_tgate.spice a b keastep_tgate
+	signoff sim $(CONFIG) caps --corner $(subst $(space),$(comma),$(CAP_CORNERS)) -j 2 --out $(BUILD)/signoff/caps
+	$(PYTHON) -m keastep.capacitance --report $(BUILD)/signoff/caps
 
 # Render the drawn cells into doc
 layout-png: layout
@@ -104,6 +110,15 @@ mismatch: all
 # Run each block's shortest bench at the crossings, outside CI
 crossings: all
 	signoff sim bench/crossings/keastep.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) -j $(JOBS) --out $(BUILD)/signoff/crossings
+
+# Run the whole circuit at every corner with the input source at 1, 2 and 3 kOhm,
+# outside CI, and print the worst held error of each run
+# signoff sim's exit status is ignored, because the sweep judges rows past their
+# own conditions, so hold_accuracy_tt misses at ss_cold. The table fails on any
+# run that printed no error.
+source-impedance: all
+	signoff sim $(CONFIG) function --corner $(subst $(space),$(comma),$(CORNERS)) --at rsource=$(subst $(space),$(comma),$(SOURCE_IMPEDANCES)) -j 2 --out $(BUILD)/signoff/source_impedance || true
+	$(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/source_impedance --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(SOURCE_IMPEDANCES))
 
 # Draw the datasheet plots into doc, after running each bench whose output is missing
 # Delete build/plots to take the plots from fresh runs.

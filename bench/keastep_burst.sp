@@ -11,7 +11,9 @@ Vdvdd dvdd 0 {dvdd}
 Vdvdd_dut dvdd_dut 0 {dvdd}
 
 * Input, common mode and reference through their source impedances
-Rvin vsource vin 1k
+* The input's source is 1 kOhm unless a run sets rsource (--at rsource=2k)
+.param rsource=1k
+Rvin vsource vin {rsource}
 Vvcm vcmsource 0 0.9
 Rvcm vcmsource vcm 1k
 Iref 0 iref 10u

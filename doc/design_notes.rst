@@ -271,6 +271,13 @@ String case in Icarus
    so the parameter reader stored every value as cs and stopped on missing
    parameters. It is an if-else chain now.
 
+Six digits of the capacitor deck
+   The capacitor deck printed Cs and Cf with ``echo $&``, which gives six
+   digits and rounds each to 0.01 fF. The gain ratio at ss_cold read 0.1389 %
+   where it is 0.1381 %, and the model error at tt read 0.0623 mV where it
+   is 0.0624 mV. The deck now prints each MIM capacitor with ``numdgt`` set
+   to 12.
+
 Planted circuit fault
    Three candidates for a fault that moves a figure of the model left every
    row met, so none of them could stand as a planted fault. The mirror at

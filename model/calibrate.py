@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from keastep.capture import captures
-from keastep.coupling import logical_lines, spice_number
+from keastep import capacitance
 from keastep.waveform import MeasurementError, last_exit, load, logic_level
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,7 +24,6 @@ VCM = 0.9
 GAIN_LEVELS = (0.65, 0.7, 0.775, 0.85, 0.9, 0.95, 1.025, 1.1, 1.15)
 RESTART_BAND = 0.01
 RESTART_NODES = ("tail", "xdut.vcasn", "xdut.vcasp")
-CAP_FREQUENCY = 1e6
 
 # Burst timing of the function bench: en 0.1 ns after a rising clock edge,
 # vin changed 30 ns into each hold phase
@@ -113,90 +112,6 @@ def echoed(output, name):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     return value
-
-
-# Netlist capacitances
-
-def subcircuits(text):
-    """Ports, capacitors and instances of every subcircuit in a netlist."""
-    cells = {}
-    current = None
-    for line in logical_lines(text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            current = {"ports": [field.lower() for field in fields[2:] if "=" not in field], "caps": [], "instances": []}
-            cells[fields[1].lower()] = current
-        elif keyword == ".ends":
-            current = None
-        elif current is None:
-            continue
-        elif keyword.startswith("c"):
-            if len(fields) < 4:
-                raise MeasurementError(f"capacitor line with no value: {line}")
-            value = fields[3].split("=", 1)[-1]
-            current["caps"].append((fields[1].lower(), fields[2].lower(), spice_number(value)))
-        elif keyword.startswith("x"):
-            nodes = [field.lower() for field in fields[1:] if "=" not in field]
-            current["instances"].append((fields[0], nodes[:-1], nodes[-1], [field for field in fields[1:] if "=" in field]))
-    return cells
-
-
-def coupling_between(top_text, cells_text, first, second):
-    """Capacitance from first to second in the top keastep, through the cells' own capacitors."""
-    top = subcircuits(top_text).get("keastep")
-    if top is None:
-        raise MeasurementError("no subcircuit keastep in the top netlist")
-    cells = subcircuits(cells_text)
-    wanted = {first, second}
-    total = sum(value for a, b, value in top["caps"] if {a, b} == wanted)
-    for _, nodes, cell, _ in top["instances"]:
-        inner = cells.get(cell)
-        if inner is None:
-            continue
-        mapping = dict(zip(inner["ports"], nodes))
-        for a, b, value in inner["caps"]:
-            if {mapping.get(a), mapping.get(b)} == wanted:
-                total += value
-    return total
-
-
-def capacitor_lines(top_text):
-    """Instance lines of Cs (x to p) and Cf (x to out) in the top keastep."""
-    top = subcircuits(top_text)["keastep"]
-    found = {}
-    for name, nodes, cell, parameters in top["instances"]:
-        if not cell.startswith("sky130_fd_pr__cap_mim"):
-            continue
-        if set(nodes) == {"x", "p"}:
-            found.setdefault("cs", []).append((cell, parameters))
-        elif set(nodes) == {"x", "out"}:
-            found.setdefault("cf", []).append((cell, parameters))
-    for name in ("cs", "cf"):
-        if len(found.get(name, [])) != 1:
-            raise MeasurementError(f"expected one {name} capacitor in keastep, found {len(found.get(name, []))}")
-    return found["cs"][0], found["cf"][0]
-
-
-def capacitance_deck(top_text):
-    (cs_cell, cs_parameters), (cf_cell, cf_parameters) = capacitor_lines(top_text)
-    return "\n".join([
-        "* Keastep model: Cs and Cf at the corner",
-        "Vcs cs_drive 0 dc 0 ac 1",
-        f"XCs cs_drive cs_sense {cs_cell} {' '.join(cs_parameters)}",
-        "Vcs_sense cs_sense 0 0",
-        "Vcf cf_drive 0 dc 0 ac 1",
-        f"XCf cf_drive cf_sense {cf_cell} {' '.join(cf_parameters)}",
-        "Vcf_sense cf_sense 0 0",
-        ".control",
-        f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-        f"let cs_value = mag(i(vcs_sense))/(2*pi*{CAP_FREQUENCY:g})",
-        f"let cf_value = mag(i(vcf_sense))/(2*pi*{CAP_FREQUENCY:g})",
-        'echo "cs = $&cs_value"',
-        'echo "cf = $&cf_value"',
-        ".endc",
-        ".end",
-    ]) + "\n"
 
 
 # Block figures
@@ -377,15 +292,17 @@ def run_model(folder, binary, parameters, name, levels):
 
 def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    top_text = TOP.read_text()
-    cells_text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    capacitances = capacitance.read_simulated(environment("SIGNOFF_NETLIST"))
+
+    # Include the schematic top only until the netlist holds the drawn keastep
+    restart_top = None if capacitances.top_in_netlist else TOP
 
     # Write every deck
     decks = {
         "gain": write_deck(folder, "gain", "Keastep model: OTA chord gain", expand(DECKS / "gain.sp")),
         "loop": write_deck(folder, "loop", "Keastep model: hold loop", expand(LOOP, titled=True)),
-        "restart": write_deck(folder, "restart", "Keastep model: bias restart", expand(DECKS / "restart.sp"), TOP),
-        "caps": write_deck(folder, "caps", "Keastep model: capacitors", capacitance_deck(top_text)),
+        "restart": write_deck(folder, "restart", "Keastep model: bias restart", expand(DECKS / "restart.sp"), restart_top),
+        "caps": write_deck(folder, "caps", "Keastep model: capacitors", capacitance.capacitance_deck(capacitances.summing_mims())),
         "offset": write_deck(folder, "offset", "Keastep model: offset at vcm", burst_deck("offset", CALIBRATION_LEVELS)),
         "levels": write_deck(folder, "levels", "Keastep model: levels", burst_deck("levels", LEVELS)),
     }
@@ -400,9 +317,7 @@ def main():
     figures = {}
     gains = chord_gains(folder)
     figures.update(loop_figures(outputs["loop"]))
-    figures["cs"] = echoed(outputs["caps"], "cs")
-    figures["cf"] = echoed(outputs["caps"], "cf")
-    figures["cxo"] = coupling_between(top_text, cells_text, "x", "out")
+    figures.update(capacitance.model_capacitances(capacitance.summing_node(capacitances, outputs["caps"])))
     restart = restart_time(folder)
     figures["tau_wake"] = restart / math.log(1 / RESTART_BAND)
     offsets = [held - VCM for _, held in held_samples(folder, "offset")]

@@ -8,59 +8,11 @@ import subprocess
 import pytest
 
 from keastep.waveform import MeasurementError
-from model.calibrate import capacitor_lines, coupling_between, loop_figures, stimulus
+from model.calibrate import loop_figures, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 SOURCES = [ROOT / "rtl" / "keastep_seq.sv", ROOT / "model" / "keastep_model.sv", ROOT / "model" / "keastep_burst_tb.sv"]
-
-TOP = """* top
-.subckt keastep vin vcm iref en phi1 phi1e phi2 out vdda dvdd vss
-Xswitch_reset x out phi1e_n phi1e_p vdda vss keastep_tgate
-Xswitch_phi1 p vin phi1_n phi1_p vdda vss keastep_tgate
-Xota vcm x out vtail vcasn vcasp vdda vss keastep_ota
-XCs x p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCf x out sky130_fd_pr__cap_mim_m3_1 w=22.08 l=22.08
-Cw_x x vss 10f
-Cw_direct out x 0.5f
-.ends
-"""
-
-CELLS = """* extracted
-.subckt keastep_tgate a b on onb vdda vss
-X0 a on b vss sky130_fd_pr__nfet_01v8 w=40 l=0.15
-C0 a b 11.4f
-C1 a on 3f
-.ends
-.subckt keastep_ota inp inn out vtail vcasn vcasp vdda vss
-C0 inn out 0.2f
-C1 inp out 7f
-.ends
-"""
-
-
-def test_coupling_follows_ports_into_cells():
-    # Reset gate a-b, OTA inn-out and the top's own capacitor; the phi1 gate joins p and vin
-    assert coupling_between(TOP, CELLS, "x", "out") == pytest.approx(12.1e-15)
-
-
-def test_coupling_refuses_top_without_keastep():
-    with pytest.raises(MeasurementError):
-        coupling_between(CELLS, CELLS, "x", "out")
-
-
-def test_capacitor_lines_find_cs_and_cf():
-    (cs_cell, cs_parameters), (cf_cell, cf_parameters) = capacitor_lines(TOP)
-    assert cs_cell == cf_cell == "sky130_fd_pr__cap_mim_m3_1"
-    assert cs_parameters == ["w=22.21", "l=22.21"]
-    assert cf_parameters == ["w=22.08", "l=22.08"]
-
-
-def test_capacitor_lines_refuse_a_second_feedback_capacitor():
-    doubled = TOP.replace("Cw_x x vss 10f", "XCf2 x out sky130_fd_pr__cap_mim_m3_1 w=5 l=5")
-    with pytest.raises(MeasurementError):
-        capacitor_lines(doubled)
-
 
 def test_loop_fit_gives_back_its_pole():
     # One integrator of 40 MHz and a pole at 120 MHz

@@ -118,7 +118,8 @@ configurations and prints `signoff/pending`. These targets run outside CI:
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the OTA, bias, transmission gates and drivers with Magic into `build/mag` and `build/gds` |
-| `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf |
+| `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cf, Cxp, Cxo and (Cs + Cxp)/(Cf + Cxo) at each |
+| `make source-impedance` | Runs the function bench at the four corners with the input source at 1, 2 and 3 kOhm into `build/signoff/source_impedance` and prints the worst held error of each run. `SOURCE_IMPEDANCES` sets other values. |
 | `make layout-png` | Renders the OTA and bias layouts into `doc/` |
 | `make diagnostics` | Prints the OTA's Vdsat margins and gm on the schematic at the four corners |
 | `make mismatch` | Runs the function and wake benches with 20 fixed-seed mismatch samples at tt and ss_cold |
