@@ -17,6 +17,7 @@ space := $(subst ,, )
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := $(BUILD)/venv
+VENV_PYTHON := $(VENV)/bin/python
 PLOTS := $(BUILD)/plots
 PLOT_JOBS := 2
 PLOT_RUNS := wake settle loop function offset noise supply
@@ -51,11 +52,12 @@ layout:
 	  || { tail -n 40 $(CURDIR)/$(BUILD)/layout.log; exit 1; }
 	@grep '^==' $(BUILD)/layout.log
 
-# Extract the drawn cells and print the couplings from x to out, which add to Cf
-# Then print Cxo and the gain ratio of the simulated netlist at the typical,
+# Extract the drawn cells and the macro, and print the couplings from x to out, which add to Cf
+# Then print Cxo and the gain ratio of the simulated macro at the typical,
 # high and low capacitance corners.
 extract: layout
 	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver
+	signoff extract signoff/keastep_macro.toml keastep
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_ota.spice inn out keastep_ota
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_tgate.spice a b keastep_tgate
 	signoff sim $(CONFIG) caps --corner $(subst $(space),$(comma),$(CAP_CORNERS)) -j 2 --out $(BUILD)/signoff/caps
@@ -78,9 +80,19 @@ logic: rtl
 logic-netlist: rtl
 	$(PYTHON) -m keastep.logic --netlist --work $(BUILD)/logic_netlist
 
+# Make the virtual environment for the targets that import packages
+$(VENV)/requirements.txt: requirements.txt
+	test -x $(VENV_PYTHON) || $(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+$(VENV)/requirements-plots.txt: requirements-plots.txt $(VENV)/requirements.txt
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plots.txt
+	cp requirements-plots.txt $@
+
 # Run the measurement tests
-test:
-	$(PYTHON) -m pytest -q tests
+test: $(VENV)/requirements.txt
+	$(VENV_PYTHON) -m pytest -q tests
 
 # Run the whole circuit at one corner and print its results
 run: all
@@ -122,10 +134,8 @@ source-impedance: all
 
 # Draw the datasheet plots into doc, after running each bench whose output is missing
 # Delete build/plots to take the plots from fresh runs.
-plots: all layout-png $(foreach run,$(PLOT_RUNS),$(PLOTS)/$(run)/spec/values.csv) $(BUILD)/signoff/mismatch_function/spec/values.csv
-	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q -r requirements-plots.txt
-	$(VENV)/bin/python doc/plots.py
+plots: all layout-png $(VENV)/requirements-plots.txt $(foreach run,$(PLOT_RUNS),$(PLOTS)/$(run)/spec/values.csv) $(BUILD)/signoff/mismatch_function/spec/values.csv
+	$(VENV_PYTHON) doc/plots.py
 
 $(PLOTS)/wake/spec/values.csv: | all
 	signoff sim $(CONFIG) wake --corner tt --at vin=0.65 -j $(PLOT_JOBS) --out $(PLOTS)/wake
