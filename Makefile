@@ -19,9 +19,9 @@ PLOTS := $(BUILD)/plots
 PLOT_JOBS := 2
 PLOT_RUNS := wake settle loop function offset noise supply
 
-.PHONY: all rtl benches layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings plots clean FORCE
+.PHONY: all rtl layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings plots clean FORCE
 
-all: rtl benches layout
+all: rtl layout
 
 # Compile the sequencer for d_cosim
 rtl: $(BUILD)/rtl/keastep_seq.vvp
@@ -34,12 +34,6 @@ $(BUILD)/rtl/keastep_seq.vvp: rtl/keastep_seq.sv $(BUILD)/rtl/bias_cycles
 $(BUILD)/rtl/bias_cycles: FORCE
 	@mkdir -p $(@D)
 	@echo $(BIAS_CYCLES) | cmp -s - $@ || echo $(BIAS_CYCLES) > $@
-
-# Bring the OTA output and x out of the top for the loop and noise benches
-benches: $(BUILD)/bench/keastep_probed.sp
-
-$(BUILD)/bench/keastep_probed.sp: circuit/keastep.sp keastep/probed.py
-	$(PYTHON) -m keastep.probed circuit/keastep.sp $@
 
 # Draw the core cells with Magic into build/mag and build/gds
 # Magic's own report goes to build/layout.log, and only the script's lines are shown

@@ -1,11 +1,17 @@
 Keastep loop gain in hold and reset
-.include build/bench/keastep_probed.sp
+.include keastep_probed.sp
 
 * Supplies
 Vvdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* Hold: phi2 closed, x held at DC by a 1 Mohm bench path from out, which leaves the loop below 160 kHz
+* Hold: phi2 closed, x held at DC by a 1 Mohm bench path from out
+* The path makes beta 1 below about 10 kHz and leaves the capacitive beta from
+* about 1 MHz on, so the low-frequency check reads the loop at 10 Hz, where
+* beta is 1 and A is flat. A capacitive beta with A still flat (a 1 Gohm path
+* read at 5 kHz) puts the broken loop about 2 dB under A times beta, because d2
+* follows out at low frequency and closes a local loop through the input
+* pair's Cgd that no break at the gates opens.
 Vhvin hvsource 0 0.9
 Rhvin hvsource hvin 1k
 Vhvcm hcsource 0 0.9
@@ -17,11 +23,12 @@ Vhen hen 0 {dvdd}
 Vhphi1 hphi1 0 0
 Vhphi1e hphi1e 0 0
 Vhphi2 hphi2 0 {dvdd}
-Xhold hvin hvcm href hen hphi1 hphi1e hphi2 hout vdda dvdd 0 hota hx keastep_probed
+Xhold hvin hvcm href hen hphi1 hphi1e hphi2 hout vdda dvdd 0 hx hxg keastep_probed
 Rhdc hout hx 1Meg
 Chload hout 0 1p
-Vhprobe hout hota dc 0 ac 0
-Ihprobe 0 hota dc 0 ac 0
+Vhprobe hxg hx dc 0 ac 0
+Ihprobe 0 hx dc 0 ac 0
+Ihbeta 0 hout dc 0 ac 0
 
 * Reset: phi1 and phi1e closed, the unity-gain loop through the real reset gate
 Vrvin rvsource 0 0.9
@@ -35,10 +42,10 @@ Vren ren 0 {dvdd}
 Vrphi1 rphi1 0 {dvdd}
 Vrphi1e rphi1e 0 {dvdd}
 Vrphi2 rphi2 0 0
-Xreset rvin rvcm rref ren rphi1 rphi1e rphi2 rout vdda dvdd 0 rota rx keastep_probed
+Xreset rvin rvcm rref ren rphi1 rphi1e rphi2 rout vdda dvdd 0 rx rxg keastep_probed
 Crload rout 0 1p
-Vrprobe rout rota dc 0 ac 0
-Irprobe 0 rota dc 0 ac 0
+Vrprobe rxg rx dc 0 ac 0
+Irprobe 0 rx dc 0 ac 0
 
 .control
 op
@@ -62,13 +69,12 @@ if abs(hold_x - 0.9) gt 0.05
   quit 1
 end
 
-* Inject a voltage, then a current, at the OTA output
+* Inject a voltage, then a current, between x and the input-pair gates
 alter vhprobe ac = 1
 alter vrprobe ac = 1
 ac dec 40 10 10G
-let hold_tv = -v(hota)/v(hout)
-let reset_tv = -v(rota)/v(rout)
-let hold_feedback = mag(v(hx)/v(hout))
+let hold_tv = -v(hx)/v(hxg)
+let reset_tv = -v(rx)/v(rxg)
 alter vhprobe ac = 0
 alter vrprobe ac = 0
 alter ihprobe ac = 1
@@ -76,6 +82,13 @@ alter irprobe ac = 1
 ac dec 40 10 10G
 let hold_ti = -(1 + i(vhprobe))/i(vhprobe)
 let reset_ti = -(1 + i(vrprobe))/i(vrprobe)
+
+* Drive out with the probe shorted, so x/out is the feedback factor with the gates on x
+alter ihprobe ac = 0
+alter irprobe ac = 0
+alter ihbeta ac = 1
+ac dec 40 10 10G
+let hold_feedback = mag(v(hx)/v(hout))
 
 * Combine both injections into the loop gain
 setplot ac1
@@ -116,11 +129,15 @@ echo "pm_reset_deg = $&pm_reset"
 echo "fc_hold_mhz = $&fc_hold"
 echo "fc_reset_mhz = $&fc_reset"
 
-* Read the hold loop's feedback factor, between the 1 Mohm corner and the crossover
+* Read the hold feedback factor at low frequency, and between the DC path and the crossover
+setplot ac3
+let beta_lf = hold_feedback[0]
 meas ac beta_hold find hold_feedback at=3e6
+echo "beta_lf = $&beta_lf"
 echo "beta_hold = $&beta_hold"
 
 * Write both loop gains for the datasheet plots
+setplot ac1
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat hold_db hold_phase reset_db reset_phase

@@ -256,24 +256,27 @@ def device_noise(path):
     return total, devices
 
 
-def group_devices(devices, deck_text, cells_text, schematics):
+def group_devices(devices, top_text, cells_text, schematics):
     """rms noise of each schematic device, by matching the extracted units' nets.
 
-    Each extracted unit is matched to the schematic device of the same model,
-    gate and channel nets, so the units of one device add up as powers. A unit
-    that matches nothing counts under its block.
+    The noise bench runs the top flattened, so a unit of a block is named
+    xhold.xota_x17. Each extracted unit is matched to the schematic device of
+    the same model, gate and channel nets, so the units of one device add up as
+    powers. A unit that matches nothing counts under its block.
     """
-    blocks = instances(deck_text, "keastep_probed")
+    blocks = instances(top_text, "keastep")
     extracted = subcircuit_devices(cells_text)
     powers = {}
     for path, value in devices.items():
         parts = path.split(".")
+        block = next((name for name in sorted(blocks, key=len, reverse=True)
+                      if len(parts) == 3 and parts[1].startswith(name + "_")), None)
         if len(parts) == 1:
             label = f"bench {parts[0]}"
         elif parts[0] != "xhold":
             label = f"{parts[0][1:]} circuit"
-        elif len(parts) == 4 and parts[1] in blocks:
-            block, unit = parts[1], parts[2]
+        elif block is not None:
+            unit = parts[1][len(block) + 1:]
             cell = blocks[block]
             label = f"{block[1:]} other"
             nets = extracted.get(cell, {}).get(unit)
@@ -603,7 +606,7 @@ def plot_noise():
     phases = ("sampling_uv", "hold_uv", "reset_uv", "noise_uv")
     figures = {}
     for corner in CORNERS:
-        log = run_folder(run, "noise", corner) / "run.log"
+        log = run_folder(run, "noise", corner) / "command.log"
         printed = read_figures(log)
         figures[corner] = {name: figure_of(printed, name, log) for name in phases}
 
@@ -613,7 +616,7 @@ def plot_noise():
     schematics = {}
     for path in sorted((ROOT / "circuit").glob("keastep_*.sp")):
         schematics.update(subcircuit_devices(path.read_text()))
-    grouped = group_devices(devices, (folder / "run.sp").read_text(), (folder / "cells.spice").read_text(), schematics)
+    grouped = group_devices(devices, (ROOT / "circuit" / "keastep.sp").read_text(), (folder / "cells.spice").read_text(), schematics)
     ranked = sorted(grouped.items(), key=lambda item: item[1], reverse=True)
     shown = ranked[:DEVICE_BARS]
     rest = math.sqrt(sum(value ** 2 for _, value in ranked[DEVICE_BARS:]))

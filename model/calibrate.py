@@ -11,11 +11,11 @@ import sys
 
 from keastep.capture import captures
 from keastep.coupling import logical_lines, spice_number
+from keastep.loop import write_deck as write_loop_deck
 from keastep.waveform import MeasurementError, last_exit, load, logic_level
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuit" / "keastep.sp"
-LOOP = ROOT / "bench" / "loop.sp"
 BURST = ROOT / "bench" / "keastep_burst.sp"
 DECKS = ROOT / "model" / "decks"
 SOURCES = [ROOT / "rtl" / "keastep_seq.sv", ROOT / "model" / "keastep_model.sv", ROOT / "model" / "keastep_burst_tb.sv"]
@@ -383,7 +383,7 @@ def main():
     # Write every deck
     decks = {
         "gain": write_deck(folder, "gain", "Keastep model: OTA chord gain", expand(DECKS / "gain.sp")),
-        "loop": write_deck(folder, "loop", "Keastep model: hold loop", expand(LOOP, titled=True)),
+        "loop": write_loop_deck(folder / "loop", "Keastep model: hold loop"),
         "restart": write_deck(folder, "restart", "Keastep model: bias restart", expand(DECKS / "restart.sp"), TOP),
         "caps": write_deck(folder, "caps", "Keastep model: capacitors", capacitance_deck(top_text)),
         "offset": write_deck(folder, "offset", "Keastep model: offset at vcm", burst_deck("offset", CALIBRATION_LEVELS)),

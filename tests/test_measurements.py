@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from keastep import function, probed, settle, stress, wake
+from keastep import function, settle, stress, wake
 from keastep.waveform import MeasurementError, average, last_exit, load
 from tests import synthetic
 
@@ -331,36 +331,6 @@ def test_function_refuses_input_moving_during_sampling(tmp_path):
     path.write_text("\n".join([lines[0]] + rows) + "\n")
     with pytest.raises(MeasurementError):
         function.held_errors(load(path), LEVEL)
-
-
-# Probed top
-
-TOP = """* top
-.subckt keastep vin vcm iref en phi1 phi1e phi2 out vdda dvdd vss
-Xota vcm x out vtail vcasn vcasp vdda vss keastep_ota
-Xreset x out on onb vdda vss keastep_tgate wn=4
-+ wp=13
-Cw1 x vss 10f
-.ends
-"""
-
-
-def test_probed_moves_ota_output():
-    text = probed.probed(TOP)
-    assert ".subckt keastep_probed vin vcm iref en phi1 phi1e phi2 out vdda dvdd vss out_ota x" in text
-    assert "Xota vcm x out_ota vtail vcasn vcasp vdda vss keastep_ota" in text
-    assert "Xreset x out on onb vdda vss keastep_tgate wn=4 wp=13" in text
-
-
-@pytest.mark.parametrize("broken", [
-    TOP.replace("keastep_ota", "other_ota"),
-    TOP.replace("Xota vcm x out", "Xota vcm x y"),
-    TOP.replace(".ends", ""),
-    TOP.replace("x", "z"),
-])
-def test_probed_refuses_unexpected_top(broken):
-    with pytest.raises(ValueError):
-        probed.probed(broken)
 
 
 # Oxide voltage of the switches

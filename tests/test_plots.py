@@ -14,12 +14,12 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py"
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-DECK = """* run
-.subckt keastep_probed vin vcm out vdda vss out_ota x
-Xota vcm x out_ota vtail vcasn vcasp vdda vss keastep_ota
+TOP = """* top
+.subckt keastep vin vcm out vdda vss
+Xota vcm x out vtail vcasn vcasp vdda vss keastep_ota
+Xota_spare vcm x out vtail vcasn vcasp vdda vss keastep_ota
 Xbias iref bias_en bias_enb vtail vcasn vcasp vdda vss keastep_bias
-.ends keastep_probed
-Xhold hvin hvcm hout vdda 0 hout hx keastep_probed
+.ends keastep
 """
 
 CELLS = """* extracted
@@ -126,13 +126,14 @@ def test_device_noise_that_misses_the_total_fails():
 
 
 def test_units_add_up_under_their_schematic_device():
-    devices = {"xhold.xota.x17.msky130_fd_pr__nfet_01v8": 3e-6, "xhold.xota.x28.msky130_fd_pr__nfet_01v8": 4e-6,
-               "xhold.xota.x39.msky130_fd_pr__nfet_01v8": 1e-6, "xhold.xota.x2.msky130_fd_pr__nfet_01v8": 2e-6,
-               "rhvcm": 6e-6}
+    devices = {"xhold.xota_x17.msky130_fd_pr__nfet_01v8": 3e-6, "xhold.xota_x28.msky130_fd_pr__nfet_01v8": 4e-6,
+               "xhold.xota_x39.msky130_fd_pr__nfet_01v8": 1e-6, "xhold.xota_x2.msky130_fd_pr__nfet_01v8": 2e-6,
+               "xhold.xota_spare_x17.msky130_fd_pr__nfet_01v8": 7e-6, "rhvcm": 6e-6}
     schematics = plots.subcircuit_devices(SCHEMATIC)
-    grouped = plots.group_devices(devices, DECK, CELLS, schematics)
+    grouped = plots.group_devices(devices, TOP, CELLS, schematics)
     assert grouped == {"ota M1": pytest.approx(5e-6), "ota M2": pytest.approx(1e-6),
-                       "ota other": pytest.approx(2e-6), "bench rhvcm": pytest.approx(6e-6)}
+                       "ota other": pytest.approx(2e-6), "ota_spare M1": pytest.approx(7e-6),
+                       "bench rhvcm": pytest.approx(6e-6)}
 
 
 def test_line_residual_of_a_bent_line():

@@ -1,0 +1,87 @@
+"""Decks that a command bench writes and runs itself."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from keastep.waveform import MeasurementError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TIMEOUT_S = 1200
+FAILURE = re.compile(r"^\s*(error|fatal)\b|unable to open|could not find|no such vector|timestep too small|"
+                     r"simulation\(s\) aborted|failed!|^\s*undefined|too (few|many) parameters", re.I | re.M)
+
+
+def progress(bench, text):
+    print(f"{bench}: {text}", file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"${name} is not set; run this through signoff")
+    return value
+
+
+def write(folder, name, source, title=None):
+    """Write a bench deck into folder as NAME.sp, with the corner's header and the simulated netlist.
+
+    The deck's own title line is kept unless another is given, and its
+    .include lines stay relative to the run folder.
+    """
+    source = pathlib.Path(source)
+    if not source.is_file():
+        raise MeasurementError(f"{source} is missing")
+    lines = source.read_text().splitlines()
+    if not lines or lines[0].startswith("."):
+        raise MeasurementError(f"{source} has no title line")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    text = [title or lines[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}", *lines[1:]]
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+def failed(output):
+    """The first line of an ngspice log that makes its results worthless, or None."""
+    match = FAILURE.search(output)
+    if not match:
+        return None
+    start = output.rfind("\n", 0, match.start()) + 1
+    end = output.find("\n", match.end())
+    return output[start:end if end >= 0 else None].strip()
+
+
+def run(deck):
+    """Run a deck in its own folder, keep its log beside it, and return the log's text."""
+    deck = pathlib.Path(deck)
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice ran past {TIMEOUT_S} s on {deck}") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    reason = failed(output)
+    if result.returncode != 0 or reason:
+        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}): {reason or 'no message'}; see {log}")
+    return output
+
+
+def echoed(output, name):
+    """The last value that a deck printed as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
+    if not found:
+        raise MeasurementError(f"the deck printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return value

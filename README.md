@@ -108,7 +108,7 @@ work:
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the sequencer, the generated netlists and the layout, then runs the whole circuit with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. |
+| `make run` | Builds the sequencer and the layout, then runs the whole circuit with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. |
 | `make test` | Runs the measurement tests, and reruns the loop and settle benches on planted copies that must fail. |
 
 `make signoff` runs every row at every corner, and `.ci/run` does what CI does
