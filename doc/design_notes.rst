@@ -173,6 +173,49 @@ Junctions of single-finger units
    stayed at 69.2 dB and the hold and reset phase margins went from 77.6 and
    76.6 degrees (schematic with wire-load estimates) to 77.0 and 75.6 degrees.
 
+Macro
+-----
+
+Metal3 area at via stacks
+   A via2 and a via3 stacked at one point leave a metal3 landing of
+   0.4 by 0.4 um, under the 0.24 um² of rule met3.6. The first macro had
+   six such errors, at the x stub over inn and at the vcm stack. The stack
+   procedure now paints a 0.5 um metal3 pad wherever it passes metal3.
+
+Tie ring corners
+   The ring round the drivers first had its local interconnect 0.06 um
+   beyond the contact strips, and the corners, where two strips meet, broke
+   rule li.5 (0.08 um in one direction). The interconnect now reaches 0.08 um
+   past every strip.
+
+Replica over the strip of Cs
+   The first replica of the x-to-out coupling ran its metal4 on x up to the
+   right edge of Cs, where the bottom plate's contact strip is metal4 too.
+   It joined x to p, and LVS found two MIM capacitors where the schematic has
+   three. The replica now stops 0.5 um short of the strip.
+
+Via2 beside a MIM
+   The via2 that ties the last vcm capacitor's bottom plate to the bias's vss
+   track sat within 0.1 um of the capacitor's capm (rule capm.8). It moved
+   0.5 um out, between capm and the plate's contact strip.
+
+Nets probed under a layout fault
+   With the reset dummy's phases swapped in the macro's layout, LVS fails and
+   the extraction names the nets that no label names by position, so the
+   function bench stopped on "no such vector xdut.phi1_n" instead of giving
+   a held error. The macro now labels every net that a bench probes (x, p,
+   the six phase lines, bias_en, bias_enb, vtail, vcasn and vcasp), and the
+   planted fault gives 8.21 mV at tt against the 3 mV of hold_accuracy_tt.
+
+Size of the replica
+   Cs and Cf are drawn alike and face each other across x, so their own
+   strips and overlaps couple x to p and to out alike (44.99 fF on p against
+   45.52 fF on out, besides the reset gate's 11.43 fF). A replica of metal4 on
+   x over a metal3 extension of p under Cs, 5.0 um tall, brought Cxp to
+   55.46 fF against Cxo at 56.95 fF. At 5.75 um it is 56.98 fF, and the gain
+   ratio is 1 within 0.0035 % at the typical, high and low capacitance
+   corners (``make extract``).
+
 Sequencer and co-simulation
 ---------------------------
 
