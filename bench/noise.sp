@@ -18,7 +18,7 @@ Vhen hen 0 {dvdd}
 Vhphi1 hphi1 0 0
 Vhphi1e hphi1e 0 0
 Vhphi2 hphi2 0 {dvdd}
-Xhold hvin hvcm href hen hphi1 hphi1e hphi2 hout vdda dvdd 0 hx hx keastep_probed
+Xhold hvin hvcm href hen hphi1 hphi1e hphi2 hout vdda dvdd 0 hx hx hout keastep_probed
 Rhdc hout hx 1Meg noisy=0
 Chload hout 0 1p
 
@@ -34,7 +34,7 @@ Vren ren 0 {dvdd}
 Vrphi1 rphi1 0 {dvdd}
 Vrphi1e rphi1e 0 {dvdd}
 Vrphi2 rphi2 0 0
-Xreset rvin rvcm rref ren rphi1 rphi1e rphi2 rout vdda dvdd 0 rx rx keastep_probed
+Xreset rvin rvcm rref ren rphi1 rphi1e rphi2 rout vdda dvdd 0 rx rx rout keastep_probed
 Crload rout 0 1p
 
 .control

@@ -557,6 +557,23 @@ Wake time
    BIAS_CYCLES is now 8, which leaves 23 ns beyond the restart and the 20 ns
    of reset settling. The wake takes 132 to 137 ns.
 
+Loop break at the input-pair gates
+   Broken at the gates of the input pair on x, the hold loop of the extracted
+   macro reads 4.6 to 9.3 degrees less margin than broken at the OTA's output
+   cascodes (70.9 against 77.0 degrees at tt, 76.6 against 86.0 at ss_cold).
+   The gate break leaves closed the path from out through Cf, x, Cs, p and
+   the phi2 gate to vcm and the OTA's inp. With 1 uF added on the bench's vcm
+   node the two breaks agree within 0.4 degree, and the reset loop, which has
+   no such path, agrees within 0.7 degree. The loop bench reads both breaks.
+   The rows stay on the gate break, which the Keastep architecture sets, and
+   the output-break figures are printed beside them.
+
+Tolerances of the capacitance tests
+   ``pytest.approx`` adds an absolute tolerance of 1e-12 by default, so every
+   femtofarad comparison in the capacitance and coupling tests passed for any
+   value under 1 pF, zero included. These comparisons now set ``abs=0``, and
+   they pass with the readers as they stand.
+
 Runs outside CI
 ---------------
 

@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from keastep.coupling import logical_lines, spice_number
+from keastep import netlist
 from keastep.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,8 +17,6 @@ CELL = "keastep"
 SUMMING = "x"
 INPUT_PLATE = "p"
 OUTPUT = "out"
-MIM = "sky130_fd_pr__cap_mim"
-KIT_DEVICES = "sky130_fd_pr__"
 FREQUENCY = 1e6
 DECK_TIMEOUT_S = 300
 FAILURE = re.compile(r"^\s*error|unable to open|unknown subckt|could not find", re.I | re.M)
@@ -34,14 +32,6 @@ def progress(text):
 
 def pair(first, second):
     return tuple(sorted((first, second)))
-
-
-@dataclasses.dataclass
-class Mim:
-    name: str
-    nodes: tuple
-    cell: str
-    parameters: list
 
 
 @dataclasses.dataclass
@@ -63,109 +53,19 @@ class Capacitances:
 
 # Netlist reading
 
-def subcircuits(text):
-    """Ports and body lines of every subcircuit in a netlist, by lower-case name."""
-    cells = {}
-    current = None
-    for line in logical_lines(text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise MeasurementError(f"subcircuit {fields[1] if len(fields) > 1 else '?'} starts inside {current}")
-            if len(fields) < 3:
-                raise MeasurementError(f"subcircuit line with no ports: {line}")
-            current = fields[1].lower()
-            if current in cells:
-                raise MeasurementError(f"subcircuit {current} is defined twice")
-            if any("=" in field or field.lower() == "params:" for field in fields[2:]):
-                raise MeasurementError(f"subcircuit {current} takes parameters, which cannot be read here: {line}")
-            cells[current] = {"ports": [field.lower() for field in fields[2:]], "lines": []}
-        elif keyword == ".ends":
-            if current is None:
-                raise MeasurementError(f".ends outside a subcircuit: {line}")
-            current = None
-        elif current is not None:
-            cells[current]["lines"].append(line)
-    if current is not None:
-        raise MeasurementError(f"subcircuit {current} has no .ends")
-    return cells
-
-
-def capacitor_value(fields, line):
-    if len(fields) != 4:
-        raise MeasurementError(f"capacitor line is not NAME NODE NODE VALUE: {line}")
-    value = fields[3]
-    if value.lower().startswith("c="):
-        value = value[2:]
-    try:
-        farads = spice_number(value)
-    except ValueError:
-        raise MeasurementError(f"capacitor value is not a number: {line}") from None
-    if not math.isfinite(farads) or farads < 0:
-        raise MeasurementError(f"capacitor value is negative or not finite: {line}")
-    return farads
-
-
-def instance_fields(fields, line):
-    """Nodes, cell and parameters of an X line."""
-    names = [field for field in fields[1:] if "=" not in field]
-    parameters = [field for field in fields[1:] if "=" in field]
-    if len(names) < 2 or fields[1:] != names + parameters:
-        raise MeasurementError(f"instance line is not NAME NODES CELL PARAMETERS: {line}")
-    return [name.lower() for name in names[:-1]], names[-1].lower(), parameters
-
-
-def flatten(cells, top=CELL):
-    """MIM devices and summed plain capacitors by net pair, through every level below top.
-
-    Inner nets are named by their instance path (xota/d5), so they never meet a
-    net of the top. Node 0 is global.
-    """
+def by_net_pair(devices):
+    """MIM devices and summed plain capacitors of a flattened netlist, by net pair."""
     mims = {}
     plain = {}
-
-    def visit(cell, mapping, path, stack):
-        def net(name):
-            name = name.lower()
-            if name == "0":
-                return name
-            return mapping.get(name, f"{path}{name}")
-
-        for line in cells[cell]["lines"]:
-            fields = line.split()
-            kind = fields[0][0].lower()
-            where = f"{path}{fields[0]}"
-
-            # Sum plain capacitors
-            if kind == "c":
-                value = capacitor_value(fields, f"{line} (in {cell})")
-                key = pair(net(fields[1]), net(fields[2]))
-                plain[key] = plain.get(key, 0.0) + value
-                continue
-            if kind != "x":
-                raise MeasurementError(f"cannot read this line of {cell}: {line}")
-
-            # Descend into subcircuits, keep MIM devices, pass over other kit devices
-            nodes, model, parameters = instance_fields(fields, f"{line} (in {cell})")
-            if model in cells:
-                inner = cells[model]
-                if model in stack:
-                    raise MeasurementError(f"{where} instantiates {model} inside itself")
-                if len(nodes) != len(inner["ports"]):
-                    raise MeasurementError(f"{where} gives {len(nodes)} nodes to {model}, which has {len(inner['ports'])} ports")
-                visit(model, dict(zip(inner["ports"], map(net, nodes))), f"{where.lower()}/", stack + [model])
-            elif model.startswith(MIM):
-                if len(nodes) != 2:
-                    raise MeasurementError(f"{where} is a MIM capacitor with {len(nodes)} nodes")
-                ends = (net(nodes[0]), net(nodes[1]))
-                mims.setdefault(pair(*ends), []).append(Mim(where, ends, model, parameters))
-            elif not model.startswith(KIT_DEVICES):
-                raise MeasurementError(f"{where} instantiates {model}, which the netlist does not define")
-
-    if top not in cells:
-        raise MeasurementError(f"no subcircuit {top} in the netlist")
-    visit(top, {}, "", [top])
+    for device in devices:
+        key = pair(*device.nodes[:2])
+        if device.kind == "mim":
+            mims.setdefault(key, []).append(device)
+        elif device.kind == "c":
+            plain[key] = plain.get(key, 0.0) + device.value
+        elif device.kind == "r":
+            # A resistor splits a net into pieces, and the couplings of every piece but one would be missed
+            raise MeasurementError(f"{device.name} is a resistor, and the netlist must be extracted for capacitance only")
     return mims, plain
 
 
@@ -175,32 +75,34 @@ def read(netlist_text, top_text=None):
     The netlist's own keastep is used when it holds one, as signoff drops a
     deck's copy of a listed cell.
     """
-    cells = subcircuits(netlist_text)
-    top_in_netlist = CELL in cells
-    if not top_in_netlist:
-        if top_text is None:
-            raise MeasurementError(f"no subcircuit {CELL} in the netlist")
-        for name, cell in subcircuits(top_text).items():
-            cells.setdefault(name, cell)
-    mims, plain = flatten(cells)
-    capacitances = Capacitances(mims, plain, top_in_netlist)
+    try:
+        cells = netlist.subcircuits(netlist_text)
+        twice = [name for name, cell in cells.items() if cell.definitions > 1]
+        if twice:
+            raise MeasurementError(f"subcircuit {twice[0]} is defined twice")
+        top_in_netlist = CELL in cells
+        if not top_in_netlist:
+            if top_text is None:
+                raise MeasurementError(f"no subcircuit {CELL} in the netlist")
+            cells = netlist.merged(cells, top_text)
+        mims, plain = by_net_pair(netlist.flatten(cells, CELL))
+    except netlist.NetlistError as error:
+        raise MeasurementError(str(error)) from None
+    found = Capacitances(mims, plain, top_in_netlist)
     for other in (INPUT_PLATE, OUTPUT):
-        if not capacitances.mim(SUMMING, other):
+        if not found.mim(SUMMING, other):
             raise MeasurementError(f"no MIM capacitor between {SUMMING} and {other} in {CELL}")
-    return capacitances
+    return found
 
 
 def read_simulated(netlist_path):
     """Capacitances of the netlist that signoff simulates, with the schematic top until keastep is drawn."""
-    netlist = pathlib.Path(netlist_path)
-    if not netlist.is_file():
-        raise MeasurementError(f"{netlist} is missing")
-    text = netlist.read_text()
-    if CELL in subcircuits(text):
-        return read(text)
+    netlist_file = pathlib.Path(netlist_path)
+    if not netlist_file.is_file():
+        raise MeasurementError(f"{netlist_file} is missing")
     if not TOP.is_file():
         raise MeasurementError(f"{TOP} is missing")
-    return read(text, TOP.read_text())
+    return read(netlist_file.read_text(), TOP.read_text())
 
 
 # Simulation of the MIM devices
@@ -212,7 +114,7 @@ def capacitance_deck(mims):
     for index, mim in enumerate(mims):
         lines += [
             f"Vdrive{index} drive{index} 0 dc 0 ac 1",
-            f"Xmim{index} drive{index} sense{index} {mim.cell} {' '.join(mim.parameters)}".rstrip(),
+            f"Xmim{index} drive{index} sense{index} {mim.model} {' '.join(mim.parameters)}".rstrip(),
             f"Vsense{index} sense{index} 0 0",
         ]
         control += [f"let mim{index} = mag(i(vsense{index}))/(2*pi*{FREQUENCY:g})", f"print mim{index}"]
@@ -279,8 +181,8 @@ def environment(name):
     return value
 
 
-def measure(folder, header, netlist):
-    capacitances = read_simulated(netlist)
+def measure(folder, header, netlist_path):
+    capacitances = read_simulated(netlist_path)
     mims = capacitances.summing_mims()
     source = "the netlist" if capacitances.top_in_netlist else f"{TOP.relative_to(ROOT)} over the netlist's cells"
     progress(f"keastep from {source}: {len(capacitances.mim(SUMMING, INPUT_PLATE))} MIM x-p, "
@@ -288,7 +190,7 @@ def measure(folder, header, netlist):
 
     # Simulate the MIM devices at the corner
     deck = pathlib.Path(folder) / "capacitors.sp"
-    deck.write_text(f"Keastep MIM capacitors\n.include {header}\n.include {netlist}\n" + capacitance_deck(mims))
+    deck.write_text(f"Keastep MIM capacitors\n.include {header}\n.include {netlist_path}\n" + capacitance_deck(mims))
     figures = summing_node(capacitances, run_ngspice(deck))
 
     ratio = gain_ratio(figures)

@@ -18,12 +18,16 @@ def spice_number(text):
 
 
 def logical_lines(text):
+    """Lines with continuations joined, comments dropped and spaces around = removed."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = raw.split(";", 1)[0].strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and lines:
+        line = re.sub(r"\s*=\s*", "=", line)
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation with nothing before it: {raw.strip()}")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)

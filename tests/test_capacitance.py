@@ -19,15 +19,15 @@ def test_flat_netlist_gives_mims_and_couplings():
     print("reading a flat extraction of keastep")
     read = capacitance.read(FLAT)
     assert read.top_in_netlist
-    assert [mim.name for mim in read.mim("x", "p")] == ["X2", "X3"]
-    assert [mim.name for mim in read.mim("out", "x")] == ["X4"]
-    assert [mim.name for mim in read.mim("vcm", "vss")] == ["X5"]
+    assert [mim.name for mim in read.mim("x", "p")] == ["x2", "x3"]
+    assert [mim.name for mim in read.mim("out", "x")] == ["x4"]
+    assert [mim.name for mim in read.mim("vcm", "vss")] == ["x5"]
     assert read.mim("p", "x")[1].nodes == ("p", "x")
-    assert read.mim("x", "out")[0].parameters == ["l=22.08", "w=22.08"]
-    assert read.coupling("x", "out") == pytest.approx(11.7807e-15)
-    assert read.coupling("out", "x") == pytest.approx(11.7807e-15)
-    assert read.coupling("x", "p") == pytest.approx(1.15e-15)
-    assert read.coupling("out", "xota_d5") == pytest.approx(0.21e-15)
+    assert read.mim("x", "out")[0].parameters == ("l=22.08", "w=22.08")
+    assert read.coupling("x", "out") == pytest.approx(11.7807e-15, rel=1e-6, abs=0)
+    assert read.coupling("out", "x") == pytest.approx(11.7807e-15, rel=1e-6, abs=0)
+    assert read.coupling("x", "p") == pytest.approx(1.15e-15, rel=1e-6, abs=0)
+    assert read.coupling("out", "xota_d5") == pytest.approx(0.21e-15, rel=1e-6, abs=0)
 
 
 def test_hierarchy_is_followed_through_ports_only():
@@ -35,60 +35,51 @@ def test_hierarchy_is_followed_through_ports_only():
     read = capacitance.read(CELLS, TOP)
     assert not read.top_in_netlist
     # Reset gate a-b, OTA inn-out and the top's own capacitor; the OTA's inner x and out stay inside
-    assert read.coupling("x", "out") == pytest.approx(12.1e-15)
+    assert read.coupling("x", "out") == pytest.approx(12.1e-15, rel=1e-6, abs=0)
     # Replica gate and its own capacitor, turned round
-    assert read.coupling("x", "p") == pytest.approx(11.5e-15)
-    assert read.coupling("p", "vin") == pytest.approx(11.4e-15)
-    assert read.coupling("x", "x") == pytest.approx(3e-15)
-    assert read.coupling("xota/x", "out") == pytest.approx(50e-15)
-    assert read.coupling("xreplica/xgate/on", "xreplica/a") == 0.0
-    assert read.coupling("phi1e_n", "p") == pytest.approx(0.7e-15)
+    assert read.coupling("x", "p") == pytest.approx(11.5e-15, rel=1e-6, abs=0)
+    assert read.coupling("p", "vin") == pytest.approx(11.4e-15, rel=1e-6, abs=0)
+    assert read.coupling("x", "x") == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert read.coupling("xota_x", "out") == pytest.approx(50e-15, rel=1e-6, abs=0)
+    assert read.coupling("xreplica_xgate_on", "xreplica_a") == 0.0
+    assert read.coupling("xota_x", "x") == pytest.approx(40e-15, rel=1e-6, abs=0)
+    assert read.coupling("phi1e_n", "p") == pytest.approx(0.7e-15, rel=1e-6, abs=0)
 
 
 def test_netlist_copy_of_keastep_wins_over_schematic():
     drawn = TOP.replace("w=22.08 l=22.08", "w=21.9 l=21.9")
     read = capacitance.read(CELLS + drawn, TOP)
     assert read.top_in_netlist
-    assert read.mim("x", "out")[0].parameters == ["w=21.9", "l=21.9"]
+    assert read.mim("x", "out")[0].parameters == ("w=21.9", "l=21.9")
 
 
 @pytest.mark.parametrize("broken", [
     TOP.replace("XCs x p", "XCs x vss"),
     TOP.replace("XCf x out", "XCf x vss"),
-    TOP.replace("XCs x p sky130_fd_pr__cap_mim_m3_1", "XCs x p sky130_fd_pr__nfet_01v8"),
-], ids=["no_cs", "no_cf", "cs_not_mim"])
+    TOP.replace("XCs x p sky130_fd_pr__cap_mim_m3_1", "XCs x p vss vss sky130_fd_pr__nfet_01v8"),
+], ids=["no_cs", "no_cf", "cs_a_transistor"])
 def test_missing_cs_or_cf_fails(broken):
     with pytest.raises(MeasurementError, match="no MIM"):
         capacitance.read(CELLS, broken)
 
 
 @pytest.mark.parametrize("broken", [
-    FLAT.replace("C2 x p 0.2f", "C2 x p small"),
-    FLAT.replace("C2 x p 0.2f", "C2 x p"),
-    FLAT.replace("C2 x p 0.2f", "C2 x p 0.2f m=2"),
-    FLAT.replace("C2 x p 0.2f", "C2 x p -0.2f"),
     FLAT.replace("C2 x p 0.2f", "R2 x p 100"),
-    FLAT.replace("C2 x p 0.2f", ".param scale=2"),
-    FLAT.replace("X2 x p sky130_fd_pr__cap_mim_m3_1", "X2 x p vss sky130_fd_pr__cap_mim_m3_1"),
-    FLAT.replace("X2 x p sky130_fd_pr__cap_mim_m3_1 l=15.7 w=15.7", "X2 x p l=15.7 sky130_fd_pr__cap_mim_m3_1 w=15.7"),
-    FLAT.replace(".ends keastep", ""),
     FLAT + FLAT,
-], ids=["garbled_value", "no_value", "multiplier", "negative", "resistor", "parameter", "mim_three_nodes",
-        "parameter_before_cell", "no_ends", "defined_twice"])
+    FLAT.replace("C2 x p 0.2f", "C2 x p small"),
+    FLAT.replace("X2 x p sky130_fd_pr__cap_mim_m3_1", "X2 x p vss sky130_fd_pr__cap_mim_m3_1"),
+    FLAT.replace(".ends keastep", ""),
+], ids=["resistor", "defined_twice", "garbled_value", "mim_three_nodes", "no_ends"])
 def test_unreadable_flat_netlist_fails(broken):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as error:
         capacitance.read(broken)
+    print(error.value)
 
 
-@pytest.mark.parametrize("cells, top", [
-    (CELLS.replace(".subckt keastep_replica", ".subckt keastep_other"), TOP),
-    (CELLS, TOP.replace("Xreplica p x phi1e_n phi1e_p vdda vss", "Xreplica p x phi1e_n phi1e_p vdda")),
-    (CELLS.replace(".subckt keastep_tgate_dummy a b on onb vdda vss", ".subckt keastep_tgate_dummy a b on onb vdda vss w=1"), TOP),
-    (CELLS.replace("Xgate a b on onb vdda vss keastep_tgate", "Xgate a b on onb vdda vss keastep_replica"), TOP),
-], ids=["undefined_cell", "short_instance", "cell_parameters", "recursion"])
-def test_unreadable_hierarchy_fails(cells, top):
-    with pytest.raises(MeasurementError):
-        capacitance.read(cells, top)
+def test_unreadable_hierarchy_fails():
+    cells = CELLS.replace("Xgate a b on onb vdda vss keastep_tgate", "Xgate a b on onb vdda vss keastep_replica")
+    with pytest.raises(MeasurementError, match="inside itself"):
+        capacitance.read(cells, TOP)
 
 
 def test_netlist_without_keastep_fails():
@@ -104,12 +95,12 @@ def test_deck_gives_back_known_capacitors(tmp_path):
     deck.write_text(f"Keastep capacitor test\n.include {CASES / 'mim_model.spice'}\n" + capacitance.capacitance_deck(mims))
     output = capacitance.run_ngspice(deck)
     values = capacitance.simulated_values(output, mims)
-    assert values == pytest.approx([2e-15 * 15.7 ** 2, 2e-15 * 15.7 ** 2, 2e-15 * 22.08 ** 2], rel=1e-6)
+    assert values == pytest.approx([2e-15 * 15.7 ** 2, 2e-15 * 15.7 ** 2, 2e-15 * 22.08 ** 2], rel=1e-6, abs=0)
     figures = capacitance.summing_node(read, output)
-    assert figures["cs"] == pytest.approx(985.96e-15, rel=1e-6)
-    assert figures["cf"] == pytest.approx(975.0528e-15, rel=1e-6)
-    assert figures["cxp"] == pytest.approx(1.15e-15)
-    assert figures["cxo"] == pytest.approx(11.7807e-15)
+    assert figures["cs"] == pytest.approx(985.96e-15, rel=1e-6, abs=0)
+    assert figures["cf"] == pytest.approx(975.0528e-15, rel=1e-6, abs=0)
+    assert figures["cxp"] == pytest.approx(1.15e-15, rel=1e-6, abs=0)
+    assert figures["cxo"] == pytest.approx(11.7807e-15, rel=1e-6, abs=0)
 
 
 def test_bench_prints_ratio_of_known_capacitors(tmp_path):

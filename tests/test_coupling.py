@@ -21,21 +21,21 @@ C0 inn out 9f
 
 @pytest.mark.parametrize("text, value", [("0.12f", 0.12e-15), ("1.5e-16", 1.5e-16), ("2p", 2e-12), ("0.3fF", 0.3e-15), ("3meg", 3e6)])
 def test_spice_number(text, value):
-    assert spice_number(text) == pytest.approx(value)
+    assert spice_number(text) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [("inn", "out"), ("out", "inn")])
 def test_coupling_sums_both_orders(first, second):
-    assert coupling(NETLIST, first, second, "keastep_ota") == pytest.approx(0.42e-15)
+    assert coupling(NETLIST, first, second, "keastep_ota") == pytest.approx(0.42e-15, rel=1e-6, abs=0)
 
 
 def test_coupling_keeps_to_its_cell():
-    assert coupling(NETLIST, "inn", "out", "other") == pytest.approx(9e-15)
-    assert coupling(NETLIST, "inn", "out") == pytest.approx(9.42e-15)
+    assert coupling(NETLIST, "inn", "out", "other") == pytest.approx(9e-15, rel=1e-6, abs=0)
+    assert coupling(NETLIST, "inn", "out") == pytest.approx(9.42e-15, rel=1e-6, abs=0)
 
 
 def test_coupling_reads_continued_line():
-    assert coupling(NETLIST, "d2", "out", "keastep_ota") == pytest.approx(1.5e-16)
+    assert coupling(NETLIST, "d2", "out", "keastep_ota") == pytest.approx(1.5e-16, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("broken", [NETLIST.replace("0.12f", "small"), NETLIST.replace("C2 inn vss 2.5f", "C2 inn vss")])

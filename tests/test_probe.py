@@ -6,13 +6,18 @@ import re
 
 import pytest
 
-from keastep import decks, loop, noise, probe
+from keastep import decks, loop, netlist, noise, probe
 from keastep.waveform import MeasurementError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "probe"
 HIERARCHICAL = (CASES / "hierarchical.sp").read_text()
 FLAT = (CASES / "flat.sp").read_text()
 PAIR_UM = 64.0
+CASCODES = {("nfet", "vcasn"): (4, 96.0), ("pfet", "vcasp"): (4, 56.0)}
+
+
+def probed(text, pair_um=PAIR_UM, cascodes=CASCODES):
+    return probe.probed(netlist.subcircuits(text), pair_um, cascodes)
 
 
 def connections(text):
@@ -24,38 +29,46 @@ def connections(text):
     return sorted(found)
 
 
-def device(text, nodes):
-    return [line for line in text.splitlines() if line.split()[1:1 + len(nodes)] == nodes]
-
-
 # Generator
 
 @pytest.mark.parametrize("text", [HIERARCHICAL, FLAT], ids=["hierarchical", "flat"])
-def test_probe_moves_the_inn_gates(text):
-    probed, count, width = probe.probed(text, PAIR_UM)
-    print(f"moved {count} gates, {width:g} um")
-    assert count == 4
-    assert width == pytest.approx(PAIR_UM)
-    assert ".subckt keastep_probed vcm out vtail on onb vdda vss x xg" in probed
-    assert len(re.findall(r"^\S+ \S+ xg \S+ vss sky130_fd_pr__nfet_01v8", probed, re.M)) == 4
-    assert len(re.findall(r"^\S+ \S+ vcm \S+ vss sky130_fd_pr__nfet_01v8", probed, re.M)) == 2
-    assert not re.search(r"^c\S* .*\bxg\b", probed, re.M | re.I)
-    assert device(probed, ["x", "onb", "out"]) and device(probed, ["out", "on", "x"])
+def test_probe_moves_the_inn_gates_and_the_output_cascodes(text):
+    result = probed(text)
+    print(f"moved {result.gates} gates, {result.gate_width:g} um, and {result.outputs}")
+    assert (result.gates, result.gate_width) == (4, pytest.approx(PAIR_UM))
+    assert result.outputs == CASCODES
+    assert result.output_fingers == 8
+    probed_text = result.text
+    assert ".subckt keastep_probed vcm out vtail vcasn vcasp on onb vdda vss x xg xo" in probed_text
+    assert len(re.findall(r"^\S+ \S+ xg \S+ vss sky130_fd_pr__nfet_01v8", probed_text, re.M)) == 4
+    assert len(re.findall(r"^\S+ \S+ vcm \S+ vss sky130_fd_pr__nfet_01v8", probed_text, re.M)) == 2
+    assert not re.search(r"^c\S* .*\bx[go]\b", probed_text, re.M | re.I)
+    assert len(re.findall(r"^\S+ xo vcasn \S+ vss |^\S+ \S+ vcasn xo vss ", probed_text, re.M)) == 4
+    assert len(re.findall(r"^\S+ xo vcasp \S+ vdda |^\S+ \S+ vcasp xo vdda ", probed_text, re.M)) == 4
+
+    # Keep the reset gate, Cf and the diode-side cascodes where they were
+    assert len(re.findall(r"^\S+ x onb out vdda |^\S+ out on x vss ", probed_text, re.M)) == 2
+    assert re.search(r"^\S+ x out sky130_fd_pr__cap_mim_m3_1 ", probed_text, re.M)
+    assert re.search(r"^\S+ xota_d5 vcasn xota_d1 vss ", probed_text, re.M)
+    assert re.search(r"^\S+ xota_d5 vcasp xota_s5 vdda ", probed_text, re.M)
+    assert not re.search(r"^\S+ out vcas[np] |^\S+ \S+ vcas[np] out ", probed_text, re.M)
+    assert len([line for line in probed_text.splitlines()[2:-1] if "out" in line.split()]) == 5
 
 
 def test_flattened_top_matches_the_flat_extraction():
-    hierarchical, _, _ = probe.probed(HIERARCHICAL, PAIR_UM)
-    flat, _, _ = probe.probed(FLAT, PAIR_UM)
+    hierarchical, flat = probed(HIERARCHICAL).text, probed(FLAT).text
     print(f"{len(connections(flat))} devices in each")
     assert connections(hierarchical) == connections(flat)
 
 
 def test_flattened_names_follow_the_instances():
-    probed, _, _ = probe.probed(HIERARCHICAL, PAIR_UM)
-    assert "xota_x1 xota_tail xg xota_d2 vss sky130_fd_pr__nfet_01v8" in probed
-    assert "cxota_cw0 xota_d2 x 4.22001e-15" in probed
-    assert "xreset_x0 x onb out vdda sky130_fd_pr__pfet_01v8" in probed
-    assert "Cw_x x vss 10f".lower() in probed.lower()
+    probed_text = probed(HIERARCHICAL).text
+    assert "xota_x1 xota_tail xg xota_d2 vss sky130_fd_pr__nfet_01v8" in probed_text
+    assert "xota_x10 xo vcasn xota_d2 vss sky130_fd_pr__nfet_01v8" in probed_text
+    assert "xota_x14 xota_s6 vcasp xo vdda sky130_fd_pr__pfet_01v8" in probed_text
+    assert "cxota_cw0 xota_d2 x 4.22001e-15" in probed_text
+    assert "xreset_x0 x onb out vdda sky130_fd_pr__pfet_01v8" in probed_text
+    assert "cw_x x vss 10f" in probed_text
 
 
 def test_pair_width_comes_from_the_schematic():
@@ -65,21 +78,27 @@ def test_pair_width_comes_from_the_schematic():
     assert probe.pair_width(HIERARCHICAL) == pytest.approx(PAIR_UM)
     assert probe.pair_width(HIERARCHICAL, port="inp") == pytest.approx(PAIR_UM / 2)
     with pytest.raises(probe.ProbeError):
-        probe.pair_width(HIERARCHICAL, port="vcasn")
+        probe.pair_width(HIERARCHICAL, port="vtail2")
 
 
-def test_first_definition_of_a_cell_is_kept():
-    schematic = HIERARCHICAL.replace(".subckt keastep vcm", ".subckt keastep_ota inp inn out vtail vdda vss\nXM2 d2 inn tail vss "
-                                     "sky130_fd_pr__nfet_01v8 w=32 l=1 ad=1 as=1 pd=1 ps=1\n.ends\n.subckt keastep vcm")
-    _, count, width = probe.probed(schematic, PAIR_UM)
-    assert (count, width) == (4, pytest.approx(PAIR_UM))
+def test_cascodes_come_from_the_schematic():
+    sizes = probe.cascodes()
+    print(f"output cascodes of the schematic: {sizes}")
+    assert sizes == {("nfet", "vcasn"): (4, pytest.approx(96.0)), ("pfet", "vcasp"): (4, pytest.approx(56.0))}
+    assert probe.cascodes(HIERARCHICAL) == CASCODES
+    assert probe.cascodes(HIERARCHICAL, gates=("vcasn",)) == {("nfet", "vcasn"): (4, 96.0)}
+    with pytest.raises(probe.ProbeError, match="no transistor of keastep_ota"):
+        probe.cascodes(HIERARCHICAL, port="tail")
+    with pytest.raises(probe.ProbeError, match="no subcircuit"):
+        probe.cascodes(HIERARCHICAL, cell="keastep_bias")
 
 
 def test_schematic_top_is_added_until_the_top_is_drawn():
     cells = HIERARCHICAL.split(".subckt keastep vcm")[0]
-    top = ".subckt keastep vcm" + HIERARCHICAL.split(".subckt keastep vcm")[1]
-    assert probe.simulated(cells, top) == cells + "\n" + top
-    assert probe.simulated(FLAT, "* never read") == FLAT
+    simulated = probe.simulated(cells)
+    assert simulated["keastep"] == netlist.subcircuits(probe.SCHEMATIC_TOP.read_text())["keastep"]
+    assert simulated["keastep_ota"] == netlist.subcircuits(HIERARCHICAL)["keastep_ota"]
+    assert probe.simulated(FLAT) == netlist.subcircuits(FLAT)
 
 
 @pytest.mark.parametrize("broken", [
@@ -91,37 +110,71 @@ def test_schematic_top_is_added_until_the_top_is_drawn():
 ], ids=["unit missing", "unit added", "pfet on x", "unit twice as wide"])
 def test_probe_refuses_a_pair_that_differs_from_the_schematic(broken):
     with pytest.raises(probe.ProbeError) as error:
-        probe.probed(broken, PAIR_UM)
+        probed(broken)
+    print(error.value)
+
+
+@pytest.mark.parametrize("changed", [
+    FLAT.replace("xota_d2 vcasn out vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24",
+                 "xota_d2 vcasn out vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24.2"),
+    FLAT.replace("out vcasp xota_s6 vdda sky130_fd_pr__pfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=14",
+                 "out vcasp xota_s6 vdda sky130_fd_pr__pfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=13.9"),
+], ids=["nfet 0.4 % wide", "pfet 0.4 % narrow"])
+def test_probe_takes_cascodes_within_a_percent(changed):
+    result = probed(changed)
+    print(f"moved {result.outputs}")
+    assert result.output_fingers == 8
+
+
+@pytest.mark.parametrize("broken", [
+    FLAT.replace("X14 xota_d2 vcasn out vss", "X14 xota_d2 vcasn xota_d9 vss"),
+    FLAT.replace("X17 xota_s6 vcasp out vdda", "X17 xota_s6 vcasp xota_s7 vdda"),
+    FLAT.replace(".ends keastep", "X23 out vcasn xota_d2 vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24 l=1\n"
+                 ".ends keastep"),
+    FLAT.replace(".ends keastep", "X23 xota_s6 vcasp out vdda sky130_fd_pr__pfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=14 l=0.5\n"
+                 ".ends keastep"),
+    FLAT.replace("xota_d2 vcasn out vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24",
+                 "xota_d2 vcasn out vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24.5"),
+    FLAT.replace("out vcasp xota_s6 vdda sky130_fd_pr__pfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=14",
+                 "out vcasp xota_s6 vdda sky130_fd_pr__pfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=13.6"),
+    FLAT.replace("X10 out vcasn xota_d2 vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24 l=1",
+                 "X10 out vcasn xota_d2 vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=12 l=1\n"
+                 "X23 out vcasn xota_d2 vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=12 l=1"),
+    FLAT.replace("X16 out vcasp xota_s6 vdda sky130_fd_pr__pfet_01v8", "X16 out vcasn xota_s6 vdda sky130_fd_pr__pfet_01v8"),
+    FLAT.replace("X14 xota_d2 vcasn out vss", "X14 out vcasn out vss"),
+    HIERARCHICAL.replace("Xota vcm x out vtail", "Xota vcm x y vtail"),
+    FLAT.replace("vcasn out vss", "vcasn xota_o vss").replace("out vcasn", "xota_o vcasn")
+        .replace("vcasp out vdda", "vcasp xota_o vdda").replace("out vcasp", "xota_o vcasp"),
+], ids=["nfet unit missing", "pfet unit missing", "nfet unit added", "pfet unit added", "nfet 1.04 % wide",
+        "pfet 1.4 % narrow", "nfet in three fingers", "pfet on vcasn", "both ends on out", "ota output elsewhere",
+        "no cascode on out"])
+def test_probe_refuses_cascodes_that_differ_from_the_schematic(broken):
+    with pytest.raises(probe.ProbeError) as error:
+        probed(broken)
     print(error.value)
 
 
 @pytest.mark.parametrize("broken", [
-    HIERARCHICAL.replace(".ends keastep\n", ""),
-    HIERARCHICAL.replace("Cw_x x vss 10f", "D1 x vss diode"),
-    HIERARCHICAL.replace("vdda vss keastep_tgate\nXCf", "vdda vss other_tgate\nXCf"),
-    HIERARCHICAL.replace("Xreset x out on onb vdda vss keastep_tgate", "Xreset x out on onb vdda vss keastep_tgate m=2"),
-    HIERARCHICAL.replace("Xreset x out on onb vdda vss", "Xreset x out on onb vdda"),
     HIERARCHICAL.replace("Xota vcm x out", "Xota vcm y out").replace("Xreset x out", "Xreset y out")
                 .replace("XCf x out", "XCf y out").replace("Cw_x x vss", "Cw_x y vss"),
-    HIERARCHICAL.replace("w=20 l=0.5", "w={2*10} l=0.5"),
-    HIERARCHICAL.replace(".subckt keastep vcm", ".subckt other vcm"),
-    HIERARCHICAL.replace("X1 tail inn d2 vss", "X1 tail inn d2"),
+    HIERARCHICAL.replace(".subckt keastep vcm", ".subckt other vcm").replace(".ends keastep\n", ".ends other\n"),
+    HIERARCHICAL.replace(".subckt keastep vcm out", ".subckt keastep vcm"),
+    HIERARCHICAL.replace(".subckt keastep vcm out vtail", ".subckt keastep vcm out xo vtail"),
+    HIERARCHICAL.replace("Cw_x x vss 10f", "Cw_x x xg 10f"),
     HIERARCHICAL.replace("Cw_x x vss 10f", "Cw_x x vss ten"),
-    HIERARCHICAL.replace("Cw_x x vss 10f", "Cw_x x c=10f vss"),
-], ids=["no ends", "diode", "unknown cell", "parameters on a cell", "ports short", "no net x", "expression",
-        "no top", "transistor with three nodes", "garbled value", "node after a parameter"])
+], ids=["no net x", "no top", "out not a port", "xo a port", "net xg taken", "garbled value"])
 def test_probe_refuses_what_it_cannot_read(broken):
-    with pytest.raises(ValueError) as error:
-        probe.probed(broken, PAIR_UM)
+    with pytest.raises(netlist.NetlistError) as error:
+        probed(broken)
     print(error.value)
 
 
-def test_probe_writes_from_a_netlist_file(tmp_path, monkeypatch):
+def test_probe_writes_from_a_netlist_file(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(FLAT)
-    count, width = probe.write(cells, tmp_path / "run" / "keastep_probed.sp")
-    assert (count, width) == (4, pytest.approx(PAIR_UM))
-    assert (tmp_path / "run" / "keastep_probed.sp").read_text().startswith("* keastep flattened")
+    cells.write_text(FLAT.replace("X14 xota_d2 vcasn out vss", "X14 xota_d2 vcasn xota_d9 vss"))
+    with pytest.raises(probe.ProbeError, match="nfet cascodes from vcasn to out are 3 fingers and 72 um"):
+        probe.write(cells, tmp_path / "run" / "keastep_probed.sp")
+    assert not (tmp_path / "run" / "keastep_probed.sp").exists()
 
 
 # Decks
@@ -208,62 +261,98 @@ LOOP_OUTPUT = """hold_out_v = 0.899896
 reset_out_v = 0.899913
 hold_lf_gain_db = {hold}
 reset_lf_gain_db = 69.2318
-pm_hold_deg = 70.9391
-pm_reset_deg = 75.4087
-fc_hold_mhz = 56.9361
-fc_reset_mhz = 86.6754
+hold_output_lf_gain_db = {hold_output}
+reset_output_lf_gain_db = {reset_output}
+pm_hold_deg = 70.9381
+pm_reset_deg = 76.2637
+fc_hold_mhz = 55.936
+fc_reset_mhz = 84.576
+pm_hold_output_deg = 77.0004
+pm_reset_output_deg = 76.0031
+fc_hold_output_mhz = 45.16
+fc_reset_output_mhz = 83.632
 beta_lf = 0.999962
-beta_hold = 0.396844
+beta_hold = 0.3938
 """
 
 
-def run_loop(tmp_path, monkeypatch, hold_db):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FLAT)
+def use_netlist(tmp_path, monkeypatch, text):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    outputs = {"loop.sp": LOOP_OUTPUT.format(hold=hold_db), "ota_ac.sp": "gain_mid_db = 69.227\n"}
+
+
+def run_loop(tmp_path, monkeypatch, hold=69.2315, hold_output=69.2315, reset_output=69.2318):
+    use_netlist(tmp_path, monkeypatch, FLAT)
+    outputs = {"loop.sp": LOOP_OUTPUT.format(hold=hold, hold_output=hold_output, reset_output=reset_output),
+               "ota_ac.sp": "gain_mid_db = 69.227\n"}
     monkeypatch.setattr(decks, "run", lambda deck: outputs[pathlib.Path(deck).name])
     loop.main()
 
 
-def test_loop_prints_the_probe_check(tmp_path, monkeypatch, capsys):
-    run_loop(tmp_path, monkeypatch, 69.2315)
+def test_loop_prints_both_breaks_and_their_probe_checks(tmp_path, monkeypatch, capsys):
+    run_loop(tmp_path, monkeypatch)
     printed = capsys.readouterr().out
     print(printed)
-    assert "probe_gates = 4\n" in printed
-    assert "pm_hold_deg = 70.9391\n" in printed
-    assert "hold_probe_difference_db = 0.0048\n" in printed
-    assert (tmp_path / "run" / "keastep_probed.sp").is_file()
+    for line in ("probe_gates = 4", "probe_width_um = 64", "probe_output_fingers = 8", "probe_output_vcasn_um = 96",
+                 "probe_output_vcasp_um = 56", "pm_hold_deg = 70.9381", "pm_reset_deg = 76.2637",
+                 "pm_hold_output_deg = 77.0004", "pm_reset_output_deg = 76.0031", "fc_hold_output_mhz = 45.16",
+                 "fc_reset_output_mhz = 83.632", "hold_output_lf_gain_db = 69.2315", "hold_probe_difference_db = 0.0048",
+                 "reset_probe_difference_db = 0.0048", "hold_output_probe_difference_db = 0.0048",
+                 "reset_output_probe_difference_db = 0.0048"):
+        assert f"{line}\n" in printed
+    probed_text = (tmp_path / "run" / "keastep_probed.sp").read_text()
+    assert probed_text.splitlines()[1].endswith(" x xg xo")
     assert (tmp_path / "run" / "ota_ac" / "ota_ac.sp").is_file()
+    deck = (tmp_path / "run" / "loop.sp").read_text()
+    assert re.search(r"^Xhold .* hout vdda dvdd 0 hx hxg hxo keastep_probed$", deck, re.M)
+    assert re.search(r"^Xholdout .* hoout vdda dvdd 0 hox hox hoxo keastep_probed$", deck, re.M)
+    assert re.search(r"^Vhoprobe hoout hoxo dc 0 ac 0$", deck, re.M)
+    assert re.search(r"^Ihoprobe 0 hoxo dc 0 ac 0$", deck, re.M)
 
 
-def test_loop_fails_on_a_hold_loop_short_of_a_times_beta(tmp_path, monkeypatch, capsys):
-    with pytest.raises(MeasurementError, match="hold loop gain at low frequency is -2.20 dB"):
-        run_loop(tmp_path, monkeypatch, 67.0315)
-    assert "hold_probe_difference_db = -2.1952\n" in capsys.readouterr().out
+@pytest.mark.parametrize("gains, message, printed", [
+    ({"hold": 67.0315}, "hold loop gain at low frequency is -2.20 dB .* at the input pair", "hold_probe_difference_db = -2.1952"),
+    ({"hold_output": 67.0315}, "hold output loop gain at low frequency is -2.20 dB .* at the OTA output",
+     "hold_output_probe_difference_db = -2.1952"),
+    ({"reset_output": 70.5}, "reset output loop gain at low frequency is \\+1.27 dB .* at the OTA output",
+     "reset_output_probe_difference_db = 1.2730"),
+], ids=["hold at the gates", "hold at the output", "reset at the output"])
+def test_loop_fails_on_a_loop_away_from_a_times_beta(tmp_path, monkeypatch, capsys, gains, message, printed):
+    with pytest.raises(MeasurementError, match=message):
+        run_loop(tmp_path, monkeypatch, **gains)
+    assert f"{printed}\n" in capsys.readouterr().out
+
+
+def test_loop_fails_without_an_output_figure(tmp_path, monkeypatch):
+    use_netlist(tmp_path, monkeypatch, FLAT)
+    outputs = {"loop.sp": LOOP_OUTPUT.format(hold=69.2315, hold_output=69.2315, reset_output=69.2318)
+               .replace("pm_reset_output_deg = 76.0031\n", ""), "ota_ac.sp": "gain_mid_db = 69.227\n"}
+    monkeypatch.setattr(decks, "run", lambda deck: outputs[pathlib.Path(deck).name])
+    with pytest.raises(MeasurementError, match="no pm_reset_output_deg"):
+        loop.main()
 
 
 def test_loop_fails_when_a_deck_fails(tmp_path, monkeypatch):
     def failing(deck):
         raise MeasurementError(f"ngspice failed on {pathlib.Path(deck).name}")
     monkeypatch.setattr(decks, "run", failing)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FLAT)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    use_netlist(tmp_path, monkeypatch, FLAT)
     with pytest.raises(MeasurementError, match="ngspice failed"):
         loop.main()
 
 
+def test_loop_fails_on_a_netlist_without_output_cascodes(tmp_path, monkeypatch):
+    use_netlist(tmp_path, monkeypatch, HIERARCHICAL.replace("Xota vcm x out vtail", "Xota vcm x y vtail"))
+    monkeypatch.setattr(decks, "run", lambda deck: pytest.fail("a deck ran"))
+    with pytest.raises(probe.ProbeError, match="no transistor with its gate on vcasn or vcasp has an end on out"):
+        loop.main()
+
+
 def run_noise(tmp_path, monkeypatch, output):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(HIERARCHICAL)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    use_netlist(tmp_path, monkeypatch, HIERARCHICAL)
     monkeypatch.setattr(decks, "run", lambda deck: output)
     noise.main()
 
@@ -273,7 +362,8 @@ def test_noise_prints_its_terms(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert printed.splitlines() == ["sampling_uv = 64.374", "hold_uv = 227.99", "reset_uv = 147.11", "noise_uv = 278.86"]
     deck = (tmp_path / "run" / "noise.sp").read_text()
-    assert re.search(r"^Xhold .* hx hx keastep_probed$", deck, re.M)
+    assert re.search(r"^Xhold .* hout vdda dvdd 0 hx hx hout keastep_probed$", deck, re.M)
+    assert re.search(r"^Xreset .* rout vdda dvdd 0 rx rx rout keastep_probed$", deck, re.M)
 
 
 def test_noise_without_a_term_fails(tmp_path, monkeypatch):
