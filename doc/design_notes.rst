@@ -617,6 +617,15 @@ Tolerances of the capacitance tests
    value under 1 pF, zero included. These comparisons now set ``abs=0``, and
    they pass with the readers as they stand.
 
+Planted capacitor case after the macro was drawn
+   The first planted case of the caps bench moved Cs from p to vin in
+   ``circuit/keastep.sp``. Once the macro was drawn, its patch no longer
+   applied, and applied by hand it changed nothing, because the bench reads
+   the extraction and never the schematic top. The case is now planted in the
+   layout: the replica's metal4 on x runs on over the strip of Cs, which joins
+   x to p. The caps bench stops on it, at the resistor that Magic writes
+   between the two labels of the joined net.
+
 Runs outside CI
 ---------------
 
