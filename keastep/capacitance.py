@@ -2,13 +2,11 @@
 
 import dataclasses
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
-from keastep import netlist
+from keastep import decks, netlist
 from keastep.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,7 +17,6 @@ INPUT_PLATE = "p"
 OUTPUT = "out"
 FREQUENCY = 1e6
 DECK_TIMEOUT_S = 300
-FAILURE = re.compile(r"^\s*error|unable to open|unknown subckt|could not find", re.I | re.M)
 
 # Capacitance corners that make extract prints, in its order
 CORNERS = (("tt", "typical"), ("ss_cold", "high"), ("ff_hot", "low"))
@@ -159,27 +156,7 @@ def gain_ratio(figures):
     return (figures["cs"] + figures["cxp"]) / (figures["cf"] + figures["cxo"])
 
 
-def run_ngspice(deck, timeout=DECK_TIMEOUT_S):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice ran past {timeout} s on {deck.name}") from None
-    output = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(output)
-    if result.returncode != 0 or FAILURE.search(output):
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {deck.with_suffix('.log')}")
-    return output
-
-
 # Bench
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"${name} is not set; run this through signoff")
-    return value
-
 
 def measure(folder, header, netlist_path):
     capacitances = read_simulated(netlist_path)
@@ -191,7 +168,7 @@ def measure(folder, header, netlist_path):
     # Simulate the MIM devices at the corner
     deck = pathlib.Path(folder) / "capacitors.sp"
     deck.write_text(f"Keastep MIM capacitors\n.include {header}\n.include {netlist_path}\n" + capacitance_deck(mims))
-    figures = summing_node(capacitances, run_ngspice(deck))
+    figures = summing_node(capacitances, decks.run(deck, timeout=DECK_TIMEOUT_S))
 
     ratio = gain_ratio(figures)
     return {
@@ -238,7 +215,7 @@ def main(arguments):
         return
     if arguments:
         raise MeasurementError("usage: python3 -m keastep.capacitance [--report FOLDER]")
-    figures = measure(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    figures = measure(decks.environment("SIGNOFF_DIR"), decks.environment("SIGNOFF_HEADER"), decks.environment("SIGNOFF_NETLIST"))
     for name in FIGURES:
         print(f"{name} = {figures[name]:.7f}" if name == "ratio" else f"{name} = {figures[name]:.4f}")
 

@@ -12,7 +12,8 @@ from keastep.waveform import MeasurementError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1200
 FAILURE = re.compile(r"^\s*(error|fatal)\b|unable to open|could not find|no such vector|timestep too small|"
-                     r"simulation\(s\) aborted|failed!|^\s*undefined|too (few|many) parameters", re.I | re.M)
+                     r"simulation\(s\) aborted|failed!|^\s*undefined|too (few|many) parameters|unknown subckt|"
+                     r"mismatched xspice", re.I | re.M)
 
 
 def progress(bench, text):
@@ -56,15 +57,15 @@ def failed(output):
     return output[start:end if end >= 0 else None].strip()
 
 
-def run(deck):
+def run(deck, timeout=TIMEOUT_S):
     """Run a deck in its own folder, keep its log beside it, and return the log's text."""
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
+                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice ran past {TIMEOUT_S} s on {deck}") from None
+        raise MeasurementError(f"ngspice ran past {timeout} s on {deck}") from None
     output = result.stdout + result.stderr
     log.write_text(output)
     reason = failed(output)

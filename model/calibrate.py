@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from keastep.capture import captures
-from keastep import capacitance
+from keastep import capacitance, decks
 from keastep.loop import write_deck as write_loop_deck
 from keastep.waveform import MeasurementError, last_exit, load, logic_level
 
@@ -33,20 +33,11 @@ SAMPLE_NS = 100.0
 CALIBRATION_LEVELS = (VCM,) * 3
 LEVELS = (0.65, 1.15, 0.7, 1.1, 0.8, 1.0, 0.85, 0.95)
 TIMING_AGREEMENT_NS = 0.5
-DECK_TIMEOUT_S = 1200
 SEQUENCER = ROOT / "build" / "rtl" / "keastep_seq.vvp"
-FAILURE = re.compile(r"^\s*error|unable to open|mismatched xspice", re.I | re.M)
 
 
 def progress(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"${name} is not set; run this through signoff")
-    return value
 
 
 # Decks
@@ -74,7 +65,7 @@ def expand(path, titled=False):
 
 
 def write_deck(folder, name, title, body, top=None):
-    text = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    text = [title, f".include {decks.environment('SIGNOFF_HEADER')}", f".include {decks.environment('SIGNOFF_NETLIST')}"]
     if top is not None:
         if not top.is_file():
             raise MeasurementError(f"{top} is missing; run make all first")
@@ -88,30 +79,6 @@ def write_deck(folder, name, title, body, top=None):
         shutil.copy(SEQUENCER, folder / name / "keastep_seq.vvp")
     deck.write_text("\n".join(text) + "\n" + body)
     return deck
-
-
-def run_deck(deck):
-    log = deck.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=DECK_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice ran past {DECK_TIMEOUT_S} s on {deck.name}") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0 or FAILURE.search(output):
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
-    return output
-
-
-def echoed(output, name):
-    match = re.search(rf"^{name} = (\S+)", output, re.M)
-    if not match:
-        raise MeasurementError(f"the deck printed no {name}")
-    value = float(match.group(1))
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is not finite")
-    return value
 
 
 # Block figures
@@ -167,9 +134,9 @@ def chord_gains(folder):
 
 def loop_figures(output):
     """Hold-loop figures from the loop bench's output."""
-    crossover = echoed(output, "fc_hold_mhz") * 1e6
-    margin = echoed(output, "pm_hold_deg")
-    beta = echoed(output, "beta_hold")
+    crossover = decks.echoed(output, "fc_hold_mhz") * 1e6
+    margin = decks.echoed(output, "pm_hold_deg")
+    beta = decks.echoed(output, "beta_hold")
     if not 0 < margin < 90:
         raise MeasurementError(f"a phase margin of {margin:.1f} deg cannot come from one integrator and one pole")
     # Fit one integrator and p2 to the crossover and its phase margin
@@ -291,14 +258,14 @@ def run_model(folder, binary, parameters, name, levels):
 
 
 def main():
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    capacitances = capacitance.read_simulated(environment("SIGNOFF_NETLIST"))
+    folder = pathlib.Path(decks.environment("SIGNOFF_DIR"))
+    capacitances = capacitance.read_simulated(decks.environment("SIGNOFF_NETLIST"))
 
     # Include the schematic top only until the netlist holds the drawn keastep
     restart_top = None if capacitances.top_in_netlist else TOP
 
     # Write every deck
-    decks = {
+    runs = {
         "gain": write_deck(folder, "gain", "Keastep model: OTA chord gain", expand(DECKS / "gain.sp")),
         "loop": write_loop_deck(folder / "loop", "Keastep model: hold loop"),
         "restart": write_deck(folder, "restart", "Keastep model: bias restart", expand(DECKS / "restart.sp"), restart_top),
@@ -308,9 +275,9 @@ def main():
     }
 
     # Run the decks two at a time
-    progress(f"running {len(decks)} decks in {folder}")
+    progress(f"running {len(runs)} decks in {folder}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_deck, deck) for name, deck in decks.items()}
+        futures = {name: pool.submit(decks.run, deck) for name, deck in runs.items()}
         outputs = {name: future.result() for name, future in futures.items()}
 
     # Take the model's parameters

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from keastep import capacitance
+from keastep import capacitance, decks
 from keastep.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -93,7 +93,7 @@ def test_deck_gives_back_known_capacitors(tmp_path):
     mims = read.summing_mims()
     deck = tmp_path / "capacitors.sp"
     deck.write_text(f"Keastep capacitor test\n.include {CASES / 'mim_model.spice'}\n" + capacitance.capacitance_deck(mims))
-    output = capacitance.run_ngspice(deck)
+    output = decks.run(deck)
     values = capacitance.simulated_values(output, mims)
     assert values == pytest.approx([2e-15 * 15.7 ** 2, 2e-15 * 15.7 ** 2, 2e-15 * 22.08 ** 2], rel=1e-6, abs=0)
     figures = capacitance.summing_node(read, output)
