@@ -552,11 +552,54 @@ proc draw_keastep_tgate_clamp {} {
     draw_tgate keastep_tgate_clamp 2 2 3 4
 }
 
+# Place one long, narrow unit of a driver column with its diffusion bottom at base
+# Return the x of its left and right strips and the y of its gate contact bar.
+proc column_unit {type name x base w l} {
+    set half [expr {$l / 2.0}]
+    if {$type eq "n"} {
+        box values [format %.3fum [expr {$x - $half - 0.29}]] [format %.3fum [expr {$base - 0.44}]] \
+            [format %.3fum [expr {$x - $half - 0.29}]] [format %.3fum [expr {$base - 0.44}]]
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
+        set bar [expr {$base - 0.275}]
+    } else {
+        box values [format %.3fum [expr {$x - $half - 0.47}]] [format %.3fum [expr {$base - 0.5}]] \
+            [format %.3fum [expr {$x - $half - 0.47}]] [format %.3fum [expr {$base - 0.5}]]
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
+        set bar [expr {$base - 0.32}]
+    }
+    return [list [expr {$x - $half - 0.145}] [expr {$x + $half + 0.145}] $bar]
+}
+
+# Join the strips at x of two column units, bases upper and lower, outside the column
+# side is -1 for the left edge and 1 for the right edge.
+proc column_link {x side upper lower w} {
+    set inner [expr {$x - $side * 0.115}]
+    set outer [expr {$x + $side * 0.6}]
+    set rail [expr {$x + $side * 0.3}]
+    rect metal1 [tcl::mathfunc::min $inner $outer] $upper [tcl::mathfunc::max $inner $outer] [expr {$upper + $w}]
+    rect metal1 [tcl::mathfunc::min $inner $outer] $lower [tcl::mathfunc::max $inner $outer] [expr {$lower + $w}]
+    rect metal1 [tcl::mathfunc::min $rail $outer] $lower [tcl::mathfunc::max $rail $outer] [expr {$upper + $w}]
+}
+
+# Raise a column strip at x, on a unit with base, to metal3 just outside the column
+proc column_riser {x side base w top} {
+    set inner [expr {$x - $side * 0.115}]
+    set outer [expr {$x + $side * 0.6}]
+    set xv [expr {$x + $side * 0.45}]
+    rect metal1 [tcl::mathfunc::min $inner $outer] $base [tcl::mathfunc::max $inner $outer] [expr {$base + $w}]
+    via 1 $xv [expr {$base + $w / 2.0}]
+    riser $xv [expr {$base + $w / 2.0}] $top
+}
+
 # Switch driver, one row of single-finger units under a channel of metal2 tracks
 # NMOS units sit left and PMOS units right, each with its gate contact below, and
 # every gate rises on metal3 over its own unit to the channel. The two output
 # stages meet at the well edge in the same order on both sides, so on and onb
-# are equally short, with the dvdd track between them.
+# are equally short, with the dvdd track between them. The long, narrow hold
+# devices are stacked in two columns at the ends, the NMOS one left and the PMOS
+# one right, and join their series nodes inside the column. The port tracks run
+# to the cell's edges: in to the left, on and onb to the right, dvdd and vss to
+# both.
 proc draw_keastep_driver {} {
     load keastep_driver
     box 0um 0um 0um 0um
@@ -571,12 +614,44 @@ proc draw_keastep_driver {} {
         incr index
     }
 
+    # Stack the NMOS hold of top at the left edge, top unit first
+    # The stack runs top, hold1, hold2, hold3, vss and turns at alternate edges.
+    set hold_x 5.8
+    set hold_w 0.42
+    set hold_l 10
+    set column_pitch 1.4
+    set column_top 7.0
+    set bases {}
+    foreach k {1 2 3 4} {
+        set base [expr {$column_top - ($k - 1) * $column_pitch}]
+        lassign [column_unit n XMNT${k}_0 $hold_x $base $hold_w $hold_l] left right bar
+        lappend bases $base
+        set bars($k) $bar
+    }
+    lassign $bases b1 b2 b3 b4
+    column_link $right 1 $b1 $b2 $hold_w
+    column_link $left -1 $b2 $b3 $hold_w
+    column_link $right 1 $b3 $b4 $hold_w
+    column_riser $left -1 $b4 $hold_w $track(vss)
+    rect metal1 [expr {$left - 0.115}] [expr {$b1 + $hold_w}] [expr {$left + 0.115}] [expr {$track(top) + 0.16}]
+    rect metal1 [expr {$left - 0.13}] [expr {$track(top) - 0.16}] [expr {$left + 0.13}] [expr {$track(top) + 0.16}]
+    rect via1 [expr {$left - 0.13}] [expr {$track(top) - 0.13}] [expr {$left + 0.13}] [expr {$track(top) + 0.13}]
+    lappend reach(top) $left
+    lappend reach(vss) [expr {$left - 0.45}]
+
+    # Join the four gates down the middle and raise them to sleep
+    rect metal1 [expr {$hold_x - 0.15}] [expr {$bars(4) - 0.115}] [expr {$hold_x + 0.15}] [expr {$bars(1) + 0.115}]
+    via 1 $hold_x $bars(1)
+    riser $hold_x $bars(1) $track(sleep)
+    lappend reach(sleep) $hold_x
+    set first_n [expr {$hold_x - $hold_l / 2.0 - 0.29}]
+    set cell_left [expr {$left - 0.45 - 0.2}]
+
     # List name, units, type, finger w, l, gate net, left net and right net
     set devices {
-        XMNA   1  n  0.42  10    sleep    awake   vss
+        XMNA   1  n  0.42  0.5   sleep    awake   top
         XMNS   2  n  3     0.5   in       sleep   vss
         XMNF   10 n  8     0.5   awake    bottom  vss
-        XMNT   1  n  0.5   0.5   sleep    top     vss
         XMN0   1  n  1     0.15  in       inb     bottom
         XMND   1  n  1     0.15  dvdd     inb     delayed
         XMNM   1  n  1.5   0.15  inb      middle  vss
@@ -587,15 +662,12 @@ proc draw_keastep_driver {} {
         XMPM   1  p  3.5   0.15  inb      middle  top
         XMPD   1  p  2.5   0.15  vss      inb     delayed
         XMP0   1  p  2.5   0.15  in       inb     dvdd
-        XMPB   1  p  0.5   0.5   awake    bottom  dvdd
         XMPH   20 p  7.5   0.5   sleep    top     dvdd
         XMPA   2  p  3     0.5   sleep    awake   dvdd
-        XMPS   1  p  0.42  10    vss      sleep   dvdd
     }
 
-    set x 1.0
+    set x [expr {$hold_x + $hold_l / 2.0 + 0.29 + 1.5}]
     set gap 0.9
-    set first_n ""
     set first_p ""
     foreach {name units type w l gate_net left right} $devices {
         set half [expr {$l / 2.0}]
@@ -606,7 +678,6 @@ proc draw_keastep_driver {} {
                 set x [expr {$x + 2.5}]
             }
             set x [expr {$x + $half + 0.29}]
-            if {$type eq "n" && $first_n eq ""} { set first_n [expr {$x - $half - 0.29}] }
             if {$type eq "p" && $first_p eq ""} { set first_p [expr {$x - $half - 0.29}] }
 
             # Place the unit with its diffusion bottom on y = 0
@@ -623,7 +694,6 @@ proc draw_keastep_driver {} {
                 magic::gencell sky130::sky130_fd_pr__pfet_01v8 ${name}_$unit w $w l $l nf 1 guard 0 topc 0 botc 1
                 set bar_y -0.205
                 set via_y -0.8
-                set last_p [expr {$x + $half + 0.29}]
             }
 
             # Raise the gate to its track
@@ -648,6 +718,50 @@ proc draw_keastep_driver {} {
         }
     }
 
+    # Stack the PMOS pull-up of sleep and the limited feed of bottom at the right edge
+    # XMPS runs sleep to dvdd, then XMPL1 to XMPL3 run dvdd, feed1, feed2, feed3,
+    # and the short switch XMPB runs feed3 to bottom at the foot.
+    set feed_x [expr {$x + 1.5 + $hold_l / 2.0 + 0.47}]
+    set bases {}
+    foreach name {XMPS XMPL1 XMPL2 XMPL3} k {1 2 3 4} {
+        set base [expr {$column_top - ($k - 1) * $column_pitch}]
+        lassign [column_unit p ${name}_0 $feed_x $base $hold_w $hold_l] left right bar
+        lappend bases $base
+        set bars($k) $bar
+    }
+    lassign $bases b1 b2 b3 b4
+    set b5 [expr {$b4 - $column_pitch}]
+    set switch_x [expr {$left + 0.25 + 0.145}]
+    lassign [column_unit p XMPB_0 $switch_x $b5 $hold_w 0.5] switch_left switch_right switch_bar
+    column_link $right 1 $b1 $b2 $hold_w
+    column_link $left -1 $b2 $b3 $hold_w
+    column_link $right 1 $b3 $b4 $hold_w
+    column_link $left -1 $b4 $b5 $hold_w
+    column_riser $switch_right 1 $b5 $hold_w $track(bottom)
+    lappend reach(bottom) [expr {$switch_right + 0.45}]
+
+    # Run sleep and dvdd up from the top unit, and tie dvdd to the tap row
+    foreach net {sleep dvdd} strip [list $left $right] {
+        set y $track($net)
+        lappend reach($net) $strip
+        rect metal1 [expr {$strip - 0.115}] [expr {$b1 + $hold_w}] [expr {$strip + 0.115}] [expr {$y + 0.16}]
+        rect metal1 [expr {$strip - 0.13}] [expr {$y - 0.16}] [expr {$strip + 0.13}] [expr {$y + 0.16}]
+        rect via1 [expr {$strip - 0.13}] [expr {$y - 0.13}] [expr {$strip + 0.13}] [expr {$y + 0.13}]
+    }
+    rect mcon [expr {$right - 0.085}] [expr {$tap_y - 0.085}] [expr {$right + 0.085}] [expr {$tap_y + 0.085}]
+
+    # Join the four limiter gates and raise them to vss, and the switch gate to awake
+    rect metal1 [expr {$feed_x - 0.15}] [expr {$bars(4) - 0.115}] [expr {$feed_x + 0.15}] [expr {$bars(1) + 0.115}]
+    via 1 $feed_x $bars(1)
+    riser $feed_x $bars(1) $track(vss)
+    lappend reach(vss) $feed_x
+    set gate_x [expr {$switch_x + 2.0}]
+    rect metal1 [expr {$switch_x - 0.23}] [expr {$switch_bar - 0.16}] [expr {$gate_x + 0.16}] [expr {$switch_bar + 0.16}]
+    via 1 $gate_x $switch_bar
+    riser $gate_x $switch_bar $track(awake)
+    lappend reach(awake) $gate_x
+    set last_p [expr {$feed_x + $hold_l / 2.0 + 0.29}]
+
     # Draw the substrate tie over the NMOS units
     set x0 [expr {$first_n - 0.3}]
     set x1 [expr {$last_n + 0.3}]
@@ -658,16 +772,20 @@ proc draw_keastep_driver {} {
     # Draw the PMOS well, on dvdd, and its tie
     set x0 [expr {$first_p - 0.3}]
     set x1 [expr {$last_p + 0.3}]
-    rect nwell [expr {$x0 - 0.8}] -1.5 [expr {$x1 + 0.8}] [expr {$tap_y + 0.445}]
+    set cell_right [expr {$x1 + 0.8}]
+    rect nwell [expr {$x0 - 0.8}] -1.5 $cell_right [expr {$tap_y + 0.445}]
     rect nsd $x0 [expr {$tap_y - 0.265}] $x1 [expr {$tap_y + 0.265}]
     rect li [expr {$x0 + 0.12}] [expr {$tap_y - 0.145}] [expr {$x1 - 0.12}] [expr {$tap_y + 0.145}]
     rect nsc [expr {$x0 + 0.2}] [expr {$tap_y - 0.085}] [expr {$x1 - 0.2}] [expr {$tap_y + 0.085}]
 
-    # Draw each track only as far as its own strips and gates, ports first in the schematic's order
+    # Draw each track as far as its own strips and gates, ports first in the schematic's order
+    # The port tracks reach the cell's edges, so the macro joins them there.
     foreach net {in on onb dvdd vss bottom delayed middle inb top sleep awake} {
         set y $track($net)
         set left [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.4}]
         set right [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.4}]
+        if {$net in {in dvdd vss}} { set left $cell_left }
+        if {$net in {on onb dvdd vss}} { set right $cell_right }
         if {$net in {in on onb dvdd vss}} {
             pin $net metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
         } else {
