@@ -9,6 +9,12 @@ SLEEP_DELAYS = (5e-6, 5.4e-6)
 SLEEP_WINDOW = 1e-6
 SLEEP_AGREEMENT = 0.10
 
+# The enable driver's own falling edge charges its loads for about a
+# nanosecond, up to 2 mA. That is no crowbar, so the sleep-entry peak is taken
+# from one clock period after bias_en falls, while the charge counts from the
+# fall itself.
+ENTRY_PEAK_SKIP = 10e-9
+
 
 def pin_currents(waveform, start, stop):
     """Average current into each supply pin over [start, stop].
@@ -44,6 +50,27 @@ def sleep_currents(waveform, level):
     return windows
 
 
+def peak_magnitude(waveform, name, start, stop):
+    """Largest magnitude of a signal over [start, stop], ends included."""
+    if not waveform.time[0] <= start < stop <= waveform.end:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    values = [waveform.value_at(name, start), waveform.value_at(name, stop)]
+    values += [value for when, value in zip(waveform.time, waveform[name]) if start < when < stop]
+    return max(abs(value) for value in values)
+
+
+def sleep_entry(waveform, level):
+    """Peak and charge of keastep's dvdd current from bias_en falling to the first sleep window."""
+    falls = waveform.crossings("bias_en", level, -1)
+    if not falls:
+        raise MeasurementError("bias_en never falls")
+    fall = falls[-1]
+    window = fall + SLEEP_DELAYS[0]
+    peak = peak_magnitude(waveform, "idvdd", fall + ENTRY_PEAK_SKIP, window)
+    charge = average(waveform, "idvdd", fall, window) * (window - fall)
+    return peak, charge
+
+
 def measure(folder):
     waveform = load(os.path.join(folder, "supply.dat"), ["i" + pin for pin in PINS] + ["bias_en", "phi2"])
     level = logic_level()
@@ -57,6 +84,11 @@ def measure(folder):
     figures.update({f"powerdown_{pin}_na": worst[pin] * 1e9 for pin in PINS})
     figures["powerdown_early_na"] = sum(early.values()) * 1e9
     figures["powerdown_late_na"] = sum(late.values()) * 1e9
+
+    # Sleep entry on dvdd
+    peak, charge = sleep_entry(waveform, level)
+    figures["sleep_entry_peak_ua"] = peak * 1e6
+    figures["sleep_entry_charge_pc"] = charge * 1e12
     return figures
 
 

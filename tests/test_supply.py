@@ -5,7 +5,7 @@ import math
 import pytest
 
 from keastep import supply
-from keastep.waveform import MeasurementError
+from keastep.waveform import MeasurementError, load
 from tests import synthetic
 
 NS = 1e-9
@@ -192,3 +192,95 @@ def test_needs_a_logic_level(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(MeasurementError):
         supply.measure(tmp_path)
+
+
+# Sleep entry on dvdd
+
+def entry_current(sleep, events):
+    """A dvdd current that is 3 uA in the burst, then sleep plus events after bias_en falls.
+
+    Each event is (delay after the fall, length, height), a flat pulse.
+    """
+    def current(time):
+        if time < OFF:
+            return 3e-6
+        level = sleep
+        for delay, length, height in events:
+            if OFF + delay <= time < OFF + delay + length:
+                level += height
+        return level
+    return current
+
+
+def test_entry_known_peak_and_charge(tmp_path):
+    print("supply: 25 uA for 100 ns at 460 ns after bias_en falls, 10 nA asleep")
+    dvdd = entry_current(10e-9, [(460 * NS, 100 * NS, 25e-6)])
+    write_supply(tmp_path, burst_current(100e-6, 20e-9), dvdd)
+    figures = supply.measure(tmp_path)
+    assert figures["sleep_entry_peak_ua"] == pytest.approx(25.01, rel=0.01)
+
+    # 2.5 pC in the pulse and 0.05 pC of sleep current over the 5 us
+    assert figures["sleep_entry_charge_pc"] == pytest.approx(2.55, rel=0.02)
+
+
+@pytest.mark.parametrize(
+    "delay, peak",
+    [
+        # The edge of the enable driver itself, inside the first clock period,
+        # counts in the charge but not in the peak
+        (3 * NS, 4.0),
+        (15 * NS, 2000.0),
+    ],
+)
+def test_entry_peak_skips_the_first_clock_period(tmp_path, delay, peak):
+    print(f"supply: a 2 mA edge {delay / NS:.0f} ns after bias_en falls, then 4 uA for 200 ns")
+    dvdd = entry_current(0.0, [(delay, 2 * NS, 2e-3), (300 * NS, 200 * NS, 4e-6)])
+    write_supply(tmp_path, burst_current(100e-6, 20e-9), dvdd)
+    figures = supply.measure(tmp_path)
+    assert figures["sleep_entry_peak_ua"] == pytest.approx(peak, rel=0.02)
+    assert figures["sleep_entry_charge_pc"] == pytest.approx(4.0 + 0.8, rel=0.05)
+
+
+@pytest.mark.parametrize(
+    "first, second",
+    [(12e-6, 7e-6), (7e-6, 12e-6)],
+)
+def test_entry_takes_the_higher_pulse(tmp_path, first, second):
+    print(f"supply: {first * 1e6:.0f} uA then {second * 1e6:.0f} uA during the sleep entry")
+    dvdd = entry_current(0.0, [(200 * NS, 50 * NS, first), (900 * NS, 50 * NS, second)])
+    write_supply(tmp_path, burst_current(100e-6, 20e-9), dvdd)
+    figures = supply.measure(tmp_path)
+    assert figures["sleep_entry_peak_ua"] == pytest.approx(12.0, rel=0.02)
+    assert figures["sleep_entry_charge_pc"] == pytest.approx(0.95, rel=0.05)
+
+
+def test_entry_counts_current_returned_to_the_pin(tmp_path):
+    print("supply: dvdd returns 6 uA for 40 ns and draws 2 uA for 100 ns")
+    dvdd = entry_current(0.0, [(300 * NS, 40 * NS, -6e-6), (600 * NS, 100 * NS, 2e-6)])
+    write_supply(tmp_path, burst_current(100e-6, 20e-9), dvdd)
+    figures = supply.measure(tmp_path)
+    assert figures["sleep_entry_peak_ua"] == pytest.approx(6.0, rel=0.02)
+    assert figures["sleep_entry_charge_pc"] == pytest.approx(-0.04, abs=0.01)
+
+
+def test_entry_ends_where_the_sleep_windows_start(tmp_path):
+    print("supply: 3 uA in the entry and 30 uA 5.2 us after bias_en falls, inside the sleep windows")
+    dvdd = entry_current(10e-9, [(300 * NS, 100 * NS, 3e-6), (5200 * NS, 100 * NS, 30e-6)])
+    write_supply(tmp_path, burst_current(100e-6, 20e-9), dvdd)
+    peak, charge = supply.sleep_entry(load(tmp_path / "supply.dat"), 0.9)
+    assert peak * 1e6 == pytest.approx(3.01, rel=0.01)
+    assert charge * 1e12 == pytest.approx(0.35, rel=0.02)
+
+
+def test_entry_refuses_a_missing_dvdd_column(tmp_path):
+    print("supply: no idvdd column for the sleep entry")
+    write_supply(tmp_path, burst_current(200e-6, 30e-9), entry_current(10e-9, []), columns=["ivdda", "bias_en", "phi2"])
+    with pytest.raises(MeasurementError):
+        supply.sleep_entry(load(tmp_path / "supply.dat"), 0.9)
+
+
+def test_entry_refuses_a_run_that_ends_in_the_entry(tmp_path):
+    print("supply: run ends 3 us after bias_en falls")
+    write_supply(tmp_path, burst_current(200e-6, 30e-9), entry_current(10e-9, []), duration=OFF + 3000 * NS)
+    with pytest.raises(MeasurementError):
+        supply.sleep_entry(load(tmp_path / "supply.dat"), 0.9)
