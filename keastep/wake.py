@@ -13,11 +13,12 @@ BIAS_BAND = 0.01
 BIAS_NODES = ("tail_sense", "xdut.vcasn", "xdut.vcasp")
 
 
-def enable_edge(waveform, level):
+def enable_edge(waveform, level, index=0):
+    """Time of the en rise that starts the burst, the first unless index says otherwise."""
     rises = waveform.crossings("en", level, 1)
-    if not rises:
-        raise MeasurementError("en never rises")
-    return rises[0]
+    if len(rises) <= index:
+        raise MeasurementError(f"en rises {len(rises)} times, rise {index + 1} is needed")
+    return rises[index]
 
 
 def flagged_samples(waveform, level, after):
@@ -35,13 +36,13 @@ def final_value(waveform, samples):
     return finals[-1]
 
 
-def wake_time(waveform, level):
+def wake_time(waveform, level, index=0):
     """Seconds from en to the last exit from the final band in the first flagged sample.
 
     If that sample's captured value lies outside the band, the run length is
     returned so that the row fails rather than the run.
     """
-    edge = enable_edge(waveform, level)
+    edge = enable_edge(waveform, level, index)
     samples = flagged_samples(waveform, level, edge)
     final = final_value(waveform, samples)
     (rise, _), capture = samples[0]
@@ -50,7 +51,7 @@ def wake_time(waveform, level):
     return last_exit(waveform, "out", final, BAND, rise, capture) - edge, final
 
 
-def restart_times(waveform, level, nodes=BIAS_NODES):
+def restart_times(waveform, level, nodes=BIAS_NODES, index=0):
     """Seconds from bias_en to the last exit of each bias figure from 1% of its final value.
 
     The tail is judged by its sensed current and the cascode gates by their
@@ -59,9 +60,9 @@ def restart_times(waveform, level, nodes=BIAS_NODES):
     is still outside its band there gives the run length.
     """
     rises = waveform.crossings("bias_en", level, 1)
-    if not rises:
-        raise MeasurementError("bias_en never rises")
-    start = rises[0]
+    if len(rises) <= index:
+        raise MeasurementError(f"bias_en rises {len(rises)} times, rise {index + 1} is needed")
+    start = rises[index]
     samples = flagged_samples(waveform, level, start)
     if len(samples) < 2:
         raise MeasurementError("fewer than two flagged samples after bias_en")
