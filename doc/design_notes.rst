@@ -90,6 +90,57 @@ Sleep detector sizing
    devices the first close after a sleep came 4.8 ns late at ss_cold, and at
    6 um it comes 2.1 ns late, which adds about 2 ns to the wake.
 
+Crowbar at sleep entry
+   The header's gate was the detector's slow node, and the 0.5 um NMOS that
+   held top at vss sat on the same gate. As sleep ramped through 1.0 to
+   1.1 V, both conducted, and so did the footer with its hold on awake and
+   the detector's own inverter. keastep drew 93 uA from dvdd at ff_hot, 463 ns
+   after ``bias_en`` fell, and 20.5 pC a burst, extracted. The sleep node
+   still ramps slowly, but nothing switches on it. top is held by four
+   0.42 x 10 um NMOS in series on the sleep gate, which pass at most 1.4 uA,
+   so where their current meets the header's on the ramp both are under
+   1 uA. awake has no inverter of its own. In sleep a small NMOS joins it to
+   top, so the footer turns off only as top falls, after the header, and its
+   gate charge leaves through the same stack. bottom is charged through three
+   0.42 x 10 um PMOS in series behind a switch on awake. The peak is now
+   5.8 uA at ff_hot, and about 4 uA of it is the leakage of the short output
+   PMOS, about 1 uA a driver, which flows until top falls.
+
+Threshold stage with a snap
+   A dynamic detector that tripped near 0.6 V, snapped sleep to dvdd through
+   a PMOS and then raised a hold signal still drew 9 to 21 uA a driver at
+   ff_hot (schematic, one driver). Once the header is off, a fast rise of
+   sleep couples into top through the header's gate-drain capacitance, and
+   that charge has no way back to dvdd. The hold signal also came up while
+   the header still conducted. The ramp now stays slow through the header's
+   turn-off.
+
+Gate charge of long devices
+   A weak device is also a large gate, and a PMOS gate that falls or an NMOS
+   gate that rises draws its charge from dvdd. A 0.42 x 20 um PMOS hold on
+   awake drew a 15 uA spike at tt as awake fell. Only 0.42 x 0.5 um switches
+   sit on nodes that move quickly, and the long devices have their gates on
+   a rail or on the slow sleep node.
+
+Charge stored in a limiter
+   Long limiters with their gates on a rail hold channel charge. An NMOS
+   stack with its gates on dvdd, below a switch on top, dumped about 190 fC
+   when the switch opened, 7 uA a driver at ff_hot. The limiters of bottom
+   sit on the dvdd side, where their channels stay at dvdd while the switch
+   next to bottom is open, and the stack that holds top has its gates on
+   sleep, so it is off in the burst with no charge to dump.
+
+Floating node between two PMOS
+   A pull-up of awake made of two PMOS in series, one on sleep and one on the
+   hold signal, left their middle node floating in sleep. It sat at 2.0 V,
+   above dvdd, and the current it drew decayed over microseconds. awake has
+   a single pull-up now.
+
+Long devices at the slow corners
+   0.42 x 20 um devices stop the simulation at ss_cold and ss_hot, because
+   the kit's model bin gives a negative Pclm there. The long devices are
+   10 um at most and are stacked.
+
 Switches
 --------
 
