@@ -1,7 +1,7 @@
 Keastep wake when en returns during the sleep entry
 .include $ROOT/bench/keastep_burst.sp
 
-* Burst of five samples, after which bias_en falls at 632.8 ns
+* Burst of one sample, after which bias_en falls at 232.8 ns
 * en returns 0.1 ns after a rising clock edge, reentry after that fall. The
 * drivers' hold stacks meet their headers 520 ns after the fall at ff_hot,
 * 840 ns at tt, 1070 ns at ss_cold and 1220 ns at ss_hot, extracted. Of wakes
@@ -9,18 +9,20 @@ Keastep wake when en returns during the sleep entry
 * 1 ns, so the bench keeps the ss_hot crossing, which also lands inside the
 * entry at every other corner.
 .param reentry = 1220n
-.param second = {632.6n + reentry}
-Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 552.6n {dvdd} 552.7n 0 {second} 0 {second + 0.1n} {dvdd})
+.param second = {232.6n + reentry}
+Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 152.6n {dvdd} 152.7n 0 {second} 0 {second + 0.1n} {dvdd})
 
 * Sample the far side of vcm in the first burst, then vin
 .param far = {vin < 0.9 ? 1.15 : 0.65}
-Vvin vsource 0 pwl(0 {far} 640n {far} 641n {vin})
+Vvin vsource 0 pwl(0 {far} 240n {far} 241n {vin})
 
 * Tail current sense, as in the wake bench
 Xtail_sense tail_sense xdut.vtail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vtail_sense tail_sense 0 0.25
 
-.tran 0.1n {second + 900n}
+* Steps of at most 1 ns: the default limit of 0.1 ns made the run 1.8 times
+* longer, and moved the wake at tt by 0.05 ns
+.tran 0.1n {second + 900n} 0 1n
 
 .control
 save v(clk) v(en) v(bias_en) v(phi1e) v(phi2) v(ready) v(out) i(vtail_sense) v(xdut.vcasn) v(xdut.vcasp)

@@ -677,6 +677,19 @@ Planted capacitor case after the macro was drawn
    x to p. The caps bench stops on it, at the resistor that Magic writes
    between the two labels of the joined net.
 
+Run time of the long transients
+   On the flat extraction of the macro, a sign-off run of
+   ``signoff/keastep.toml`` took 23 minutes on eight cores, which left CI
+   with no margin under 30 minutes. The supply run (7.1 us) and the re-entry
+   run (2.4 us) took the most, because a transient step of 0.1 ns, given
+   without a step limit, also caps every step at 0.1 ns through microseconds
+   of sleep. Both benches now allow steps of up to 1 ns, and the edges and
+   breakpoints still set the small steps. At tt the supply run went from 5.8
+   to 2.2 minutes with every figure within 0.01 %, and the re-entry run from
+   3.0 to 1.7 minutes with the wake 0.05 ns shorter. The re-entry bench also
+   starts from a burst of one sample instead of five, because only the sleep
+   entry after the burst bears on it.
+
 Runs outside CI
 ---------------
 
@@ -773,6 +786,47 @@ Datasheet plots
       * - plot_supply.png
         - supply at the four corners
         - 297.1 uA active at tt, 5.70 nA in sleep at ff_hot
+
+Source impedance
+   ``make source-impedance`` ran the function bench on the extracted macro at
+   the four corners with the input source at 1, 2 and 3 kOhm (``signoff sim
+   signoff/keastep.toml function --corner tt,ss_cold,ss_hot,ff_hot --at
+   rsource=1k,2k,3k``, into ``build/signoff/source_impedance``). Each figure
+   is the worst held error over the burst's eight scored samples, nominal
+   devices.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 1 kOhm (mV)
+        - 2 kOhm (mV)
+        - 3 kOhm (mV)
+      * - tt
+        - 0.32
+        - 0.66
+        - 2.69
+      * - ss_cold
+        - 0.33
+        - 1.07
+        - 4.76
+      * - ss_hot
+        - 0.37
+        - 1.16
+        - 4.41
+      * - ff_hot
+        - 0.51
+        - 0.72
+        - 2.10
+
+   The first sample tracks for 85 ns during the wake and stays within
+   0.36 mV at every source. The later ones track for 25 ns from vcm, where
+   the hold left p, so the error grows quickly past 2 kOhm: at 3 kOhm the
+   two samples at 1.15 V are the worst at ss_cold (-4.76 and -4.21 mV), and
+   the samples at 0.65 V reach +2.73 mV. 3 kOhm is the largest tested source
+   that keeps 5 mV at every corner, with 0.24 mV to spare and no mismatch.
+   With the 2.24 mV of the worst mismatch sample at 1 kOhm (``make
+   mismatch``), 2 kOhm keeps 5 mV with margin.
 
 Figures of the plots
    ``spec/values.csv`` holds only the rows' figures, so the per-sample and
