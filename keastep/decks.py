@@ -86,3 +86,12 @@ def echoed(output, name):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     return value
+
+
+def command(main):
+    """Run a command bench's main, and end with an error line and status 1 if it fails."""
+    try:
+        main()
+    except (MeasurementError, OSError, subprocess.SubprocessError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

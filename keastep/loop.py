@@ -3,8 +3,6 @@
 import concurrent.futures
 import math
 import pathlib
-import subprocess
-import sys
 
 from keastep import decks, probe
 from keastep.waveform import MeasurementError
@@ -89,8 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, subprocess.SubprocessError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.command(main)

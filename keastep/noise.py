@@ -1,11 +1,8 @@
 """Keastep noise bench on the probed netlist."""
 
 import pathlib
-import subprocess
-import sys
 
 from keastep import decks, probe
-from keastep.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NOISE = ROOT / "bench" / "noise.sp"
@@ -28,8 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, subprocess.SubprocessError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.command(main)
