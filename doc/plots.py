@@ -10,6 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from keastep import probe  # noqa: E402
 from keastep.waveform import MeasurementError, crossings, interpolate as value_at  # noqa: E402
 from model.calibrate import compile_model, run_model  # noqa: E402
 
@@ -20,6 +21,8 @@ CONFIG = "signoff/keastep.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 NETLISTS = {"configured": "Extracted layout", "schematic": "Schematic"}
+# Nets that the loop and noise probe moved, by the net they stand for
+PROBED_NETS = {probe.PROBE: probe.NET, probe.OUTPUT_PROBE: probe.OUTPUT}
 SIZE_INCHES = (6.0, 3.5)
 DPI = 100
 MOST_BYTES = 150 * 1024
@@ -213,7 +216,7 @@ def subcircuit_devices(text):
 
 
 def instances(text, cell):
-    """{instance: subcircuit} of the instances inside one subcircuit."""
+    """{instance: (subcircuit, nodes)} of the instances inside one subcircuit."""
     found = {}
     inside = False
     for line in text.splitlines():
@@ -226,11 +229,18 @@ def instances(text, cell):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[0] == "x":
-            nodes = [field for field in fields[1:] if "=" not in field]
-            found[keyword] = nodes[-1].lower()
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            found[keyword] = (nodes[-1], nodes[:-1])
     if not found:
         raise PlotError(f"no instances of subcircuit {cell} in the run's deck")
     return found
+
+
+def subcircuit_ports(text):
+    """{cell: [port, ...]} of every subcircuit of a netlist."""
+    return {fields[1].lower(): [port.lower() for port in fields[2:]]
+            for fields in (line.split() for line in text.splitlines())
+            if len(fields) > 1 and fields[0].lower() == ".subckt"}
 
 
 def device_noise(path):
@@ -256,37 +266,69 @@ def device_noise(path):
     return total, devices
 
 
-def group_devices(devices, top_text, cells_text, schematics):
-    """rms noise of each schematic device, by matching the extracted units' nets.
+def local_nets(nets, instance, ports, instances_named):
+    """A flat device's nets as the block's own names, or None if the device is not in the block.
 
-    The noise bench runs the top flattened, so a unit of a block is named
-    xhold.xota_x17. Each extracted unit is matched to the schematic device of
-    the same model, gate and channel nets, so the units of one device add up as
-    powers. A unit that matches nothing counts under its block.
+    A net inside the block is named with the instance's prefix (xota_d1), the
+    longest prefix that fits, and a net at the top is taken through the port
+    that the instance joins to it.
     """
-    blocks = instances(top_text, "keastep")
-    extracted = subcircuit_devices(cells_text)
+    local = []
+    for net in nets:
+        owner = max((name for name in instances_named if net.startswith(name + "_")), key=len, default=None)
+        if owner == instance:
+            local.append(net[len(instance) + 1:])
+        elif owner is None and net in ports:
+            local.append(ports[net])
+        else:
+            return None
+    return local
+
+
+def group_devices(devices, top_text, probed_text, schematics, ports):
+    """rms noise of each schematic device, by matching the flat extraction's units.
+
+    The noise bench runs one flat extraction of keastep, probed, so a unit is
+    named xhold.x44, and the probe moved the input pair's gates from x to xg and
+    the output cascodes' ends from out to xo. Each unit is matched to the
+    schematic device of the same model, gate and channel nets in the one block
+    whose nets it uses, so the units of one device add up as powers. A unit
+    that matches no device counts under its block, or under keastep if no
+    block or more than one holds it.
+    """
+    blocks = {}
+    for instance, (cell, nodes) in instances(top_text, "keastep").items():
+        if cell in schematics:
+            blocks[instance] = (cell, {node: port for port, node in reversed(list(zip(ports[cell], nodes)))})
+    flat = subcircuit_devices(probed_text).get(probe.PROBED)
+    if not flat:
+        raise PlotError("the run's probed netlist holds no subcircuit keastep_probed with devices")
     powers = {}
     for path, value in devices.items():
         parts = path.split(".")
-        block = next((name for name in sorted(blocks, key=len, reverse=True)
-                      if len(parts) == 3 and parts[1].startswith(name + "_")), None)
         if len(parts) == 1:
             label = f"bench {parts[0]}"
         elif parts[0] != "xhold":
             label = f"{parts[0][1:]} circuit"
-        elif block is not None:
-            unit = parts[1][len(block) + 1:]
-            cell = blocks[block]
-            label = f"{block[1:]} other"
-            nets = extracted.get(cell, {}).get(unit)
-            if nets is not None:
-                model, drain, gate, source = nets
-                names = sorted(name[1:].upper() for name, (own_model, own_drain, own_gate, own_source)
-                               in schematics.get(cell, {}).items()
-                               if own_model == model and own_gate == gate and {own_drain, own_source} == {drain, source})
-                if names:
-                    label = f"{block[1:]} {'/'.join(names)}"
+        elif len(parts) == 3 and parts[1] in flat:
+            model, *nets = flat[parts[1]]
+            nets = [PROBED_NETS.get(net, net) for net in nets]
+            held = {}
+            for instance, (cell, joined) in blocks.items():
+                local = local_nets(nets, instance, joined, blocks)
+                if local is not None:
+                    drain, gate, source = local
+                    held[instance] = sorted(name[1:].upper() for name, (own_model, own_drain, own_gate, own_source)
+                                            in schematics[cell].items()
+                                            if own_model == model and own_gate == gate and {own_drain, own_source} == {drain, source})
+            matched = {instance: names for instance, names in held.items() if names}
+            if len(matched) == 1:
+                instance, names = next(iter(matched.items()))
+                label = f"{instance[1:]} {'/'.join(names)}"
+            elif len(held) == 1:
+                label = f"{next(iter(held))[1:]} other"
+            else:
+                label = "keastep other"
         else:
             label = f"{parts[0]} other"
         powers[label] = powers.get(label, 0.0) + value ** 2
@@ -614,9 +656,12 @@ def plot_noise():
     folder = run_folder(run, "noise", "tt")
     total, devices = device_noise(folder / "hold_devices.txt")
     schematics = {}
+    ports = {}
     for path in sorted((ROOT / "circuit").glob("keastep_*.sp")):
         schematics.update(subcircuit_devices(path.read_text()))
-    grouped = group_devices(devices, (ROOT / "circuit" / "keastep.sp").read_text(), (folder / "cells.spice").read_text(), schematics)
+        ports.update(subcircuit_ports(path.read_text()))
+    grouped = group_devices(devices, (ROOT / "circuit" / "keastep.sp").read_text(),
+                            (folder / "keastep_probed.sp").read_text(), schematics, ports)
     ranked = sorted(grouped.items(), key=lambda item: item[1], reverse=True)
     shown = ranked[:DEVICE_BARS]
     rest = math.sqrt(sum(value ** 2 for _, value in ranked[DEVICE_BARS:]))

@@ -22,12 +22,15 @@ Xbias iref bias_en bias_enb vtail vcasn vcasp vdda vss keastep_bias
 .ends keastep
 """
 
-CELLS = """* extracted
-.subckt keastep_ota inp inn out vtail vcasn vcasp vdda vss
-X17 d1 inp tail vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
-X28 tail inp d1 vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
-X39 d2 inn tail vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
+PROBED = """* flat
+.subckt keastep_probed vin vcm out vdda vss x xg xo
+X17 xota_d1 vcm xota_tail vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
+X28 xota_tail vcm xota_d1 vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
+X39 xota_d2 xg xota_tail vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
 X2 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=66.12 ps=463.54 w=16 l=1
+X3 xota_spare_d1 vcm xota_spare_tail vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
+X4 xota_tail vss xota_d1 vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
+X5 xota_spare_tail vss xota_spare_d1 vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
 .ends
 """
 
@@ -126,14 +129,25 @@ def test_device_noise_that_misses_the_total_fails():
 
 
 def test_units_add_up_under_their_schematic_device():
-    devices = {"xhold.xota_x17.msky130_fd_pr__nfet_01v8": 3e-6, "xhold.xota_x28.msky130_fd_pr__nfet_01v8": 4e-6,
-               "xhold.xota_x39.msky130_fd_pr__nfet_01v8": 1e-6, "xhold.xota_x2.msky130_fd_pr__nfet_01v8": 2e-6,
-               "xhold.xota_spare_x17.msky130_fd_pr__nfet_01v8": 7e-6, "rhvcm": 6e-6}
+    devices = {"xhold.x17.msky130_fd_pr__nfet_01v8": 3e-6, "xhold.x28.msky130_fd_pr__nfet_01v8": 4e-6,
+               "xhold.x39.msky130_fd_pr__nfet_01v8": 1e-6, "xhold.x2.msky130_fd_pr__nfet_01v8": 2e-6,
+               "xhold.x3.msky130_fd_pr__nfet_01v8": 7e-6, "xhold.x4.msky130_fd_pr__nfet_01v8": 5e-6,
+               "xhold.x5.msky130_fd_pr__nfet_01v8": 8e-6, "rhvcm": 6e-6}
     schematics = plots.subcircuit_devices(SCHEMATIC)
-    grouped = plots.group_devices(devices, TOP, CELLS, schematics)
+    ports = plots.subcircuit_ports(SCHEMATIC)
+    grouped = plots.group_devices(devices, TOP, PROBED, schematics, ports)
+    # x39's gate sits on the probe node, which stands for x; x2 lies in no
+    # block; x4 and x5 match no device, and xota_spare_tail belongs to
+    # xota_spare, not to xota
     assert grouped == {"ota M1": pytest.approx(5e-6), "ota M2": pytest.approx(1e-6),
-                       "ota other": pytest.approx(2e-6), "ota_spare M1": pytest.approx(7e-6),
+                       "keastep other": pytest.approx(2e-6), "ota_spare M1": pytest.approx(7e-6),
+                       "ota other": pytest.approx(5e-6), "ota_spare other": pytest.approx(8e-6),
                        "bench rhvcm": pytest.approx(6e-6)}
+
+
+def test_probed_netlist_without_the_flat_cell_fails():
+    with pytest.raises(plots.PlotError, match="keastep_probed"):
+        plots.group_devices({"rhvcm": 6e-6}, TOP, SCHEMATIC, plots.subcircuit_devices(SCHEMATIC), plots.subcircuit_ports(SCHEMATIC))
 
 
 def test_line_residual_of_a_bent_line():
