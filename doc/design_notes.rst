@@ -693,9 +693,9 @@ Run time of the long transients
 Runs outside CI
 ---------------
 
-These runs were made once on the committed design, with the OTA, bias,
-transmission gates and drivers simulated from their extracted layout. They
-gate nothing.
+These runs were made once on the committed design, with the drawn macro
+simulated as one flat extraction wherever a bench takes the whole circuit.
+They gate nothing.
 
 Mismatch
    ``make mismatch`` ran 20 fixed-seed samples of the function bench and of
@@ -734,14 +734,16 @@ Crossings
    ``bench/crossings/keastep.toml``: sf and fs at 0 and 100 C (1.71 V, high
    passives), ff at 100 C and 1.71 V, ff at 0 C and 1.89 V, ss at 0 C and
    1.89 V, ss at 0 C with low passives, and ff at 100 C with high passives.
-   Every block works and every row that these benches print is met there.
-   The tightest cases are the gain at 0.65 V at sf_hot (61.5 dB, against
-   62.7 dB at ff_hot), the reset-loop phase margin at ss with low passives
-   (67.0 degrees, against 71.8 degrees at ss_cold) and the settling at sf_cold
-   (35.1 ns). The switches stay at or under their ss_cold resistance (1180 and
-   1422 Ohm) at every crossing, and the pedestal stays within -0.48 to
-   +0.22 mV. No case needed mending, so no row
-   was added.
+   loop and settle ran on the extracted macro, ota_ac on the extracted OTA
+   and bias, and switch on the extracted gates. Every block works and every
+   row that these benches print is met there. The tightest cases are the
+   gain at 0.65 V at sf_hot (61.5 dB, against 62.7 dB at ff_hot), the hold
+   margin at ss at 0 C and 1.89 V (70.1 degrees, against 70.9 at tt), the
+   reset margin at ss with low passives (68.0 degrees, against 72.5 at
+   ss_cold) and the settling at sf_cold (36.3 ns, against 37.6 ns at
+   ss_cold). The switches stay at or under their ss_cold resistance (1180 and
+   1422 Ohm) at every crossing, and the pedestal stays within -0.52 to
+   +0.17 mV. No case needed mending, so no row was added.
 
 Datasheet plots
    ``make plots`` runs the benches that the plots read into ``build/plots``,
@@ -761,72 +763,35 @@ Datasheet plots
         - Main figure
       * - plot_wake.png
         - wake at tt, vin = 0.65 V
-        - Wake 135.2 ns
+        - Wake 136.2 ns
       * - plot_settling.png
         - settle at ss_cold
-        - 36.4 ns up, 31.9 ns down
+        - 37.6 ns up, 33.1 ns down
       * - plot_loop_gain.png
         - loop at tt and ss_cold
-        - Hold margin 77.1 and 85.9 deg, reset margin 75.4 and 71.8 deg
+        - Hold margin 70.9 and 76.6 deg, reset margin 76.3 and 72.5 deg
       * - plot_held_error.png
         - function at the four corners
-        - Worst 0.86 mV, at ff_hot
+        - Worst 0.51 mV, at ff_hot
       * - plot_linearity.png
         - Model at tt, 101 levels, and function at tt
-        - Model within 7.0 uV of a straight line
+        - Model within 6.2 uV of a straight line
       * - plot_offset.png
         - offset at tt, 40 samples
         - Sigma 1.51 mV
       * - plot_mismatch.png
         - function at tt and ss_cold, 20 samples
-        - Worst 2.24 mV at tt and 2.04 mV at ss_cold
+        - Worst 3.60 mV at tt and 3.56 mV at ss_cold
       * - plot_noise.png
         - noise at the four corners
-        - 279 uV at tt, 320 uV at ff_hot
+        - 277 uV at tt, 317 uV at ff_hot
       * - plot_supply.png
         - supply at the four corners
-        - 297.1 uA active at tt, 5.70 nA in sleep at ff_hot
+        - 300.1 uA active at tt, 5.98 nA in sleep at ff_hot
 
-Source impedance
-   ``make source-impedance`` ran the function bench on the extracted macro at
-   the four corners with the input source at 1, 2 and 3 kOhm (``signoff sim
-   signoff/keastep.toml function --corner tt,ss_cold,ss_hot,ff_hot --at
-   rsource=1k,2k,3k``, into ``build/signoff/source_impedance``). Each figure
-   is the worst held error over the burst's eight scored samples, nominal
-   devices.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - 1 kOhm (mV)
-        - 2 kOhm (mV)
-        - 3 kOhm (mV)
-      * - tt
-        - 0.32
-        - 0.66
-        - 2.69
-      * - ss_cold
-        - 0.33
-        - 1.07
-        - 4.76
-      * - ss_hot
-        - 0.37
-        - 1.16
-        - 4.41
-      * - ff_hot
-        - 0.51
-        - 0.72
-        - 2.10
-
-   The first sample tracks for 85 ns during the wake and stays within
-   0.36 mV at every source. The later ones track for 25 ns from vcm, where
-   the hold left p, so the error grows quickly past 2 kOhm: at 3 kOhm the
-   two samples at 1.15 V are the worst at ss_cold (-4.76 and -4.21 mV), and
-   the samples at 0.65 V reach +2.73 mV. 3 kOhm is the largest tested source
-   that keeps 5 mV at every corner, with 0.24 mV to spare and no mismatch.
-   With the 2.24 mV of the worst mismatch sample at 1 kOhm (``make
-   mismatch``), 2 kOhm keeps 5 mV with margin.
+   Every whole-circuit run above simulates the extracted macro; offset runs
+   on the extracted OTA and bias. ``make plots`` took 37 minutes with four
+   jobs, most of it in the 42 mismatch runs.
 
 Figures of the plots
    ``spec/values.csv`` holds only the rows' figures, so the per-sample and

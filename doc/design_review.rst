@@ -12,8 +12,12 @@ time, unless the row says otherwise. Figures in R12 to R17, and the model
 figures in R7 and R16, come from ``signoff sim signoff/keastep.toml BENCH
 --corner tt,ss_cold,ss_hot,ff_hot``, one bench at a time, with the OTA,
 bias, transmission gates and drivers simulated from their extracted layout.
-The logic figures in R6 and R15 come from ``signoff sim signoff/keastep.toml
-logic --corner tt``, which runs in Icarus with no SPICE corner.
+The logic figures in R6, R15 and R21 come from ``signoff sim
+signoff/keastep.toml logic --corner tt``, which runs in Icarus with no SPICE
+corner. A review of the signed-off design added R18 to R21 and R26, and the
+drawn macro's loop bench added S4. Their SPICE figures come from the whole
+macro extracted flat (every device, capacitor and wire of ``keastep``,
+capacitance only), in the runs that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -252,4 +256,103 @@ logic --corner tt``, which runs in Icarus with no SPICE corner.
        ss_hot the restart is 41.1 and 41.4 ns (vin 0.65 and 1.15 V), set by
        vcasn, and at most 37.7 ns at the other corners. Measurement tests
        of a restart past the reset (run length) and just inside it.
-
+   * - R18
+     - major
+     - After a burst every driver's sleep node ramps slowly, and near 1.0 to
+       1.1 V the header and the 0.5 um device that held top at vss conducted
+       together, with the footer and its hold on awake. keastep drew 93 uA
+       peak from dvdd about 460 ns after ``bias_en`` fell at ff_hot, 20.5 pC a
+       burst.
+     - Nothing switches on the slow sleep node any more, and no hold device
+       can carry more than about 1.4 uA. top is held at vss by four 0.42 by
+       10 um NMOS in series on the sleep gate, and bottom at dvdd through
+       three 0.42 by 10 um PMOS in series behind a small switch on awake.
+       awake has no inverter of its own: in sleep a small NMOS joins it to
+       top, so the footer turns off only as top falls, after the header.
+       Where the hold stack meets the header on the ramp both pass under
+       1 uA, so they do still overlap, at that current, rather than break
+       before make. A threshold stage with a snap, the literal break before
+       make, was tried first and drew 9 to 21 uA a driver at ff_hot (schematic, one driver), because
+       the fast edge coupled into top through the header (design notes). The
+       header and footer still stay on through a burst's longest low phase
+       (75 ns): sleep rises by at most 150 mV in it.
+     - ``supply`` at every corner (own row sleep_entry_peak, at most 10 uA,
+       peak from 10 ns after ``bias_en`` falls to the first sleep window):
+       peak 3.97 uA at tt, 3.18 uA at ss_cold, 2.57 uA at ss_hot
+       and 5.81 uA at ff_hot, against 93 uA at ff_hot before, and charge
+       from the fall to the first sleep window 3.73, 3.46, 3.87 and
+       6.42 pC, against 20.5 pC. Of the 5.8 uA at ff_hot about 4 uA is
+       leakage of the short output PMOS, which flows until top falls. Sleep
+       current 5.98 nA at ff_hot and active current 300.1 uA at tt stay
+       within their rows. Own row wake_reentry: ``bench/wake_reentry.sp`` drops ``en``
+       after a five-sample burst and raises it again 1220 ns after
+       ``bias_en`` falls, inside the sleep entry at every corner, and scores
+       the second burst as the wake bench does: 133.7 to 139.5 ns over the four corners
+       (139.5 ns at ss_cold, vin = 1.15 V), against 134.8 to 141.2 ns for the
+       wake from a cold start.
+   * - R19
+     - minor
+     - On a fresh clone ``make test`` stopped with "No module named pytest",
+       because only ``.ci/run`` made the virtual environment.
+     - Every make target that imports a package (``test``, ``plots``) depends
+       on ``build/venv/requirements.txt``, which makes ``build/venv`` from
+       ``requirements.txt``. ``.ci/run`` calls the same targets and makes no
+       environment of its own.
+     - ``make test`` and ``make run`` on a fresh clone with an empty
+       HOME, and ``.ci/run`` on a clean clone, each with no other step
+   * - R20
+     - minor
+     - The largest source impedance was stated nowhere. The phi1 gate tracks
+       for only 25 ns after a hold, so a slow source leaves part of the step
+       from vcm in every sample after the first.
+     - The datasheet states 3 kOhm, the largest tested source that keeps the
+       held error within 5 mV at every corner, and recommends 2 kOhm when
+       mismatch is counted.
+     - ``make source-impedance`` (function at the four corners with the
+       source at 1, 2 and 3 kOhm, extracted macro): worst 0.51, 1.16 and
+       4.76 mV, the last at ss_cold. Every figure is in the design notes.
+   * - R21
+     - minor
+     - A 4 ns ``en`` pulse is ignored when it falls between rising edges and
+       gives a whole burst when it spans one, and neither was documented.
+     - The datasheet states that a high pulse of at least 11 ns (one clock
+       period plus 1 ns for the first flop's setup and hold) always starts a
+       burst, that a shorter one starts one only across a rising edge, and
+       that a burst always completes whole samples with a full restart.
+     - ``logic``: pulses of 6.5 ns after a rising edge and 5 ns across a
+       falling edge give no burst, and pulses of 7 ns and 1 ns across a
+       rising edge each give one burst of one whole sample: 0 failures (``signoff sim signoff/keastep.toml logic``,
+       the run inside ``signoff run signoff/keastep.toml``).
+   * - R26
+     - minor
+     - Cxo (11.4 fF of wiring in the reset gate) does not follow the MIM, so
+       trimming Cf by it holds Cs/(Cf + Cxo) at 1 only at one capacitance
+       corner: +0.02 % at tt, +0.14 % at high and -0.13 % at low capacitance.
+     - Cs = Cf, and a replica of the x-to-out coupling under Cs (metal4 on x
+       over metal3 on p) adds as much wiring capacitance from x to p as the
+       reset gate and the routing add from x to out. Own row gain_ratio
+       holds (Cs + Cxp)/(Cf + Cxo) within 0.15 % of 1 at each capacitance
+       corner.
+     - ``make extract`` (caps bench at tt, ss_cold and ff_hot, extracted
+       macro): Cxp 56.98 fF, Cxo 56.95 fF, ratio error +0.0031, +0.0028 and
+       +0.0035 % at typical, high and low capacitance. ``function``:
+       held error 0.32 mV at tt, 0.33 mV at ss_cold, 0.37 mV at
+       ss_hot and 0.51 mV at ff_hot (``signoff run signoff/keastep.toml``).
+   * - S4
+     - minor
+     - Broken at the input-pair gates on x, the hold loop of the extracted
+       macro keeps closed one path: out through Cf, x, Cs, p and the phi2
+       gate to vcm and the OTA's inp. The gate break reads 4.6 to 9.3 degrees
+       less margin than a break at the OTA's output cascodes, so the claim
+       that every loop path passes through the probe does not hold.
+     - The rows stay on the gate break, which the Keastep architecture sets
+       and which gives the lower, safer margin. The loop bench prints the
+       output-cascode break beside it, and checks that its low-frequency loop
+       gain equals A times beta from ota_ac and the netlist within 1 dB. With
+       1 uF added on the bench's vcm node the two breaks agree within 0.4
+       degree.
+     - ``loop`` at every corner: hold margin at the gate break 70.9, 76.6, 71.8 and 71.6
+       degrees (tt, ss_cold, ss_hot, ff_hot), at the output break 77.0,
+       86.0, 77.9 and 76.2 degrees; reset margin 76.3, 72.5, 77.2 and 77.0
+       degrees at the gate break. Low-frequency loop gain within 0.01 dB of
+       A times beta at every corner, beta 0.384 to 0.404.

@@ -33,60 +33,94 @@ Every figure below comes from `signoff run signoff/keastep.toml`, whose
 table is in `build/signoff/keastep/spec/table.md` and ends in SIGNOFF PASS.
 The same figures come from `signoff sim signoff/keastep.toml BENCH --corner
 tt,ss_cold,ss_hot,ff_hot`, one bench at a time, on the circuits as
-committed, and the Bench column names the run. The OTA, the bias, the
-transmission gates and the switch drivers are simulated from their extracted
-layout (capacitance only), the sequencer's buffers from the kit's extracted
-layout, and the wiring between blocks in `keastep` from wire-load estimates.
-The model row compares the real-number model with that circuit. The logic
-and flow rows run once, with no SPICE corner, and are shown under tt.
+committed, and the Bench column names the run. Every whole-circuit bench
+(loop, settle, wake, function, supply, noise, model, caps) simulates one flat
+extraction of the drawn macro `keastep` (capacitance only), with its
+capacitors, wiring and leaf cells, and the sequencer's buffers from the kit's
+extracted layout. ota_ac and offset run on the extracted OTA and bias. The
+model row compares the real-number model with the extracted macro. The logic
+and flow rows run once, with no SPICE corner, and are shown under tt. The
+last three rows are the project's own.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | dc_gain (dB), lowest of 0.65, 0.9 and 1.15 V | ota_ac | >= 60 | 67.6 | 67.7 | 63.6 | 62.7 |
-| phase_margin (deg) | loop | >= 60 | 77.1 | 85.9 | 78.0 | 76.4 |
-| reset_phase_margin (deg) | loop | >= 60 | 75.4 | 71.8 | 76.5 | 76.1 |
-| settling (ns) | settle | <= 60 | 31.2 | 36.4 | 34.9 | 29.3 |
+| phase_margin (deg) | loop | >= 60 | 70.9 | 76.6 | 71.8 | 71.6 |
+| reset_phase_margin (deg) | loop | >= 60 | 76.3 | 72.5 | 77.2 | 77.0 |
+| settling (ns) | settle | <= 60 | 32.3 | 37.6 | 36.3 | 30.6 |
 | offset_sigma (mV), 40 samples | offset | <= 3 | 1.51 | | | |
-| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 135.2 / 135.9 | 138.6 / 140.2 | 138.9 / 139.4 | 133.9 / 134.6 |
+| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 136.2 / 136.8 | 139.5 / 141.2 | 140.0 / 140.5 | 134.8 / 135.6 |
 | wake_fast (ns), stretch | wake | <= 150 | met | met | met | met |
-| hold_accuracy_tt (mV) | function | <= 3 | 0.33 | | | |
-| hold_accuracy (mV) | function | <= 5 | 0.33 | 0.07 | 0.08 | 0.86 |
-| active_current (uA), vdda and dvdd | supply | <= 400 | 297.1 | | | |
-| powerdown_current (nA), vdda and dvdd | supply | <= 100 | | | | 5.70 |
-| noise (uV), stretch estimate | noise | <= 150 | 279 | 270 | 306 | 320 |
-| model_match (mV), model against extracted circuit | model | <= 1 | 0.062 | 0.085 | 0.101 | 0.089 |
+| hold_accuracy_tt (mV) | function | <= 3 | 0.32 | | | |
+| hold_accuracy (mV) | function | <= 5 | 0.32 | 0.33 | 0.37 | 0.51 |
+| active_current (uA), vdda and dvdd | supply | <= 400 | 300.1 | | | |
+| powerdown_current (nA), vdda and dvdd | supply | <= 100 | | | | 5.98 |
+| noise (uV), stretch estimate | noise | <= 150 | 277 | 269 | 304 | 317 |
+| model_match (mV), model against the extracted macro | model | <= 1 | 0.099 | 0.109 | 0.132 | 0.147 |
 | sequencer_bench, failures | logic | <= 0 | 0 | | | |
 | sequencer_reset, unknown outputs | logic | <= 0 | 0 | | | |
 | sequencer_setup_slack (ns), slow and fast, 5 % derate | flow | >= 0 | 0.384 | | | |
 | sequencer_hold_slack (ns), slow and fast, 5 % derate | flow | >= 0 | 0.268 | | | |
 | sequencer_route, violations | flow | <= 0 | 0 | | | |
+| gain_ratio (%), (Cs + Cxp)/(Cf + Cxo) from 1 | caps | <= 0.15 | 0.0031 | 0.0028 | | 0.0035 |
+| sleep_entry_peak (uA), dvdd | supply | <= 10 | 3.97 | 3.18 | 2.57 | 5.81 |
+| wake_reentry (ns), vin 0.65 / 1.15 V | wake_reentry | <= 300 | 134.8 / 135.6 | 137.8 / 139.5 | 138.1 / 138.6 | 133.7 / 134.5 |
 
 The noise figure is an estimate from `.noise` of the hold and reset
 configurations plus kT/Cs, because ngspice has no periodic noise analysis.
 Its stretch row is missed at every corner. Three attempts to meet it are in
 `doc/design_notes.rst`, and it stands in `signoff/pending` with its best
-figure. `signoff run signoff/keastep_core.toml` judges the drawn cells alone:
-zero DRC errors and an LVS match for each, and dc_gain on the extracted OTA
-and bias. The user guide with plots is `doc/datasheet.md`.
+figure. gain_ratio runs at tt, ss_cold and ff_hot, the typical, high and low
+capacitance corners (ss_hot shares ss_cold's). `signoff run
+signoff/keastep_core.toml` judges the drawn leaf cells alone: zero DRC errors
+and an LVS match for each, and dc_gain on the extracted OTA and bias. `signoff
+run signoff/keastep_macro.toml` judges the drawn macro: zero DRC errors, an
+LVS match and an extraction of `keastep`, its LEF, and hold_accuracy on the
+extracted macro at every corner (0.32 to 0.51 mV). Both end in SIGNOFF PASS.
+What is still estimated: the extraction holds no resistance, the MIM
+capacitors are the kit's device model, and the noise is the estimate above.
+The user guide with plots is `doc/datasheet.md`.
 
 ## Layout
 
-Every leaf cell of the IP is drawn by `layout/keastep_core.tcl` from the
-kit's device generators. The OTA (24 by 122 um) stacks the tail, the input
-pair in a common-centroid ABBA over BAAB pattern with dummies at both row
-ends, the NMOS and PMOS cascodes as mirror pairs, and the mirror M7 and M8 as
-interdigitated units on one centroid. inn runs far from out under grounded
-metal3 and metal4. The bias (812 um²) keeps its PMOS and NMOS mirror units in
-two rows with dummies. The switch gates, their dummy, the sleep clamps and the
-drivers are drawn as their own cells. The top `keastep`, with Cs, Cf and the
-vcm capacitors, is not drawn yet.
+Every cell of the IP is drawn by `layout/keastep_core.tcl` from the kit's
+device generators, and the macro `keastep` by `layout/keastep_macro.tcl`,
+which the first script sources. The OTA (24 by 122 um) stacks the tail, the
+input pair in a common-centroid ABBA over BAAB pattern with dummies at both
+row ends, the NMOS and PMOS cascodes as mirror pairs, and the mirror M7 and
+M8 as interdigitated units on one centroid. inn runs far from out under
+grounded metal3 and metal4. The bias (812 um²) keeps its PMOS and NMOS mirror
+units in two rows with dummies. The switch gates, their dummy, the sleep
+clamps and the drivers are drawn as their own cells.
+
+The macro is 174 by 192.1 um (33,425 um², under the 0.04 mm² of the Keastep
+architecture). The OTA lies at the bottom with inn under the join of Cs and
+Cf. Above it a row of five 22.21 um MIM capacitors of the kit's generator
+places Cs and Cf side by side between the vcm decoupling capacitors, so both
+have the same neighbours, with their top plates on x. x runs on the shortest
+route from Cs and Cf to inn, the reset gate and its dummy, under grounded
+metal, and no phase line crosses it. The switch row above holds the clamps,
+the reset gate, its dummy and the phi1 and phi2 gates. The phase lines run on
+metal4 in one channel above the switches, with a metal4 strip on vdda between
+them and the row, from the four drivers stacked at the top edge, where the
+phases enter. A p-tap ring on vss
+surrounds the drivers, so dvdd stays apart from vdda and the input pair. A
+replica of the x-to-out coupling, metal4 on x over metal3 on p under Cs,
+gives Cs the same extra capacitance as the reset gate gives Cf, so Cs = Cf.
+Every port is a labelled pin at the cell's edge: en, the phases and dvdd on the
+top edge, out and vcm at the bottom, vin, iref and vdda on the right and vss
+on the left. Magic writes `build/gds/keastep.gds` and `build/lef/keastep.lef`
+(nothing of it is committed).
 
 The sequencer is laid out by the stock OpenROAD flow from `flow/` on
 sky130_fd_sc_hd (15 flops, 57 by 57 um). The flow repairs and times it at ss
 1.60 V and -40 C and at ff 1.95 V and -40 C with a 5 % derate, and the bench
 `flow` reruns it in each sign-off run, in about 75 s on two cores.
 
-The two pictures below are generated from the GDS by `make layout-png`.
+The pictures below are generated from the GDS by `make layout-png`: the
+macro, then the OTA and the bias.
+
+![Macro layout](doc/keastep_layout.png)
 
 ![OTA layout](doc/keastep_ota_layout.png) ![Bias layout](doc/keastep_bias_layout.png)
 
@@ -108,19 +142,22 @@ work:
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the sequencer and the layout, then runs the whole circuit with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measurement tests, and reruns the loop and settle benches on planted copies that must fail. |
+| `make run` | Builds the sequencer and the layout, then runs the whole circuit (the extracted macro) with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. It takes about 8 minutes. |
+| `make test` | Makes `build/venv` from `requirements.txt` if it is missing or older, runs the measurement tests, and reruns the loop, settle and caps benches on planted copies that must fail. |
 
-`make signoff` runs every row at every corner, and `.ci/run` does what CI does
-from a clean clone: installs what it needs, builds, tests, signs off both
-configurations and prints `signoff/pending`. These targets run outside CI:
+Both work on a fresh clone with no other step: each target that needs a
+Python package makes the virtual environment itself. `make signoff` runs
+every row at every corner, and `.ci/run` does what CI does from a clean
+clone: installs what it needs, builds, extracts, tests, signs off the three
+configurations (`keastep`, `keastep_core` and `keastep_macro`) and prints
+`signoff/pending`. These targets run outside CI:
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the OTA, bias, transmission gates and drivers with Magic into `build/mag` and `build/gds` |
+| `make layout` | Draws the OTA, bias, transmission gates, drivers and the macro `keastep` with Magic into `build/mag` and `build/gds`, and the macro's LEF into `build/lef` |
 | `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cf, Cxp, Cxo and (Cs + Cxp)/(Cf + Cxo) at each |
 | `make source-impedance` | Runs the function bench at the four corners with the input source at 1, 2 and 3 kOhm into `build/signoff/source_impedance` and prints the worst held error of each run. `SOURCE_IMPEDANCES` sets other values. |
-| `make layout-png` | Renders the OTA and bias layouts into `doc/` |
+| `make layout-png` | Renders the macro, OTA and bias layouts into `doc/` |
 | `make diagnostics` | Prints the OTA's Vdsat margins and gm on the schematic at the four corners |
 | `make mismatch` | Runs the function and wake benches with 20 fixed-seed mismatch samples at tt and ss_cold |
 | `make crossings` | Runs ota_ac, switch, loop and settle at the process, supply, temperature and passive crossings of `bench/crossings/keastep.toml` |
@@ -178,7 +215,7 @@ starts from a known state.
 | model/ | The real-number model, its burst testbench, and the model bench that takes its parameters from block runs |
 | tb/ | The sequencer's self-checking testbench and reset test |
 | flow/ | The sequencer's OpenROAD flow: configuration, constraints and run script |
-| layout/ | The Magic script that draws every leaf cell, and the script that renders the layout pictures |
+| layout/ | The Magic scripts that draw every leaf cell and the macro, and the script that renders the layout pictures |
 | keastep/ | Python measurements that the benches call |
 | tests/ | Tests, with cases/ (inputs written here) and faults/ (planted faults) |
 | signoff/ | Configurations, the copies of the locked limits, and pending |

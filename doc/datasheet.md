@@ -33,13 +33,17 @@ taken on the input plate and the reset switch's charge does not depend on the
 input. In the hold phase (phi2) the input plate goes to vcm and the charge
 moves onto Cf, so
 
-    out = vcm + Vos + Cs/(Cf + Cxo) · (vin − vcm) · (1 − 1/(A·β))
+    out = vcm + Vos + (Cs + Cxp)/(Cf + Cxo) · (vin − vcm) · (1 − 1/(A·β))
 
-where Cxo is the capacitance from x to out in the layout, A the OTA's gain and
-β the hold loop's feedback factor (0.33 to 0.37). Cf is drawn 11.4 fF smaller
-than Cs to make up for the 11.4 fF that the reset switch couples from x to
-out, so Cs/(Cf + Cxo) is 1 within 0.02 % at tt, and the finite loop gain
-leaves the held gain about 0.09 % below 1.
+where Cxo is the capacitance from x to out in the layout, Cxp that from x to
+the input plate p, A the OTA's gain and β the hold loop's feedback factor
+(0.384 to 0.404 on the extracted macro, from the loop bench). Cs and Cf are equal
+MIM capacitors of the kit's generator, drawn side by side. The reset gate and
+the wiring couple 56.9 fF from x to out, which does not follow the MIM, so a
+replica of that coupling under Cs adds 57.0 fF from x to p, and the ratio
+stays 1 within 0.004 % at the typical, high and low capacitance corners
+(`make extract`, extracted macro). The finite loop gain leaves the held gain
+about 0.1 % below 1.
 
 ## Ports
 
@@ -60,6 +64,14 @@ leaves the held gain about 0.09 % below 1.
 | bias_en, phi1, phi1e, phi2 | keastep_seq | out | To keastep's en and phases, through sky130_fd_sc_hd buffers |
 | ready | keastep_seq | out | High from 80 to 90 ns of each held sample |
 
+The macro `keastep` is 174 by 192.1 um. Its pins are labelled on metal at
+the cell's edge: en, phi1, phi1e, phi2 (metal3) and dvdd (metal3) on the top
+edge, beside the switch drivers; out and vcm (metal2) on the bottom edge;
+vin and iref (metal4) and vdda (metal3) on the right edge; vss (metal3) on
+the left edge. `make layout` writes its GDS to `build/gds/keastep.gds` and
+its LEF to `build/lef/keastep.lef`. Keep routing that carries clocks or
+digital signals off the macro, and route `vin` and `vcm` as analog nets.
+
 ## Operating conditions
 
 | Quantity | Value |
@@ -72,6 +84,26 @@ leaves the held gain about 0.09 % below 1.
 | Load on out | 1 pF |
 | Clock | 100 MHz |
 | Devices | nfet_01v8, pfet_01v8 and cap_mim_m3_1 only |
+
+### Source impedance
+
+The rows are judged with `vin` driven through 1 kOhm. The phi1 gate tracks
+for 85 ns in the first sample after a wake but for only 25 ns in every later
+one, starting from vcm, so the source's resistance matters. `make
+source-impedance` ran the function bench on the extracted macro at the four
+corners with the source at 1, 2 and 3 kOhm:
+
+| Source | tt (mV) | ss_cold (mV) | ss_hot (mV) | ff_hot (mV) |
+|---|---|---|---|---|
+| 1 kOhm | 0.32 | 0.33 | 0.37 | 0.51 |
+| 2 kOhm | 0.66 | 1.07 | 1.16 | 0.72 |
+| 3 kOhm | 2.69 | 4.76 | 4.41 | 2.10 |
+
+The largest source impedance that keeps the held error within 5 mV at every
+corner is 3 kOhm, the largest value run, with 0.24 mV to spare at ss_cold on
+nominal devices. Mismatch adds up to 3.6 mV (the worst of 20 samples at
+1 kOhm, see Linearity and mismatch), so drive `vin` from 2 kOhm or less
+(1.16 mV on nominal devices) to keep 5 mV with mismatch.
 
 ## Timing
 
@@ -100,6 +132,21 @@ is captured with the bias on. A drop in the last 10 ns of a sample, after its
 capture edge, leaves one more sample. In sleep every phase, `bias_en` and `ready` are
 low, and small switches clamp x, p and out to vcm.
 
+`en` is sampled on rising clock edges only. A high pulse of at least 11 ns
+(one clock period plus 1 ns) always contains a rising edge that the first
+synchroniser flop samples cleanly, so it always starts a burst. The 1 ns
+covers the flop's setup-plus-hold window, which is under 0.5 ns over the
+whole table of sky130_fd_sc_hd__dfrtp_1 in the slow Liberty (ss, 1.60 V,
+-40 C), read from the kit's file. A
+shorter pulse starts one only when it spans a rising edge by that flop's
+setup and hold, and a pulse between two rising edges is ignored. A burst that
+starts always runs its full restart and whole samples, at least one, and
+never ends inside a sample. The sequencer bench (`signoff sim
+signoff/keastep.toml logic`, RTL) runs these cases: pulses of 6.5 ns after a
+rising edge and of 5 ns across a falling edge give no burst, and pulses of
+7 ns and 1 ns across a rising edge each give one whole burst of one sample
+with a full restart.
+
 ## Results
 
 The table is copied from `build/signoff/keastep/spec/table.md` of a run of
@@ -107,61 +154,96 @@ The table is copied from `build/signoff/keastep/spec/table.md` of a run of
 column added for the bench and the view that each figure comes from. Every
 SPICE figure is the worst of the corners tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), unless a row names
-fewer. "Extracted layout" means that the OTA, the bias, the transmission gates
-and the switch drivers are simulated from their extracted layout (capacitance
-only), the sequencer's output buffers from the kit's extracted cells, and the
-wiring between blocks and the capacitors of the top from wire-load estimates
-and the kit's capacitor model, because the top is not drawn.
+fewer. "Extracted macro" means that the whole of `keastep` is simulated as
+one flat extraction of its layout (capacitance only): the OTA, the bias, the
+switches, the drivers, Cs, Cf, the vcm capacitors and every wire between
+them, with the MIM capacitors as the kit's device at the corner. The
+sequencer's output buffers come from the kit's extracted cells. The OTA's
+gain, offset and switch rows are judged on the extracted leaf cells alone,
+as their benches take them.
 
 | Row | Limit | Worst | Unit | Where | Status | Bench, view |
 |---|---|---|---|---|---|---|
-| OTA open-loop DC gain, lowest of 0.65, 0.9 and 1.15 V | at least 60 | 62.684 | dB | ff_hot | met | ota_ac, extracted layout |
-| Phase margin of the hold-phase loop with a 1 pF load | at least 60 | 76.365 | deg | ff_hot | met | loop, extracted layout |
-| Phase margin of the unity-gain reset loop | at least 60 | 71.762 | deg | ss_cold | met | loop, extracted layout |
-| Hold-phase settling to 0.1 % for a 0.5 V output step | at most 60 | 36.405 | ns | ss_cold | met | settle, extracted layout |
-| OTA input-referred offset sigma, untrimmed, 40 samples | at most 3 | 1.5063 | mV | tt | met | offset, extracted layout |
-| Wake-up from enable to within 1 mV of the final held output | at most 300 | 140.16 | ns | ss_cold, vin = 1.15 V | met | wake, extracted layout |
-| Wake-up within 150 ns (stretch) | at most 150 | 140.16 | ns | ss_cold, vin = 1.15 V | met | wake, extracted layout |
-| Held output against the sampled input, typical | at most 3 | 0.33229 | mV | tt | met | function, extracted layout |
-| Held output against the sampled input | at most 5 | 0.85926 | mV | ff_hot | met | function, extracted layout |
-| Active supply current, vdda and dvdd, bench reference excluded | at most 400 | 297.07 | uA | tt | met | supply, extracted layout |
-| Power-down supply current, vdda and dvdd, bench reference and logic excluded | at most 100 | 5.7041 | nA | ff_hot | met | supply, extracted layout |
-| Sampled output noise, rms, an estimate (stretch) | at most 150 | 319.52 | uV | ff_hot | missed (stretch) | noise, extracted layout |
-| Real-number model against the transistors' settled hold output | at most 1 | 0.1009 | mV | ss_hot | met | model, model against extracted layout |
+| OTA open-loop DC gain, lowest of 0.65, 0.9 and 1.15 V | at least 60 | 62.684 | dB | ff_hot | met | ota_ac, extracted OTA and bias |
+| Phase margin of the hold-phase loop with a 1 pF load | at least 60 | 70.938 | deg | tt | met | loop, extracted macro |
+| Phase margin of the unity-gain reset loop | at least 60 | 72.523 | deg | ss_cold | met | loop, extracted macro |
+| Hold-phase settling to 0.1 % for a 0.5 V output step | at most 60 | 37.642 | ns | ss_cold | met | settle, extracted macro |
+| OTA input-referred offset sigma, untrimmed, 40 samples | at most 3 | 1.5063 | mV | tt | met | offset, extracted OTA and bias |
+| Wake-up from enable to within 1 mV of the final held output | at most 300 | 141.2 | ns | ss_cold, vin = 1.15 V | met | wake, extracted macro |
+| Wake-up within 150 ns (stretch) | at most 150 | 141.2 | ns | ss_cold, vin = 1.15 V | met | wake, extracted macro |
+| Held output against the sampled input, typical | at most 3 | 0.32264 | mV | tt | met | function, extracted macro |
+| Held output against the sampled input | at most 5 | 0.50768 | mV | ff_hot | met | function, extracted macro |
+| Active supply current, vdda and dvdd, bench reference excluded | at most 400 | 300.14 | uA | tt | met | supply, extracted macro |
+| Power-down supply current, vdda and dvdd, bench reference and logic excluded | at most 100 | 5.9789 | nA | ff_hot | met | supply, extracted macro |
+| Sampled output noise, rms, an estimate (stretch) | at most 150 | 317.16 | uV | ff_hot | missed (stretch) | noise, extracted macro |
+| Real-number model against the transistors' settled hold output | at most 1 | 0.1474 | mV | ff_hot | met | model, model against extracted macro |
 | Self-checking sequencer bench failures | at most 0 | 0 | | no corner | met | logic, RTL with the model |
 | Sequencer outputs unknown after reset | at most 0 | 0 | | no corner | met | logic, RTL |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.384 | ns | slow | met | flow, routed sequencer |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.268 | ns | fast | met | flow, routed sequencer |
 | Violations after detailed routing | at most 0 | 0 | | | met | flow, routed sequencer |
-| Reset gate on-resistance at 0.9 V | at most 1500 | 1180.2 | Ohm | ss_cold | met | switch, extracted layout |
-| Worst on-resistance of the phi1 and phi2 gates, 0.65 to 1.15 V | at most 2000 | 1422.4 | Ohm | ss_cold | met | switch, extracted layout |
-| Switch gate-to-channel voltage beyond dvdd plus 50 mV, burst | at most 0 | 0 | mV | every corner | met | function, extracted layout |
-| Switch gate-to-channel voltage beyond dvdd plus 50 mV, wake from the far rail | at most 0 | 0 | mV | every corner | met | wake, extracted layout |
+| Reset gate on-resistance at 0.9 V | at most 1500 | 1180.2 | Ohm | ss_cold | met | switch, extracted gate |
+| Worst on-resistance of the phi1 and phi2 gates, 0.65 to 1.15 V | at most 2000 | 1422.4 | Ohm | ss_cold | met | switch, extracted gate |
+| Switch gate-to-channel voltage beyond dvdd plus 50 mV, burst | at most 0 | 0 | mV | every corner | met | function, extracted macro |
+| Switch gate-to-channel voltage beyond dvdd plus 50 mV, wake from the far rail | at most 0 | 0 | mV | every corner | met | wake, extracted macro |
+| Own row: deviation of (Cs + Cxp)/(Cf + Cxo) from 1 | at most 0.15 | 0.0035 | % | ff_hot (low capacitance) | met | caps, extracted macro |
+| Own row: peak dvdd current in the sleep entry | at most 10 | 5.8126 | uA | ff_hot | met | supply, extracted macro |
+| Own row: wake from an `en` that returns during the sleep entry | at most 300 | 139.47 | ns | ss_cold, vin = 1.15 V | met | wake_reentry, extracted macro |
 
 The locked rows name the supply currents "analog supply current". Both
 figures count keastep's vdda and dvdd pins, because the switch drivers sit on
-dvdd. `signoff run signoff/keastep_core.toml` judges the drawn cells alone
-and ended in SIGNOFF PASS: zero DRC errors and an LVS match for the OTA, the
-bias, the three transmission gates and the driver, and the DC gain on the
-extracted OTA and bias.
+dvdd. `signoff run signoff/keastep_core.toml` judges the drawn leaf cells
+alone and ended in SIGNOFF PASS: zero DRC errors and an LVS match for the
+OTA, the bias, the three transmission gates and the driver, and the DC gain
+on the extracted OTA and bias. `signoff run signoff/keastep_macro.toml`
+judges the drawn macro and ended in SIGNOFF PASS: zero DRC errors, an LVS
+match and an extraction of `keastep` with its six leaf cells, its LEF, and
+the held error on the extracted macro at every corner (0.32 to 0.51 mV
+against 5 mV), with its planted layout fault caught.
+
+The macro measures 174 by 192.1 um, 33,425 um², under the 0.04 mm² of the
+Keastep architecture. Its layout is pictured under Plots.
+
+### Loop
+
+The loop bench breaks the hold and reset loops at the gates of the input
+pair's units on x in the flat extraction, which the Keastep architecture
+sets, and also at the OTA's output cascodes. The low-frequency loop gain at
+the gate break equals A·β from ota_ac and the netlist within 0.01 dB at every
+corner, so the probe sits where it must. The gate break keeps closed one
+path, out through Cf, x, Cs, p and the phi2 gate to vcm and the OTA's inp,
+and reads the lower hold margin. Figures from the sign-off run above.
+
+| Corner | β | Hold margin, gate break (deg) | Hold margin, output break (deg) | Reset margin, gate break (deg) | Hold crossover (MHz) |
+|---|---|---|---|---|---|
+| tt | 0.394 | 70.9 | 77.0 | 76.3 | 55.9 |
+| ss_cold | 0.404 | 76.6 | 86.0 | 72.5 | 58.1 |
+| ss_hot | 0.402 | 71.8 | 77.9 | 77.2 | 49.4 |
+| ff_hot | 0.384 | 71.6 | 76.2 | 77.0 | 52.6 |
 
 ### Supply currents
 
 Active current is the average over a burst, and sleep current the larger of
-two 1 us windows 5.0 and 5.4 us after `bias_en` falls. The tt and ff_hot
-figures come from the sign-off run above, and those at ss_cold and ss_hot
-from `signoff sim signoff/keastep.toml supply --corner
-tt,ss_cold,ss_hot,ff_hot`, all on the extracted layout.
+two 1 us windows 5.0 and 5.4 us after `bias_en` falls. The sleep entry is
+keastep's dvdd current from `bias_en` falling to the first window: its peak
+from 10 ns after the fall, and its charge from the fall. Every figure comes
+from the sign-off run above, on the extracted macro.
 
-| Corner | Active vdda (uA) | Active dvdd (uA) | Active total (uA) | Sleep vdda (nA) | Sleep dvdd (nA) | Sleep total (nA) |
-|---|---|---|---|---|---|---|
-| tt | 274.4 | 22.7 | 297.1 | 0.39 | 0.49 | 0.89 |
-| ss_cold | 263.1 | 19.9 | 283.1 | 0.36 | 0.38 | 0.74 |
-| ss_hot | 278.2 | 20.7 | 298.8 | 0.67 | 3.19 | 3.86 |
-| ff_hot | 290.7 | 30.7 | 321.4 | 0.69 | 5.01 | 5.70 |
+| Corner | Active vdda (uA) | Active dvdd (uA) | Active total (uA) | Sleep vdda (nA) | Sleep dvdd (nA) | Sleep total (nA) | Sleep entry peak (uA) | Sleep entry charge (pC) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 274.4 | 25.7 | 300.1 | 0.40 | 0.49 | 0.89 | 3.97 | 3.73 |
+| ss_cold | 263.2 | 22.8 | 286.0 | 0.36 | 0.39 | 0.75 | 3.18 | 3.46 |
+| ss_hot | 278.2 | 23.5 | 301.7 | 0.95 | 3.32 | 4.27 | 2.57 | 3.87 |
+| ff_hot | 290.8 | 33.7 | 324.5 | 0.96 | 5.02 | 5.98 | 5.81 | 6.42 |
 
 In sleep, most of the current at the hot corners flows from dvdd, as leakage
-of the switch drivers.
+of the switch drivers. As the drivers go to sleep, each driver's sleep node
+rises slowly, and its header and the hold devices of its gated rails overlap
+on that ramp. The holds are current-limited stacks of long devices, so the
+overlap draws at most a few microamps: 5.8 uA at ff_hot, of which about 4 uA
+is the leakage of the short output PMOS until their gated rail falls. A wake
+that arrives during the sleep entry gives a settled first sample in 133.7 to
+139.5 ns (row wake_reentry).
 
 ### Noise
 
@@ -169,21 +251,22 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate:
 the kT/C of sampling onto Cs, the hold-phase output noise from `.noise` of the
 hold configuration, and the noise that x keeps when the reset opens, from
 `.noise` of the reset configuration, added in power. The estimate comes from
-`signoff run signoff/keastep.toml` (bench noise, extracted layout).
+`signoff run signoff/keastep.toml` (bench noise, extracted macro).
 
 | Corner | kT/C of sampling (uV) | Hold phase (uV) | Reset (uV) | Total (uV) |
 |---|---|---|---|---|
-| tt | 64.4 | 228.0 | 147.1 | 278.9 |
-| ss_cold | 61.4 | 203.6 | 165.8 | 269.6 |
-| ss_hot | 71.8 | 248.2 | 164.3 | 306.2 |
-| ff_hot | 71.8 | 267.1 | 160.0 | 319.5 |
+| tt | 64.4 | 227.0 | 145.4 | 277.2 |
+| ss_cold | 61.4 | 202.9 | 164.9 | 268.6 |
+| ss_hot | 71.8 | 247.4 | 162.0 | 304.4 |
+| ff_hot | 71.8 | 265.7 | 157.6 | 317.2 |
 
 In the hold phase at tt, each device's integrated share (from the noise
-bench's `hold_devices.txt`, extracted layout) is 124 uV from M2 and 119 uV
-from M1 of the input pair, 68 and 67 uV from the mirror M8 and M7, 57 and
-51 uV from the bias's tail diode and reference mirror, and 36 uV from the
-bench's 1 kOhm source on vcm. The output sees the input pair's noise times
-1/β, about 2.9. The estimate overstates the flicker part, because the reset
+bench's `hold_devices.txt`, extracted macro, each flat unit matched to its
+schematic device by its nets) is 124 uV from M2 and 120 uV from M1 of the
+input pair, 68 and 67 uV from the mirror M8 and M7, 55 and 51 uV from the
+bias's tail diode and reference mirror, and 36 uV from the bench's 1 kOhm
+source on vcm. The output sees the input pair's noise times
+1/β, about 2.5. The estimate overstates the flicker part, because the reset
 takes back noise slower than a sample and `.noise` applies 1/β at every
 frequency.
 
@@ -191,69 +274,81 @@ frequency.
 
 The held output's linearity over a fine sweep is run on the model, because a
 record of 101 samples is too long for the transistors in CI. Over 0.65 to
-1.15 V the model's held error spans 0.44 mV and lies within 7 uV of a
-straight line, so the error is a gain error of about -0.09 % and an offset,
-and the transistors' eight function points at tt lie within about 0.06 mV
-of the model's line.
+1.15 V the model's held error spans 0.45 mV and lies within 6.2 uV of a
+straight line, so the error is a gain error of about -0.09 % and an offset.
+The transistors' eight function points at tt (extracted macro) lie within
+about 0.1 mV of the model's line, and the ends of the range are the farthest.
 
-With mismatch, `make mismatch` ran 20 fixed-seed samples of the function
-bench at tt and ss_cold on the extracted layout. The held error of a sample
-has a mean of -0.04 mV and a sigma of 1.01 mV at tt (-0.10 and 1.01 mV at
-ss_cold), and the worst sample's error is 2.24 mV at tt and 2.04 mV at
-ss_cold, under the 3 mV of the typical accuracy row. It follows the OTA offset
-(offset_sigma 1.51 mV over 40 samples).
+With mismatch, `make plots` ran 20 fixed-seed samples of the function bench
+at tt and ss_cold on the extracted macro (the run of `make mismatch`). The
+mean held error of a sample has a mean of -0.13 mV and a sigma of 1.28 mV at
+tt (-0.18 and 1.27 mV at ss_cold), and the worst sample's error is 3.60 mV at
+tt and 3.56 mV at ss_cold. It follows the OTA offset (offset_sigma 1.51 mV
+over 40 samples), which the reset does not remove. The accuracy rows are
+judged on nominal devices; with mismatch, the worst of these 20 samples lies
+over the 3 mV of the typical row and under the 5 mV of the row over all
+corners. A part whose offset matters should calibrate it at vin = vcm.
 
 ## Plots
 
 Each plot is generated by `doc/plots.py` (`make plots`) and names its run and
-view in its caption.
+view in its caption. "Extracted macro" means one flat extraction of
+`keastep` (capacitance only).
 
-The wake at tt with vin = 0.65 V (bench wake, extracted layout). `bias_en`
+The wake at tt with vin = 0.65 V (bench wake, extracted macro). `bias_en`
 follows `en` after the synchroniser, the tail current restarts within about
-40 ns, and out settles within 1 mV in the first hold, 135.2 ns after `en`.
+35 ns, and out settles within 1 mV in the first hold, 136.2 ns after `en`.
 
 ![Wake](plot_wake.png)
 
 A settling step of 0.5 V each way at ss_cold, the slowest corner (bench
-settle, extracted layout): 36.4 ns rising and 31.9 ns falling to 0.5 mV.
+settle, extracted macro): 37.6 ns rising and 33.1 ns falling to 0.5 mV.
 
 ![Settling](plot_settling.png)
 
-The hold and reset loop gains at tt and ss_cold (bench loop, extracted
-layout).
+The hold and reset loop gains at tt and ss_cold, broken at the input-pair
+gates on x (bench loop, extracted macro): hold margin 70.9 and 76.6 degrees,
+reset margin 76.3 and 72.5 degrees.
 
 ![Loop gains](plot_loop_gain.png)
 
 The held error against input at the four corners (bench function, extracted
-layout), with the limits of the accuracy rows.
+macro), with the limits of the accuracy rows: worst 0.51 mV, at ff_hot.
 
 ![Held error](plot_held_error.png)
 
 The held output's linearity over 101 levels on the model at tt, with the
-transistors' function points at tt.
+transistors' function points at tt (extracted macro).
 
 ![Linearity](plot_linearity.png)
 
-The offset over 40 mismatch samples at tt (bench offset, extracted layout).
+The offset over 40 mismatch samples at tt (bench offset, extracted OTA and
+bias): sigma 1.51 mV.
 
 ![Offset](plot_offset.png)
 
 The held error of 20 mismatch samples at tt and ss_cold (bench function,
-extracted layout).
+extracted macro): worst 3.60 and 3.56 mV.
 
 ![Held error with mismatch](plot_mismatch.png)
 
 The noise estimate by phase at the four corners, and by device in the hold
-phase at tt (bench noise, extracted layout).
+phase at tt (bench noise, extracted macro).
 
 ![Noise](plot_noise.png)
 
 The supply currents of both pins, active and in sleep, at the four corners
-(bench supply, extracted layout).
+(bench supply, extracted macro).
 
 ![Supply](plot_supply.png)
 
-The drawn OTA and bias, rendered from the GDS by `make layout-png`.
+The drawn macro, then the OTA and the bias, rendered from the GDS by `make
+layout-png`. In the macro the OTA lies on its side at the bottom, the five
+MIM capacitors (vcm, Cf, Cs, vcm, vcm) above it, the switch row and the
+phase-line channel above them, and the four drivers in their tie ring at the
+top, with the bias at the right.
+
+![Macro layout](keastep_layout.png)
 
 ![OTA layout](keastep_ota_layout.png) ![Bias layout](keastep_bias_layout.png)
 
@@ -274,17 +369,24 @@ temperature except through the parameters, mismatch and sleep leakage.
 
 ## What is not met or not run
 
-- The noise stretch row (150 uV) is missed at every corner: 270 to 320 uV,
-  an estimate. Three attempts (a wider input pair, a longer one, and 1 pF
+- The noise stretch row (150 uV) is missed at every corner: 269 to 317 uV,
+  an estimate on the extracted macro. Three attempts (a wider input pair, a longer one, and 1 pF
   more at out) are recorded in the design notes. The noise of a single-stage
   loop falls only with its load, and a load large enough for 150 uV would need
   more current than the active limit allows to settle in 60 ns. The row gates
   nothing and stands in `signoff/pending`.
-- The top `keastep` (Cs, Cf, the vcm capacitors and the wiring between the
-  blocks) is not drawn. Its capacitors come from the kit's model and its
-  wiring from wire-load estimates.
-- The extraction is capacitance only. The resistance of the local
-  interconnect in the reset gate (estimated 30 to 50 Ohm) is in no figure.
+- The extraction is capacitance only. No wire or via resistance is in any
+  figure: neither the local interconnect in the reset gate (estimated 30 to
+  50 Ohm) nor the long metal4 lines of x, p, out and the phases in the macro.
+  The MIM capacitors are the kit's device model at each corner, with the
+  coupling of their plates to the wiring around them taken from Magic's
+  extraction.
+- The noise figure is an estimate (see Noise), and the stretch row that it
+  serves stands unmet.
+- The macro's GDS and LEF are written under `build/` and not committed. The
+  sign-off's DRC runs no antenna rule, and runs density rules only on cells
+  marked for them, which no cell here is, so neither was checked: metal
+  fill and density are left to the chip that places the macro.
 - Supply and temperature inside the ranges but away from the four corners
   were run only for the shortest benches (`make crossings`: ota_ac, switch,
   loop and settle), outside CI. The whole circuit ran at the four corners
