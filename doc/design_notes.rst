@@ -699,8 +699,12 @@ They gate nothing.
 
 Mismatch
    ``make mismatch`` ran 20 fixed-seed samples of the function bench and of
-   the wake bench (at vin = 0.65 and 1.15 V) at tt and ss_cold. No sample
-   failed a row.
+   the wake bench (at vin = 0.65 and 1.15 V) at tt and ss_cold, on the
+   extracted macro (the function half through ``make plots``, which runs the
+   same command). No wake sample failed a row. One function sample at each
+   corner held an error over the 3 mV of hold_accuracy_tt, a row that the
+   specification judges on nominal devices, and none reached the 5 mV of
+   hold_accuracy.
 
    .. list-table::
       :header-rows: 1
@@ -709,25 +713,29 @@ Mismatch
         - tt
         - ss_cold
       * - Worst held error of a sample, least, median and largest (mV)
-        - 0.32, 0.88, 2.24
-        - 0.17, 0.67, 2.04
+        - 0.25, 1.13, 3.60
+        - 0.26, 1.07, 3.56
       * - Mean held error of a sample, mean and sigma (mV)
-        - -0.04, 1.01
-        - -0.10, 1.01
+        - -0.13, 1.28
+        - -0.18, 1.27
       * - Wake at vin = 0.65 V, least to largest (ns)
-        - 134.5 to 135.7
-        - 138.0 to 139.0
+        - 135.4 to 137.0
+        - 138.9 to 140.1
       * - Wake at vin = 1.15 V, least to largest (ns)
-        - 135.1 to 136.5
-        - 139.6 to 140.6
+        - 135.9 to 137.8
+        - 140.4 to 141.8
       * - Bias restart, largest (ns)
-        - 38.1
-        - 38.9
+        - 38.3
+        - 39.5
 
    The held error spreads like the OTA offset (offset_sigma 1.51 mV over 40
-   samples), and its largest value stays under the 3 mV of hold_accuracy_tt.
-   The wake moves by less than 1.5 ns, because BIAS_CYCLES, not the bias,
-   sets it.
+   samples), which the reset leaves in the held output. On the leaf cells
+   with wire-load estimates the same seeds gave a worst of 2.24 mV and a
+   sigma of 1.01 mV. The flat extraction holds its devices in another
+   order and under other names, so the same seeds need not draw the same
+   offsets, and 20 samples estimate a sigma near 1.5 mV only roughly. This
+   was not checked further. The wake moves by less than
+   2 ns, because BIAS_CYCLES, not the bias, sets it.
 
 Crossings
    ``make crossings`` ran ota_ac, switch, loop and settle at the corners of

@@ -232,8 +232,9 @@ capacitance only), in the runs that each row names.
      - Any capacitance from inn to out in the drawn OTA adds to Cf and moves
        the held output's gain.
      - The inn route runs far from out under grounded metal3 and metal4.
-       The reset gate couples x to out too, so Cf is drawn 11.4 fF short to
-       make up for it (see the design notes). The model takes Cs and Cf from
+       The reset gate couples x to out too, so Cf was drawn 11.4 fF short to
+       make up for it (see the design notes), until the drawn macro replaced
+       the trim by a replica under Cs with Cs = Cf (R26). The model takes Cs and Cf from
        the top netlist at the corner, and Cxo from every capacitor between x
        and out in the top and the simulated cells, so its gain follows the
        layout. Its chord gain is read over nine levels from 0.65 to 1.15 V.
