@@ -688,7 +688,9 @@ Run time of the long transients
    to 2.2 minutes with every figure within 0.01 %, and the re-entry run from
    3.0 to 1.7 minutes with the wake 0.05 ns shorter. The re-entry bench also
    starts from a burst of one sample instead of five, because only the sleep
-   entry after the burst bears on it.
+   entry after the burst bears on it. ``.ci/run`` on a clean clone with an
+   empty HOME then took 20 minutes, 13 of them in the spec check of
+   ``signoff/keastep.toml``.
 
 Runs outside CI
 ---------------

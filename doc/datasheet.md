@@ -174,7 +174,7 @@ as their benches take them.
 | Held output against the sampled input, typical | at most 3 | 0.32264 | mV | tt | met | function, extracted macro |
 | Held output against the sampled input | at most 5 | 0.50768 | mV | ff_hot | met | function, extracted macro |
 | Active supply current, vdda and dvdd, bench reference excluded | at most 400 | 300.14 | uA | tt | met | supply, extracted macro |
-| Power-down supply current, vdda and dvdd, bench reference and logic excluded | at most 100 | 5.9789 | nA | ff_hot | met | supply, extracted macro |
+| Power-down supply current, vdda and dvdd, bench reference and logic excluded | at most 100 | 5.9788 | nA | ff_hot | met | supply, extracted macro |
 | Sampled output noise, rms, an estimate (stretch) | at most 150 | 317.16 | uV | ff_hot | missed (stretch) | noise, extracted macro |
 | Real-number model against the transistors' settled hold output | at most 1 | 0.1474 | mV | ff_hot | met | model, model against extracted macro |
 | Self-checking sequencer bench failures | at most 0 | 0 | | no corner | met | logic, RTL with the model |
@@ -187,8 +187,8 @@ as their benches take them.
 | Switch gate-to-channel voltage beyond dvdd plus 50 mV, burst | at most 0 | 0 | mV | every corner | met | function, extracted macro |
 | Switch gate-to-channel voltage beyond dvdd plus 50 mV, wake from the far rail | at most 0 | 0 | mV | every corner | met | wake, extracted macro |
 | Own row: deviation of (Cs + Cxp)/(Cf + Cxo) from 1 | at most 0.15 | 0.0035 | % | ff_hot (low capacitance) | met | caps, extracted macro |
-| Own row: peak dvdd current in the sleep entry | at most 10 | 5.8126 | uA | ff_hot | met | supply, extracted macro |
-| Own row: wake from an `en` that returns during the sleep entry | at most 300 | 139.47 | ns | ss_cold, vin = 1.15 V | met | wake_reentry, extracted macro |
+| Own row: peak dvdd current in the sleep entry | at most 10 | 5.8129 | uA | ff_hot | met | supply, extracted macro |
+| Own row: wake from an `en` that returns during the sleep entry | at most 300 | 139.46 | ns | ss_cold, vin = 1.15 V | met | wake_reentry, extracted macro |
 
 The locked rows name the supply currents "analog supply current". Both
 figures count keastep's vdda and dvdd pins, because the switch drivers sit on
