@@ -1,7 +1,6 @@
 """Keastep summing-node capacitances."""
 
 import dataclasses
-import math
 import pathlib
 import re
 import sys
@@ -122,14 +121,8 @@ def simulated_values(output, mims):
     """Capacitance of each MIM device from the deck's output, in farads."""
     values = []
     for index, mim in enumerate(mims):
-        found = re.findall(rf"^mim{index} = (\S+)\s*$", output, re.M)
-        if len(found) != 1:
-            raise MeasurementError(f"the capacitor deck printed {len(found)} values for {mim.name}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"the value of {mim.name} is not a number: {found[0]}") from None
-        if not math.isfinite(value) or value <= 0:
+        value = decks.printed(output, f"mim{index}", f"the capacitor deck, for {mim.name},", once=True)
+        if value <= 0:
             raise MeasurementError(f"{mim.name} simulates as {value} F")
         values.append(value)
     return values

@@ -74,18 +74,25 @@ def run(deck, timeout=TIMEOUT_S):
     return output
 
 
-def echoed(output, name):
-    """The last value that a deck printed as 'name = number'."""
+def printed(output, name, where, once=False):
+    """The last finite value printed as 'name = number', or the only one if once is set."""
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
     if not found:
-        raise MeasurementError(f"the deck printed no {name}")
+        raise MeasurementError(f"{where} printed no {name}")
+    if once and len(found) != 1:
+        raise MeasurementError(f"{where} printed {name} {len(found)} times")
     try:
         value = float(found[-1])
     except ValueError:
-        raise MeasurementError(f"{name} = {found[-1]} is not a number") from None
+        raise MeasurementError(f"{where}: {name} = {found[-1]} is not a number") from None
     if not math.isfinite(value):
-        raise MeasurementError(f"{name} is not finite")
+        raise MeasurementError(f"{where}: {name} is not finite")
     return value
+
+
+def echoed(output, name):
+    """The last value that a deck printed as 'name = number'."""
+    return printed(output, name, "the deck")
 
 
 def command(main):

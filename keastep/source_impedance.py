@@ -5,6 +5,7 @@ import pathlib
 import re
 import sys
 
+from keastep import decks
 from keastep.coupling import spice_number
 from keastep.waveform import MeasurementError
 
@@ -19,14 +20,8 @@ def held_error(folder):
     text = log.read_text()
     if re.search(r"^error:", text, re.M):
         raise MeasurementError(f"the function run in {folder} failed; see {log}")
-    found = re.findall(rf"^{FIGURE} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise MeasurementError(f"{log} prints {FIGURE} {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasurementError(f"{log}: {FIGURE} is not a number: {found[0]}") from None
-    if not value >= 0:
+    value = decks.printed(text, FIGURE, str(log), once=True)
+    if value < 0:
         raise MeasurementError(f"{log}: {FIGURE} is {value}")
     return value
 
