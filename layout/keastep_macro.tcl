@@ -1,5 +1,24 @@
 # Keastep macro layout
 
+# List every port in the schematic's order with its LEF direction and use
+set keastep_ports {
+    vin   input  analog
+    vcm   input  analog
+    iref  input  analog
+    en    input  signal
+    phi1  input  signal
+    phi1e input  signal
+    phi2  input  signal
+    out   output analog
+    vdda  inout  power
+    dvdd  inout  power
+    vss   inout  ground
+}
+
+# List the supply straps from the top edge down, with their widths
+set keastep_straps {dvdd 5.0 vss 5.0 vdda 5.0}
+set strap_gap 2.0
+
 # Place an instance with its bounding box's lower left corner at x y
 proc place {cell name orientation x y} {
     box [q $x]um [q $y]um [q $x]um [q $y]um
@@ -159,7 +178,8 @@ proc draw_keastep {} {
 
     # Place the drivers above the switches, inputs on the left and outputs on the right
     set drive_x 12.0
-    set y 108.0
+    set drive_y 108.0
+    set y $drive_y
     foreach name {phi1e phi2 phi1 enable} {
         lassign [place keastep_driver drive_$name 0 $drive_x $y] x0 y0 x1 y1
         set drive_right $x1
@@ -227,7 +247,7 @@ proc draw_keastep {} {
     via 3 $wrap_x [expr {$ota_top + 5.0}]
     hwire metal4 $wrap_x $out_x [expr {$ota_top + 5.0}] 0.4
     vwire metal4 $out_x [expr {$ota_top + 5.0}] [expr {$caps_y + 0.3}] 0.48
-    set out_port [list $x0 0 $x1 0.4]
+    set port_shape(out) [list metal2 $x0 0 $x1 0.4]
 
     # Join the p terminals of the sampling, hold and clamp gates to the strip of Cs
     set p_tab_y [expr {$caps_top + 4.0}]
@@ -252,7 +272,7 @@ proc draw_keastep {} {
     rect metal2 $x0 [expr {$vcm_low - 0.2}] $x1 $y1
     hwire metal2 [expr {($x0 + $x1) / 2.0}] $vcm_x $vcm_low 0.4
     rect metal2 [expr {$vcm_x - 0.2}] 0 [expr {$vcm_x + 0.2}] $vcm_low
-    set vcm_port [list [expr {$vcm_x - 0.2}] 0 [expr {$vcm_x + 0.2}] 0.4]
+    set port_shape(vcm) [list metal2 [expr {$vcm_x - 0.2}] 0 [expr {$vcm_x + 0.2}] 0.4]
     stack $vcm_x $vcm_low 2 5
     vwire metal5 $vcm_x $vcm_low $vcm_bus_y 1.6
 
@@ -281,7 +301,7 @@ proc draw_keastep {} {
     lassign [port_box phi1/b] x0 y0 x1 y1
     via 3 [expr {($x0 + $x1) / 2.0}] $vin_y
     rect metal4 [expr {($x0 + $x1) / 2.0 - 0.2}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]
-    set vin_port [list [expr {$right_edge - 0.4}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]]
+    set port_shape(vin) [list metal4 [expr {$right_edge - 0.4}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]]
 
     puts "keastep: wiring the bias"
 
@@ -318,7 +338,7 @@ proc draw_keastep {} {
     set iref_y [expr {($y0 + $y1) / 2.0}]
     stack $iref_x $iref_y 1 4
     rect metal4 [expr {$iref_x - 0.2}] [expr {$iref_y - 0.2}] $right_edge [expr {$iref_y + 0.2}]
-    set iref_port [list [expr {$right_edge - 0.4}] [expr {$iref_y - 0.2}] $right_edge [expr {$iref_y + 0.2}]]
+    set port_shape(iref) [list metal4 [expr {$right_edge - 0.4}] [expr {$iref_y - 0.2}] $right_edge [expr {$iref_y + 0.2}]]
 
     puts "keastep: wiring the phases"
 
@@ -427,8 +447,8 @@ proc draw_keastep {} {
     set rail_vss [expr {($vss_y0 + $vss_y1) / 2.0}]
     rect metal1 $vss_x $vss_y0 $strap_x $vss_y1
 
-    # Draw the vdda bus and tie the OTA, the bias and the switch row to it
-    vwire metal3 $vdda_x 15.0 $rail_vdda 1.0
+    # Draw the vdda bus up to the top edge and tie the OTA, the bias and the switch row to it
+    rect metal3 [expr {$vdda_x - 0.5}] 15.0 [expr {$vdda_x + 0.5}] $top_edge
     lassign [port_box ota/vdda] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
     hwire metal1 $x0 $vdda_x $y 0.6
@@ -437,7 +457,6 @@ proc draw_keastep {} {
     rect metal2 $x1 $y0 $vdda_x $y1
     via 2 $vdda_x [expr {($y0 + $y1) / 2.0}]
     stack $vdda_x $rail_vdda 1 3
-    set vdda_port [list [expr {$right_edge - 1.0}] 20.0 $right_edge 30.0]
 
     # Draw the right vss strap from the bias to the switch row, and tie the last capacitors to the bias
     lassign [port_box bias/vss] x0 y0 x1 y1
@@ -458,7 +477,6 @@ proc draw_keastep {} {
     stack $vss_x $y 1 3
     hwire metal3 $vss_x [expr {$cap_x(cvcm1) + 0.5}] [expr {$caps_y + 11.3}] 1.0
     stack $vss_x $rail_vss 1 3
-    set vss_port [list 0 10.0 1.0 20.0]
 
     puts "keastep: wiring the drivers"
 
@@ -476,10 +494,9 @@ proc draw_keastep {} {
         rect metal2 [expr {$input_x - 0.2}] $y0 $x0 $y1
         via 2 $input_x $y
         rect metal3 [expr {$input_x - 0.2}] [expr {$y - 0.2}] [expr {$input_x + 0.2}] $top_edge
-        set input_port($input) [list [expr {$input_x - 0.2}] [expr {$top_edge - 0.4}] [expr {$input_x + 0.2}] $top_edge]
+        set port_shape($input) [list metal3 [expr {$input_x - 0.2}] [expr {$top_edge - 0.4}] [expr {$input_x + 0.2}] $top_edge]
         set input_x [expr {$input_x + 1.0}]
     }
-    set dvdd_port [list [expr {$dvdd_x - 0.5}] [expr {$top_edge - 1.0}] [expr {$dvdd_x + 0.5}] $top_edge]
 
     # Draw a substrate tie ring round the drivers, on vss
     set ring_x0 [expr {$drive_x - 2.3}]
@@ -514,18 +531,49 @@ proc draw_keastep {} {
         tag $net metal2 [expr {$x0 - 0.5}] $y0 $x0 $y1
     }
 
+    puts "keastep: drawing the supply straps"
+
+    # Stack the supply straps on metal5 down from the top edge, each across the whole width
+    # Every supply bus runs on metal3 to the top edge, so each strap crosses its
+    # own bus and takes a via stack there, pulled in to keep its pads inside.
+    # The straps stay over the drivers, away from the phase lines and from x,
+    # p and out in the switch row. Each port label covers its whole strap,
+    # because Magic's LEF pin stops at the first via under a smaller label.
+    global keastep_straps strap_gap
+    array set bus_x [list vss $vss_x dvdd $dvdd_x vdda $vdda_x]
+    set top $top_edge
+    foreach {net strap_width} $keastep_straps {
+        set bottom [expr {$top - $strap_width}]
+        if {$bottom < $drive_y} {
+            error "the $net strap reaches below the drivers"
+        }
+        rect metal5 0 $bottom $right_edge $top
+        set y [expr {($bottom + $top) / 2.0}]
+        set x [expr {min(max($bus_x($net), 0.8), $right_edge - 0.8)}]
+        hwire metal3 $bus_x($net) $x $y 0.4
+        stack $x $y 3 5
+        set port_shape($net) [list metal5 0 $bottom $right_edge $top]
+        puts [format "keastep: %s strap on metal5 from y %.2f to %.2f" $net $bottom $top]
+        set top [expr {$bottom - $strap_gap}]
+    }
+
     puts "keastep: making the ports"
 
-    # Make the ports in the schematic's order
-    pin vin metal4 {*}$vin_port
-    pin vcm metal2 {*}$vcm_port
-    pin iref metal4 {*}$iref_port
-    pin en metal3 {*}$input_port(en)
-    pin phi1 metal3 {*}$input_port(phi1)
-    pin phi1e metal3 {*}$input_port(phi1e)
-    pin phi2 metal3 {*}$input_port(phi2)
-    pin out metal2 {*}$out_port
-    pin vdda metal3 {*}$vdda_port
-    pin dvdd metal3 {*}$dvdd_port
-    pin vss metal3 {*}$vss_port
+    # Make the ports in the schematic's order, each with its LEF direction and use
+    global keastep_ports
+    set names {}
+    foreach {net class use} $keastep_ports {
+        if {![info exists port_shape($net)]} {
+            error "port $net is listed but not drawn"
+        }
+        pin $net {*}$port_shape($net)
+        port $net class $class
+        port $net use $use
+        lappend names $net
+    }
+    foreach net [array names port_shape] {
+        if {$net ni $names} {
+            error "port $net is drawn but has no direction or use"
+        }
+    }
 }
