@@ -22,7 +22,7 @@ PLOTS := $(BUILD)/plots
 PLOT_JOBS := 2
 PLOT_RUNS := wake settle loop function offset noise supply
 
-.PHONY: all rtl layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings source-impedance plots clean FORCE
+.PHONY: all rtl layout lef-pins extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings source-impedance plots clean FORCE
 
 all: rtl layout
 
@@ -45,6 +45,12 @@ layout:
 	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/keastep_core.tcl < /dev/null > $(CURDIR)/$(BUILD)/layout.log 2>&1 \
 	  || { tail -n 40 $(CURDIR)/$(BUILD)/layout.log; exit 1; }
 	@grep '^==' $(BUILD)/layout.log
+
+# Read the macro's LEF in OpenROAD and print each pin's direction and use and each supply strap
+# OpenDB fills in a direction and a use where the LEF gives none, so the
+# checker reads the LEF text as well and fails on any pin that lacks either.
+lef-pins: layout
+	$(PYTHON) -m keastep.lef_pins $(BUILD)/lef/keastep.lef --power vdda,dvdd --ground vss --log $(BUILD)/lef/lef_pins.log
 
 # Extract the drawn cells and the macro, and print the couplings from x to out, which add to Cf
 # Then print Cxo and the gain ratio of the simulated macro at the typical,
