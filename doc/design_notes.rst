@@ -267,6 +267,40 @@ Size of the replica
    ratio is 1 within 0.0035 % at the typical, high and low capacitance
    corners (``make extract``).
 
+Pin of a strap labelled at one end
+   The first supply straps carried their port label on the last micron of
+   the strap, at the right edge. Magic's LEF writer follows a pin's metal from
+   its label only up to the first via, so the vdda pin, labelled over its own
+   via stack, came out as a 1 by 5 um piece, and the rest of the strap went
+   into the obstructions. Each strap's label now covers the whole strap.
+
+Port class set through the box
+   ``port class`` and ``port use`` without a port name act on a label under
+   the box. On a test cell where an input's label lay inside a strap's box,
+   the strap's pin came out of ``lef write`` without a DIRECTION or a USE.
+   The dvdd strap's box covers the en and phase labels at the top edge, so
+   the script names every port (``port dvdd class inout``).
+
+Defaults of OpenDB
+   OpenDB gives a pin with no USE the use SIGNAL, and a pin with no DIRECTION
+   the direction INPUT. Read in OpenROAD alone, the macro's LEF from before
+   the straps showed every pin, out and the supplies included, as an INPUT
+   of use SIGNAL, with nothing missing. ``make lef-pins`` therefore reads the
+   LEF text as well and compares both readings.
+
+Shapes that OpenROAD drops
+   ``read_lef`` drops a pin shape on a layer that the technology LEF does not
+   have, with only a warning, and exits with status 0. ``make lef-pins``
+   compares every pin's shapes in the LEF text with OpenDB's and fails on a
+   difference.
+
+Metal4 obstruction over the straps
+   With ``lef write -hide``, Magic obstructs each layer over the bounding box
+   of its shapes outside the pins. The metal4 pads of the straps' via stacks
+   at both side edges widen the metal4 obstruction to the whole macro (x =
+   0.21 to 173.79, y = 4.91 to 190.19 um), so a power grid can reach the
+   straps only on metal5, at the side edges or along a strap.
+
 Sequencer and co-simulation
 ---------------------------
 

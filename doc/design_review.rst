@@ -14,8 +14,8 @@ figures in R7 and R16, come from ``signoff sim signoff/keastep.toml BENCH
 bias, transmission gates and drivers simulated from their extracted layout.
 The logic figures in R6, R15 and R21 come from ``signoff sim
 signoff/keastep.toml logic --corner tt``, which runs in Icarus with no SPICE
-corner. A review of the signed-off design added R18 to R21 and R26, and the
-drawn macro's loop bench added S4. Their SPICE figures come from the whole
+corner. A review of the signed-off design added R18 to R21 and R26, the
+drawn macro's loop bench added S4, and a review of the drawn macro added R30. Their SPICE figures come from the whole
 macro extracted flat (every device, capacitor and wire of ``keastep``,
 capacitance only), in the runs that each row names.
 
@@ -357,3 +357,31 @@ capacitance only), in the runs that each row names.
        86.0, 77.9 and 76.2 degrees; reset margin 76.3, 72.5, 77.2 and 77.0
        degrees at the gate break. Low-frequency loop gain within 0.01 dB of
        A times beta at every corner, beta 0.384 to 0.404.
+   * - R30
+     - minor
+     - The macro's LEF gave no pin a direction or a use, and vdda, dvdd and
+       vss were 1 um wide metal3 stubs of 8 to 20 um at the edge, so a digital
+       flow took the supplies for signals and its power grid could not reach
+       them. Read in OpenROAD, every pin showed as an INPUT of use SIGNAL,
+       because OpenDB fills in both where the LEF says nothing.
+     - Every port takes its LEF direction and use from one table in the
+       macro's layout script: en and the phases are signal inputs, vin, vcm
+       and iref analog inputs, out an analog output, vdda and dvdd power and
+       vss ground. The supplies are metal5 straps 5 um wide across the whole
+       width along the top edge, over the drivers, placed from the macro's
+       top edge and a list of rails and joined to their metal3 buses through
+       via stacks. ``make lef-pins`` reads the LEF in OpenROAD with the kit's
+       technology LEF, reads the LEF text as well, and fails on a pin without
+       a direction or a use, or a supply without a strap on metal4 or metal5
+       across the macro.
+     - ``make lef-pins``: 11 pins, each with its direction and use, and the
+       vdda, vss and dvdd straps on met5 from x = 0 to 174 um (y = 173.1 to
+       178.1, 180.1 to 185.1 and 187.1 to 192.1 um). Its tests fail a LEF
+       without the USE of vss, one without the DIRECTION of en, a supply
+       stub, a strap 1 um short of the edge and the macro's LEF from before
+       the straps. ``make extract`` (extracted macro): Cxp 56.981 fF and Cxo
+       56.949 fF, ratio error +0.0031, +0.0028 and +0.0035 % at typical, high
+       and low capacitance, as before the straps. ``signoff run
+       signoff/keastep_macro.toml``: SIGNOFF PASS, with the LEF, DRC, LVS and
+       PEX of the macro, held error 0.32 to 0.51 mV at the four corners, and
+       the planted layout fault caught by LVS.

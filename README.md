@@ -107,10 +107,23 @@ phases enter. A p-tap ring on vss
 surrounds the drivers, so dvdd stays apart from vdda and the input pair. A
 replica of the x-to-out coupling, metal4 on x over metal3 on p under Cs,
 gives Cs the same extra capacitance as the reset gate gives Cf, so Cs = Cf.
-Every port is a labelled pin at the cell's edge: en, the phases and dvdd on the
-top edge, out and vcm at the bottom, vin, iref and vdda on the right and vss
-on the left. Magic writes `build/gds/keastep.gds` and `build/lef/keastep.lef`
-(nothing of it is committed).
+Every signal port is a labelled pin at the cell's edge: en and the phases on
+the top edge, out and vcm at the bottom, and vin and iref on the right. The
+supplies are metal5 straps 5 um wide across the whole width along the top
+edge, over the drivers and far from x, p, out and the phase lines: dvdd at the
+edge, then vss and vdda, 2 um apart. Each strap joins its metal3 bus (vss and
+dvdd on the left edge, vdda on the right) through a via stack, and each bus
+runs up to the top edge.
+
+The script gives every port its LEF direction and use from one table,
+`keastep_ports`, in the schematic's port order, and it stops on a port that is
+drawn but not listed or listed but not drawn, so a new port is one more line
+there. The straps come from the list `keastep_straps` (net and width, from
+the top edge down) and the macro's top and right edges. A redrawn macro
+therefore moves its straps with its top edge and stretches them to its width,
+and the script stops if a strap would reach below the drivers. Magic writes
+`build/gds/keastep.gds` and `build/lef/keastep.lef` (nothing of it is
+committed), and `make lef-pins` reads the LEF in OpenROAD.
 
 The sequencer is laid out by the stock OpenROAD flow from `flow/` on
 sky130_fd_sc_hd (15 flops, 57 by 57 um). The flow repairs and times it at ss
@@ -148,13 +161,14 @@ work:
 Both work on a fresh clone with no other step: each target that needs a
 Python package makes the virtual environment itself. `make signoff` runs
 every row at every corner, and `.ci/run` does what CI does from a clean
-clone: installs what it needs, builds, extracts, tests, signs off the three
-configurations (`keastep`, `keastep_core` and `keastep_macro`) and prints
-`signoff/pending`. These targets run outside CI:
+clone: installs what it needs, builds, checks the macro's LEF pins, extracts,
+tests, signs off the three configurations (`keastep`, `keastep_core` and
+`keastep_macro`) and prints `signoff/pending`. These targets run outside CI:
 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the OTA, bias, transmission gates, drivers and the macro `keastep` with Magic into `build/mag` and `build/gds`, and the macro's LEF into `build/lef` |
+| `make lef-pins` | Reads `build/lef/keastep.lef` in OpenROAD with the kit's technology LEF, prints each pin's layer, direction and use and each supply strap's layer and extent, and fails when a pin lacks a direction or a use in the LEF text (OpenDB would fill in INPUT and SIGNAL) or a supply has no strap on metal4 or metal5 across the macro. CI runs it after the build. |
 | `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cf, Cxp, Cxo and (Cs + Cxp)/(Cf + Cxo) at each |
 | `make source-impedance` | Runs the function bench at the four corners with the input source at 1, 2 and 3 kOhm into `build/signoff/source_impedance` and prints the worst held error of each run. `SOURCE_IMPEDANCES` sets other values. |
 | `make layout-png` | Renders the macro, OTA and bias layouts into `doc/` |

@@ -64,12 +64,35 @@ about 0.1 % below 1.
 | bias_en, phi1, phi1e, phi2 | keastep_seq | out | To keastep's en and phases, through sky130_fd_sc_hd buffers |
 | ready | keastep_seq | out | High from 80 to 90 ns of each held sample |
 
-The macro `keastep` is 174 by 192.1 um. Its pins are labelled on metal at
-the cell's edge: en, phi1, phi1e, phi2 (metal3) and dvdd (metal3) on the top
-edge, beside the switch drivers; out and vcm (metal2) on the bottom edge;
-vin and iref (metal4) and vdda (metal3) on the right edge; vss (metal3) on
-the left edge. `make layout` writes its GDS to `build/gds/keastep.gds` and
-its LEF to `build/lef/keastep.lef`. Keep routing that carries clocks or
+### Macro pins
+
+The macro `keastep` is 174 by 192.1 um. `make layout` writes its GDS to
+`build/gds/keastep.gds` and its LEF to `build/lef/keastep.lef`, in which
+every pin has the direction and use below (as `make lef-pins` prints them
+after reading the LEF in OpenROAD). Signal pins sit at the cell's edge. The
+supplies are metal5 straps 5 um wide that run across the whole width of the
+macro along its top edge, over the switch drivers.
+
+| Pin | Layer | Direction | Use | Place (um) |
+|---|---|---|---|---|
+| vin | met4 | INPUT | ANALOG | right edge, y = 90.0 |
+| vcm | met2 | INPUT | ANALOG | bottom edge, x = 109.53 |
+| iref | met4 | INPUT | ANALOG | right edge, y = 60.88 |
+| en | met3 | INPUT | SIGNAL | top edge, x = 3.8 |
+| phi1 | met3 | INPUT | SIGNAL | top edge, x = 4.8 |
+| phi1e | met3 | INPUT | SIGNAL | top edge, x = 6.8 |
+| phi2 | met3 | INPUT | SIGNAL | top edge, x = 5.8 |
+| out | met2 | OUTPUT | ANALOG | bottom edge, x = 128.71 |
+| vdda | met5 | INOUT | POWER | strap from x = 0 to 174, y = 173.1 to 178.1 |
+| vss | met5 | INOUT | GROUND | strap from x = 0 to 174, y = 180.1 to 185.1 |
+| dvdd | met5 | INOUT | POWER | strap from x = 0 to 174, y = 187.1 to 192.1 |
+
+Connect the power grid to the straps on metal5, at the left or right edge or
+with a metal5 stripe laid along a strap of the same net. The LEF obstructs
+metal1 to metal4 over the whole macro, but metal5 only over the vcm line in
+the lower left (x = 14.2 to 110.3, y = 4.7 to 88.8). Keep every other metal5
+off the macro below the straps, because the gates on p and the vin line lie
+under the part that the LEF leaves open. Keep routing that carries clocks or
 digital signals off the macro, and route `vin` and `vcm` as analog nets.
 
 ## Operating conditions
@@ -346,7 +369,7 @@ The drawn macro, then the OTA and the bias, rendered from the GDS by `make
 layout-png`. In the macro the OTA lies on its side at the bottom, the five
 MIM capacitors (vcm, Cf, Cs, vcm, vcm) above it, the switch row and the
 phase-line channel above them, and the four drivers in their tie ring at the
-top, with the bias at the right.
+top under the three supply straps, with the bias at the right.
 
 ![Macro layout](keastep_layout.png)
 
@@ -387,6 +410,9 @@ temperature except through the parameters, mismatch and sleep leakage.
   sign-off's DRC runs no antenna rule, and runs density rules only on cells
   marked for them, which no cell here is, so neither was checked: metal
   fill and density are left to the chip that places the macro.
+- No power grid was connected to the macro's supply straps in a flow.
+  `make lef-pins` checks the pins of the LEF as OpenROAD reads them, and
+  nothing of the chip that places the macro.
 - Supply and temperature inside the ranges but away from the four corners
   were run only for the shortest benches (`make crossings`: ota_ac, switch,
   loop and settle), outside CI. The whole circuit ran at the four corners
