@@ -163,12 +163,14 @@ Python package makes the virtual environment itself. `make signoff` runs
 every row at every corner, and `.ci/run` does what CI does from a clean
 clone: installs what it needs, builds, checks the macro's LEF pins, extracts,
 tests, signs off the three configurations (`keastep`, `keastep_core` and
-`keastep_macro`) and prints `signoff/pending`. These targets run outside CI:
+`keastep_macro`) and prints `signoff/pending`. The targets below do single
+steps. CI runs `make layout` (through `make all`), `make lef-pins` and `make
+extract`, and none of the others:
 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the OTA, bias, transmission gates, drivers and the macro `keastep` with Magic into `build/mag` and `build/gds`, and the macro's LEF into `build/lef` |
-| `make lef-pins` | Reads `build/lef/keastep.lef` in OpenROAD with the kit's technology LEF, prints each pin's layer, direction and use and each supply strap's layer and extent, and fails when a pin lacks a direction or a use in the LEF text (OpenDB would fill in INPUT and SIGNAL) or a supply has no strap on metal4 or metal5 across the macro. CI runs it after the build. |
+| `make lef-pins` | Reads `build/lef/keastep.lef` in OpenROAD with the kit's technology LEF, prints each pin's layer, direction and use and each supply strap's layer and extent, and fails when a pin lacks a direction or a use in the LEF text (OpenDB would fill in INPUT and SIGNAL) or a supply has no strap on metal4 or metal5 across the macro |
 | `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cf, Cxp, Cxo and (Cs + Cxp)/(Cf + Cxo) at each |
 | `make source-impedance` | Runs the function bench at the four corners with the input source at 1, 2 and 3 kOhm into `build/signoff/source_impedance` and prints the worst held error of each run. `SOURCE_IMPEDANCES` sets other values. |
 | `make layout-png` | Renders the macro, OTA and bias layouts into `doc/` |
