@@ -11,11 +11,13 @@ Vvin vsource 0 pwl(0 0.65 192.7n 0.65 193.7n 1.15 292.7n 1.15 293.7n 0.65 392.7n
 
 .control
 save v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready)
-save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p) v(xdut.p) v(xdut.x) v(vin) v(vcm)
+save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
++ v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
 tran 0.1n 960n
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready)
-+ v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p) v(xdut.p) v(xdut.x) v(vin) v(vcm)
++ v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
++ v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
 .endc
 .end

@@ -21,10 +21,16 @@ Rref iref 0 5Meg
 Cref iref 0 2p
 
 * Clock with rising edges at 2.55 ns plus whole periods, and reset
-Vclk clk 0 pulse(0 {dvdd} 2.5n 100p 100p 4.9n 10n)
+* A bench may hold the clock high after its first clock_pulses rising edges for
+* clock_pause more and then let it run on, which holds the sequencer and
+* every phase meanwhile. With clock_pulses at 0 it runs freely.
+.param clock_pulses=0 clock_pause=0
+Vclk clk clk_held pulse(0 {dvdd} 2.5n 100p 100p 4.9n 10n {clock_pulses})
+Vclk_held clk_held clk_resumed pulse(0 {dvdd} {clock_pulses > 0 ? clock_pulses*10n - 2.5n : 1} 100p 100p {max(clock_pause - 100p, 1n)} 1 1)
+Vclk_resumed clk_resumed 0 pulse(0 {dvdd} {clock_pulses > 0 ? clock_pulses*10n + 2.5n + clock_pause : 1} 100p 100p 4.9n 10n)
 Vrst rst_n 0 pwl(0 0 5n 0 5.1n {dvdd})
 
 * Sequencer, circuit and load
 Xseq clk rst_n en bias_en phi1 phi1e phi2 ready dvdd 0 keastep_seq_cosim
-Xdut vin vcm iref bias_en phi1 phi1e phi2 out vdda dvdd_dut 0 keastep
+Xdut vin vcm iref bias_en phi1 phi1e phi2 phi1b phi2b phij out vdda dvdd_dut 0 keastep
 Cload out 0 1p

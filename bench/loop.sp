@@ -1,6 +1,9 @@
 Keastep loop gain in hold and reset
 .include keastep_probed.sp
 
+* Gain-2 mode with --at gain2=1
+.param gain2=0
+
 * Supplies
 Vvdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -29,7 +32,10 @@ Vhen hen 0 {dvdd}
 Vhphi1 hphi1 0 0
 Vhphi1e hphi1e 0 0
 Vhphi2 hphi2 0 {dvdd}
-Xhold hvin hvcm href hen hphi1 hphi1e hphi2 hout vdda dvdd 0 hx hxg hxo keastep_probed
+Vhphi1b hphi1b 0 0
+Vhphi2b hphi2b 0 {gain2*dvdd}
+Vhphij hphij 0 {(1 - gain2)*dvdd}
+Xhold hvin hvcm href hen hphi1 hphi1e hphi2 hphi1b hphi2b hphij hout vdda dvdd 0 hx hxg hxo keastep_probed
 Vhtie hout hxo 0
 Rhdc hout hx 1Meg
 Chload hout 0 1p
@@ -49,7 +55,10 @@ Vren ren 0 {dvdd}
 Vrphi1 rphi1 0 {dvdd}
 Vrphi1e rphi1e 0 {dvdd}
 Vrphi2 rphi2 0 0
-Xreset rvin rvcm rref ren rphi1 rphi1e rphi2 rout vdda dvdd 0 rx rxg rxo keastep_probed
+Vrphi1b rphi1b 0 {gain2*dvdd}
+Vrphi2b rphi2b 0 0
+Vrphij rphij 0 {(1 - gain2)*dvdd}
+Xreset rvin rvcm rref ren rphi1 rphi1e rphi2 rphi1b rphi2b rphij rout vdda dvdd 0 rx rxg rxo keastep_probed
 Vrtie rout rxo 0
 Crload rout 0 1p
 Vrprobe rxg rx dc 0 ac 0
@@ -67,7 +76,10 @@ Vhoen hoen 0 {dvdd}
 Vhophi1 hophi1 0 0
 Vhophi1e hophi1e 0 0
 Vhophi2 hophi2 0 {dvdd}
-Xholdout hovin hovcm horef hoen hophi1 hophi1e hophi2 hoout vdda dvdd 0 hox hox hoxo keastep_probed
+Vhophi1b hophi1b 0 0
+Vhophi2b hophi2b 0 {gain2*dvdd}
+Vhophij hophij 0 {(1 - gain2)*dvdd}
+Xholdout hovin hovcm horef hoen hophi1 hophi1e hophi2 hophi1b hophi2b hophij hoout vdda dvdd 0 hox hox hoxo keastep_probed
 Rhodc hoout hox 1Meg
 Choload hoout 0 1p
 Vhoprobe hoout hoxo dc 0 ac 0
@@ -85,7 +97,10 @@ Vroen roen 0 {dvdd}
 Vrophi1 rophi1 0 {dvdd}
 Vrophi1e rophi1e 0 {dvdd}
 Vrophi2 rophi2 0 0
-Xresetout rovin rovcm roref roen rophi1 rophi1e rophi2 roout vdda dvdd 0 rox rox roxo keastep_probed
+Vrophi1b rophi1b 0 {gain2*dvdd}
+Vrophi2b rophi2b 0 0
+Vrophij rophij 0 {(1 - gain2)*dvdd}
+Xresetout rovin rovcm roref roen rophi1 rophi1e rophi2 rophi1b rophi2b rophij roout vdda dvdd 0 rox rox roxo keastep_probed
 Croload roout 0 1p
 Vroprobe roout roxo dc 0 ac 0
 Iroprobe 0 roxo dc 0 ac 0

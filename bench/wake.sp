@@ -16,12 +16,14 @@ Vtail_sense tail_sense 0 0.25
 
 .control
 save v(clk) v(en) v(bias_en) v(phi1e) v(phi2) v(ready) v(out) i(vtail_sense) v(xdut.vcasn) v(xdut.vcasp)
-save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p) v(xdut.p) v(xdut.x) v(vin) v(vcm)
+save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
++ v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
 tran 0.1n 940n
 set wr_singlescale
 set wr_vecnames
 let tail_sense = -i(vtail_sense)
 wrdata wake.dat v(clk) v(en) v(bias_en) v(phi1e) v(phi2) v(ready) v(out) tail_sense v(xdut.vcasn) v(xdut.vcasp)
-+ v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p) v(xdut.p) v(xdut.x) v(vin) v(vcm)
++ v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
++ v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
 .endc
 .end

@@ -13,13 +13,15 @@ TOP = ROOT / "circuit" / "keastep.sp"
 CELL = "keastep"
 SUMMING = "x"
 INPUT_PLATE = "p"
+SECOND_PLATE = "p2"
 OUTPUT = "out"
 FREQUENCY = 1e6
 DECK_TIMEOUT_S = 300
 
 # Capacitance corners that make extract prints, in its order
 CORNERS = (("tt", "typical"), ("ss_cold", "high"), ("ff_hot", "low"))
-FIGURES = ("cs_ff", "cf_ff", "cxp_ff", "cxo_ff", "ratio", "ratio_error_pct")
+FIGURES = ("cs_ff", "cs2_ff", "cf_ff", "cxp_ff", "cxp2_ff", "cxo_ff", "ratio", "ratio_error_pct",
+           "ratio_gain2", "ratio_gain2_error_pct")
 
 
 def progress(text):
@@ -43,8 +45,8 @@ class Capacitances:
         return self.plain.get(pair(first, second), 0.0)
 
     def summing_mims(self):
-        """MIM devices of Cs (x to p) and Cf (x to out), in that order."""
-        return self.mim(SUMMING, INPUT_PLATE) + self.mim(SUMMING, OUTPUT)
+        """MIM devices of Cs (x to p), Cs2 (x to p2) and Cf (x to out), in that order."""
+        return self.mim(SUMMING, INPUT_PLATE) + self.mim(SUMMING, SECOND_PLATE) + self.mim(SUMMING, OUTPUT)
 
 
 # Netlist reading
@@ -85,7 +87,7 @@ def read(netlist_text, top_text=None):
     except netlist.NetlistError as error:
         raise MeasurementError(str(error)) from None
     found = Capacitances(mims, plain, top_in_netlist)
-    for other in (INPUT_PLATE, OUTPUT):
+    for other in (INPUT_PLATE, SECOND_PLATE, OUTPUT):
         if not found.mim(SUMMING, other):
             raise MeasurementError(f"no MIM capacitor between {SUMMING} and {other} in {CELL}")
     return found
@@ -129,24 +131,32 @@ def simulated_values(output, mims):
 
 
 def summing_node(capacitances, output):
-    """Cs and Cf from the simulated MIM devices, and the other capacitance of each pair, in farads."""
+    """Cs, Cs2 and Cf from the simulated MIM devices, and the other capacitance of each pair, in farads."""
     mims = capacitances.summing_mims()
     values = dict(zip((mim.name for mim in mims), simulated_values(output, mims)))
     return {
         "cs": sum(values[mim.name] for mim in capacitances.mim(SUMMING, INPUT_PLATE)),
+        "cs2": sum(values[mim.name] for mim in capacitances.mim(SUMMING, SECOND_PLATE)),
         "cf": sum(values[mim.name] for mim in capacitances.mim(SUMMING, OUTPUT)),
         "cxp": capacitances.coupling(SUMMING, INPUT_PLATE),
+        "cxp2": capacitances.coupling(SUMMING, SECOND_PLATE),
         "cxo": capacitances.coupling(SUMMING, OUTPUT),
     }
 
 
 def model_capacitances(figures):
-    """Cs, Cf and Cxo as the real-number model takes them, with Cxp counted in Cs."""
-    return {"cs": figures["cs"] + figures["cxp"], "cf": figures["cf"], "cxo": figures["cxo"]}
+    """Cs, Cs2, Cf and Cxo as the real-number model takes them, with each plate's coupling to x counted in its capacitor."""
+    return {"cs": figures["cs"] + figures["cxp"], "cs2": figures["cs2"] + figures["cxp2"], "cf": figures["cf"], "cxo": figures["cxo"]}
 
 
 def gain_ratio(figures):
+    """Held gain in gain 1, where p2 is joined to x and Cs2 holds no charge."""
     return (figures["cs"] + figures["cxp"]) / (figures["cf"] + figures["cxo"])
+
+
+def gain2_ratio(figures):
+    """Held gain in gain 2, where Cs2 samples with Cs."""
+    return (figures["cs"] + figures["cxp"] + figures["cs2"] + figures["cxp2"]) / (figures["cf"] + figures["cxo"])
 
 
 # Bench
@@ -156,7 +166,7 @@ def measure(folder, header, netlist_path):
     mims = capacitances.summing_mims()
     source = "the netlist" if capacitances.top_in_netlist else f"{TOP.relative_to(ROOT)} over the netlist's cells"
     progress(f"keastep from {source}: {len(capacitances.mim(SUMMING, INPUT_PLATE))} MIM x-p, "
-             f"{len(capacitances.mim(SUMMING, OUTPUT))} MIM x-out")
+             f"{len(capacitances.mim(SUMMING, SECOND_PLATE))} MIM x-p2, {len(capacitances.mim(SUMMING, OUTPUT))} MIM x-out")
 
     # Simulate the MIM devices at the corner
     deck = pathlib.Path(folder) / "capacitors.sp"
@@ -164,13 +174,18 @@ def measure(folder, header, netlist_path):
     figures = summing_node(capacitances, decks.run(deck, timeout=DECK_TIMEOUT_S))
 
     ratio = gain_ratio(figures)
+    ratio_gain2 = gain2_ratio(figures)
     return {
         "cs_ff": figures["cs"] * 1e15,
+        "cs2_ff": figures["cs2"] * 1e15,
         "cf_ff": figures["cf"] * 1e15,
         "cxp_ff": figures["cxp"] * 1e15,
+        "cxp2_ff": figures["cxp2"] * 1e15,
         "cxo_ff": figures["cxo"] * 1e15,
         "ratio": ratio,
         "ratio_error_pct": abs(ratio - 1) * 100,
+        "ratio_gain2": ratio_gain2,
+        "ratio_gain2_error_pct": abs(ratio_gain2 / 2 - 1) * 100,
     }
 
 
@@ -196,10 +211,11 @@ def report(folder):
         if missing:
             raise MeasurementError(f"{log} has no {', '.join(missing)}")
         rows.append((corner, capacitance, figures))
-    print("Corner   Capacitance  Cs (fF)   Cf (fF)  Cxp (fF)  Cxo (fF)  (Cs+Cxp)/(Cf+Cxo)  Error (%)")
+    print("Corner   Capacitance  Cs (fF)  Cs2 (fF)   Cf (fF)  Cxp (fF) Cxp2 (fF)  Cxo (fF)   Gain 1  Error (%)   Gain 2  Error (%)")
     for corner, capacitance, figures in rows:
-        print(f"{corner:<8} {capacitance:<11} {figures['cs_ff']:8.2f} {figures['cf_ff']:9.2f} {figures['cxp_ff']:9.3f} "
-              f"{figures['cxo_ff']:9.3f} {figures['ratio']:18.6f} {(figures['ratio'] - 1) * 100:+10.4f}")
+        print(f"{corner:<8} {capacitance:<11} {figures['cs_ff']:8.2f} {figures['cs2_ff']:9.2f} {figures['cf_ff']:9.2f} "
+              f"{figures['cxp_ff']:9.3f} {figures['cxp2_ff']:9.3f} {figures['cxo_ff']:9.3f} {figures['ratio']:8.6f} "
+              f"{(figures['ratio'] - 1) * 100:+10.4f} {figures['ratio_gain2']:8.6f} {(figures['ratio_gain2'] / 2 - 1) * 100:+10.4f}")
 
 
 def main(arguments):
@@ -210,7 +226,7 @@ def main(arguments):
         raise MeasurementError("usage: python3 -m keastep.capacitance [--report FOLDER]")
     figures = measure(decks.environment("SIGNOFF_DIR"), decks.environment("SIGNOFF_HEADER"), decks.environment("SIGNOFF_NETLIST"))
     for name in FIGURES:
-        print(f"{name} = {figures[name]:.7f}" if name == "ratio" else f"{name} = {figures[name]:.4f}")
+        print(f"{name} = {figures[name]:.7f}" if name.startswith("ratio") and not name.endswith("pct") else f"{name} = {figures[name]:.4f}")
 
 
 if __name__ == "__main__":

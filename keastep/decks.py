@@ -42,9 +42,23 @@ def write(folder, name, source, title=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    text = [title or lines[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}", *lines[1:]]
+    text = [title or lines[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}",
+            *(run_parameter(line) for line in lines[1:])]
     deck.write_text("\n".join(text) + "\n")
     return deck
+
+
+def run_parameter(line):
+    """A deck's .param default, replaced by the run's own value where signoff sets one.
+
+    The header sets the run's parameters before the deck, and a later .param
+    in the deck would win over them.
+    """
+    match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+    if not match:
+        return line
+    value = os.environ.get(f"SIGNOFF_{match.group(1).upper()}")
+    return line if value is None else f".param {match.group(1)}={value}"
 
 
 def failed(output):

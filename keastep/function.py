@@ -11,12 +11,15 @@ STEADY = 10e-9
 STEADY_TOLERANCE = 1e-4
 
 
-def held_errors(waveform, level, samples=SAMPLES):
-    """Held output at its capture edge minus the sampled input, for every flagged sample.
+def held_errors(waveform, level, samples=SAMPLES, gain=1, vcm=None):
+    """Held output at its capture edge minus its ideal value, for every flagged sample.
 
+    The ideal value is vcm + gain*(vin - vcm), which is vin itself in gain 1.
     en drops during the last sample of the burst, so ready must flag exactly
     that many samples, each captured while bias_en is still high.
     """
+    if gain != 1 and vcm is None:
+        raise MeasurementError(f"a gain of {gain} needs the common mode")
     sampling_ends = waveform.crossings("phi1", level, -1)
     errors = []
     for window, capture in captures(waveform, level):
@@ -33,7 +36,8 @@ def held_errors(waveform, level, samples=SAMPLES):
         if waveform.value_at("bias_en", capture) < level:
             raise MeasurementError(f"bias_en is low at the capture edge at {capture * 1e9:.1f} ns")
         held = waveform.value_at("out", capture)
-        errors.append((source, held - source))
+        ideal = source if gain == 1 else vcm + gain * (source - vcm)
+        errors.append((source, held - ideal))
     if len(errors) != samples:
         raise MeasurementError(f"ready flags {len(errors)} samples, the burst has {samples}")
     return errors

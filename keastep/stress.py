@@ -12,8 +12,12 @@ SWITCHES = {
     "xdut.phi1e_p": ("xdut.x", "out"),
     "xdut.phi2_n": ("xdut.p", "vcm"),
     "xdut.phi2_p": ("xdut.p", "vcm"),
+    "xdut.phi1b_n": ("xdut.p2", "vin"),
+    "xdut.phi1b_p": ("xdut.p2", "vin"),
+    "xdut.phi2b_n": ("xdut.p2", "vcm"),
+    "xdut.phi2b_p": ("xdut.p2", "vcm"),
 }
-NETS = tuple(SWITCHES) + ("xdut.p", "xdut.x", "vin", "vcm", "out")
+NETS = tuple(SWITCHES) + ("xdut.p", "xdut.p2", "xdut.x", "vin", "vcm", "out")
 # Kicks up to this far past dvdd at switch edges are allowed
 ALLOWANCE = 0.05
 

@@ -25,18 +25,19 @@ def flagged_samples(waveform, level, after):
     return [(window, capture) for window, capture in captures(waveform, level) if window[0] > after]
 
 
-def final_value(waveform, samples):
-    """Held output of samples 6 to 8 at their capture edges, which must agree."""
-    if len(samples) <= max(FINAL_SAMPLES):
-        raise MeasurementError(f"{len(samples)} flagged samples after en, at least {max(FINAL_SAMPLES) + 1} are needed")
-    finals = [waveform.value_at("out", samples[index][1]) for index in FINAL_SAMPLES]
+def final_value(waveform, samples, final_samples=FINAL_SAMPLES):
+    """Held output of the final samples (6 to 8 unless told) at their capture edges, which must agree."""
+    if len(samples) <= max(final_samples):
+        raise MeasurementError(f"{len(samples)} flagged samples after en, at least {max(final_samples) + 1} are needed")
+    finals = [waveform.value_at("out", samples[index][1]) for index in final_samples]
     spread = max(finals) - min(finals)
     if spread > FINAL_AGREEMENT:
-        raise MeasurementError(f"held values of samples 6 to 8 differ by {spread * 1e3:.3f} mV")
+        names = f"{min(final_samples) + 1} to {max(final_samples) + 1}"
+        raise MeasurementError(f"held values of samples {names} differ by {spread * 1e3:.3f} mV")
     return finals[-1]
 
 
-def wake_time(waveform, level, index=0):
+def wake_time(waveform, level, index=0, final_samples=FINAL_SAMPLES):
     """Seconds from en to the last exit from the final band in the first flagged sample.
 
     If that sample's captured value lies outside the band, the run length is
@@ -44,7 +45,7 @@ def wake_time(waveform, level, index=0):
     """
     edge = enable_edge(waveform, level, index)
     samples = flagged_samples(waveform, level, edge)
-    final = final_value(waveform, samples)
+    final = final_value(waveform, samples, final_samples)
     (rise, _), capture = samples[0]
     if abs(waveform.value_at("out", capture) - final) > BAND:
         return waveform.end - edge, final

@@ -337,7 +337,7 @@ def test_function_refuses_input_moving_during_sampling(tmp_path):
 
 def stress_waveform(path, x_peak):
     signals = {name: (lambda t: 1.8) for name in stress.SWITCHES}
-    signals.update({name: (lambda t: 0.9) for name in ("xdut.p", "vin", "vcm", "out")})
+    signals.update({name: (lambda t: 0.9) for name in ("xdut.p", "xdut.p2", "vin", "vcm", "out")})
     signals["xdut.phi1e_p"] = lambda t: 0.0
     signals["xdut.x"] = lambda t: x_peak if 4 * NS < t < 6 * NS else 0.9
     return synthetic.write(path, 10 * NS, signals)

@@ -4,7 +4,8 @@
 Vvdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* Reset configuration, enabled at 20 ns through a 100 ps edge
+* Reset configuration, enabled at 20 ns through a 100 ps edge, in gain 2 with gain2 = 1
+.param gain2=0
 Vvin vsource 0 0.9
 Rvin vsource vin 1k
 Vvcm vcmsource 0 0.9
@@ -16,7 +17,10 @@ Ven en 0 pwl(0 0 20n 0 20.1n {dvdd})
 Vphi1 phi1 0 {dvdd}
 Vphi1e phi1e 0 {dvdd}
 Vphi2 phi2 0 0
-Xdut vin vcm iref en phi1 phi1e phi2 out vdda dvdd 0 keastep
+Vphi1b phi1b 0 {gain2*dvdd}
+Vphi2b phi2b 0 0
+Vphij phij 0 pwl(0 0 20n 0 20.1n {(1 - gain2)*dvdd})
+Xdut vin vcm iref en phi1 phi1e phi2 phi1b phi2b phij out vdda dvdd 0 keastep
 Cload out 0 1p
 
 * Sense the tail current with a small copy of M0, as the wake bench does
