@@ -8,10 +8,14 @@ module keastep_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic gain2,
     output logic bias_en,
     output logic phi1,
     output logic phi1e,
     output logic phi2,
+    output logic phi1b,
+    output logic phi2b,
+    output logic phij,
     output logic ready
 );
 
@@ -21,6 +25,10 @@ module keastep_seq #(
   localparam int HOLD_START = 4;
   localparam int STROBE_SLOT = 8;
   localparam int COUNT_WIDTH = BIAS_CYCLES > 1 ? $clog2(BIAS_CYCLES) : 1;
+
+  // Bits of the mode vector
+  localparam int MODE_BITS = 1;
+  localparam int GAIN2 = 0;
 
   // Reject a wake shorter than one clock
   if (BIAS_CYCLES < 1) begin : bias_cycles_check
@@ -37,12 +45,25 @@ module keastep_seq #(
   logic [            3:0] slot;
   logic [COUNT_WIDTH-1:0] wake_count;
 
+  logic [  MODE_BITS-1:0] mode_request;
+  logic [  MODE_BITS-1:0] mode_meta;
+  logic [  MODE_BITS-1:0] mode_sync;
+  logic [  MODE_BITS-1:0] mode;
+  logic                   waking_gain2;
+  logic                   track_gain2_late;
+  logic                   hold_gain2;
+  logic                   join_closed;
+
   logic                   burst_next;
   logic                   sampling_next;
   logic                   waking_next;
   logic                   closing_next;
   logic [            3:0] slot_next;
   logic [COUNT_WIDTH-1:0] wake_count_next;
+  logic [  MODE_BITS-1:0] mode_next;
+  logic                   track_next;
+  logic                   hold_next;
+  logic                   gain2_next;
 
   // Synchronise en
   // The state flops are the second stage. Only they sample enable_meta, which
@@ -52,6 +73,16 @@ module keastep_seq #(
     else enable_meta <= en;
   end
 
+  // Synchronise the mode inputs
+  // Both stages run without reset, so that they follow the inputs through a
+  // reset and a burst that starts at its release takes the mode of the inputs.
+  assign mode_request[GAIN2] = gain2;
+
+  always_ff @(posedge clk) begin
+    mode_meta <= mode_request;
+    mode_sync <= mode_meta;
+  end
+
   // Choose the next state
   always_comb begin
     burst_next      = bias_en;
@@ -59,12 +90,14 @@ module keastep_seq #(
     closing_next    = 1'b0;
     slot_next       = slot;
     wake_count_next = wake_count;
+    mode_next       = mode;
 
     if (!bias_en) begin
       if (enable_meta) begin
         burst_next      = 1'b1;
         waking_next     = 1'b1;
         wake_count_next = COUNT_WIDTH'(BIAS_CYCLES - 1);
+        mode_next       = mode_sync;
       end
     end else if (waking) begin
       if (wake_count == '0) begin
@@ -88,42 +121,67 @@ module keastep_seq #(
   // falls a clock after that, so neither the sleep clamps nor the bias
   // shutdown can move out while it is captured.
   assign sampling_next = burst_next && !closing_next;
+  assign track_next    = sampling_next && (waking_next || slot_next < 4'(TRACK_END));
+  assign hold_next     = sampling_next && !waking_next && slot_next >= 4'(HOLD_START);
+  assign gain2_next    = mode_next[GAIN2];
 
   // Register state and rising-edge phases
+  // The mode changes on the edge where a burst starts, which is also where
+  // bias_en and phi1 rise, so a phase gated by the mode register could glitch
+  // there. Each mode's phases come from flops of their own that take the
+  // next mode instead.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bias_en    <= 1'b0;
-      waking     <= 1'b0;
-      closing    <= 1'b0;
-      slot       <= '0;
-      wake_count <= '0;
-      track      <= 1'b0;
-      hold       <= 1'b0;
-      strobe     <= 1'b0;
+      bias_en      <= 1'b0;
+      waking       <= 1'b0;
+      closing      <= 1'b0;
+      slot         <= '0;
+      wake_count   <= '0;
+      mode         <= '0;
+      track        <= 1'b0;
+      hold         <= 1'b0;
+      strobe       <= 1'b0;
+      waking_gain2 <= 1'b0;
+      hold_gain2   <= 1'b0;
+      join_closed  <= 1'b0;
     end else begin
-      bias_en    <= burst_next;
-      waking     <= waking_next;
-      closing    <= closing_next;
-      slot       <= slot_next;
-      wake_count <= wake_count_next;
-      track      <= sampling_next && (waking_next || slot_next < 4'(TRACK_END));
-      hold       <= sampling_next && !waking_next && slot_next >= 4'(HOLD_START);
-      strobe     <= sampling_next && !waking_next && slot_next == 4'(STROBE_SLOT);
+      bias_en      <= burst_next;
+      waking       <= waking_next;
+      closing      <= closing_next;
+      slot         <= slot_next;
+      wake_count   <= wake_count_next;
+      mode         <= mode_next;
+      track        <= track_next;
+      hold         <= hold_next;
+      strobe       <= sampling_next && !waking_next && slot_next == 4'(STROBE_SLOT);
+      waking_gain2 <= waking_next && gain2_next;
+      hold_gain2   <= hold_next && gain2_next;
+      join_closed  <= burst_next && !gain2_next;
     end
   end
 
   // Delay the track window by half a clock
+  // The mode only changes on rising edges, so it is steady when the falling
+  // edge samples it.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) track_late <= 1'b0;
-    else track_late <= track;
+    if (!rst_n) begin
+      track_late       <= 1'b0;
+      track_gain2_late <= 1'b0;
+    end else begin
+      track_late       <= track;
+      track_gain2_late <= track && mode[GAIN2];
+    end
   end
 
   // Combine the two edges
   // Each gate input changes on a different clock edge or both move the same
-  // way, so phi1 and phi1e cannot glitch.
+  // way, so phi1, phi1e and phi1b cannot glitch.
   assign phi1  = track_late || waking;
   assign phi1e = track && (track_late || waking);
   assign phi2  = hold;
+  assign phi1b = track_gain2_late || waking_gain2;
+  assign phi2b = hold_gain2;
+  assign phij  = join_closed;
   assign ready = strobe;
 
 endmodule
