@@ -11,10 +11,14 @@ module keastep_burst_tb #(
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
+  logic gain2 = 1'b0;
   logic bias_en;
   logic phi1;
   logic phi1e;
   logic phi2;
+  logic phi1b;
+  logic phi2b;
+  logic phij;
   logic ready;
   real vin = 0.0;
   real vcm = 0.9;
@@ -35,10 +39,14 @@ module keastep_burst_tb #(
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .gain2(gain2),
       .bias_en(bias_en),
       .phi1(phi1),
       .phi1e(phi1e),
       .phi2(phi2),
+      .phi1b(phi1b),
+      .phi2b(phi2b),
+      .phij(phij),
       .ready(ready)
   );
 
@@ -49,12 +57,17 @@ module keastep_burst_tb #(
       .en(bias_en),
       .phi1(phi1),
       .phi1e(phi1e),
-      .phi2(phi2)
+      .phi2(phi2),
+      .phi1b(phi1b),
+      .phi2b(phi2b),
+      .phij(phij)
   );
 
   // Read the stimulus
-  // Lines are "enable RISE_NS FALL_NS", "stop NS" and "vin NS VOLTS", with
-  // vin points in time order and vin linear between them.
+  // Lines are "enable RISE_NS FALL_NS", "stop NS", "vin NS VOLTS" and an
+  // optional "gain2 0" or "gain2 1", with vin points in time order and vin
+  // linear between them. gain2 is held from time zero, so the first burst
+  // keeps the setup rule.
   initial begin
     string path;
     string line;
@@ -84,6 +97,8 @@ module keastep_burst_tb #(
         enable_fall = second;
       end else if (name == "stop" && fields == 2) begin
         stop = first;
+      end else if (name == "gain2" && fields == 2 && (first == 0.0 || first == 1.0)) begin
+        gain2 = first == 1.0;
       end else begin
         $fatal(1, "keastep_burst_tb: cannot read the line: %s", line);
       end
@@ -139,12 +154,14 @@ module keastep_burst_tb #(
     if ($value$plusargs("trace=%s", path)) begin
       trace = $fopen(path, "w");
       if (trace == 0) $fatal(1, "keastep_burst_tb: cannot open %s", path);
-      $fdisplay(trace, "time vin out en phi1 phi1e phi2 ready");
+      $fdisplay(trace, "time vin out en phi1 phi1e phi2 ready phi1b phi2b phij");
     end
   end
 
   always #1 begin
-    if (trace != 0) $fdisplay(trace, "%.3e %.9f %.9f %0d %0d %0d %0d %0d", $realtime * 1e-9, vin, out, bias_en, phi1, phi1e, phi2, ready);
+    if (trace != 0)
+      $fdisplay(trace, "%.3e %.9f %.9f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime * 1e-9, vin, out, bias_en, phi1, phi1e,
+                phi2, ready, phi1b, phi2b, phij);
   end
 
   initial begin

@@ -3,21 +3,29 @@
 // The held output follows the charge equation of the non-flip-around network
 // with the loop's finite gain,
 //
-//   out = vcm + vos + r + cs/(cf + cxo) * (vp_ref - vp) * (1 - 1/(A*beta))
+//   out = vcm + vos + r + (cs*(vp_ref - vp) + cs2*(vp2_ref - vp2))/(cf + cxo)
+//                       * (1 - 1/(A*beta))
 //
-// where vp is the input plate (vin in phi1, vcm in phi2, held in between),
-// vp_ref is its value when phi1e opens, r is what the reset left unsettled,
-// and A is the OTA's chord gain from vcm to the held level. out moves towards
-// that value through the loop of crossover 2*pi*gbw*beta (hold) or 2*pi*gbw
-// (reset) and the mirror pole p2. After en, the bias restarts as
-// 1 - exp(-t/tau_wake), and out is unknown (NaN, the real counterpart of X)
-// until it is within 1 % of its final value. A sample whose reset ends in that
-// time stays unknown until the next reset.
+// where vp and vp2 are the input plates of Cs and Cs2, vp_ref and vp2_ref are
+// their values when phi1e opens, r is what the reset left unsettled, and A is
+// the OTA's chord gain from vcm to the held level. vp tracks vin in phi1 and
+// sits at vcm in phi2, and vp2 does the same in phi1b and phi2b. While phij
+// is closed, both plates of Cs2 sit on x, so vp2 stays at vcm and Cs2 holds
+// no charge. out moves towards the held level through the loop of crossover
+// 2*pi*gbw*beta (hold) or 2*pi*gbw (reset) and the mirror pole p2. After en,
+// the bias restarts as 1 - exp(-t/tau_wake), and out is unknown (NaN, the
+// real counterpart of X) until it is within 1 % of its final value. A sample
+// whose reset ends in that time stays unknown until the next reset.
+//
+// The loop figures come in two sets. While phij is closed (gain 1) the model
+// takes beta, gbw, p2, vos and the "gain" table, and while it is open (gain 2)
+// beta_gain2, gbw_gain2, p2_gain2, vos_gain2 and the "gain_gain2" table.
 //
 // Every parameter comes from a file named by +keastep_params=FILE, written by
-// model/calibrate.py from block runs at one corner. The file holds cs, cf, cxo
-// (F), beta, gbw and p2 (Hz), vos (V), tau_wake (s) and at least two lines
-// "gain LEVEL A".
+// model/calibrate.py from block runs at one corner. The file holds cs, cs2, cf,
+// cxo (F), beta, beta_gain2, gbw, gbw_gain2, p2 and p2_gain2 (Hz), vos and
+// vos_gain2 (V), tau_wake, tau_track and tau_track_gain2 (s), and at least two
+// lines each of "gain LEVEL A" and "gain_gain2 LEVEL A".
 //
 // What the model leaves out:
 // - Noise. The held output carries no kT/C, OTA or reset noise.
@@ -27,7 +35,9 @@
 //   than on the transistors.
 // - The reset level. out in reset sits at vcm + vos, pedestal included, which
 //   the transistors only show after phi1e opens.
-// - The phi1 gate's tracking. vp follows vin at once, with no Ron*Cs lag.
+// - The tracking's input dependence. A plate moves towards vin with one time
+//   constant, tau_track for Cs alone and tau_track_gain2 for Cs and Cs2
+//   together, while the gates' Ron varies over the input range.
 // - Supply and temperature. They act only through the corner's parameters.
 // - Mismatch. The parameters are those of one run, with no spread.
 // - Sleep leakage. In sleep out is clamped to vcm and no charge drifts.
@@ -41,34 +51,55 @@ module keastep_model (
     input  logic en,
     input  logic phi1,
     input  logic phi1e,
-    input  logic phi2
+    input  logic phi2,
+    input  logic phi1b,
+    input  logic phi2b,
+    input  logic phij
 );
 
   localparam real STEP_NS = 0.01;
   localparam real PI = 3.141592653589793;
   localparam real RESTART_BAND = 0.01;
   localparam int MAX_LEVELS = 32;
+  localparam int GAIN1 = 0;
+  localparam int GAIN2 = 1;
+  localparam int PARAMETERS = 15;
+
+  // Names of the parameter file
+  string names[] = '{
+      "cs", "cs2", "cf", "cxo", "beta", "beta_gain2", "gbw", "gbw_gain2", "p2", "p2_gain2", "vos", "vos_gain2",
+      "tau_wake", "tau_track", "tau_track_gain2"
+  };
+  string table_names[] = '{"gain", "gain_gain2"};
 
   // Parameters read from the file
   real cs;
+  real cs2;
   real cf;
   real cxo;
-  real beta;
-  real gbw;
-  real p2;
-  real vos;
+  real beta[2];
+  real gbw[2];
+  real p2[2];
+  real vos[2];
   real tau_wake;
-  real gain_level[MAX_LEVELS];
-  real gain_value[MAX_LEVELS];
-  int  gain_count;
+  real tau_track;
+  real tau_track_gain2;
+  real gain_level[2][MAX_LEVELS];
+  real gain_value[2][MAX_LEVELS];
+  int  gain_count[2];
 
   // State
+  int  mode;
   real y;
   real slope;
   real vp;
   real vp_ref;
+  real vp2;
+  real vp2_ref;
   real residue;
   real enabled_at;
+  real track_share;
+  real track_share_gain2;
   logic biased;
   logic charge_valid;
   logic awake;
@@ -78,75 +109,114 @@ module keastep_model (
   function automatic void read_parameters(input string path);
     int file;
     int fields;
-    int found;
+    int index;
+    int curve;
     string line;
     string name;
     real first;
     real second;
+    real value[PARAMETERS];
+    logic found[PARAMETERS];
 
+    for (int number = 0; number < PARAMETERS; number++) found[number] = 1'b0;
+    gain_count[GAIN1] = 0;
+    gain_count[GAIN2] = 0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "keastep_model: cannot open %s", path);
-    found = 0;
-    gain_count = 0;
     while ($fgets(line, file) != 0) begin
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       fields = $sscanf(line, "%s %f %f", name, first, second);
-      if (name == "gain") begin
+
+      // Add a point to a gain table
+      curve = -1;
+      for (int number = 0; number < table_names.size(); number++) if (name == table_names[number]) curve = number;
+      if (curve >= 0) begin
         if (fields != 3) $fatal(1, "keastep_model: %s: a gain line needs a level and a value: %s", path, line);
-        if (gain_count == MAX_LEVELS) $fatal(1, "keastep_model: %s: more than %0d gain levels", path, MAX_LEVELS);
-        gain_level[gain_count] = first;
-        gain_value[gain_count] = second;
-        gain_count++;
+        if (gain_count[curve] == MAX_LEVELS)
+          $fatal(1, "keastep_model: %s: more than %0d %s levels", path, MAX_LEVELS, name);
+        gain_level[curve][gain_count[curve]] = first;
+        gain_value[curve][gain_count[curve]] = second;
+        gain_count[curve]++;
         continue;
       end
+
+      // Store a named value
+      index = -1;
+      for (int number = 0; number < names.size(); number++) if (name == names[number]) index = number;
+      if (index < 0) $fatal(1, "keastep_model: %s: unknown parameter %s", path, name);
       if (fields != 2) $fatal(1, "keastep_model: %s: cannot read the line: %s", path, line);
-      if (name == "cs") begin cs = first; found |= 1; end
-      else if (name == "cf") begin cf = first; found |= 2; end
-      else if (name == "cxo") begin cxo = first; found |= 4; end
-      else if (name == "beta") begin beta = first; found |= 8; end
-      else if (name == "gbw") begin gbw = first; found |= 16; end
-      else if (name == "p2") begin p2 = first; found |= 32; end
-      else if (name == "vos") begin vos = first; found |= 64; end
-      else if (name == "tau_wake") begin tau_wake = first; found |= 128; end
-      else $fatal(1, "keastep_model: %s: unknown parameter %s", path, name);
+      if (found[index]) $fatal(1, "keastep_model: %s gives %s twice", path, name);
+      value[index] = first;
+      found[index] = 1'b1;
     end
     $fclose(file);
-    if (found != 255) $fatal(1, "keastep_model: %s lacks a parameter (found mask %0d of 255)", path, found);
-    if (gain_count < 2) $fatal(1, "keastep_model: %s needs at least two gain levels", path);
-    for (int index = 1; index < gain_count; index++)
-      if (gain_level[index] <= gain_level[index-1])
-        $fatal(1, "keastep_model: %s: gain levels must rise", path);
-    if (cs <= 0 || cf <= 0 || beta <= 0 || beta > 1 || gbw <= 0 || p2 <= 0 || tau_wake <= 0)
+
+    // Require every parameter and both tables
+    for (int number = 0; number < names.size(); number++)
+      if (!found[number]) $fatal(1, "keastep_model: %s lacks the parameter %s", path, names[number]);
+    for (int number = 0; number < table_names.size(); number++) begin
+      if (gain_count[number] < 2) $fatal(1, "keastep_model: %s needs at least two %s levels", path, table_names[number]);
+      for (int point = 1; point < gain_count[number]; point++)
+        if (gain_level[number][point] <= gain_level[number][point-1])
+          $fatal(1, "keastep_model: %s: %s levels must rise", path, table_names[number]);
+    end
+
+    cs              = value[0];
+    cs2             = value[1];
+    cf              = value[2];
+    cxo             = value[3];
+    beta[GAIN1]     = value[4];
+    beta[GAIN2]     = value[5];
+    gbw[GAIN1]      = value[6];
+    gbw[GAIN2]      = value[7];
+    p2[GAIN1]       = value[8];
+    p2[GAIN2]       = value[9];
+    vos[GAIN1]      = value[10];
+    vos[GAIN2]      = value[11];
+    tau_wake        = value[12];
+    tau_track       = value[13];
+    tau_track_gain2 = value[14];
+    if (cs <= 0 || cs2 <= 0 || cf <= 0 || tau_wake <= 0 || tau_track <= 0 || tau_track_gain2 <= 0)
       $fatal(1, "keastep_model: %s holds a parameter out of range", path);
+    for (int number = GAIN1; number <= GAIN2; number++)
+      if (beta[number] <= 0 || beta[number] > 1 || gbw[number] <= 0 || p2[number] <= 0)
+        $fatal(1, "keastep_model: %s holds a loop figure out of range", path);
   endfunction
 
   // Interpolate the chord gain at a held level, flat beyond the table
-  function automatic real chord_gain(input real level);
-    if (level <= gain_level[0]) return gain_value[0];
-    for (int index = 1; index < gain_count; index++)
-      if (level <= gain_level[index])
-        return gain_value[index-1] + (gain_value[index] - gain_value[index-1])
-             * (level - gain_level[index-1]) / (gain_level[index] - gain_level[index-1]);
-    return gain_value[gain_count-1];
+  function automatic real chord_gain(input int curve, input real level);
+    if (level <= gain_level[curve][0]) return gain_value[curve][0];
+    for (int index = 1; index < gain_count[curve]; index++)
+      if (level <= gain_level[curve][index])
+        return gain_value[curve][index-1] + (gain_value[curve][index] - gain_value[curve][index-1])
+             * (level - gain_level[curve][index-1]) / (gain_level[curve][index] - gain_level[curve][index-1]);
+    return gain_value[curve][gain_count[curve]-1];
   endfunction
 
   // Held level that the charge on x gives
   function automatic real held_level();
+    real moved;
     real ideal;
-    ideal = vcm + vos + residue + cs / (cf + cxo) * (vp_ref - vp);
-    return vcm + vos + residue + cs / (cf + cxo) * (vp_ref - vp) * (1.0 - 1.0 / (chord_gain(ideal) * beta));
+    moved = (cs * (vp_ref - vp) + cs2 * (vp2_ref - vp2)) / (cf + cxo);
+    ideal = vcm + vos[mode] + residue + moved;
+    return vcm + vos[mode] + residue + moved * (1.0 - 1.0 / (chord_gain(mode, ideal) * beta[mode]));
   endfunction
 
   initial begin
     string path;
     if (!$value$plusargs("keastep_params=%s", path)) $fatal(1, "keastep_model: no +keastep_params=FILE");
     read_parameters(path);
+    track_share = 1.0 - $exp(-STEP_NS * 1e-9 / tau_track);
+    track_share_gain2 = 1.0 - $exp(-STEP_NS * 1e-9 / tau_track_gain2);
     unknown = 0.0;
     unknown = unknown / unknown;
+    mode = GAIN1;
     y = 0.0;
     slope = 0.0;
     vp = 0.0;
     vp_ref = 0.0;
+    vp2 = 0.0;
+    vp2_ref = 0.0;
     residue = 0.0;
     enabled_at = 0.0;
     biased = 1'b0;
@@ -161,8 +231,9 @@ module keastep_model (
   // Freeze the charge on x when the reset opens
   always @(negedge phi1e) begin
     if (awake) begin
-      residue = y - (vcm + vos);
+      residue = y - (vcm + vos[mode]);
       vp_ref = vp;
+      vp2_ref = vp2;
       charge_valid = biased;
     end
   end
@@ -172,7 +243,9 @@ module keastep_model (
     real bias;
     real crossover;
     real target;
+    real share;
     real step;
+    int p2_gates;
 
     step = STEP_NS * 1e-9;
     awake = en === 1'b1;
@@ -180,6 +253,7 @@ module keastep_model (
       y = vcm;
       slope = 0.0;
       vp = vcm;
+      vp2 = vcm;
       residue = 0.0;
       biased = 1'b0;
       charge_valid = 1'b0;
@@ -187,23 +261,34 @@ module keastep_model (
     end else begin
       bias = 1.0 - $exp(-($realtime - enabled_at) * 1e-9 / tau_wake);
       biased = bias >= 1.0 - RESTART_BAND;
+      mode = phij === 1'b1 ? GAIN1 : GAIN2;
 
-      // Drive the input plate
+      // Drive the input plates
+      // vin charges both capacitors through one source while phi1 and phi1b
+      // are closed together, so both plates then track more slowly. A plate
+      // whose gates short vin to vcm or to x stays unknown until sleep.
+      share = (phi1 === 1'b1 && phi1b === 1'b1) ? track_share_gain2 : track_share;
       if (phi1 === 1'b1 && phi2 === 1'b1) vp = unknown;
-      else if (phi1 === 1'b1) vp = vin;
+      else if (phi1 === 1'b1) vp = vp + share * (vin - vp);
       else if (phi2 === 1'b1) vp = vcm;
+
+      p2_gates = int'(phi1b === 1'b1) + int'(phi2b === 1'b1) + int'(phij === 1'b1);
+      if (p2_gates > 1) vp2 = unknown;
+      else if (phij === 1'b1) vp2 = vcm;
+      else if (phi1b === 1'b1) vp2 = vp2 + share * (vin - vp2);
+      else if (phi2b === 1'b1) vp2 = vcm;
 
       // Choose the loop of the phase
       if (phi1e === 1'b1) begin
-        target = vcm + vos;
-        crossover = 2.0 * PI * gbw * bias;
+        target = vcm + vos[mode];
+        crossover = 2.0 * PI * gbw[mode] * bias;
       end else begin
         target = held_level();
-        crossover = 2.0 * PI * gbw * beta * bias;
+        crossover = 2.0 * PI * gbw[mode] * beta[mode] * bias;
       end
 
       // Integrate the two-pole loop
-      slope = slope + step * (crossover * 2.0 * PI * p2 * (target - y) - 2.0 * PI * p2 * slope);
+      slope = slope + step * (crossover * 2.0 * PI * p2[mode] * (target - y) - 2.0 * PI * p2[mode] * slope);
       y = y + step * slope;
 
       if (!biased || (phi1e !== 1'b1 && !charge_valid) || y != y) out = unknown;

@@ -38,31 +38,34 @@ def test_stimulus_changes_each_level_inside_a_hold():
     assert stop == pytest.approx(452.7)
 
 
-def held_level(parameters, vin, vcm=0.9):
+def held_level(parameters, vin, gain=1, vcm=0.9):
     """Held output from the model's equation, for the parameter files of the cases."""
-    gain = dict(parameters["gain"])
-    levels = sorted(gain)
-    ideal = vcm + parameters["vos"] + parameters["cs"] / (parameters["cf"] + parameters["cxo"]) * (vin - vcm)
+    suffix = "_gain2" if gain == 2 else ""
+    table = dict(parameters["gain" + suffix])
+    levels = sorted(table)
+    capacitance = parameters["cs"] + (parameters["cs2"] if gain == 2 else 0.0)
+    share = capacitance / (parameters["cf"] + parameters["cxo"])
+    offset = parameters["vos" + suffix]
+    ideal = vcm + offset + share * (vin - vcm)
     if ideal <= levels[0]:
-        chord = gain[levels[0]]
+        chord = table[levels[0]]
     elif ideal >= levels[-1]:
-        chord = gain[levels[-1]]
+        chord = table[levels[-1]]
     else:
         upper = next(level for level in levels if level >= ideal)
         lower = levels[levels.index(upper) - 1]
-        chord = gain[lower] + (gain[upper] - gain[lower]) * (ideal - lower) / (upper - lower)
-    share = parameters["cs"] / (parameters["cf"] + parameters["cxo"])
-    return vcm + parameters["vos"] + share * (vin - vcm) * (1 - 1 / (chord * parameters["beta"]))
+        chord = table[lower] + (table[upper] - table[lower]) * (ideal - lower) / (upper - lower)
+    return vcm + offset + share * (vin - vcm) * (1 - 1 / (chord * parameters["beta" + suffix]))
 
 
 def read_parameters(path):
-    parameters = {"gain": []}
+    parameters = {"gain": [], "gain_gain2": []}
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if fields[0] == "gain":
-            parameters["gain"].append((float(fields[1]), float(fields[2])))
+        if fields[0] in ("gain", "gain_gain2"):
+            parameters[fields[0]].append((float(fields[1]), float(fields[2])))
         else:
             parameters[fields[0]] = float(fields[1])
     return parameters
@@ -79,27 +82,44 @@ def burst(tmp_path_factory):
     return binary
 
 
-def run_burst(binary, parameters):
-    print(f"running the model with {parameters.name}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+keastep_params={parameters}", f"+stimulus={CASES / 'levels.stimulus'}"],
+def run_burst(binary, parameters, stimulus="levels.stimulus"):
+    print(f"running the model with {parameters.name} on {stimulus}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+keastep_params={parameters}", f"+stimulus={CASES / stimulus}"],
                             capture_output=True, text=True)
     samples = [float(line.split()[3]) for line in result.stdout.splitlines() if line.startswith("sample ")]
     return result, samples
 
 
-@pytest.mark.parametrize("name", ["ideal.params", "finite_gain.params"])
-def test_model_holds_its_equation(burst, name):
-    result, samples = run_burst(burst, CASES / name)
+LEVELS = {1: (0.65, 1.15, 0.8, 1.0, 0.9), 2: (0.775, 1.025, 0.85, 0.95, 0.9)}
+STIMULI = {1: "levels.stimulus", 2: "levels_gain2.stimulus"}
+
+
+@pytest.mark.parametrize("name, gain", [("ideal.params", 1), ("finite_gain.params", 1),
+                                        ("ideal.params", 2), ("finite_gain.params", 2)])
+def test_model_holds_its_equation(burst, name, gain):
+    result, samples = run_burst(burst, CASES / name, STIMULI[gain])
     assert result.returncode == 0, result.stdout + result.stderr
     parameters = read_parameters(CASES / name)
-    levels = (0.65, 1.15, 0.8, 1.0)
-    assert len(samples) >= len(levels)
-    for held, vin in zip(samples, levels):
-        assert held == pytest.approx(held_level(parameters, vin), abs=2e-6)
+    assert len(samples) == len(LEVELS[gain])
+    for held, vin in zip(samples, LEVELS[gain]):
+        assert held == pytest.approx(held_level(parameters, vin, gain), abs=2e-6)
 
 
-def test_model_refuses_a_missing_parameter(burst):
-    result, _ = run_burst(burst, CASES / "missing.params")
+@pytest.mark.parametrize("gain, tau_ns", [(1, 10.0), (2, 20.0)])
+def test_model_tracks_with_the_time_constant_of_its_gain(burst, gain, tau_ns):
+    # The first sample tracks vin through the 80 ns wake, and each later one
+    # for the 25 ns from the phi1 rise to the phi1e fall, from vcm
+    result, samples = run_burst(burst, CASES / "slow_track.params", STIMULI[gain])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert len(samples) == len(LEVELS[gain])
+    for number, (held, vin) in enumerate(zip(samples, LEVELS[gain])):
+        tracked = 1 - math.exp(-(80.0 if number == 0 else 25.0) / tau_ns)
+        assert held == pytest.approx(0.9 + gain * (vin - 0.9) * tracked, abs=5e-5)
+
+
+@pytest.mark.parametrize("name", ["missing.params", "missing_gain2.params", "one_gain2_level.params"])
+def test_model_refuses_a_missing_parameter(burst, name):
+    result, _ = run_burst(burst, CASES / name)
     assert "FATAL" in result.stdout + result.stderr
 
 
