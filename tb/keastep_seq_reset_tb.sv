@@ -9,16 +9,23 @@ module keastep_seq_reset_tb #(
   localparam real HALF_PERIOD_NS = 5.0;
   localparam real SETTLE_NS = 0.001;
   localparam int CLOCKS_IN_RESET = 3;
-  localparam int CLOCKS_AFTER_RELEASE = 40;
+  localparam int CLOCKS_IN_SLEEP = 10;
+  localparam int MODE_SETUP_CLOCKS = 3;
+  localparam int CLOCKS_IN_BURST = 30;
+  localparam int OUTPUTS = 8;
 
   // Leave every input and register unknown at the start
   logic clk;
   logic rst_n;
   logic en;
+  logic gain2;
   wire bias_en;
   wire phi1;
   wire phi1e;
   wire phi2;
+  wire phi1b;
+  wire phi2b;
+  wire phij;
   wire ready;
 
 `ifdef NETLIST
@@ -31,15 +38,19 @@ module keastep_seq_reset_tb #(
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .gain2(gain2),
       .bias_en(bias_en),
       .phi1(phi1),
       .phi1e(phi1e),
       .phi2(phi2),
+      .phi1b(phi1b),
+      .phi2b(phi2b),
+      .phij(phij),
       .ready(ready)
   );
 
   logic checking = 1'b0;
-  logic flagged[5];
+  logic flagged[OUTPUTS];
   int unknown_outputs = 0;
   int unknown_readings = 0;
   int readings = 0;
@@ -63,10 +74,13 @@ module keastep_seq_reset_tb #(
     check_output(1, "phi1", phi1, when);
     check_output(2, "phi1e", phi1e, when);
     check_output(3, "phi2", phi2, when);
-    check_output(4, "ready", ready, when);
+    check_output(4, "phi1b", phi1b, when);
+    check_output(5, "phi2b", phi2b, when);
+    check_output(6, "phij", phij, when);
+    check_output(7, "ready", ready, when);
   endfunction
 
-  always @(bias_en or phi1 or phi1e or phi2 or ready) begin
+  always @(bias_en or phi1 or phi1e or phi2 or phi1b or phi2b or phij or ready) begin
     if (checking) check_outputs("at an output change");
   end
 
@@ -74,7 +88,7 @@ module keastep_seq_reset_tb #(
     #(SETTLE_NS);
     if (checking) begin
       clock_checks++;
-      check_outputs($sformatf("after a clock edge (clk %b, rst_n %b, en %b)", clk, rst_n, en));
+      check_outputs($sformatf("after a clock edge (clk %b, rst_n %b, en %b, gain2 %b)", clk, rst_n, en, gain2));
     end
   end
 
@@ -89,7 +103,7 @@ module keastep_seq_reset_tb #(
 
   initial begin
     $display("keastep_seq_reset_tb: BIAS_CYCLES = %0d", BIAS_CYCLES);
-    for (int index = 0; index < 5; index++) flagged[index] = 1'b0;
+    for (int index = 0; index < OUTPUTS; index++) flagged[index] = 1'b0;
 
     // Assert reset with the clock and en still unknown
     #1.0 rst_n = 1'b0;
@@ -97,28 +111,39 @@ module keastep_seq_reset_tb #(
     checking = 1'b1;
     check_outputs("1 ps after rst_n fell");
 
-    // Clock en through 0, 1 and x in reset
+    // Clock en and gain2 through 0, 1 and x in reset
+    // The mode synchroniser has no reset, so it still holds x from gain2
+    // when rst_n is released.
     #2.0;
     en = 1'b0;
     run_clocks(CLOCKS_IN_RESET);
     #2.3 en = 1'b1;
+    gain2 = 1'b0;
     run_clocks(CLOCKS_IN_RESET);
     #2.3 en = 1'bx;
+    gain2 = 1'b1;
     run_clocks(CLOCKS_IN_RESET);
     #2.3 en = 1'b0;
+    gain2 = 1'bx;
     run_clocks(CLOCKS_IN_RESET);
 
-    // Release between edges and keep en low
+    // Release between edges with en low
     clk = 1'b0;
     #2.7 rst_n = 1'b1;
     #(SETTLE_NS);
     check_outputs("1 ps after rst_n rose");
     #(HALF_PERIOD_NS - 2.7 - SETTLE_NS);
-    run_clocks(CLOCKS_AFTER_RELEASE);
+    run_clocks(CLOCKS_IN_SLEEP);
+
+    // Set gain2 and wake a burst
+    gain2 = 1'b1;
+    run_clocks(MODE_SETUP_CLOCKS);
+    #2.3 en = 1'b1;
+    run_clocks(CLOCKS_IN_BURST);
 
     if (clock_checks == 0) begin
       $display("UNKNOWN: no clock edge was checked");
-      unknown_outputs = 5;
+      unknown_outputs = OUTPUTS;
     end
     $display("readings: %0d at %0d clock edges, unknown: %0d", readings, clock_checks, unknown_readings);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -10,7 +10,7 @@ module keastep_seq_tb #(
   localparam real TOLERANCE_NS = 0.0005;
   localparam real SETTLE_NS = 0.001;
   localparam int MAX_EDGES = 4096;
-  localparam real TIME_LIMIT_NS = 20000.0;
+  localparam real TIME_LIMIT_NS = 40000.0;
 
   // Phase table, ns from the start of the sample
   localparam real PHI1_RISE = 5.0;
@@ -25,6 +25,13 @@ module keastep_seq_tb #(
   // Latency of the two-stage synchroniser from en to bias_en
   localparam real SYNC_MIN_NS = 10.0;
   localparam real SYNC_MAX_NS = 20.0;
+
+  // Setup rule of gain2, and where the design samples it
+  // gain2 must be steady from three clocks before en rises until bias_en
+  // falls. The design takes the level that the rising edge two clocks before
+  // bias_en rises sampled, which is the edge before the one that first sees en.
+  localparam real MODE_SETUP_NS = 3 * PERIOD_NS;
+  localparam real MODE_SAMPLE_NS = 2 * PERIOD_NS;
 
   // Worst wake of the wake bench (ss_cold, vin = 1.15 V, extracted layout), from
   // signoff sim signoff/keastep.toml wake --corner tt,ss_cold,ss_hot,ff_hot.
@@ -43,22 +50,31 @@ module keastep_seq_tb #(
   localparam real HELD_TOLERANCE_V = 3e-3;
   localparam int LEVELS = 7;
 
-  // Output indices of the edge log
+  // Signals of the edge log, outputs first
   localparam int BIAS = 0;
   localparam int PHI1 = 1;
   localparam int PHI1E = 2;
   localparam int PHI2 = 3;
-  localparam int READY = 4;
-  localparam int OUTPUTS = 5;
-  localparam int RULES = 6;
+  localparam int PHI1B = 4;
+  localparam int PHI2B = 5;
+  localparam int PHIJ = 6;
+  localparam int READY = 7;
+  localparam int OUTPUTS = 8;
+  localparam int GAIN2_INPUT = 8;
+  localparam int SIGNALS = 9;
+  localparam int RULES = 12;
 
   logic clk = 1'b0;
   logic rst_n;
   logic en = 1'b0;
+  logic gain2;
   logic bias_en;
   logic phi1;
   logic phi1e;
   logic phi2;
+  logic phi1b;
+  logic phi2b;
+  logic phij;
   logic ready;
   real vin = 0.65;
   real vcm = VCM;
@@ -74,10 +90,14 @@ module keastep_seq_tb #(
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .gain2(gain2),
       .bias_en(bias_en),
       .phi1(phi1),
       .phi1e(phi1e),
       .phi2(phi2),
+      .phi1b(phi1b),
+      .phi2b(phi2b),
+      .phij(phij),
       .ready(ready)
   );
 
@@ -88,19 +108,27 @@ module keastep_seq_tb #(
       .en(bias_en),
       .phi1(phi1),
       .phi1e(phi1e),
-      .phi2(phi2)
+      .phi2(phi2),
+      .phi1b(phi1b),
+      .phi2b(phi2b),
+      .phij(phij)
   );
 
   int failures = 0;
   logic checking = 1'b0;
 
-  real edge_time[OUTPUTS][MAX_EDGES];
-  logic edge_value[OUTPUTS][MAX_EDGES];
-  int edge_count[OUTPUTS];
+  real edge_time[SIGNALS][MAX_EDGES];
+  logic edge_value[SIGNALS][MAX_EDGES];
+  int edge_count[SIGNALS];
   logic rule_broken[RULES];
 
   int bursts = 0;
   int burst_samples = 0;
+  int burst_gain = 1;
+  int burst_gain_seen = 0;
+  int bursts_in_gain[3];
+  int setup_kept_bursts = 0;
+  int window_bursts = 0;
   int samples_checked = 0;
   int samples_cut = 0;
   logic first_ready_pending = 1'b0;
@@ -118,9 +146,10 @@ module keastep_seq_tb #(
   real hold_end_value;
   real hold_end_time = -1e9;
   real worst_settled_v = 0.0;
-  real worst_held_v = 0.0;
+  real worst_held_v[3];
   real shortest_wake_ns = 1e9;
   int level_index = 0;
+  string scenario_name = "start";
 
   // Report a failure
   function automatic void fail(input string reason);
@@ -141,14 +170,17 @@ module keastep_seq_tb #(
     return value === 1'b0 || value === 1'b1;
   endfunction
 
+  // Compare strings with ==, because a case on a string matches only its first item in Icarus 13
   function automatic string signal_name(input int signal);
-    case (signal)
-      BIAS: return "bias_en";
-      PHI1: return "phi1";
-      PHI1E: return "phi1e";
-      PHI2: return "phi2";
-      default: return "ready";
-    endcase
+    if (signal == BIAS) return "bias_en";
+    if (signal == PHI1) return "phi1";
+    if (signal == PHI1E) return "phi1e";
+    if (signal == PHI2) return "phi2";
+    if (signal == PHI1B) return "phi1b";
+    if (signal == PHI2B) return "phi2b";
+    if (signal == PHIJ) return "phij";
+    if (signal == READY) return "ready";
+    return "gain2";
   endfunction
 
   function automatic string edge_name(input logic value);
@@ -157,6 +189,7 @@ module keastep_seq_tb #(
     return "step to x";
   endfunction
 
+  // Held output levels, which vin reaches through the gain of the burst
   function automatic real level_value(input int index);
     case (index)
       0: return 0.65;
@@ -169,7 +202,11 @@ module keastep_seq_tb #(
     endcase
   endfunction
 
-  // Log every output edge
+  function automatic real input_for(input int index, input int gain);
+    return VCM + (level_value(index) - VCM) / gain;
+  endfunction
+
+  // Log every output edge and every change of gain2
   // Two changes in one time step that cancel are a zero-width event of the
   // simulator's ordering, not a pulse, so they are dropped from the log.
   function automatic void log_edge(input int signal, input logic value);
@@ -193,7 +230,11 @@ module keastep_seq_tb #(
   always @(phi1) log_edge(PHI1, phi1);
   always @(phi1e) log_edge(PHI1E, phi1e);
   always @(phi2) log_edge(PHI2, phi2);
+  always @(phi1b) log_edge(PHI1B, phi1b);
+  always @(phi2b) log_edge(PHI2B, phi2b);
+  always @(phij) log_edge(PHIJ, phij);
   always @(ready) log_edge(READY, ready);
+  always @(gain2) log_edge(GAIN2_INPUT, gain2);
 
   function automatic real last_edge(input int signal, input logic value);
     for (int index = edge_count[signal] - 1; index >= 0; index--)
@@ -201,7 +242,7 @@ module keastep_seq_tb #(
     return -1e9;
   endfunction
 
-  // Give an output's level just before a time, whatever the order of events at that time
+  // Give a signal's level just before a time, whatever the order of events at that time
   function automatic logic level_before(input int signal, input real time_ns);
     for (int index = edge_count[signal] - 1; index >= 0; index--)
       if (edge_time[signal][index] < time_ns) return edge_value[signal][index];
@@ -246,28 +287,54 @@ module keastep_seq_tb #(
     end
   endfunction
 
+  function automatic void expect_still(input string label, input int signal, input real origin, input real from,
+                                       input real to);
+    expect_edges(label, signal, origin, from, to, 0, 0.0, 1'b0, 0.0, 1'b0);
+  endfunction
+
+  // Compare a phase and its gain-2 copy, which moves with it in gain 2 and stays low in gain 1
+  function automatic void expect_pair(input string label, input int signal, input int copy, input int gain,
+                                      input real origin, input real from, input real to, input int count,
+                                      input real first_time, input logic first_value, input real second_time,
+                                      input logic second_value);
+    expect_edges(label, signal, origin, from, to, count, first_time, first_value, second_time, second_value);
+    if (gain == 2) expect_edges(label, copy, origin, from, to, count, first_time, first_value, second_time, second_value);
+    else expect_still(label, copy, origin, from, to);
+  endfunction
+
   // Check the levels that must hold at every instant
   // A rule counts once when it breaks, not again while it stays broken.
   function automatic void check_rule(input int rule, input logic holds, input string what);
     if (!holds && !rule_broken[rule])
-      fail($sformatf("%s (bias_en %b phi1 %b phi1e %b phi2 %b ready %b rst_n %b)", what, bias_en, phi1, phi1e, phi2,
-                     ready, rst_n));
+      fail($sformatf("%s (bias_en %b phi1 %b phi1e %b phi2 %b phi1b %b phi2b %b phij %b ready %b rst_n %b, gain %0d)",
+                     what, bias_en, phi1, phi1e, phi2, phi1b, phi2b, phij, ready, rst_n, burst_gain));
     rule_broken[rule] = !holds;
   endfunction
 
   function automatic void check_levels();
     logic any_high;
-    any_high = bias_en === 1'b1 || phi1 === 1'b1 || phi1e === 1'b1 || phi2 === 1'b1 || ready === 1'b1;
-    check_rule(0, known(bias_en) && known(phi1) && known(phi1e) && known(phi2) && known(ready),
-               "an output is unknown or floating");
+    logic awake;
+    any_high = bias_en === 1'b1 || phi1 === 1'b1 || phi1e === 1'b1 || phi2 === 1'b1 || phi1b === 1'b1
+            || phi2b === 1'b1 || phij === 1'b1 || ready === 1'b1;
+    awake = bias_en === 1'b1;
+    check_rule(0, known(bias_en) && known(phi1) && known(phi1e) && known(phi2) && known(phi1b) && known(phi2b)
+               && known(phij) && known(ready), "an output is unknown or floating");
     check_rule(1, !(phi2 === 1'b1 && (phi1 === 1'b1 || phi1e === 1'b1)), "phi2 overlaps phi1 or phi1e");
     check_rule(2, !(phi1e === 1'b1 && phi1 !== 1'b1), "phi1e is high outside phi1");
     check_rule(3, !(ready === 1'b1 && phi2 !== 1'b1), "ready is high outside the hold");
-    check_rule(4, bias_en === 1'b1 || !any_high, "a phase or ready is high in sleep");
+    check_rule(4, awake || !any_high, "a phase or ready is high in sleep");
     check_rule(5, rst_n !== 1'b0 || !any_high, "an output is high in reset");
+    check_rule(6, !(phi2b === 1'b1 && phi1b === 1'b1), "phi2b overlaps phi1b");
+    check_rule(7, !(phi1b === 1'b1 && phi1 !== 1'b1), "phi1b is high outside phi1");
+    check_rule(8, !(phi2b === 1'b1 && phi2 !== 1'b1), "phi2b is high outside phi2");
+    check_rule(9, !(phij === 1'b1 && !(awake && burst_gain == 1)), "phij is high outside a burst in gain 1");
+    check_rule(10, !(awake && burst_gain == 2) || (phi1b === phi1 && phi2b === phi2 && phij === 1'b0),
+               "a burst in gain 2 breaks phi1b = phi1, phi2b = phi2 or phij low");
+    check_rule(11, !(awake && burst_gain == 1) || (phi1b === 1'b0 && phi2b === 1'b0 && phij === 1'b1),
+               "a burst in gain 1 breaks phi1b and phi2b low or phij high");
   endfunction
 
-  always @(bias_en or phi1 or phi1e or phi2 or ready or rst_n) begin
+  always @(bias_en or phi1 or phi1e or phi2 or phi1b or phi2b or phij or ready or rst_n) begin
     #(SETTLE_NS);
     if (checking) check_levels();
   end
@@ -328,8 +395,11 @@ module keastep_seq_tb #(
       first_ready_pending = 1'b1;
       bias_rise_time = $realtime;
       check_latency();
+      choose_gain();
+      vin = input_for(level_index, burst_gain);
       fork
-        check_restart($realtime, bursts);
+        check_gain_seen(bursts);
+        check_restart($realtime, bursts, burst_gain);
       join_none
     end
   end
@@ -353,22 +423,64 @@ module keastep_seq_tb #(
     end
   endfunction
 
+  // Give the burst the gain that the design takes, and hold it to the setup rule
+  // The wake starts where en rises, or where rst_n is released with en high.
+  function automatic void choose_gain();
+    logic sampled;
+    real trigger;
+    real changed;
+    string side;
+    sampled = level_before(GAIN2_INPUT, bias_rise_time - MODE_SAMPLE_NS);
+    if (!known(sampled)) fail($sformatf("burst %0d: gain2 is unknown where the design samples it", bursts));
+    burst_gain = sampled === 1'b1 ? 2 : 1;
+    bursts_in_gain[burst_gain]++;
+
+    trigger = en_rose_awake || en_rise_time > reset_rise_time ? en_rise_time : reset_rise_time;
+    if (edges_between(GAIN2_INPUT, trigger - MODE_SETUP_NS, bias_rise_time) == 0) begin
+      setup_kept_bursts++;
+      if (sampled !== gain2)
+        fail($sformatf("burst %0d: the design samples gain2 = %b, although gain2 = %b kept the setup rule", bursts,
+                       sampled, gain2));
+    end else begin
+      window_bursts++;
+      changed = last_edge(GAIN2_INPUT, gain2) - trigger;
+      side = "after";
+      if (changed < 0.0) side = "before";
+      $display("burst %0d: gain2 changed %.3f ns %s en, which rose %.3f ns after a rising edge, burst in gain %0d",
+               bursts, magnitude(changed), side, en_offset, burst_gain);
+    end
+  endfunction
+
+  // Read the gain of the burst from its phases
+  task automatic check_gain_seen(input int burst);
+    #(SETTLE_NS);
+    if (phij === 1'b1 && phi1b === 1'b0) burst_gain_seen = 1;
+    else if (phij === 1'b0 && phi1b === 1'b1) burst_gain_seen = 2;
+    else burst_gain_seen = 0;
+    if (burst_gain_seen != burst_gain)
+      fail($sformatf("burst %0d starts with phij %b and phi1b %b, expected gain %0d", burst, phij, phi1b, burst_gain));
+  endtask
+
   // Check the bias restart, from the bias_en rise to the first phi1e fall
-  task automatic check_restart(input real start, input int burst);
+  task automatic check_restart(input real start, input int burst, input int gain);
     real stop;
+    real from;
     string label;
     stop = start + BIAS_CYCLES * PERIOD_NS;
+    from = start - PERIOD_NS;
     label = $sformatf("restart of burst %0d", burst);
     if (BIAS_CYCLES * PERIOD_NS < BIAS_RESTART_NS + RESET_SETTLE_NS)
       fail($sformatf("%s: %0d clocks are shorter than the bias restart and reset settling, %.1f ns", label,
                      BIAS_CYCLES, BIAS_RESTART_NS + RESET_SETTLE_NS));
     #(stop - $realtime + SETTLE_NS);
     if (reset_fall_time > start) return;
-    expect_edges(label, BIAS, start, start - PERIOD_NS, stop, 1, start, 1'b1, 0.0, 1'b0);
-    expect_edges(label, PHI1, start, start - PERIOD_NS, stop, 1, start, 1'b1, 0.0, 1'b0);
-    expect_edges(label, PHI1E, start, start - PERIOD_NS, stop, 2, start, 1'b1, stop, 1'b0);
-    expect_edges(label, PHI2, start, start - PERIOD_NS, stop, 0, 0.0, 1'b0, 0.0, 1'b0);
-    expect_edges(label, READY, start, start - PERIOD_NS, stop, 0, 0.0, 1'b0, 0.0, 1'b0);
+    expect_edges(label, BIAS, start, from, stop, 1, start, 1'b1, 0.0, 1'b0);
+    expect_pair(label, PHI1, PHI1B, gain, start, from, stop, 1, start, 1'b1, 0.0, 1'b0);
+    expect_edges(label, PHI1E, start, from, stop, 2, start, 1'b1, stop, 1'b0);
+    expect_pair(label, PHI2, PHI2B, gain, start, from, stop, 0, 0.0, 1'b0, 0.0, 1'b0);
+    expect_still(label, READY, start, from, stop);
+    if (gain == 1) expect_edges(label, PHIJ, start, from, stop, 1, start, 1'b1, 0.0, 1'b0);
+    else expect_still(label, PHIJ, start, from, stop);
   endtask
 
   // Keep what the model holds at each capture edge and at the end of each hold
@@ -383,10 +495,10 @@ module keastep_seq_tb #(
     end
   end
 
-  // Step vin through its levels at the start of every hold
+  // Step the held level at the start of every hold
   always @(posedge phi2) begin
     level_index = (level_index + 1) % LEVELS;
-    vin = level_value(level_index);
+    vin = input_for(level_index, burst_gain);
   end
 
   // Check a sample from the fall of its phi1e
@@ -394,17 +506,19 @@ module keastep_seq_tb #(
     if (checking && rst_n === 1'b1) begin
       burst_samples++;
       fork
-        check_sample($realtime - PHI1E_FALL, bursts, burst_samples, vin);
+        check_sample($realtime - PHI1E_FALL, bursts, burst_samples, burst_gain, vin);
       join_none
     end
   end
 
-  task automatic check_sample(input real origin, input int burst, input int sample, input real sampled);
+  task automatic check_sample(input real origin, input int burst, input int sample, input int gain,
+                              input real sampled);
     string label;
     logic first;
     logic en_at_capture;
     real end_time;
     real from;
+    real expected;
 
     label = $sformatf("sample %0d of burst %0d", sample, burst);
     first = sample == 1;
@@ -423,18 +537,22 @@ module keastep_seq_tb #(
     // Compare every edge with the phase table
     // The first sample's track is the restart, which check_restart covers.
     from = first ? origin + PHI1E_FALL : origin;
-    expect_edges(label, BIAS, origin, from, end_time, 0, 0.0, 1'b0, 0.0, 1'b0);
+    expect_still(label, BIAS, origin, from, end_time);
+    expect_still(label, PHIJ, origin, from, end_time);
     if (first) begin
-      expect_edges(label, PHI1, origin, from, end_time, 1, origin + PHI1_FALL, 1'b0, 0.0, 1'b0);
-      expect_edges(label, PHI1E, origin, from, end_time, 0, 0.0, 1'b0, 0.0, 1'b0);
+      expect_pair(label, PHI1, PHI1B, gain, origin, from, end_time, 1, origin + PHI1_FALL, 1'b0, 0.0, 1'b0);
+      expect_still(label, PHI1E, origin, from, end_time);
     end else begin
-      expect_edges(label, PHI1, origin, from, end_time, 2, origin + PHI1_RISE, 1'b1, origin + PHI1_FALL, 1'b0);
+      expect_pair(label, PHI1, PHI1B, gain, origin, from, end_time, 2, origin + PHI1_RISE, 1'b1, origin + PHI1_FALL,
+                  1'b0);
       expect_edges(label, PHI1E, origin, from, end_time, 2, origin + PHI1E_RISE, 1'b1, origin + PHI1E_FALL, 1'b0);
     end
-    expect_edges(label, PHI2, origin, from, end_time, 2, origin + PHI2_RISE, 1'b1, origin + PHI2_FALL, 1'b0);
+    expect_pair(label, PHI2, PHI2B, gain, origin, from, end_time, 2, origin + PHI2_RISE, 1'b1, origin + PHI2_FALL,
+                1'b0);
     expect_edges(label, READY, origin, from, end_time, 2, origin + READY_RISE, 1'b1, origin + READY_FALL, 1'b0);
 
-    // Check the model's output at the capture edge
+    // Check the model's output at the capture edge against the gain of the burst
+    expected = VCM + gain * (sampled - VCM);
     if (!near(captured_time, origin + READY_FALL)) begin
       fail($sformatf("%s: no capture edge at %.3f ns", label, READY_FALL));
     end else if (captured_value != captured_value) begin
@@ -444,12 +562,14 @@ module keastep_seq_tb #(
     end else begin
       if (magnitude(captured_value - hold_end_value) > worst_settled_v)
         worst_settled_v = magnitude(captured_value - hold_end_value);
-      if (magnitude(captured_value - sampled) > worst_held_v) worst_held_v = magnitude(captured_value - sampled);
+      if (magnitude(captured_value - expected) > worst_held_v[gain])
+        worst_held_v[gain] = magnitude(captured_value - expected);
       if (magnitude(captured_value - hold_end_value) > SETTLED_TOLERANCE_V)
         fail($sformatf("%s: out is %.6f V at the capture edge and settles to %.6f V", label, captured_value,
                        hold_end_value));
-      if (magnitude(captured_value - sampled) > HELD_TOLERANCE_V)
-        fail($sformatf("%s: out holds %.6f V for vin = %.6f V", label, captured_value, sampled));
+      if (magnitude(captured_value - expected) > HELD_TOLERANCE_V)
+        fail($sformatf("%s: out holds %.6f V for vin = %.6f V in gain %0d, expected %.6f V", label, captured_value,
+                       sampled, gain, expected));
     end
 
     // Close the burst one clock after this hold, or start the next sample
@@ -458,13 +578,15 @@ module keastep_seq_tb #(
     if (en_at_capture !== 1'b1) begin
       label = $sformatf("close after sample %0d of burst %0d", sample, burst);
       expect_edges(label, BIAS, end_time, end_time, end_time + PERIOD_NS, 1, end_time + PERIOD_NS, 1'b0, 0.0, 1'b0);
-      expect_edges(label, PHI1, end_time, end_time, end_time + PERIOD_NS, 0, 0.0, 1'b0, 0.0, 1'b0);
-      expect_edges(label, PHI1E, end_time, end_time, end_time + PERIOD_NS, 0, 0.0, 1'b0, 0.0, 1'b0);
-      expect_edges(label, PHI2, end_time, end_time, end_time + PERIOD_NS, 0, 0.0, 1'b0, 0.0, 1'b0);
-      expect_edges(label, READY, end_time, end_time, end_time + PERIOD_NS, 0, 0.0, 1'b0, 0.0, 1'b0);
+      if (gain == 1)
+        expect_edges(label, PHIJ, end_time, end_time, end_time + PERIOD_NS, 1, end_time + PERIOD_NS, 1'b0, 0.0, 1'b0);
+      else expect_still(label, PHIJ, end_time, end_time, end_time + PERIOD_NS);
+      for (int signal = PHI1; signal < OUTPUTS; signal++)
+        if (signal != PHIJ) expect_still(label, signal, end_time, end_time, end_time + PERIOD_NS);
     end else begin
-      expect_edges($sformatf("sample %0d of burst %0d", sample + 1, burst), BIAS, end_time, end_time,
-                   end_time + PERIOD_NS, 0, 0.0, 1'b0, 0.0, 1'b0);
+      label = $sformatf("sample %0d of burst %0d", sample + 1, burst);
+      expect_still(label, BIAS, end_time, end_time, end_time + PERIOD_NS);
+      expect_still(label, PHIJ, end_time, end_time, end_time + PERIOD_NS);
       #(end_time + PHI1E_FALL - $realtime + SETTLE_NS);
       if (reset_fall_time > origin) return;
       if (!near(last_edge(PHI1E, 1'b0), end_time + PHI1E_FALL))
@@ -503,11 +625,6 @@ module keastep_seq_tb #(
   // Scenario steps
   real origin;
 
-  task automatic after_clock(input real offset);
-    @(posedge clk);
-    #(offset);
-  endtask
-
   task automatic run_to(input real time_ns);
     #(time_ns - $realtime);
   endtask
@@ -523,39 +640,171 @@ module keastep_seq_tb #(
     start = $realtime - PHI1E_FALL;
   endtask
 
-  task automatic skip_samples(input int count, output real start);
-    for (int index = 0; index < count; index++) next_sample(start);
-  endtask
-
-  // Wait for bias_en to fall and compare the burst's length
-  task automatic expect_burst(input string name, input int samples);
+  // Wait for bias_en to fall and compare the burst's length and gain
+  task automatic expect_burst(input int samples, input int gain);
     @(negedge bias_en);
     #(SETTLE_NS);
     if (burst_samples != samples)
-      fail($sformatf("%s: the burst held %0d samples, expected %0d", name, burst_samples, samples));
-    $display("%s: %0d samples", name, burst_samples);
+      fail($sformatf("%s: the burst held %0d samples, expected %0d", scenario_name, burst_samples, samples));
+    if (burst_gain_seen != gain)
+      fail($sformatf("%s: the burst ran in gain %0d, expected gain %0d", scenario_name, burst_gain_seen, gain));
+    $display("%s: %0d samples in gain %0d", scenario_name, burst_samples, burst_gain_seen);
   endtask
 
-  task automatic expect_quiet(input string name, input real duration);
+  task automatic expect_quiet(input real duration);
     real start;
     start = $realtime;
     #(duration);
     for (int signal = 0; signal < OUTPUTS; signal++)
       if (edges_between(signal, start, $realtime) != 0)
-        fail($sformatf("%s: %s moved in sleep", name, signal_name(signal)));
-    $display("%s: no output moved in %.0f ns", name, duration);
+        fail($sformatf("%s: %s moved in sleep", scenario_name, signal_name(signal)));
+    $display("%s: no output moved in %.0f ns", scenario_name, duration);
   endtask
 
-  task automatic assert_reset(input string name);
+  task automatic assert_reset();
     rst_n = 1'b0;
     #(SETTLE_NS);
-    if (bias_en !== 1'b0 || phi1 !== 1'b0 || phi1e !== 1'b0 || phi2 !== 1'b0 || ready !== 1'b0)
-      fail($sformatf("%s: an output is not low 1 ps after rst_n fell", name));
-    $display("%s: every output low 1 ps after rst_n fell", name);
+    if (bias_en !== 1'b0 || phi1 !== 1'b0 || phi1e !== 1'b0 || phi2 !== 1'b0 || phi1b !== 1'b0 || phi2b !== 1'b0
+        || phij !== 1'b0 || ready !== 1'b0)
+      fail($sformatf("%s: an output is not low 1 ps after rst_n fell", scenario_name));
+    $display("%s: every output low 1 ps after rst_n fell", scenario_name);
   endtask
 
-  task automatic scenario(input string name);
-    $display("== %s at %.3f ns", name, $realtime);
+  // Scenario table
+  // Each row names a scenario, then gives its steps in order:
+  //   gain2 V, en V     drive the input
+  //   clock T           wait for the next rising edge, then T ns
+  //   sample N          wait for the Nth next sample, whose start becomes the origin
+  //   at T              wait until T ns after the origin
+  //   wait T            wait T ns
+  //   bias T            wait for bias_en to rise, then T ns
+  //   reset, release    assert and release rst_n
+  //   expect N gainG    wait for bias_en to fall, and require N samples in gain G
+  //   quiet T           require T ns in which no output moves
+  // gain2 carries over from one row to the next. A change of gain2 that keeps
+  // the setup rule comes at least 30 ns before en rises.
+  string scenarios[] = '{
+      "burst of eight | clock 0.1; en 1; sample 8; at 60; en 0; expect 8 gain1; quiet 200",
+      "burst of eight in gain 2 | gain2 1; wait 40; clock 0.1; en 1; sample 8; at 60; en 0; expect 8 gain2; quiet 200",
+      "drop before the capture edge | clock 4.3; en 1; sample 3; at 89.7; en 0; expect 3 gain2; wait 150",
+      "drop after the capture edge | gain2 0; wait 40; clock 7.9; en 1; sample 2; at 94.2; en 0; expect 3 gain1; wait 150",
+      "drop in the track | clock 2.2; en 1; sample 1; at 112.3; en 0; expect 2 gain1; wait 150",
+      {"raise in the closing clock | clock 5.5; en 1; sample 2; at 50; en 0; at 103.1; en 1; expect 2 gain1; ",
+       "sample 1; at 70; en 0; expect 1 gain1; wait 150"},
+      {"raise after the last capture edge | clock 0.1; en 1; sample 2; at 50; en 0; at 96.4; en 1; expect 2 gain1; ",
+       "sample 2; at 45; en 0; expect 2 gain1; wait 150"},
+      "pulses between rising edges | clock 1.0; en 1; wait 6.5; en 0; quiet 60; clock 3.0; en 1; wait 5.0; en 0; quiet 60",
+      {"pulses across a rising edge in gain 2 | gain2 1; wait 40; clock 6.0; en 1; wait 7.0; en 0; expect 1 gain2; ",
+       "wait 150; clock 9.5; en 1; wait 1.0; en 0; expect 1 gain2; wait 150"},
+      "shortest latency in gain 2 | clock 9.9; en 1; sample 4; at 45; en 0; expect 4 gain2; wait 150",
+      {"low pulse in a hold | gain2 0; wait 40; clock 0.1; en 1; sample 2; at 62; en 0; wait 5; en 1; sample 1; ",
+       "at 60; en 0; expect 3 gain1; wait 150"},
+      {"low pulse across a capture edge | clock 0.1; en 1; sample 2; at 87.5; en 0; at 93.5; en 1; expect 2 gain1; ",
+       "sample 1; at 50; en 0; expect 1 gain1; wait 150"},
+      {"reset in a track | clock 0.1; en 1; sample 3; at 117.3; reset; wait 23.4; release; sample 2; at 55; en 0; ",
+       "expect 2 gain1; wait 150"},
+      {"reset in a hold in gain 2 | gain2 1; wait 40; clock 0.1; en 1; sample 2; at 63.2; reset; wait 12.1; en 0; ",
+       "wait 29.6; release; quiet 100"},
+      {"reset in the restart in gain 2 | clock 0.1; en 1; bias 33.3; reset; wait 7.7; release; sample 2; at 50; en 0; ",
+       "expect 2 gain2; wait 150"},
+      {"gain2 cleared 1 ns before en, en 0.1 ns after an edge | clock 9.1; gain2 0; wait 1.0; en 1; sample 2; at 50; ",
+       "en 0; expect 2 gain1; wait 150"},
+      {"gain2 set 1 ns before en, en 5 ns after an edge | clock 4.0; gain2 1; wait 1.0; en 1; sample 2; at 50; en 0; ",
+       "expect 2 gain1; wait 150"},
+      "next wake after a late change | clock 0.1; en 1; sample 1; at 50; en 0; expect 1 gain2; wait 150",
+      {"gain2 cleared 1 ns after en, en 0.1 ns after an edge | clock 0.1; en 1; wait 1.0; gain2 0; sample 2; at 50; ",
+       "en 0; expect 2 gain2; wait 150"},
+      {"gain2 set 1 ns after en, en 9.5 ns after an edge | gain2 0; wait 40; clock 9.5; en 1; wait 1.0; gain2 1; ",
+       "sample 2; at 50; en 0; expect 2 gain1; wait 150"},
+      {"gain2 set exactly 3 clocks before en | gain2 0; wait 40; clock 0.1; gain2 1; wait 30; en 1; sample 1; ",
+       "at 50; en 0; expect 1 gain2; wait 150"},
+      {"gain2 cleared mid-burst | clock 0.1; en 1; sample 2; at 47; gain2 0; sample 2; at 50; en 0; expect 4 gain2; ",
+       "wait 150; clock 0.1; en 1; sample 1; at 50; en 0; expect 1 gain1; wait 150"},
+      {"gain2 set in a low pulse of en | clock 0.1; en 1; sample 2; at 62; en 0; gain2 1; wait 5; en 1; sample 1; ",
+       "at 60; en 0; expect 3 gain1; wait 150; clock 0.1; en 1; sample 1; at 50; en 0; expect 1 gain2; wait 150"},
+      {"gain2 cleared mid-burst, en raised in the closing clock | clock 0.1; en 1; sample 1; at 50; gain2 0; ",
+       "sample 1; at 50; en 0; at 103.1; en 1; expect 2 gain2; sample 1; at 70; en 0; expect 1 gain1; wait 150"},
+      {"gain2 set in reset with en held | clock 0.1; en 1; sample 1; at 60; reset; gain2 1; wait 45; release; ",
+       "sample 1; at 50; en 0; expect 1 gain2; wait 150"},
+      "long burst in gain 2 | clock 0.1; en 1; sample 12; at 75; en 0; expect 12 gain2; quiet 200",
+      "long burst | gain2 0; wait 40; clock 0.1; en 1; sample 12; at 75; en 0; expect 12 gain1; quiet 200"
+  };
+
+  // Remove the spaces around a piece of a row
+  function automatic string trim(input string text);
+    int first;
+    int last;
+    first = 0;
+    last = text.len() - 1;
+    while (first <= last && text[first] == " ") first++;
+    while (last >= first && text[last] == " ") last--;
+    if (first > last) return "";
+    return text.substr(first, last);
+  endfunction
+
+  task automatic run_step(input string step);
+    string word;
+    real value;
+    int fields;
+    int count;
+    int gain;
+
+    fields = $sscanf(step, "%s %f", word, value);
+    if (word == "expect") begin
+      if ($sscanf(step, "%s %d gain%d", word, count, gain) != 3) fail($sformatf("%s: cannot read the step '%s'", scenario_name, step));
+      else expect_burst(count, gain);
+    end else if (fields == 1 && word == "reset") begin
+      assert_reset();
+    end else if (fields == 1 && word == "release") begin
+      rst_n = 1'b1;
+    end else if (fields != 2) begin
+      fail($sformatf("%s: cannot read the step '%s'", scenario_name, step));
+    end else if (word == "gain2") begin
+      gain2 = value != 0.0;
+    end else if (word == "en") begin
+      en = value != 0.0;
+    end else if (word == "clock") begin
+      @(posedge clk);
+      #(value);
+    end else if (word == "sample") begin
+      for (int index = 0; index < value; index++) next_sample(origin);
+    end else if (word == "at") begin
+      run_to(origin + value);
+    end else if (word == "wait") begin
+      #(value);
+    end else if (word == "bias") begin
+      @(posedge bias_en);
+      #(value);
+    end else if (word == "quiet") begin
+      expect_quiet(value);
+    end else begin
+      fail($sformatf("%s: unknown step '%s'", scenario_name, step));
+    end
+  endtask
+
+  // Run every row of the table
+  task automatic run_scenarios();
+    string row;
+    int bar;
+    int start;
+    foreach (scenarios[number]) begin
+      row = scenarios[number];
+      bar = -1;
+      for (int index = 0; index < row.len() && bar < 0; index++) if (row[index] == "|") bar = index;
+      if (bar < 1) begin
+        fail($sformatf("scenario row %0d has no name", number));
+        continue;
+      end
+      scenario_name = trim(row.substr(0, bar - 1));
+      $display("== %s at %.3f ns", scenario_name, $realtime);
+      start = bar + 1;
+      for (int index = bar + 1; index <= row.len(); index++) begin
+        if (index == row.len() || row[index] == ";") begin
+          if (index > start) run_step(trim(row.substr(start, index - 1)));
+          start = index + 1;
+        end
+      end
+    end
   endtask
 
   // Drive the clock with rising edges at 2.55 ns plus whole periods, as the transistor benches do
@@ -572,197 +821,17 @@ module keastep_seq_tb #(
   initial begin
     $display("keastep_seq_tb: BIAS_CYCLES = %0d", BIAS_CYCLES);
     for (int rule = 0; rule < RULES; rule++) rule_broken[rule] = 1'b0;
-    for (int signal = 0; signal < OUTPUTS; signal++) edge_count[signal] = 0;
-    // Assert reset by an edge, so the falling-edge flop clears too
+    for (int signal = 0; signal < SIGNALS; signal++) edge_count[signal] = 0;
+    for (int gain = 0; gain < 3; gain++) begin
+      bursts_in_gain[gain] = 0;
+      worst_held_v[gain] = 0.0;
+    end
+    // Assert reset by an edge, so the falling-edge flops clear too
     #1.0 rst_n = 1'b0;
+    gain2 = 1'b0;
     #4.05 rst_n = 1'b1;
     #40;
-
-    // Wake as the wake bench does, and drop en in the hold of the eighth sample
-    scenario("burst of eight");
-    after_clock(WAKE_ENABLE_OFFSET_NS);
-    en = 1'b1;
-    skip_samples(8, origin);
-    run_to(origin + 60.0);
-    en = 1'b0;
-    expect_burst("burst of eight", 8);
-    expect_quiet("sleep after a burst", 200.0);
-
-    // Drop en just before a capture edge, so that sample is the last
-    scenario("drop before the capture edge");
-    after_clock(4.3);
-    en = 1'b1;
-    skip_samples(3, origin);
-    run_to(origin + 89.7);
-    en = 1'b0;
-    expect_burst("drop before the capture edge", 3);
-    #150;
-
-    // Drop en after a capture edge, which the burst sees only at the next one
-    scenario("drop after the capture edge");
-    after_clock(7.9);
-    en = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 94.2);
-    en = 1'b0;
-    expect_burst("drop after the capture edge", 3);
-    #150;
-
-    // Drop en in the track of the second sample
-    scenario("drop in the track");
-    after_clock(2.2);
-    en = 1'b1;
-    skip_samples(1, origin);
-    run_to(origin + 100.0 + 12.3);
-    en = 1'b0;
-    expect_burst("drop in the track", 2);
-    #150;
-
-    // Raise en again in the closing clock
-    scenario("raise in the closing clock");
-    after_clock(5.5);
-    en = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 50.0);
-    en = 1'b0;
-    run_to(origin + 103.1);
-    en = 1'b1;
-    expect_burst("burst before the closing clock", 2);
-    skip_samples(1, origin);
-    run_to(origin + 70.0);
-    en = 1'b0;
-    expect_burst("burst after the closing clock", 1);
-    #150;
-
-    // Raise en again after the last capture edge, before the hold ends
-    scenario("raise after the last capture edge");
-    after_clock(0.1);
-    en = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 50.0);
-    en = 1'b0;
-    run_to(origin + 96.4);
-    en = 1'b1;
-    expect_burst("burst before the late raise", 2);
-    skip_samples(2, origin);
-    run_to(origin + 45.0);
-    en = 1'b0;
-    expect_burst("burst after the late raise", 2);
-    #150;
-
-    // A pulse between two rising edges never reaches the state flops
-    scenario("pulses between rising edges");
-    after_clock(1.0);
-    en = 1'b1;
-    #6.5 en = 1'b0;
-    expect_quiet("pulse of 6.5 ns after a rising edge", 60.0);
-    after_clock(3.0);
-    en = 1'b1;
-    #5.0 en = 1'b0;
-    expect_quiet("pulse of 5 ns across a falling edge", 60.0);
-
-    // A pulse across a rising edge wakes a whole burst of one sample
-    scenario("pulses across a rising edge");
-    after_clock(6.0);
-    en = 1'b1;
-    #7.0 en = 1'b0;
-    expect_burst("pulse of 7 ns across a rising edge", 1);
-    #150;
-    after_clock(9.5);
-    en = 1'b1;
-    #1.0 en = 1'b0;
-    expect_burst("pulse of 1 ns across a rising edge", 1);
-    #150;
-
-    // Raise en just before a rising edge, the shortest latency
-    scenario("shortest latency");
-    after_clock(9.9);
-    en = 1'b1;
-    skip_samples(4, origin);
-    run_to(origin + 45.0);
-    en = 1'b0;
-    expect_burst("shortest latency", 4);
-    #150;
-
-    // A low pulse of en inside a hold is missed
-    scenario("low pulse in a hold");
-    after_clock(0.1);
-    en = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 62.0);
-    en = 1'b0;
-    #5.0 en = 1'b1;
-    skip_samples(1, origin);
-    run_to(origin + 60.0);
-    en = 1'b0;
-    expect_burst("low pulse in a hold", 3);
-    #150;
-
-    // A low pulse across a capture edge ends the burst, and en high again wakes the next
-    scenario("low pulse across a capture edge");
-    after_clock(0.1);
-    en = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 87.5);
-    en = 1'b0;
-    run_to(origin + 93.5);
-    en = 1'b1;
-    expect_burst("burst before the low pulse", 2);
-    skip_samples(1, origin);
-    run_to(origin + 50.0);
-    en = 1'b0;
-    expect_burst("burst after the low pulse", 1);
-    #150;
-
-    // Reset in the track of the fourth sample with en held, then wake cleanly
-    scenario("reset in a track");
-    after_clock(0.1);
-    en = 1'b1;
-    skip_samples(3, origin);
-    run_to(origin + 100.0 + 17.3);
-    assert_reset("reset in a track");
-    #23.4 rst_n = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 55.0);
-    en = 1'b0;
-    expect_burst("wake after the reset in a track", 2);
-    #150;
-
-    // Reset in a hold before its capture edge, with en dropped in reset
-    scenario("reset in a hold");
-    after_clock(0.1);
-    en = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 63.2);
-    assert_reset("reset in a hold");
-    #12.1 en = 1'b0;
-    #29.6 rst_n = 1'b1;
-    expect_quiet("sleep after the reset in a hold", 100.0);
-
-    // Reset in the bias restart with en held
-    scenario("reset in the restart");
-    after_clock(0.1);
-    en = 1'b1;
-    @(posedge bias_en);
-    #33.3;
-    assert_reset("reset in the restart");
-    #7.7 rst_n = 1'b1;
-    skip_samples(2, origin);
-    run_to(origin + 50.0);
-    en = 1'b0;
-    expect_burst("wake after the reset in the restart", 2);
-    #150;
-
-    // Run a long burst through every input level
-    scenario("long burst");
-    after_clock(0.1);
-    en = 1'b1;
-    skip_samples(12, origin);
-    run_to(origin + 75.0);
-    en = 1'b0;
-    expect_burst("long burst", 12);
-    expect_quiet("final sleep", 200.0);
-
+    run_scenarios();
     report();
   end
 
@@ -775,10 +844,15 @@ module keastep_seq_tb #(
 
   task automatic report();
     if (samples_checked == 0) fail("no sample was checked");
-    $display("bursts: %0d, samples checked: %0d, samples cut by reset: %0d", bursts, samples_checked, samples_cut);
+    if (bursts_in_gain[1] == 0 || bursts_in_gain[2] == 0) fail("a gain has no burst");
+    $display("bursts: %0d (%0d in gain 1, %0d in gain 2), samples checked: %0d, samples cut by reset: %0d", bursts,
+             bursts_in_gain[1], bursts_in_gain[2], samples_checked, samples_cut);
+    $display("bursts that kept the setup rule of gain2: %0d, bursts with gain2 changed in its window: %0d",
+             setup_kept_bursts, window_bursts);
     $display("shortest wake to the first ready: %.3f ns", shortest_wake_ns);
     $display("largest move of out after its capture edge: %.4f mV", worst_settled_v * 1e3);
-    $display("largest held error against vin: %.4f mV", worst_held_v * 1e3);
+    $display("largest held error against vcm + G*(vin - vcm): %.4f mV in gain 1, %.4f mV in gain 2",
+             worst_held_v[1] * 1e3, worst_held_v[2] * 1e3);
     $display("failures = %0d", failures);
     $finish;
   endtask

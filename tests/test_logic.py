@@ -18,7 +18,7 @@ def case(name):
 
 @pytest.mark.parametrize("bench, name, value", [
     (SEQUENCER, "sequencer_clean.log", 0),
-    (SEQUENCER, "sequencer_strobe_early.log", 191),
+    (SEQUENCER, "sequencer_strobe_early.log", 346),
     (RESET, "reset_clean.log", 0),
     (RESET, "reset_track_late_kept.log", 1),
 ])
@@ -110,7 +110,7 @@ def test_failures_are_a_figure(tools, capsys):
     capsys.readouterr()
     assert logic.main([]) == 0
     output = capsys.readouterr()
-    assert output.out.splitlines() == ["failures = 191", "unknown_outputs = 0"]
+    assert output.out.splitlines() == ["failures = 346", "unknown_outputs = 0"]
     assert "FAIL 222.551 ns" in output.err
 
 
