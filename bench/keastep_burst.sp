@@ -25,6 +25,9 @@ Vclk clk 0 pulse(0 {dvdd} 2.5n 100p 100p 4.9n 10n)
 Vrst rst_n 0 pwl(0 0 5n 0 5.1n {dvdd})
 
 * Sequencer, circuit and load
-Xseq clk rst_n en bias_en phi1 phi1e phi2 ready dvdd 0 keastep_seq_cosim
+* gain2 is 0 unless a run sets it (--at gain2=1)
+.param gain2=0
+Vgain2 gain2 0 {gain2*dvdd}
+Xseq clk rst_n en gain2 bias_en phi1 phi1e phi2 phi1b phi2b phij ready dvdd 0 keastep_seq_cosim
 Xdut vin vcm iref bias_en phi1 phi1e phi2 out vdda dvdd_dut 0 keastep
 Cload out 0 1p
