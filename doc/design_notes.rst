@@ -270,6 +270,49 @@ Size of the replica
 Sequencer and co-simulation
 ---------------------------
 
+The mode input ``gain2`` passes two flops (``mode_meta``, ``mode_sync``) and
+is latched into the mode register on the edge where bias_en rises, so every
+burst runs one mode from its wake to its last hold. The mode is a packed
+vector, so that a second mode bit can pass the same flops and be latched with
+it. The design uses the level of gain2 at the rising edge before the one
+that first sees en high. You must hold gain2 steady from three clocks before
+en rises until bias_en falls. The new phases follow the mode of the burst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Gain 1
+     - Gain 2
+     - Sleep and reset
+   * - phi1b
+     - low
+     - phi1
+     - low
+   * - phi2b
+     - low
+     - phi2
+     - low
+   * - phij
+     - bias_en
+     - low
+     - low
+
+The mode register changes on the same edge as bias_en and the first phi1, so
+a phase gated by it could glitch there. phi2b and phij are flops of their
+own, which take the next mode, and phi1b is made like phi1 from a
+rising-edge and a falling-edge flop. A zero-delay simulation cannot show such
+a glitch, so the RTL carries the argument.
+
+The co-simulation harness passes gain2 in as the fourth bit of the input
+vector and the new phases out through sky130_fd_sc_hd__buf_2 cells, unconnected
+to the circuit for now. A deck of the harness alone, with gain2 high for the
+first burst and low for the second, gave phi1b and phi2b on the edges of phi1
+and phi2 and phij on the second rise of bias_en, so Icarus takes both vectors
+in the module's port order. The run of ``signoff sim signoff/keastep.toml
+function --corner tt`` on the extracted macro, with gain2 at its default of 0,
+gave error_mv = 0.322, as before.
+
 Parameter override
    ``iverilog -P`` overrides only parameters of a root module. The Makefile
    sets ``-P keastep_seq.BIAS_CYCLES``, and the compiled file holds the
@@ -278,6 +321,15 @@ Parameter override
 Path of the compiled sequencer
    A relative ``sim_args`` path fails, because ngspice runs in the bench's own
    folder. The harness names ``$ROOT/build/rtl/keastep_seq.vvp``.
+
+Mode synchroniser in reset
+   With rst_n on both stages of the mode synchroniser, a burst that starts
+   when rst_n is released with en high takes the stages' reset value (gain 1),
+   because bias_en rises two edges after the release. On a copy with both
+   stages reset, the sequencer bench counted 22 failures in the scenarios
+   "reset in the restart in gain 2" and "gain2 set in reset with en held". The
+   stages now have no reset and follow gain2 through a reset. The reset test
+   clocks gain2 through x in reset, and no output reads unknown.
 
 Real-number model
 -----------------
@@ -338,6 +390,43 @@ that, with one integrator, gives the hold loop's crossover and phase margin,
 so it also carries the mirror zero and the switch doublet. At ss_cold the
 margin is 85.9 degrees and the fitted pole moves out to 680 MHz.
 
+The model also carries Cs2 and the gain-2 phases. The plate of Cs tracks
+vin with the time constant tau_track while phi1 is closed, and both plates
+track with tau_track_gain2 while phi1 and phi1b are closed together, because
+vin then charges both capacitors through one source. While phij is closed,
+Cs2 holds no charge and the model takes the gain-1 loop figures (beta, gbw,
+p2, vos and the ``gain`` table), and while it is open the gain-2 ones. The
+parameter file must hold every name. ``model/calibrate.py`` does not write the
+new names yet, so the model bench stops on the first missing one until it
+does. That bench has not been run with this model. Until then
+``model/keastep_tt.params`` carries these estimates, not measured figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Estimate
+   * - cs2
+     - 1.057 pF
+   * - beta_gain2
+     - 0.28
+   * - gbw_gain2
+     - 175 MHz
+   * - p2_gain2
+     - 180 MHz
+   * - vos_gain2
+     - 2 uV
+   * - tau_track
+     - 2.5 ns
+   * - tau_track_gain2
+     - 3.2 ns
+   * - gain_gain2
+     - 0.84 times the gain-1 table
+
+With these values a later sample, whose plates start from vcm after the
+hold, falls short by about 11 uV at the ends of the range in gain 1 and by
+about 0.1 mV at out in gain 2, after 25 ns of tracking.
+
 Feedback factor
    The architecture's estimate of beta was 0.47. The hold loop gives 0.33 to
    0.37, because the input pair's gate and the switch junctions on x add about
@@ -393,10 +482,14 @@ OpenROAD flow on sky130_fd_sc_hd into ``build/flow``, and the bench ``flow``
 does the same inside each sign-off run. The flow repairs and times two
 corners, ss at 1.60 V and -40 C and ff at 1.95 V and -40 C, with a 5 % early
 and late derate at both. The outputs are budgeted 2 ns before the next rising
-edge, counted from the mean clock arrival of the built tree. en and rst_n are
-asynchronous and carry a setup bound of 2 ns and 5 ns with no hold check. The
-run of ``signoff sim signoff/keastep.toml flow --corner tt`` gave these
-figures on the routed layout in 75 s on two cores:
+edge, counted from the mean clock arrival of the built tree. en, gain2 and
+rst_n are asynchronous and carry a setup bound of 2 ns, 2 ns and 5 ns with no
+hold check. gain2 gets the bound of en, so that the edge which samples it
+sits where the setup rule assumes. The run of ``signoff sim
+signoff/keastep.toml flow --corner tt`` on the sequencer with gain2 and the
+new phases gave these figures on the routed layout in 96 s on two cores
+(``make flow`` gave the same figures in 118 s, with a transistor run beside
+it):
 
 .. list-table::
    :header-rows: 1
@@ -405,19 +498,25 @@ figures on the routed layout in 75 s on two cores:
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow
-     - 0.384
-     - 1.011
+     - 0.383
+     - 0.614
    * - fast
-     - 1.811
-     - 0.268
+     - 1.797
+     - 0.142
 
-Detailed routing ends with no violation. The synthesised sequencer has 15
-flops. The tightest setup path is the half-clock path from the falling-edge
-flop ``track_late`` through phi1e to its port, on which the port buffer that
-the flow chose (``sky130_fd_sc_hd__clkdlybuf4s15_1``, at every port) takes
-0.47 ns. The 100 C libraries give more slack on the same layout (0.627 ns
-setup at ss and 0.286 ns hold at ff, from one OpenSTA session), so the -40 C
-libraries bound the range.
+Detailed routing ends with no violation. The synthesised sequencer has 22
+flops (18 dfrtp, 2 dfrtn, and the 2 dfxtp of the mode synchroniser). The
+tightest setup path is still the half-clock path from the falling-edge flop
+``track_late`` through phi1e to its port, on which the port buffer that the
+flow chose (``sky130_fd_sc_hd__clkdlybuf4s15_1``) takes 0.47 ns. The
+tightest hold path is now ``mode_meta`` to ``mode_sync``, which has no cell
+between the two flops. One OpenSTA session on the final layout gave 1.28 ns
+of slack on the bound of gain2 at the slow corner, 0.73 ns of setup slack on
+phi1b, and clock-to-output delays within 0.01 ns of each other on phi2,
+phi2b and phij (1.92 ns at the slow corner). The 100 C
+libraries gave more slack than the -40 C ones on the layout before gain2
+(0.627 ns setup at ss and 0.286 ns hold at ff), and have not been read on
+this one.
 
 Unconstrained synchroniser input
    The first run bounded en and rst_n with ``set_max_delay`` alone.
@@ -434,22 +533,44 @@ Sequencer bench
 ``tb/keastep_seq_tb.sv`` runs keastep_seq around keastep_model with the
 typical parameters in ``model/keastep_tt.params``, on the clock of the
 transistor benches (rising edges at 2.55 ns plus whole periods). It logs
-every output edge and compares each sample with the phase table of the
-Keastep timing (the sample starts 30 ns before phi1e falls), each restart
-with BIAS_CYCLES clocks, each close with one clock after the last phi2 fall,
-and every rising edge with the synchroniser (bias_en follows en as sampled
-one edge earlier). Outside those windows it holds the levels that apply at
-every instant: no unknown output, no phi2 with phi1 or phi1e, phi1e only
-inside phi1, ready only inside phi2, and nothing high in sleep or reset. At
-each capture edge the model's out must be known, within 1 mV of its value
-at the end of the hold, and within 3 mV of the vin that was sampled. vin
-steps through seven levels from 0.65 to 1.15 V. The bench prints one line for
-each failure and ends with ``failures = N``.
+every output edge and every change of gain2, and compares each sample with
+the phase table of the Keastep timing (the sample starts 30 ns before phi1e
+falls), each restart with BIAS_CYCLES clocks, each close with one clock after
+the last phi2 fall, and every rising edge with the synchroniser (bias_en
+follows en as sampled one edge earlier). In gain 2, phi1b and phi2b must
+have the edges of phi1 and phi2, and in gain 1 none. phij must rise and fall
+with bias_en in gain 1, and never move in gain 2. Outside those windows the
+bench holds the levels that apply at every instant:
 
-``tb/keastep_seq_reset_tb.sv`` starts with the clock, en, rst_n and every
-register unknown, asserts rst_n, clocks en through 0, 1 and x in reset, and
-releases rst_n with en low for 40 clocks. It reads every output at each of
-its changes and 1 ps after each clock edge, and ends with
+* no unknown output,
+* no phi2 with phi1 or phi1e, no phi2b with phi1b,
+* phi1e and phi1b only inside phi1, phi2b and ready only inside phi2,
+* phij only in a burst in gain 1,
+* phi1b = phi1, phi2b = phi2 and phij low in a burst in gain 2, and phi1b and
+  phi2b low with phij high in a burst in gain 1,
+* nothing high in sleep or reset.
+
+The bench gives each burst the gain that the design takes (gain2 at the
+rising edge two clocks before bias_en rises) and checks it against the
+phases at the wake. A burst whose gain2 kept the setup rule must run the
+gain that gain2 gives, which the bench checks from the later of the en rise
+and the release of rst_n. At each capture edge the model's out must be
+known, within 1 mV of its value at the end of the hold, and within 3 mV of
+vcm + G(vin - vcm), with G the gain of the burst. vin steps through seven
+held levels from 0.65 to 1.15 V, reached through the gain of the burst, so
+that gain 2 stays inside 0.775 to 1.025 V. The bench prints one line for each
+failure and ends with ``failures = N``.
+
+The scenarios are rows of one table in the bench, each a name and a list of
+steps (drive en or gain2, wait for an edge, a sample or a time, assert or
+release rst_n, expect a burst of N samples in a gain, expect quiet), and one
+task runs the rows in order. A row that cannot be read counts as a failure.
+
+``tb/keastep_seq_reset_tb.sv`` starts with the clock, en, gain2, rst_n and
+every register unknown, asserts rst_n, clocks en and gain2 through 0, 1 and x
+in reset, and releases rst_n with en low and gain2 unknown for 10 clocks.
+It then sets gain2 and wakes a burst of 30 clocks. It reads every output at
+each of its changes and 1 ps after each clock edge, and ends with
 ``unknown_outputs = N``, the number of outputs found unknown or floating.
 
 You run both with ``make logic`` (into ``build/logic``), or inside sign-off
@@ -462,11 +583,11 @@ must hold, are these:
    :header-rows: 1
 
    * - Scenario
-     - Samples
+     - Samples and gain
    * - en 0.1 ns after a rising edge, as in the wake bench, dropped in the
-       hold of the eighth sample
+       hold of the eighth sample, in each gain
      - 8
-   * - en dropped 0.3 ns before the third capture edge
+   * - en dropped 0.3 ns before the third capture edge (gain 2)
      - 3
    * - en dropped 4.2 ns after the second capture edge
      - 3
@@ -476,30 +597,59 @@ must hold, are these:
      - 2, then a full restart
    * - Pulses of 6.5 and 5 ns between two rising edges
      - none, no output moves
-   * - Pulses of 7 and 1 ns across a rising edge
+   * - Pulses of 7 and 1 ns across a rising edge (gain 2)
      - 1
-   * - en 0.1 ns before a rising edge (shortest latency)
+   * - en 0.1 ns before a rising edge, the shortest latency (gain 2)
      - 4
    * - A 5 ns low pulse of en inside a hold
      - burst goes on
    * - A low pulse of en across a capture edge, en high again before the
        sample ends
      - 2, then a full restart
-   * - rst_n asserted in a track, in a hold and in the restart
+   * - rst_n asserted in a track, in a hold (gain 2) and in the restart
+       (gain 2)
      - every output low 1 ps later, then a clean wake
-   * - A burst of twelve samples
+   * - gain2 cleared 1 ns before en, en 0.1 ns after a rising edge
+     - 2 in gain 1, the new gain
+   * - gain2 set 1 ns before en, en 5 ns after a rising edge, then a wake
+       with gain2 steady
+     - 2 in gain 1, the old gain, then 1 in gain 2
+   * - gain2 cleared 1 ns after en, en 0.1 ns after a rising edge
+     - 2 in gain 2, the old gain
+   * - gain2 set 1 ns after en, en 9.5 ns after a rising edge
+     - 2 in gain 1, the old gain
+   * - gain2 set exactly three clocks before en
+     - 1 in gain 2
+   * - gain2 cleared mid-burst, then a new wake
+     - 4 in gain 2, then 1 in gain 1
+   * - gain2 set in a 5 ns low pulse of en, then a new wake
+     - 3 in gain 1, then 1 in gain 2
+   * - gain2 cleared mid-burst, en raised again in the closing clock
+     - 2 in gain 2, then 1 in gain 1
+   * - gain2 set in reset with en held high
+     - 1 in gain 2 after the release
+   * - A burst of twelve samples, in each gain
      - 12
 
+A change of gain2 inside the setup window gives one whole burst in one gain.
+The design gives the new gain only where the rising edge before the one that
+first sees en comes after the change: a change 1 ns before en counts when en
+rises within 1 ns after a rising edge, and a change after en never counts.
+
 The run of ``signoff sim signoff/keastep.toml logic --corner tt`` gave
-these figures in 5 s:
+these figures in 26 s:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - failures (20 bursts, 55 samples checked, 1 cut by reset)
+   * - failures (36 bursts, 20 in gain 1 and 16 in gain 2, 98 samples
+       checked, 2 cut by reset)
      - 0
+   * - Bursts that kept the setup rule, and bursts with gain2 changed in its
+       window
+     - 32 and 4
    * - unknown_outputs
      - 0
    * - First ready after bias_en
@@ -508,21 +658,27 @@ these figures in 5 s:
      - 140.1 and 149.9 ns
    * - out's move after the capture edge, largest
      - below 0.1 uV
-   * - Held error against vin, largest
-     - 0.27 mV
+   * - Held error against vcm + G(vin - vcm), largest, gain 1 and gain 2
+     - 0.24 and 0.47 mV
 
-``make logic-netlist`` gave the same counts on 58 cells of
-sky130_fd_sc_hd (14 dfrtp and one dfrtn). The flow's routed netlist has not
-been simulated.
+The held errors are the model's, with the gain-2 estimates above.
+``make logic-netlist`` gave the same counts on 78 cells of sky130_fd_sc_hd
+(18 dfrtp, 2 dfrtn and 2 dfxtp). The flow's routed netlist has not been
+simulated.
 
 The planted fault ``tests/faults/logic_strobe_early.patch`` moves the strobe
-one clock early. On a copy with it applied, the bench counted 191 failures:
-three in each of the 55 samples (both ready edges, and no capture edge at
-90 ns), and 26 from the first strobes of 19 bursts, which came before the
-wake figure. Ten other changes of the RTL, each run once on a copy (slot
-constants, BIAS_CYCLES = 6, a burst that never closes, phi1 or phi1e without
-one of their terms, a register left out of the reset), gave 2 to 1289
-failures each.
+one clock early. On a copy with it applied, the bench counted 346 failures:
+three in each of the 98 samples (both ready edges, and no capture edge at
+90 ns), and 52 from the first strobes of 34 bursts, which came before the
+wake figure. On the bench before gain2, ten other changes of the RTL, each
+run once on a copy (slot constants, BIAS_CYCLES = 6, a burst that never
+closes, phi1 or phi1e without one of their terms, a register left out of the
+reset), gave 2 to 1289 failures each. Nine changes of the mode logic, each run once on a
+copy, gave 15 to 454 failures each: the mode latched from the first stage or
+from a third one, latched on every clock, inverted, or taken from gain2
+directly into phi2b, phij high in both gains, phi1b without its rising-edge
+flop or without the mode, and both synchroniser stages reset. Four copies
+that left one new flop out of the reset each gave unknown_outputs = 1.
 
 Reset from time zero
    The first bench held rst_n low from time zero. The asynchronous reset saw
