@@ -123,6 +123,12 @@ def test_model_refuses_a_missing_parameter(burst, name):
     assert "FATAL" in result.stdout + result.stderr
 
 
+def test_burst_refuses_a_garbled_gain2_line(burst):
+    result, samples = run_burst(burst, CASES / "ideal.params", "garbled_gain2.stimulus")
+    assert "FATAL" in result.stdout + result.stderr
+    assert samples == []
+
+
 def test_model_is_unknown_before_its_restart(burst):
     # A restart of 138 ns outlasts the first reset, so only that sample is unknown
     result, samples = run_burst(burst, CASES / "slow_restart.params")
