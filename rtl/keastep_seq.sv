@@ -50,7 +50,9 @@ module keastep_seq #(
   logic [  MODE_BITS-1:0] mode_sync;
   logic [  MODE_BITS-1:0] mode;
   logic                   waking_gain2;
+  logic                   track_gain2;
   logic                   track_gain2_late;
+  logic                   hold_cut;
   logic                   hold_gain2;
   logic                   join_closed;
 
@@ -142,6 +144,7 @@ module keastep_seq #(
       hold         <= 1'b0;
       strobe       <= 1'b0;
       waking_gain2 <= 1'b0;
+      track_gain2  <= 1'b0;
       hold_gain2   <= 1'b0;
       join_closed  <= 1'b0;
     end else begin
@@ -155,32 +158,37 @@ module keastep_seq #(
       hold         <= hold_next;
       strobe       <= sampling_next && !waking_next && slot_next == 4'(STROBE_SLOT);
       waking_gain2 <= waking_next && gain2_next;
+      track_gain2  <= track_next && gain2_next;
       hold_gain2   <= hold_next && gain2_next;
       join_closed  <= burst_next && !gain2_next;
     end
   end
 
-  // Delay the track window by half a clock
+  // Delay the track window by half a clock, and open the gain-2 hold half a clock early
   // The mode only changes on rising edges, so it is steady when the falling
-  // edge samples it.
+  // edge samples it. In gain 2 the hold opens at 95 ns, after the capture
+  // edge, and tracking starts at 0 ns, because vin charges 2 pF through its
+  // source and 25 ns of tracking left about 2 mV of the plates' start at vcm.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_late       <= 1'b0;
       track_gain2_late <= 1'b0;
+      hold_cut         <= 1'b0;
     end else begin
       track_late       <= track;
       track_gain2_late <= track && mode[GAIN2];
+      hold_cut         <= hold && mode[GAIN2] && slot == 4'(LAST_SLOT);
     end
   end
 
   // Combine the two edges
   // Each gate input changes on a different clock edge or both move the same
-  // way, so phi1, phi1e and phi1b cannot glitch.
-  assign phi1  = track_late || waking;
-  assign phi1e = track && (track_late || waking);
-  assign phi2  = hold;
-  assign phi1b = track_gain2_late || waking_gain2;
-  assign phi2b = hold_gain2;
+  // way, so no phase can glitch. track_gain2 is low in sleep and in gain 1.
+  assign phi1  = track_late || waking || track_gain2;
+  assign phi1e = track && (track_late || waking || track_gain2);
+  assign phi2  = hold && !hold_cut;
+  assign phi1b = track_gain2_late || waking_gain2 || track_gain2;
+  assign phi2b = hold_gain2 && !hold_cut;
   assign phij  = join_closed;
   assign ready = strobe;
 

@@ -22,6 +22,10 @@ module keastep_seq_tb #(
   localparam real READY_RISE = 80.0;
   localparam real READY_FALL = 90.0;
 
+  // Gain 2 tracks from 0 ns and opens its hold at 95 ns, after the capture edge
+  localparam real GAIN2_PHI1_RISE = 0.0;
+  localparam real GAIN2_PHI2_FALL = 95.0;
+
   // Latency of the two-stage synchroniser from en to bias_en
   localparam real SYNC_MIN_NS = 10.0;
   localparam real SYNC_MAX_NS = 20.0;
@@ -489,10 +493,12 @@ module keastep_seq_tb #(
       captured_value = out;
       captured_time = $realtime;
     end
-    if (level_before(PHI2, $realtime) === 1'b1) begin
-      hold_end_value = out;
-      hold_end_time = $realtime;
-    end
+  end
+
+  // Keep what the model holds as each hold opens
+  always @(negedge phi2) begin
+    hold_end_value = out;
+    hold_end_time = $realtime;
   end
 
   // Step the held level at the start of every hold
@@ -519,10 +525,21 @@ module keastep_seq_tb #(
     real end_time;
     real from;
     real expected;
+    real track_start;
+    real hold_end;
+    real window_start;
+    real window_end;
 
+    // Place the sample's phases, and the window of edges that belong to it
+    // In gain 2 the window starts 5 ns early, because the next sample's phi1
+    // and phi1e rise at the end of this one.
     label = $sformatf("sample %0d of burst %0d", sample, burst);
     first = sample == 1;
     end_time = origin + PHI2_FALL;
+    track_start = origin + (gain == 2 ? GAIN2_PHI1_RISE : PHI1_RISE);
+    hold_end = origin + (gain == 2 ? GAIN2_PHI2_FALL : PHI2_FALL);
+    window_start = origin + (gain == 2 ? GAIN2_PHI2_FALL - PHI2_FALL : 0.0);
+    window_end = window_start + PHI2_FALL;
 
     // Note en at the capture edge, which decides whether the burst goes on
     #(origin + READY_FALL - $realtime);
@@ -536,20 +553,18 @@ module keastep_seq_tb #(
 
     // Compare every edge with the phase table
     // The first sample's track is the restart, which check_restart covers.
-    from = first ? origin + PHI1E_FALL : origin;
-    expect_still(label, BIAS, origin, from, end_time);
-    expect_still(label, PHIJ, origin, from, end_time);
+    from = first ? origin + PHI1E_FALL : window_start;
+    expect_still(label, BIAS, origin, from, window_end);
+    expect_still(label, PHIJ, origin, from, window_end);
     if (first) begin
-      expect_pair(label, PHI1, PHI1B, gain, origin, from, end_time, 1, origin + PHI1_FALL, 1'b0, 0.0, 1'b0);
-      expect_still(label, PHI1E, origin, from, end_time);
+      expect_pair(label, PHI1, PHI1B, gain, origin, from, window_end, 1, origin + PHI1_FALL, 1'b0, 0.0, 1'b0);
+      expect_still(label, PHI1E, origin, from, window_end);
     end else begin
-      expect_pair(label, PHI1, PHI1B, gain, origin, from, end_time, 2, origin + PHI1_RISE, 1'b1, origin + PHI1_FALL,
-                  1'b0);
-      expect_edges(label, PHI1E, origin, from, end_time, 2, origin + PHI1E_RISE, 1'b1, origin + PHI1E_FALL, 1'b0);
+      expect_pair(label, PHI1, PHI1B, gain, origin, from, window_end, 2, track_start, 1'b1, origin + PHI1_FALL, 1'b0);
+      expect_edges(label, PHI1E, origin, from, window_end, 2, track_start, 1'b1, origin + PHI1E_FALL, 1'b0);
     end
-    expect_pair(label, PHI2, PHI2B, gain, origin, from, end_time, 2, origin + PHI2_RISE, 1'b1, origin + PHI2_FALL,
-                1'b0);
-    expect_edges(label, READY, origin, from, end_time, 2, origin + READY_RISE, 1'b1, origin + READY_FALL, 1'b0);
+    expect_pair(label, PHI2, PHI2B, gain, origin, from, window_end, 2, origin + PHI2_RISE, 1'b1, hold_end, 1'b0);
+    expect_edges(label, READY, origin, from, window_end, 2, origin + READY_RISE, 1'b1, origin + READY_FALL, 1'b0);
 
     // Check the model's output at the capture edge against the gain of the burst
     expected = VCM + gain * (sampled - VCM);
@@ -557,8 +572,8 @@ module keastep_seq_tb #(
       fail($sformatf("%s: no capture edge at %.3f ns", label, READY_FALL));
     end else if (captured_value != captured_value) begin
       fail($sformatf("%s: out is unknown at the capture edge", label));
-    end else if (!near(hold_end_time, end_time)) begin
-      fail($sformatf("%s: the hold does not last until %.3f ns", label, PHI2_FALL));
+    end else if (!near(hold_end_time, hold_end)) begin
+      fail($sformatf("%s: the hold does not last until %.3f ns", label, hold_end - origin));
     end else begin
       if (magnitude(captured_value - hold_end_value) > worst_settled_v)
         worst_settled_v = magnitude(captured_value - hold_end_value);
@@ -577,16 +592,16 @@ module keastep_seq_tb #(
     if (reset_fall_time > origin) return;
     if (en_at_capture !== 1'b1) begin
       label = $sformatf("close after sample %0d of burst %0d", sample, burst);
-      expect_edges(label, BIAS, end_time, end_time, end_time + PERIOD_NS, 1, end_time + PERIOD_NS, 1'b0, 0.0, 1'b0);
+      expect_edges(label, BIAS, end_time, window_end, end_time + PERIOD_NS, 1, end_time + PERIOD_NS, 1'b0, 0.0, 1'b0);
       if (gain == 1)
-        expect_edges(label, PHIJ, end_time, end_time, end_time + PERIOD_NS, 1, end_time + PERIOD_NS, 1'b0, 0.0, 1'b0);
-      else expect_still(label, PHIJ, end_time, end_time, end_time + PERIOD_NS);
+        expect_edges(label, PHIJ, end_time, window_end, end_time + PERIOD_NS, 1, end_time + PERIOD_NS, 1'b0, 0.0, 1'b0);
+      else expect_still(label, PHIJ, end_time, window_end, end_time + PERIOD_NS);
       for (int signal = PHI1; signal < OUTPUTS; signal++)
-        if (signal != PHIJ) expect_still(label, signal, end_time, end_time, end_time + PERIOD_NS);
+        if (signal != PHIJ) expect_still(label, signal, end_time, window_end, end_time + PERIOD_NS);
     end else begin
       label = $sformatf("sample %0d of burst %0d", sample + 1, burst);
-      expect_still(label, BIAS, end_time, end_time, end_time + PERIOD_NS);
-      expect_still(label, PHIJ, end_time, end_time, end_time + PERIOD_NS);
+      expect_still(label, BIAS, end_time, window_end, end_time + PERIOD_NS);
+      expect_still(label, PHIJ, end_time, window_end, end_time + PERIOD_NS);
       #(end_time + PHI1E_FALL - $realtime + SETTLE_NS);
       if (reset_fall_time > origin) return;
       if (!near(last_edge(PHI1E, 1'b0), end_time + PHI1E_FALL))
