@@ -5,6 +5,9 @@ Keastep loop gain in hold and reset
 Vvdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
+* Source impedance of every vcm feed, 1 kOhm unless a run sets rvcm (--at rvcm=5k)
+.param rvcm=1k
+
 * Two breaks of each loop
 * The rows read each loop broken at the input-pair gates on x, where the Keastep
 * architecture places the break. In hold, out also reaches the OTA's inp through
@@ -21,7 +24,7 @@ Vdvdd dvdd 0 {dvdd}
 Vhvin hvsource 0 0.9
 Rhvin hvsource hvin 1k
 Vhvcm hcsource 0 0.9
-Rhvcm hcsource hvcm 1k
+Rhvcm hcsource hvcm {rvcm}
 Ihref 0 href 10u
 Rhref href 0 5Meg
 Chref href 0 2p
@@ -41,7 +44,7 @@ Ihbeta 0 hout dc 0 ac 0
 Vrvin rvsource 0 0.9
 Rrvin rvsource rvin 1k
 Vrvcm rcsource 0 0.9
-Rrvcm rcsource rvcm 1k
+Rrvcm rcsource rvcm {rvcm}
 Irref 0 rref 10u
 Rrref rref 0 5Meg
 Crref rref 0 2p
@@ -59,7 +62,7 @@ Irprobe 0 rx dc 0 ac 0
 Vhovin hovsource 0 0.9
 Rhovin hovsource hovin 1k
 Vhovcm hocsource 0 0.9
-Rhovcm hocsource hovcm 1k
+Rhovcm hocsource hovcm {rvcm}
 Ihoref 0 horef 10u
 Rhoref horef 0 5Meg
 Choref horef 0 2p
@@ -77,7 +80,7 @@ Ihoprobe 0 hoxo dc 0 ac 0
 Vrovin rovsource 0 0.9
 Rrovin rovsource rovin 1k
 Vrovcm rocsource 0 0.9
-Rrovcm rocsource rovcm 1k
+Rrovcm rocsource rovcm {rvcm}
 Iroref 0 roref 10u
 Rroref roref 0 5Meg
 Croref roref 0 2p
@@ -164,14 +167,14 @@ let hold_t = (hold_tv*ac2.hold_ti - 1)/(hold_tv + ac2.hold_ti + 2)
 let reset_t = (reset_tv*ac2.reset_ti - 1)/(reset_tv + ac2.reset_ti + 2)
 let hold_db = db(hold_t)
 let reset_db = db(reset_t)
-let hold_phase = 180/pi*cph(hold_t)
-let reset_phase = 180/pi*cph(reset_t)
+let hold_phase = 180/pi*ph(hold_t)
+let reset_phase = 180/pi*ph(reset_t)
 let hold_output_t = (hold_output_tv*ac2.hold_output_ti - 1)/(hold_output_tv + ac2.hold_output_ti + 2)
 let reset_output_t = (reset_output_tv*ac2.reset_output_ti - 1)/(reset_output_tv + ac2.reset_output_ti + 2)
 let hold_output_db = db(hold_output_t)
 let reset_output_db = db(reset_output_t)
-let hold_output_phase = 180/pi*cph(hold_output_t)
-let reset_output_phase = 180/pi*cph(reset_output_t)
+let hold_output_phase = 180/pi*ph(hold_output_t)
+let reset_output_phase = 180/pi*ph(reset_output_t)
 
 * Check that every loop is negative feedback with gain at low frequency
 let hold_lf_db = hold_db[0]
@@ -203,32 +206,6 @@ if reset_output_lf_db lt 40 | abs(reset_output_lf_phase) gt 30
   quit 1
 end
 
-* Read the crossover and its phase
-meas ac hold_fc when hold_db=0 fall=1
-meas ac reset_fc when reset_db=0 fall=1
-meas ac hold_cross find hold_phase at=hold_fc
-meas ac reset_cross find reset_phase at=reset_fc
-let pm_hold = 180 + hold_cross
-let pm_reset = 180 + reset_cross
-let fc_hold = hold_fc/1e6
-let fc_reset = reset_fc/1e6
-echo "pm_hold_deg = $&pm_hold"
-echo "pm_reset_deg = $&pm_reset"
-echo "fc_hold_mhz = $&fc_hold"
-echo "fc_reset_mhz = $&fc_reset"
-meas ac hold_output_fc when hold_output_db=0 fall=1
-meas ac reset_output_fc when reset_output_db=0 fall=1
-meas ac hold_output_cross find hold_output_phase at=hold_output_fc
-meas ac reset_output_cross find reset_output_phase at=reset_output_fc
-let pm_hold_output = 180 + hold_output_cross
-let pm_reset_output = 180 + reset_output_cross
-let fc_hold_output = hold_output_fc/1e6
-let fc_reset_output = reset_output_fc/1e6
-echo "pm_hold_output_deg = $&pm_hold_output"
-echo "pm_reset_output_deg = $&pm_reset_output"
-echo "fc_hold_output_mhz = $&fc_hold_output"
-echo "fc_reset_output_mhz = $&fc_reset_output"
-
 * Read the hold feedback factor at low frequency, and between the DC path and the crossover
 setplot ac3
 let beta_lf = hold_feedback[0]
@@ -236,10 +213,13 @@ meas ac beta_hold find hold_feedback at=3e6
 echo "beta_lf = $&beta_lf"
 echo "beta_hold = $&beta_hold"
 
-* Write both loop gains for the datasheet plots
+* Write every loop gain for the margins and the datasheet plots
+* The phases are wrapped, and keastep.loop reads each margin from this file
+* after the run, because the continuous phase (cph) can step by a whole turn
+* at the notch that the vcm path makes.
 setplot ac1
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat hold_db hold_phase reset_db reset_phase
+wrdata loop.dat hold_db hold_phase reset_db reset_phase hold_output_db hold_output_phase reset_output_db reset_output_phase
 .endc
 .end

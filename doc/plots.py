@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from keastep import probe  # noqa: E402
+from keastep.loop import turns  # noqa: E402
 from keastep.waveform import MeasurementError, crossings, interpolate as value_at  # noqa: E402
 from model.calibrate import compile_model, run_model  # noqa: E402
 
@@ -453,6 +454,14 @@ def plot_settling():
     return {"settle_ns": settle}
 
 
+def unwrapped(phase):
+    """A wrapped phase in degrees drawn as one line, each step between points taken within half a turn."""
+    drawn = [phase[0]]
+    for before, after in zip(phase, phase[1:]):
+        drawn.append(drawn[-1] + turns(after - before))
+    return drawn
+
+
 def plot_loop_gain():
     run = RUNS / "loop"
     corners = ("tt", "ss_cold")
@@ -471,7 +480,7 @@ def plot_loop_gain():
             label = f"{loop} {corner}, PM {margin:.1f} deg"
             width = 2.4 if corner == "tt" else 1.0
             magnitude.semilogx(frequency, data[f"{loop}_db"], style, color=COLOURS[corner], linewidth=width, label=label)
-            phase.semilogx(frequency, data[f"{loop}_phase"], style, color=COLOURS[corner], linewidth=width, label=label)
+            phase.semilogx(frequency, unwrapped(data[f"{loop}_phase"]), style, color=COLOURS[corner], linewidth=width, label=label)
     progress("loop gain: " + ", ".join(f"{name} {value:.1f} deg" for name, value in margins.items()))
     magnitude.axhline(0, color="0.5", linewidth=0.6)
     phase.axhline(-120, color="0.5", linewidth=0.6, linestyle=":")

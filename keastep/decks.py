@@ -11,9 +11,14 @@ from keastep.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1200
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|unable to open|could not find|no such vector|timestep too small|"
                      r"simulation\(s\) aborted|failed!|^\s*undefined|too (few|many) parameters|unknown subckt|"
                      r"mismatched xspice", re.I | re.M)
+
+
+# Readers of the files that a deck writes, by deck, whose figures join the deck's log
+READERS = {}
 
 
 def progress(bench, text):
@@ -27,11 +32,12 @@ def environment(name):
     return value
 
 
-def write(folder, name, source, title=None):
+def write(folder, name, source, title=None, reader=None):
     """Write a bench deck into folder as NAME.sp, with the corner's header and the simulated netlist.
 
     The deck's own title line is kept unless another is given, and its
-    .include lines stay relative to the run folder.
+    .include lines stay relative to the run folder. A reader, given the run
+    folder, returns figures that run() adds to the deck's log.
     """
     source = pathlib.Path(source)
     if not source.is_file():
@@ -42,9 +48,32 @@ def write(folder, name, source, title=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    text = [title or lines[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}", *lines[1:]]
+    header = environment("SIGNOFF_HEADER")
+
+    # Comment out the deck's defaults of the parameters that the run sets
+    # ngspice keeps the last .param of a name, and the header comes first.
+    given = header_parameters(header)
+    body = [f"* {line} (set by the run)" if parameter(line) in given else line for line in lines[1:]]
+
+    text = [title or lines[0], f".include {header}", f".include {environment('SIGNOFF_NETLIST')}", *body]
     deck.write_text("\n".join(text) + "\n")
+    if reader is not None:
+        READERS[deck.resolve()] = reader
     return deck
+
+
+def parameter(line):
+    """The name that a .param line sets, in lower case, or None."""
+    match = PARAMETER.match(line.strip())
+    return match.group(1).lower() if match else None
+
+
+def header_parameters(header):
+    """Names of the parameters that a run's header sets, or none if it is not there yet."""
+    path = pathlib.Path(header)
+    if not path.is_file():
+        return set()
+    return {name for name in map(parameter, path.read_text().splitlines()) if name}
 
 
 def failed(output):
@@ -71,6 +100,12 @@ def run(deck, timeout=TIMEOUT_S):
     reason = failed(output)
     if result.returncode != 0 or reason:
         raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}): {reason or 'no message'}; see {log}")
+
+    # Add the figures read from the files that the deck wrote
+    reader = READERS.get(deck.resolve())
+    if reader is not None:
+        output += "".join(f"{name} = {value:.6g}\n" for name, value in reader(deck.parent).items())
+        log.write_text(output)
     return output
 
 

@@ -31,8 +31,12 @@ class Waveform:
         return crossings(self.time, self[name], level, direction, start, stop)
 
 
-def load(path, required=()):
-    """Read a file of ngspice's wrdata with wr_singlescale and wr_vecnames set."""
+def load(path, required=(), scale="time"):
+    """Read a file of ngspice's wrdata with wr_singlescale and wr_vecnames set.
+
+    The first column is the scale, time for a transient and frequency for an
+    AC run, and it is kept as the waveform's time.
+    """
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
     with open(path) as handle:
@@ -42,8 +46,8 @@ def load(path, required=()):
 
     # Check the header and every row
     header = lines[0]
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: the first line is not a header that starts with 'time'")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: the first line is not a header that starts with '{scale}'")
     columns = [[] for _ in header]
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(header):
@@ -59,7 +63,7 @@ def load(path, required=()):
 
     time = columns[0]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasurementError(f"{path}: time runs backwards")
+        raise MeasurementError(f"{path}: {scale} runs backwards")
     signals = {normalise(name): column for name, column in zip(header[1:], columns[1:])}
     for name in required:
         if normalise(name) not in signals:

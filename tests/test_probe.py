@@ -190,6 +190,18 @@ def test_deck_gets_header_and_netlist(tmp_path, monkeypatch):
     assert decks.write(tmp_path / "run", "other", source, "Other title").read_text().startswith("Other title\n")
 
 
+def test_deck_leaves_the_parameters_that_the_run_sets(tmp_path, monkeypatch):
+    source = tmp_path / "bench.sp"
+    source.write_text("Bench title\n.param rvcm=1k\n.PARAM rsource = 1k\nR1 a 0 {rvcm}\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner tt\n.param vdd=1.8\n.param RVCM=5k\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    lines = decks.write(tmp_path / "run", "bench", source).read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[3:6] == ["* .param rvcm=1k (set by the run)", ".PARAM rsource = 1k", "R1 a 0 {rvcm}"]
+
+
 def test_deck_without_title_or_environment_fails(tmp_path, monkeypatch):
     source = tmp_path / "bench.sp"
     source.write_text(".include keastep_probed.sp\n")
