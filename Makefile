@@ -8,6 +8,10 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_hot
 CAP_CORNERS := tt ss_cold ff_hot
 SOURCE_IMPEDANCES := 1k 2k 3k
+VCM_IMPEDANCES := 1k 2k 3k
+# Gains of the vcm sweep, each with the --at arguments that select it
+GAINS := 1
+GAIN_AT_1 :=
 CROSSINGS := sf_cold fs_cold sf_hot fs_hot ff_hot_low ff_cold ss_cold_high ss_cold_caplow ff_hot_caphigh
 CROSSING_BENCHES := ota_ac switch loop settle
 SAMPLES ?= 20
@@ -22,7 +26,7 @@ PLOTS := $(BUILD)/plots
 PLOT_JOBS := 2
 PLOT_RUNS := wake settle loop function offset noise supply
 
-.PHONY: all rtl layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings source-impedance plots clean FORCE
+.PHONY: all rtl layout extract layout-png flow logic logic-netlist test run signoff diagnostics model-params mismatch crossings source-impedance vcm-impedance plots clean FORCE
 
 all: rtl layout
 
@@ -124,7 +128,15 @@ crossings: all
 # run that printed no error.
 source-impedance: all
 	signoff sim $(CONFIG) function --corner $(subst $(space),$(comma),$(CORNERS)) --at rsource=$(subst $(space),$(comma),$(SOURCE_IMPEDANCES)) -j 2 --out $(BUILD)/signoff/source_impedance || true
-	$(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/source_impedance --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(SOURCE_IMPEDANCES))
+	$(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/source_impedance --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(SOURCE_IMPEDANCES)) --parameter rsource
+
+# Run the whole circuit at every corner with the vcm source at 1, 2 and 3 kOhm in
+# each gain, outside CI, and print the worst held error and the largest charge
+# from vcm of each run, failing on any run that printed neither
+vcm-impedance: all
+	$(foreach gain,$(GAINS),$(if $(filter undefined,$(origin GAIN_AT_$(gain))),$(error GAIN_AT_$(gain) is not defined, so no run can select gain $(gain))))
+	$(foreach gain,$(GAINS),signoff sim $(CONFIG) function --corner $(subst $(space),$(comma),$(CORNERS)) --at rvcm=$(subst $(space),$(comma),$(VCM_IMPEDANCES)) $(GAIN_AT_$(gain)) -j 2 --out $(BUILD)/signoff/vcm_impedance/gain$(gain) || true;)
+	$(foreach gain,$(GAINS),echo "== gain $(gain)" && $(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/vcm_impedance/gain$(gain) --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(VCM_IMPEDANCES)) --parameter rvcm --figures error_mv,vcm_charge_pc || exit 1;)
 
 # Draw the datasheet plots into doc, after running each bench whose output is missing
 # Delete build/plots to take the plots from fresh runs.

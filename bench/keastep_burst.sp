@@ -11,11 +11,12 @@ Vdvdd dvdd 0 {dvdd}
 Vdvdd_dut dvdd_dut 0 {dvdd}
 
 * Input, common mode and reference through their source impedances
-* The input's source is 1 kOhm unless a run sets rsource (--at rsource=2k)
+* Each source is 1 kOhm unless a run sets rsource or rvcm (--at rsource=2k)
 .param rsource=1k
+.param rvcm=1k
 Rvin vsource vin {rsource}
 Vvcm vcmsource 0 0.9
-Rvcm vcmsource vcm 1k
+Rvcm vcmsource vcm {rvcm}
 Iref 0 iref 10u
 Rref iref 0 5Meg
 Cref iref 0 2p

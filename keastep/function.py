@@ -4,11 +4,12 @@ import os
 
 from keastep.capture import captures
 from keastep.stress import NETS, oxide_figures
-from keastep.waveform import MeasurementError, load, logic_level, run_figures
+from keastep.waveform import MeasurementError, Waveform, average, load, logic_level, run_figures
 
 SAMPLES = 8
 STEADY = 10e-9
 STEADY_TOLERANCE = 1e-4
+VCM_COLUMNS = ("vcmsource", "vcm", "rvcm")
 
 
 def held_errors(waveform, level, samples=SAMPLES):
@@ -39,13 +40,51 @@ def held_errors(waveform, level, samples=SAMPLES):
     return errors
 
 
+def vcm_resistance(waveform):
+    """Resistance of the vcm source, from the constant column that the deck writes."""
+    values = waveform["rvcm"]
+    first = values[0]
+    if not first > 0:
+        raise MeasurementError(f"the vcm source's resistance reads {first:g} Ohm")
+    if any(abs(value - first) > 1e-9 * first for value in values):
+        raise MeasurementError(f"the vcm source's resistance moves from {first:g} to {min(values):g} or {max(values):g} Ohm")
+    return first
+
+
+def vcm_charges(waveform, level):
+    """Charge (C) from the vcm source into vcm in each flagged sample: in its hold up to the
+    capture edge, and from the start of its sampling phase to the end of its hold."""
+    resistance = vcm_resistance(waveform)
+    current = [(source - node) / resistance for source, node in zip(waveform["vcmsource"], waveform["vcm"])]
+    flow = Waveform(waveform.time, {"current": current})
+    sampling_starts = waveform.crossings("phi1", level, 1)
+    charges = []
+    for (rise, fall), capture in captures(waveform, level):
+        starts = [when for when in sampling_starts if when < rise]
+        if not starts:
+            raise MeasurementError(f"no sampling phase starts before the hold at {rise * 1e9:.1f} ns")
+        hold = average(flow, "current", rise, capture) * (capture - rise)
+        whole = average(flow, "current", starts[-1], fall) * (fall - starts[-1])
+        charges.append((hold, whole))
+    return charges
+
+
 def measure(folder):
-    waveform = load(os.path.join(folder, "function.dat"), ("vsource", "out", "clk", "bias_en", "phi1", "phi2", "ready") + NETS)
-    errors = held_errors(waveform, logic_level())
-    figures = {"error_mv": max(abs(error) for _, error in errors) * 1e3, **oxide_figures(waveform)}
-    for number, (source, error) in enumerate(errors, start=1):
+    waveform = load(os.path.join(folder, "function.dat"),
+                    ("vsource", "out", "clk", "bias_en", "phi1", "phi2", "ready") + NETS + VCM_COLUMNS)
+    level = logic_level()
+    errors = held_errors(waveform, level)
+    charges = vcm_charges(waveform, level)
+    figures = {"error_mv": max(abs(error) for _, error in errors) * 1e3,
+               "vcm_charge_pc": max(abs(hold) for hold, _ in charges) * 1e12,
+               "vcm_sample_charge_pc": max(abs(whole) for _, whole in charges) * 1e12,
+               "rvcm_ohm": vcm_resistance(waveform),
+               **oxide_figures(waveform)}
+    for number, ((source, error), (hold, whole)) in enumerate(zip(errors, charges), start=1):
         figures[f"sample{number}_vin_v"] = source
         figures[f"sample{number}_error_mv"] = error * 1e3
+        figures[f"sample{number}_vcm_hold_pc"] = hold * 1e12
+        figures[f"sample{number}_vcm_sample_pc"] = whole * 1e12
     return figures
 
 

@@ -10,6 +10,8 @@ from tests import synthetic
 
 NS = 1e-9
 LEVEL = 0.9
+VCM_TAU = 10 * NS
+VCM_RISE = 0.5 * NS
 
 
 # Waveform files
@@ -244,8 +246,9 @@ def test_settle_needs_a_logic_level(tmp_path, monkeypatch):
 
 # Function
 
-def function_waveform(path, errors, flagged=None, late_kick=0.0, bias_off=None):
+def function_waveform(path, errors, flagged=None, late_kick=0.0, bias_off=None, kicks=None, rvcm=5e3, tau=VCM_TAU):
     levels = [0.65, 1.15, 0.65, 0.8, 0.95, 1.0, 1.15, 0.9]
+    kicks = kicks or [0.0] * len(levels)
     start = 100 * NS
     samples = [(start + 100 * NS * k) for k in range(len(levels))]
     sampling = [(begin - 95 * NS, begin - 65 * NS) for begin in samples]
@@ -268,6 +271,13 @@ def function_waveform(path, errors, flagged=None, late_kick=0.0, bias_off=None):
                 return levels[index] + errors[index] + (late_kick if time > fall - 9.5 * NS else 0.0)
         return 0.9
 
+    # Kick vcm at each phi2 edge, decaying through the source until the hold ends
+    def vcm(time):
+        for kick, (rise, fall) in zip(kicks, holds):
+            if rise <= time <= fall:
+                return 0.9 + kick * (math.exp(-(time - rise) / tau) - math.exp(-(time - rise) / VCM_RISE))
+        return 0.9
+
     signals = {
         "clk": clock(end),
         "bias_en": synthetic.logic([(0.0, bias_off if bias_off else end + NS)]),
@@ -276,7 +286,12 @@ def function_waveform(path, errors, flagged=None, late_kick=0.0, bias_off=None):
         "phi1": synthetic.logic(sampling),
         "phi2": synthetic.logic(holds + ([(end - 40 * NS, end - 0.5 * NS)] if flagged and flagged > len(levels) else [])),
         "ready": synthetic.logic(strobes),
+        "vcmsource": lambda time: 0.9,
+        "vcm": vcm,
+        "rvcm": lambda time: rvcm,
     }
+    signals.update({name: (lambda time: 1.8) for name in stress.SWITCHES})
+    signals.update({name: (lambda time: 0.9) for name in ("xdut.p", "xdut.x", "vin")})
     return synthetic.write(path, end, signals)
 
 
@@ -331,6 +346,81 @@ def test_function_refuses_input_moving_during_sampling(tmp_path):
     path.write_text("\n".join([lines[0]] + rows) + "\n")
     with pytest.raises(MeasurementError):
         function.held_errors(load(path), LEVEL)
+
+
+# Charge from the vcm source
+
+def kick_charges(kick, rvcm=5e3, tau=VCM_TAU):
+    """Charge (C) into vcm over the hold up to the capture edge and over the whole sample.
+
+    Each hold crosses the logic level 0.05 ns after its phi2 edge, is
+    captured 50 ns later, and its sample starts with phi1 34.95 ns before
+    the hold and ends 59.9 ns after it.
+    """
+    def area(start, stop):
+        return sum(sign * constant * (math.exp(-start / constant) - math.exp(-stop / constant))
+                   for sign, constant in ((1, tau), (-1, VCM_RISE)))
+
+    return -kick / rvcm * area(0.05 * NS, 50.05 * NS), -kick / rvcm * area(0.0, 59.95 * NS)
+
+
+def test_vcm_charge_known_answer(tmp_path):
+    kicks = [0.06, -0.06, 0.06, 0.02, -0.01, -0.02, -0.06, 0.0]
+    waveform = load(function_waveform(tmp_path / "f.dat", [0] * 8, kicks=kicks))
+    charges = function.vcm_charges(waveform, LEVEL)
+    print([(f"{hold * 1e12:.4f}", f"{whole * 1e12:.4f}") for hold, whole in charges])
+    assert len(charges) == 8
+    for (hold, whole), kick in zip(charges, kicks):
+        expected_hold, expected_whole = kick_charges(kick)
+        assert hold == pytest.approx(expected_hold, rel=1e-3, abs=1e-18)
+        assert whole == pytest.approx(expected_whole, rel=1e-3, abs=1e-18)
+    # 60 mV decaying with 10 ns through 5 kOhm moves about 0.12 pC
+    assert charges[1][0] == pytest.approx(0.12e-12, rel=0.05)
+
+
+@pytest.mark.parametrize("kicks, worst_hold", [
+    ([0.02, -0.08, 0, 0, 0, 0, 0.05, 0], 2),
+    ([0.02, 0.05, 0, 0, 0, 0, -0.08, 0], 7),
+], ids=["second sample", "seventh sample"])
+def test_vcm_charge_takes_the_largest_magnitude(tmp_path, monkeypatch, kicks, worst_hold):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    function_waveform(tmp_path / "function.dat", [0] * 8, kicks=kicks, rvcm=2e3)
+    figures = function.measure(tmp_path)
+    hold, whole = kick_charges(kicks[worst_hold - 1], rvcm=2e3)
+    print({name: value for name, value in figures.items() if "vcm" in name})
+    assert figures["rvcm_ohm"] == 2e3
+    assert figures["vcm_charge_pc"] == pytest.approx(abs(hold) * 1e12, rel=1e-3)
+    assert figures["vcm_sample_charge_pc"] == pytest.approx(abs(whole) * 1e12, rel=1e-3)
+    assert figures[f"sample{worst_hold}_vcm_hold_pc"] == pytest.approx(hold * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("rvcm", [0.0, -1e3, lambda time: 1e3 if time < 500 * NS else 2e3], ids=["zero", "negative", "moving"])
+def test_vcm_charge_refuses_a_bad_resistance(tmp_path, rvcm):
+    path = function_waveform(tmp_path / "f.dat", [0] * 8, kicks=[0.05] * 8)
+    if callable(rvcm):
+        lines = path.read_text().splitlines()
+        column = lines[0].split().index("rvcm")
+        rows = []
+        for line in lines[1:]:
+            fields = line.split()
+            fields[column] = f"{rvcm(float(fields[0])):.12e}"
+            rows.append(" ".join(fields))
+        path.write_text("\n".join([lines[0]] + rows) + "\n")
+    else:
+        path = function_waveform(tmp_path / "f.dat", [0] * 8, kicks=[0.05] * 8, rvcm=rvcm)
+    with pytest.raises(MeasurementError, match="resistance"):
+        function.vcm_charges(load(path), LEVEL)
+
+
+def test_function_needs_the_vcm_columns(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    path = function_waveform(tmp_path / "function.dat", [0] * 8)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("rvcm")
+    path.write_text("\n".join(" ".join(field for index, field in enumerate(line.split()) if index != column)
+                              for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="rvcm"):
+        function.measure(tmp_path)
 
 
 # Oxide voltage of the switches

@@ -157,6 +157,7 @@ configurations (`keastep`, `keastep_core` and `keastep_macro`) and prints
 | `make layout` | Draws the OTA, bias, transmission gates, drivers and the macro `keastep` with Magic into `build/mag` and `build/gds`, and the macro's LEF into `build/lef` |
 | `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cf, Cxp, Cxo and (Cs + Cxp)/(Cf + Cxo) at each |
 | `make source-impedance` | Runs the function bench at the four corners with the input source at 1, 2 and 3 kOhm into `build/signoff/source_impedance` and prints the worst held error of each run. `SOURCE_IMPEDANCES` sets other values. |
+| `make vcm-impedance` | Runs the function bench at the four corners with the vcm source at 1, 2 and 3 kOhm into `build/signoff/vcm_impedance/gain1` and prints the worst held error and the largest charge from vcm of each run. `VCM_IMPEDANCES` sets other values, and `GAINS` the gains swept (1 today). |
 | `make layout-png` | Renders the macro, OTA and bias layouts into `doc/` |
 | `make diagnostics` | Prints the OTA's Vdsat margins and gm on the schematic at the four corners |
 | `make mismatch` | Runs the function and wake benches with 20 fixed-seed mismatch samples at tt and ss_cold |
