@@ -692,6 +692,34 @@ Run time of the long transients
    empty HOME then took 20 minutes, 13 of them in the spec check of
    ``signoff/keastep.toml``.
 
+Phase margin past a whole turn
+   With vcm fed from 5 kOhm, the hold loop broken at the input-pair gates
+   printed a margin of 427 to 434 degrees at the four corners and at ss_cold
+   with low capacitance, and the phase_margin row passed on it. The margin
+   was read from ngspice's continuous phase (cph). From 5 kOhm the path from
+   out through Cf, x, Cs, p and the phi2 gate to vcm and the OTA's inp has
+   gain of its own, so the phase of the gate-broken loop leads from a few
+   kilohertz on, passes +180 degrees at 5.6 MHz with 20.9 dB of loop gain
+   (tt) and reaches +247 degrees at the crossover. The loop deck now writes
+   the dB and wrapped phase of all four loops, and ``keastep.loop`` reads
+   each margin from the loop gain at its first falling 0 dB crossing,
+   reduced by whole turns into -180 to 180 degrees. A loop that lags by more
+   than 180 degrees there reads negative. A margin outside that range, a
+   loop with no crossover and a loop that is not negative feedback at 10 Hz
+   stop the bench. From 1 kOhm every figure is unchanged (70.94 and 76.26
+   degrees at tt), and from 5 kOhm the gate break reads 67.1 degrees at tt
+   (runs under Runs outside CI). The figures join the deck's log, so the
+   model bench reads the same margin. Every vcm source of the loop deck is
+   the parameter ``rvcm``.
+
+Parameters of a command bench's decks
+   signoff writes a parameter of ``--at`` into the run's header, which a
+   command bench includes ahead of its own deck. ngspice keeps the last
+   ``.param`` of a name, so the deck's own ``.param rvcm=1k`` won, and a loop
+   run with ``--at rvcm=5k`` ran at 1 kOhm without a word. ``keastep.decks``
+   now comments out a deck's ``.param`` line for every name that the header
+   sets.
+
 Runs outside CI
 ---------------
 
@@ -822,3 +850,108 @@ Aspect of the layout pictures
    scaling the other, so the OTA (24 by 122 um) was drawn 13 % too wide. The
    scale now takes the larger of 900 pixels on the long side and 200 on the
    short side, and both sides follow it.
+
+vcm source impedance
+   ``make vcm-impedance`` ran the function bench on the extracted macro at
+   the four corners with the vcm source at 1, 2 and 3 kOhm, in gain 1, the
+   only gain built, into ``build/signoff/vcm_impedance/gain1``. It took 10
+   minutes with two jobs. Each hold moves the charge of Cs and of the
+   parasitics on p into vcm at the phi2 edge, and the kick decays through the
+   source and the 3 pF on vcm before the capture edge 50 ns later.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - vcm source
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - Worst held error (mV)
+        - 1 kOhm
+        - 0.32
+        - 0.33
+        - 0.37
+        - 0.51
+      * -
+        - 2 kOhm
+        - 0.36
+        - 0.25
+        - 0.30
+        - 0.72
+      * -
+        - 3 kOhm
+        - 1.96
+        - 3.37
+        - 3.95
+        - 1.33
+      * - Largest charge from vcm in a hold (pC)
+        - 1 kOhm
+        - 0.324
+        - 0.354
+        - 0.364
+        - 0.306
+      * -
+        - 2 kOhm
+        - 0.324
+        - 0.353
+        - 0.363
+        - 0.306
+      * -
+        - 3 kOhm
+        - 0.320
+        - 0.346
+        - 0.357
+        - 0.304
+
+   The charge is largest at full scale (vin at 0.65 or 1.15 V) and has the
+   sign of vcm minus vin. Over the whole sample, from the rise of phi1 to the
+   fall of phi2, it reaches 0.365 pC, so nearly all of it flows in the hold.
+   At 1 kOhm the full-scale samples fall short of vin by about 0.3 mV towards
+   vcm, as the finite loop gain leaves them. The kick's residue at 2 kOhm
+   moves them away from vcm, so the held error at ss_cold and ss_hot is
+   below its 1 kOhm figure. At 3 kOhm the residue dominates (-3.37 mV at
+   0.65 V and +3.01 mV at 1.15 V at ss_cold). From 5 kOhm, one run of the
+   function bench at tt (``--at rvcm=5k``) held 12.50 mV.
+
+Loop with vcm from 5 kOhm
+   ``signoff sim signoff/keastep.toml loop --corner tt,ss_cold,ss_hot,ff_hot
+   --at rvcm=1k,5k -j 1`` and ``signoff sim bench/crossings/keastep.toml loop
+   --corner ss_cold_caplow --at rvcm=5k`` ran on the extracted macro, after
+   the margins were read at the crossover. Margins in degrees:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Hold, gate break, 1 / 5 kOhm
+        - Hold, output break, 1 / 5 kOhm
+        - Reset, gate break, 1 / 5 kOhm
+      * - tt
+        - 70.9 / 67.1
+        - 77.0 / 80.0
+        - 76.3 / 77.0
+      * - ss_cold
+        - 76.6 / 73.9
+        - 86.0 / 88.9
+        - 72.5 / 73.2
+      * - ss_hot
+        - 71.8 / 67.7
+        - 77.9 / 80.8
+        - 77.2 / 77.9
+      * - ff_hot
+        - 71.6 / 67.1
+        - 76.2 / 79.2
+        - 77.0 / 77.8
+      * - ss_cold, low capacitance
+        - not run / 71.8
+        - not run / 85.9
+        - not run / 68.9
+
+   Read from the continuous phase, the same 5 kOhm runs give 427.1, 433.9,
+   427.7, 427.1 and 431.8 degrees at the gate break. Note that from 5 kOhm
+   the gate-broken loop crosses the negative real axis at 5.6 MHz with 20.9
+   dB of gain (tt), so it is not a minimum-phase loop and its margin alone
+   does not describe the circuit's stability there. The output break opens the
+   vcm path and reads 79.2 to 88.9 degrees.

@@ -15,7 +15,8 @@ bias, transmission gates and drivers simulated from their extracted layout.
 The logic figures in R6, R15 and R21 come from ``signoff sim
 signoff/keastep.toml logic --corner tt``, which runs in Icarus with no SPICE
 corner. A review of the signed-off design added R18 to R21 and R26, and the
-drawn macro's loop bench added S4. Their SPICE figures come from the whole
+drawn macro's loop bench added S4, and a review of the drawn macro added
+R28 and R29. Their SPICE figures come from the whole
 macro extracted flat (every device, capacitor and wire of ``keastep``,
 capacitance only), in the runs that each row names.
 
@@ -357,3 +358,42 @@ capacitance only), in the runs that each row names.
        86.0, 77.9 and 76.2 degrees; reset margin 76.3, 72.5, 77.2 and 77.0
        degrees at the gate break. Low-frequency loop gain within 0.01 dB of
        A times beta at every corner, beta 0.384 to 0.404.
+   * - R28
+     - major
+     - Each hold moves the charge of Cs and of the parasitics on p, up to
+       0.36 pC, into ``vcm`` at the phi2 edge, and the kick decays through the
+       vcm source's resistance. The datasheet gave 1 kOhm as the bench's
+       condition and no largest value, and from 5 kOhm the held error is
+       12.5 mV at tt.
+     - The datasheet states 3 kOhm, the largest tested vcm source that keeps
+       the held error within 5 mV at every corner in gain 1, recommends
+       2 kOhm when mismatch is counted, and gives the 0.36 pC per sample that
+       the vcm driver must absorb within the hold. The function bench prints
+       that charge for every sample, and its worst as vcm_charge_pc. Gain 2 is
+       not built, so nothing was run in gain 2.
+     - ``make vcm-impedance`` (function at the four corners with vcm from 1, 2
+       and 3 kOhm, gain 1, extracted macro): worst held error 0.51, 0.72 and
+       3.95 mV, the last at ss_hot, and largest charge 0.364 pC, at ss_hot.
+       ``function`` at tt with ``--at rvcm=5k``: 12.50 mV. Every figure is in
+       the design notes.
+   * - R29
+     - minor
+     - With vcm from 5 kOhm the hold margin at the gate break printed 427 to
+       434 degrees, and the row of at least 60 degrees passed on it. It was
+       read from the continuous phase, which leads through +180 degrees at
+       5.6 MHz with 20.9 dB of loop gain (tt) and reaches +247 degrees at the
+       crossover.
+     - ``keastep.loop`` reads every margin from the loop gain at its first
+       falling 0 dB crossing, reduced by whole turns into -180 to 180
+       degrees, from the dB and wrapped phase that the deck writes. A loop
+       that lags by more than 180 degrees there reads negative. A margin
+       outside that range, a loop with no crossover, one that is not negative
+       feedback at 10 Hz, and a missing or garbled file stop the bench.
+     - ``tests/test_loop.py``: a two-pole loop with a whole turn added before
+       or at its crossover reads its exact 72.40 degrees within 0.02, three
+       equal poles read -52.7 degrees, margins above 180 degrees and garbled
+       files fail, and the loop bench's own 5 kOhm data read 67.13 degrees.
+       ``loop`` at the four corners: unchanged from 1 kOhm (hold 70.9, 76.6,
+       71.8 and 71.6, reset 76.3, 72.5, 77.2 and 77.0 degrees), and from
+       5 kOhm 67.1, 73.9, 67.7 and 67.1 degrees at the gate break and 80.0,
+       88.9, 80.8 and 79.2 at the output break (tt, ss_cold, ss_hot, ff_hot).

@@ -105,6 +105,35 @@ nominal devices. Mismatch adds up to 3.6 mV (the worst of 20 samples at
 1 kOhm, see Linearity and mismatch), so drive `vin` from 2 kOhm or less
 (1.16 mV on nominal devices) to keep 5 mV with mismatch.
 
+### Common-mode source impedance
+
+The rows are judged with `vcm` driven through 1 kOhm. At every phi2 edge the
+input plate of Cs moves from vin to vcm, and its charge, with that of the
+parasitics on p, kicks `vcm`. The kick decays through the source's
+resistance and the 3 pF on `vcm` inside, and what is left at the capture
+edge 50 ns later reaches out. `make vcm-impedance` ran the function bench on
+the extracted macro at the four corners with the `vcm` source at 1, 2 and
+3 kOhm, in gain 1:
+
+| vcm source | tt (mV) | ss_cold (mV) | ss_hot (mV) | ff_hot (mV) |
+|---|---|---|---|---|
+| 1 kOhm | 0.32 | 0.33 | 0.37 | 0.51 |
+| 2 kOhm | 0.36 | 0.25 | 0.30 | 0.72 |
+| 3 kOhm | 1.96 | 3.37 | 3.95 | 1.33 |
+
+The largest `vcm` source impedance that keeps the held error within 5 mV at
+every corner in gain 1 is 3 kOhm, the largest value run, with 1.05 mV to
+spare at ss_hot on nominal devices. From 5 kOhm the held error is 12.5 mV at
+tt. Mismatch adds up to 3.6 mV, so drive `vcm` from 2 kOhm or less (0.72 mV
+on nominal devices) to keep 5 mV with mismatch.
+
+Each sample moves up to 0.36 pC into or out of `vcm` (0.364 pC at ss_hot,
+with vin at 0.65 or 1.15 V), and the `vcm` driver must absorb it within the
+hold, from the phi2 edge to the capture edge 50 ns later. The charge has the
+sign of vcm minus vin and scales with that difference. The same run prints
+it for every sample (`vcm_charge_pc`, and `sampleN_vcm_hold_pc` in each
+run's `post.log`).
+
 ## Timing
 
 Each sample lasts 100 ns, in slots of 5 ns made on both clock edges. Times are
@@ -212,7 +241,10 @@ sets, and also at the OTA's output cascodes. The low-frequency loop gain at
 the gate break equals A·β from ota_ac and the netlist within 0.01 dB at every
 corner, so the probe sits where it must. The gate break keeps closed one
 path, out through Cf, x, Cs, p and the phi2 gate to vcm and the OTA's inp,
-and reads the lower hold margin. Figures from the sign-off run above.
+and reads the lower hold margin. Each margin is read from the loop gain at
+its first falling 0 dB crossing and reduced by whole turns into -180 to 180
+degrees, so a loop that lags by more than 180 degrees there reads negative.
+Figures from the sign-off run above.
 
 | Corner | β | Hold margin, gate break (deg) | Hold margin, output break (deg) | Reset margin, gate break (deg) | Hold crossover (MHz) |
 |---|---|---|---|---|---|
