@@ -132,7 +132,7 @@ source-impedance: all
 
 # Run the whole circuit at every corner with the vcm source at 1, 2 and 3 kOhm in
 # each gain, outside CI, and print the worst held error and the largest charge
-# from vcm of each run, failing on any run that printed neither
+# from vcm of each run, failing on any run that printed no figure
 vcm-impedance: all
 	$(foreach gain,$(GAINS),$(if $(filter undefined,$(origin GAIN_AT_$(gain))),$(error GAIN_AT_$(gain) is not defined, so no run can select gain $(gain))))
 	$(foreach gain,$(GAINS),signoff sim $(CONFIG) function --corner $(subst $(space),$(comma),$(CORNERS)) --at rvcm=$(subst $(space),$(comma),$(VCM_IMPEDANCES)) $(GAIN_AT_$(gain)) -j 2 --out $(BUILD)/signoff/vcm_impedance/gain$(gain) || true;)
