@@ -21,6 +21,7 @@ def test_flat_netlist_gives_mims_and_couplings():
     assert read.top_in_netlist
     assert [mim.name for mim in read.mim("x", "p")] == ["x2", "x3"]
     assert [mim.name for mim in read.mim("out", "x")] == ["x4"]
+    assert [mim.name for mim in read.mim("p2", "x")] == ["x6"]
     assert [mim.name for mim in read.mim("vcm", "vss")] == ["x5"]
     assert read.mim("p", "x")[1].nodes == ("p", "x")
     assert read.mim("x", "out")[0].parameters == ("l=22.08", "w=22.08")
@@ -28,6 +29,7 @@ def test_flat_netlist_gives_mims_and_couplings():
     assert read.coupling("out", "x") == pytest.approx(11.7807e-15, rel=1e-6, abs=0)
     assert read.coupling("x", "p") == pytest.approx(1.15e-15, rel=1e-6, abs=0)
     assert read.coupling("out", "xota_d5") == pytest.approx(0.21e-15, rel=1e-6, abs=0)
+    assert read.coupling("x", "p2") == pytest.approx(1.35e-15, rel=1e-6, abs=0)
 
 
 def test_hierarchy_is_followed_through_ports_only():
@@ -56,8 +58,9 @@ def test_netlist_copy_of_keastep_wins_over_schematic():
 @pytest.mark.parametrize("broken", [
     TOP.replace("XCs x p", "XCs x vss"),
     TOP.replace("XCf x out", "XCf x vss"),
+    TOP.replace("XCs2 x p2", "XCs2 x vss"),
     TOP.replace("XCs x p sky130_fd_pr__cap_mim_m3_1", "XCs x p vss vss sky130_fd_pr__nfet_01v8"),
-], ids=["no_cs", "no_cf", "cs_a_transistor"])
+], ids=["no_cs", "no_cf", "no_cs2", "cs_a_transistor"])
 def test_missing_cs_or_cf_fails(broken):
     with pytest.raises(MeasurementError, match="no MIM"):
         capacitance.read(CELLS, broken)
@@ -95,11 +98,13 @@ def test_deck_gives_back_known_capacitors(tmp_path):
     deck.write_text(f"Keastep capacitor test\n.include {CASES / 'mim_model.spice'}\n" + capacitance.capacitance_deck(mims))
     output = decks.run(deck)
     values = capacitance.simulated_values(output, mims)
-    assert values == pytest.approx([2e-15 * 15.7 ** 2, 2e-15 * 15.7 ** 2, 2e-15 * 22.08 ** 2], rel=1e-6, abs=0)
+    assert values == pytest.approx([2e-15 * 15.7 ** 2, 2e-15 * 15.7 ** 2, 2e-15 * 22.21 ** 2, 2e-15 * 22.08 ** 2], rel=1e-6, abs=0)
     figures = capacitance.summing_node(read, output)
     assert figures["cs"] == pytest.approx(985.96e-15, rel=1e-6, abs=0)
+    assert figures["cs2"] == pytest.approx(986.5682e-15, rel=1e-6, abs=0)
     assert figures["cf"] == pytest.approx(975.0528e-15, rel=1e-6, abs=0)
     assert figures["cxp"] == pytest.approx(1.15e-15, rel=1e-6, abs=0)
+    assert figures["cxp2"] == pytest.approx(1.35e-15, rel=1e-6, abs=0)
     assert figures["cxo"] == pytest.approx(11.7807e-15, rel=1e-6, abs=0)
 
 
@@ -109,11 +114,26 @@ def test_bench_prints_ratio_of_known_capacitors(tmp_path):
     netlist.write_text(CELLS + TOP)
     figures = capacitance.measure(tmp_path, CASES / "mim_model.spice", netlist)
     assert figures["cs_ff"] == pytest.approx(986.5682, rel=1e-6)
+    assert figures["cs2_ff"] == pytest.approx(981.245, rel=1e-6)
     assert figures["cf_ff"] == pytest.approx(975.0528, rel=1e-6)
     assert figures["cxp_ff"] == pytest.approx(11.5)
+    assert figures["cxp2_ff"] == pytest.approx(11.0)
     assert figures["cxo_ff"] == pytest.approx(12.1)
     assert figures["ratio"] == pytest.approx(1.01105746, rel=1e-8)
     assert figures["ratio_error_pct"] == pytest.approx(1.105746, rel=1e-6)
+    # (986.5682 + 11.5 + 981.245 + 11)/(975.0528 + 12.1)
+    assert figures["ratio_gain2"] == pytest.approx(2.01621593, rel=1e-7)
+    assert figures["ratio_gain2_error_pct"] == pytest.approx(0.810796, rel=1e-5)
+
+
+@pytest.mark.parametrize("cs2, cxp2, error", [
+    (1000e-15, 11e-15, 0.0),
+    (1000e-15, 0.0, 0.5445),
+    (1011e-15, 0.0, 0.0),
+])
+def test_gain2_ratio_takes_the_second_plate(cs2, cxp2, error):
+    figures = {"cs": 1000e-15, "cxp": 11e-15, "cs2": cs2, "cxp2": cxp2, "cf": 1000e-15, "cxo": 11e-15}
+    assert abs(capacitance.gain2_ratio(figures) / 2 - 1) * 100 == pytest.approx(error, abs=1e-3)
 
 
 @pytest.mark.parametrize("cs, cxp, cf, cxo, error", [
@@ -138,8 +158,10 @@ def test_report_prints_each_capacitance_corner(capsys):
     capacitance.report(CASES / "run")
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[:2] for line in lines[1:]] == [["tt", "typical"], ["ss_cold", "high"], ["ff_hot", "low"]]
-    assert lines[2].split()[-1] == "+0.1381"
-    assert lines[3].split()[-1] == "-0.1309"
+    assert lines[2].split()[-3] == "+0.1381"
+    assert lines[3].split()[-3] == "-0.1309"
+    assert lines[2].split()[-1] == "+0.2383"
+    assert lines[3].split()[-1] == "-0.0310"
 
 
 def test_report_fails_on_a_missing_corner(tmp_path):
@@ -158,5 +180,5 @@ def test_report_fails_on_a_failed_run(tmp_path):
 
 
 def test_model_counts_the_replica_coupling_in_cs():
-    figures = {"cs": 1000e-15, "cxp": 11e-15, "cf": 990e-15, "cxo": 12e-15}
-    assert capacitance.model_capacitances(figures) == {"cs": 1011e-15, "cf": 990e-15, "cxo": 12e-15}
+    figures = {"cs": 1000e-15, "cxp": 11e-15, "cs2": 1002e-15, "cxp2": 10e-15, "cf": 990e-15, "cxo": 12e-15}
+    assert capacitance.model_capacitances(figures) == {"cs": 1011e-15, "cs2": 1012e-15, "cf": 990e-15, "cxo": 12e-15}

@@ -291,7 +291,7 @@ def function_waveform(path, errors, flagged=None, late_kick=0.0, bias_off=None, 
         "rvcm": lambda time: rvcm,
     }
     signals.update({name: (lambda time: 1.8) for name in stress.SWITCHES})
-    signals.update({name: (lambda time: 0.9) for name in ("xdut.p", "xdut.x", "vin")})
+    signals.update({name: (lambda time: 0.9) for name in ("xdut.p", "xdut.p2", "xdut.x", "vin")})
     return synthetic.write(path, end, signals)
 
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from keastep import wake_reentry
+from keastep import stress, wake_reentry
 from keastep.waveform import MeasurementError, load
 from tests import synthetic
 
@@ -61,8 +61,7 @@ def reentry_waveform(path, first_tau=5 * NS, first_offset=0.0, en=None, bias_fal
         "v(xdut.vcasn)": synthetic.settling(0.3, 0.9, 4 * NS, bias_two),
         "v(xdut.vcasp)": synthetic.settling(1.8, 0.8, 2 * NS, bias_two),
     }
-    for net in ("xdut.phi1_n", "xdut.phi1_p", "xdut.phi1e_n", "xdut.phi1e_p", "xdut.phi2_n", "xdut.phi2_p",
-                "xdut.p", "xdut.x", "vin", "vcm"):
+    for net in (name for name in stress.NETS if name != "out"):
         signals["v(" + net + ")"] = lambda time: 0.9
     return synthetic.write(path, end, signals)
 
