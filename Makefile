@@ -9,9 +9,15 @@ CORNERS := tt ss_cold ss_hot ff_hot
 CAP_CORNERS := tt ss_cold ff_hot
 SOURCE_IMPEDANCES := 1k 2k 3k
 VCM_IMPEDANCES := 1k 2k 3k
-# Gains of the vcm sweep, each with the --at arguments that select it
-GAINS := 1
+# Gains of the vcm sweep, each with its bench and the --at arguments that select it
+# Gain 2 runs the burst bench, whose input range is that of gain 2, at both of its vin starts.
+GAINS := 1 2
+GAIN_BENCH_1 := function
 GAIN_AT_1 :=
+GAIN_OVER_1 :=
+GAIN_BENCH_2 := burst
+GAIN_AT_2 := --at gain2=1 --at vin=0.775,1.025
+GAIN_OVER_2 := vin
 CROSSINGS := sf_cold fs_cold sf_hot fs_hot ff_hot_low ff_cold ss_cold_high ss_cold_caplow ff_hot_caphigh
 CROSSING_BENCHES := ota_ac switch loop settle
 SAMPLES ?= 20
@@ -141,8 +147,8 @@ source-impedance: all
 # from vcm of each run, failing on any run that printed no figure
 vcm-impedance: all
 	$(foreach gain,$(GAINS),$(if $(filter undefined,$(origin GAIN_AT_$(gain))),$(error GAIN_AT_$(gain) is not defined, so no run can select gain $(gain))))
-	$(foreach gain,$(GAINS),signoff sim $(CONFIG) function --corner $(subst $(space),$(comma),$(CORNERS)) --at rvcm=$(subst $(space),$(comma),$(VCM_IMPEDANCES)) $(GAIN_AT_$(gain)) -j 2 --out $(BUILD)/signoff/vcm_impedance/gain$(gain) || true;)
-	$(foreach gain,$(GAINS),echo "== gain $(gain)" && $(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/vcm_impedance/gain$(gain) --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(VCM_IMPEDANCES)) --parameter rvcm --figures error_mv,vcm_charge_pc || exit 1;)
+	$(foreach gain,$(GAINS),signoff sim $(CONFIG) $(GAIN_BENCH_$(gain)) --corner $(subst $(space),$(comma),$(CORNERS)) --at rvcm=$(subst $(space),$(comma),$(VCM_IMPEDANCES)) $(GAIN_AT_$(gain)) -j 2 --out $(BUILD)/signoff/vcm_impedance/gain$(gain) || true;)
+	$(foreach gain,$(GAINS),echo "== gain $(gain)" && $(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/vcm_impedance/gain$(gain) --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(VCM_IMPEDANCES)) --parameter rvcm --figures error_mv,vcm_charge_pc --bench $(GAIN_BENCH_$(gain)) --over "$(GAIN_OVER_$(gain))" || exit 1;)
 
 # Draw the datasheet plots into doc, after running each bench whose output is missing
 # Delete build/plots to take the plots from fresh runs.

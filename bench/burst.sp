@@ -19,15 +19,21 @@ Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 777.6n {dvdd} 777.7n 0)
 * The settling of its step is read against the output at the end of that hold.
 .param clock_pulses=82 clock_pause=150n
 
+* Resistance of the vcm source, for the charge that it delivers
+.csparam vcm_ohm={rvcm}
+
 .control
 save v(vsource) v(vcmsource) v(out) v(clk) v(en) v(bias_en) v(phi1) v(phi1e) v(phi2) v(ready)
 save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
 save v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
 tran 0.1n 1000n
+
+* Write the resistance as a column beside the waveforms
+let rvcm = vcm_ohm + 0*time
 set wr_singlescale
 set wr_vecnames
 wrdata burst.dat v(vsource) v(vcmsource) v(out) v(clk) v(en) v(bias_en) v(phi1) v(phi1e) v(phi2) v(ready)
 + v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
-+ v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
++ v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm) rvcm
 .endc
 .end

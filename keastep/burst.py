@@ -3,7 +3,7 @@
 import os
 
 from keastep.capture import captures
-from keastep.function import held_errors
+from keastep.function import VCM_COLUMNS, held_errors, vcm_charges, vcm_resistance
 from keastep.stress import NETS, oxide_figures
 from keastep.wake import flagged_samples, wake_time, enable_edge
 from keastep.waveform import MeasurementError, last_exit, load, logic_level, run_figures
@@ -17,7 +17,7 @@ SETTLE_FRACTION = 1e-3
 LEAST_STEP = 0.2
 LEAST_LAST_HOLD = 150e-9
 BEFORE_FALL = 1e-9
-COLUMNS = ("vsource", "vcmsource", "out", "clk", "en", "bias_en", "phi1", "phi1e", "phi2", "ready")
+COLUMNS = ("vsource", "out", "clk", "en", "bias_en", "phi1", "phi1e", "phi2", "ready")
 
 
 def mode_gain(value):
@@ -53,7 +53,7 @@ def last_settling(waveform, level, gain, vcm):
 
 
 def measure(folder):
-    waveform = load(os.path.join(folder, "burst.dat"), COLUMNS + NETS)
+    waveform = load(os.path.join(folder, "burst.dat"), COLUMNS + tuple(set(NETS + VCM_COLUMNS)))
     level = logic_level()
     gain = mode_gain(os.environ.get("SIGNOFF_GAIN2"))
     edge = enable_edge(waveform, level)
@@ -69,6 +69,7 @@ def measure(folder):
     later, earlier = MEMORY_SAMPLES
 
     settle, capture_error, step = last_settling(waveform, level, gain, vcm)
+    charges = vcm_charges(waveform, level)
     figures = {
         "gain": gain,
         "error_mv": max(abs(error) for _, error in errors) * 1e3,
@@ -78,6 +79,8 @@ def measure(folder):
         "capture_unsettled_mv": capture_error * 1e3,
         "first_sample_mv": (held[0] - final) * 1e3,
         "memory_mv": (held[later] - held[earlier]) * 1e3,
+        "vcm_charge_pc": max(abs(hold) for hold, _ in charges) * 1e12,
+        "rvcm_ohm": vcm_resistance(waveform),
         **oxide_figures(waveform),
     }
     for number, (source, error) in enumerate(errors, start=1):

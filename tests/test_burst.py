@@ -21,7 +21,7 @@ def holds(last_extra):
 
 
 def burst_waveform(path, gain=2, start=0.775, errors=(0.0,) * 7, tau=5 * NS, last_tau=6 * NS, last_extra=150 * NS,
-                   first_offset=0.0):
+                   first_offset=0.0, kick=0.0):
     windows = holds(last_extra)
     far = 2 * VCM - start
     levels = [start] * 4 + [far, start, far]
@@ -43,7 +43,8 @@ def burst_waveform(path, gain=2, start=0.775, errors=(0.0,) * 7, tau=5 * NS, las
 
     end = windows[-1][1] + 20 * NS
     signals = {name: (lambda t: 0.0) for name in stress.SWITCHES}
-    signals.update({name: (lambda t: VCM) for name in ("xdut.p", "xdut.p2", "xdut.x", "vin", "vcm")})
+    signals.update({name: (lambda t: VCM) for name in ("xdut.p", "xdut.p2", "xdut.x", "vin")})
+    signals["vcm"] = lambda t: VCM - kick * math.exp(-((t - 40 * NS) % (100 * NS)) / (4 * NS))
     signals.update({
         "clk": synthetic.logic([(10 * NS * k, 10 * NS * k + 5 * NS) for k in range(int(end / (10 * NS)) + 1)]),
         "en": synthetic.logic([(10 * NS, 2000 * NS)]),
@@ -54,6 +55,7 @@ def burst_waveform(path, gain=2, start=0.775, errors=(0.0,) * 7, tau=5 * NS, las
         "ready": synthetic.logic([(rise + 40.2 * NS, rise + 50.2 * NS) for rise, _ in windows]),
         "vsource": source,
         "vcmsource": lambda t: VCM,
+        "rvcm": lambda t: 1000.0,
         "out": out,
     })
     return synthetic.write(path, end, signals)
@@ -98,6 +100,13 @@ def test_burst_known_answers(tmp_path, corner):
     assert figures["first_sample_mv"] == pytest.approx(0.0, abs=1e-3)
     residue = 0.125 * math.exp(-50 * NS / (5 * NS))
     assert figures["wake_ns"] == pytest.approx((FIRST_HOLD + 5 * NS * math.log(0.25 / (1e-3 + residue)) - 10 * NS) / NS, abs=0.1)
+
+
+def test_burst_gives_the_charge_from_vcm(tmp_path, corner):
+    # A 50 mV dip decaying with 4 ns from each hold's start draws 0.2 pC through
+    # 1 kOhm, less the 0.05 ns before phi2 crosses its threshold
+    burst_waveform(tmp_path / "burst.dat", kick=50e-3)
+    assert burst.measure(tmp_path)["vcm_charge_pc"] == pytest.approx(0.2 * math.exp(-0.05 / 4), rel=1e-3)
 
 
 def test_burst_takes_the_slower_last_step(tmp_path, corner):

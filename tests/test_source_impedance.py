@@ -110,3 +110,26 @@ def test_two_matching_runs_fail():
 def test_corner_is_not_taken_for_a_longer_one():
     with pytest.raises(MeasurementError, match="0 runs of ss with rsource"):
         run_folder(RUN, "ss", "rsource", "1k")
+
+
+# Burst runs at two vin starts
+
+BURST = CASES / "burst"
+
+
+@pytest.mark.parametrize("corners", [["tt", "ss_cold"], ["ss_cold", "tt"]], ids=["forward", "reversed"])
+def test_burst_sweep_takes_the_worse_vin_start(corners):
+    # tt is worst at vin = 1.025 V and ss_cold at 0.775 V
+    errors = sweep(BURST, corners, ["2k"], "rvcm", "error_mv", "burst", ("vin",))
+    assert errors == {("tt", "2k"): 2.4, ("ss_cold", "2k"): 3.1}
+
+
+def test_burst_runs_of_two_gains_fail():
+    # ff_hot holds a gain-1 and a gain-2 run at 0.775 V, which are not two vin starts
+    with pytest.raises(MeasurementError, match="2 runs of ff_hot"):
+        sweep(BURST, ["ff_hot"], ["2k"], "rvcm", "error_mv", "burst", ("vin",))
+
+
+def test_burst_runs_without_over_fail():
+    with pytest.raises(MeasurementError, match="2 runs of tt"):
+        sweep(BURST, ["tt"], ["2k"], "rvcm", "error_mv", "burst")
