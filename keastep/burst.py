@@ -78,7 +78,7 @@ def measure(folder):
         "settle_step_mv": step * 1e3,
         "capture_unsettled_mv": capture_error * 1e3,
         "first_sample_mv": (held[0] - final) * 1e3,
-        "memory_mv": (held[later] - held[earlier]) * 1e3,
+        "memory_mv": abs(held[later] - held[earlier]) * 1e3,
         "vcm_charge_pc": max(abs(hold) for hold, _ in charges) * 1e12,
         "rvcm_ohm": vcm_resistance(waveform),
         **oxide_figures(waveform),

@@ -96,7 +96,7 @@ def test_burst_known_answers(tmp_path, corner):
     assert figures["settle_step_mv"] == pytest.approx(248.4, abs=0.1)
 
     # Sample 6 carries 2 mV against sample 4, and the first sample matches samples 2 to 4
-    assert figures["memory_mv"] == pytest.approx(-2.0, abs=1e-3)
+    assert figures["memory_mv"] == pytest.approx(2.0, abs=1e-3)
     assert figures["first_sample_mv"] == pytest.approx(0.0, abs=1e-3)
     residue = 0.125 * math.exp(-50 * NS / (5 * NS))
     assert figures["wake_ns"] == pytest.approx((FIRST_HOLD + 5 * NS * math.log(0.25 / (1e-3 + residue)) - 10 * NS) / NS, abs=0.1)
