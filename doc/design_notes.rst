@@ -170,6 +170,61 @@ Oxide voltage at wake
    nothing. The wake bench still starts out and x at a rail, and no switch
    device now sees more than dvdd (1.89 V at ff_hot, 1.71 V at ss_hot).
 
+Gain of 2
+---------
+
+Figures in this section come from the schematic of ``keastep`` with its
+leaf cells (``signoff sim signoff/keastep.toml BENCH --schematic``), run
+while the gain-2 circuit was designed and before the macro was redrawn,
+unless a note says otherwise.
+
+Tracking of two input capacitors
+   In gain 2, vin charges Cs and Cs2 from vcm through its 1 kOhm source in
+   every sample, and the first sample after a wake tracks for 80 ns. With the
+   phases of gain 1 (25 ns of tracking before phi1e opens), the first sample
+   of a burst sat 1.87 mV above the later ones at ss_cold and vin = 1.025 V,
+   and a sample kept up to 0.87 mV of the hold before it, so the wake could
+   not read the first sample. The bench that fits the plates' approach
+   (``track``, vin stepped with phi1, phi1b and phi1e closed) gave a tracking
+   time constant of 4.49 ns at ss_cold with the phi1 and phi1b gates at
+   40/120 um. Three changes were tried against it:
+
+   - Wider phi1 and phi1b gates (60/180 um) gave 4.41 ns. At 90/270 and
+     120/360 um the first sample stood 2.17 and 2.75 mV off, worse than with
+     40/120 um, because the larger junctions on vin and on the plates take
+     more charge through the same source.
+   - A reset gate of 60/180 um gave 4.52 ns, and twice the tail current gave
+     4.30 ns.
+   - With x held by an ideal source the plates track with 3.59 ns at ss_cold
+     (60/180 um gates), so the 1 kOhm source into 2.25 pF (high capacitance)
+     alone sets about 2.3 ns, and the reset loop adds about 0.8 ns.
+
+   The time constant of 3.5 ns that the Keastep architecture (section Gain of
+   2) asks for is therefore out of reach by widening the gates, and the phi1
+   and phi1b gates stay at 40/120 um, which keeps the junctions of p2 off x in
+   gain 1. Gain 2 instead tracks 5 ns longer: its hold opens at 95 ns, after
+   the capture edge at 90 ns, and its sampling and reset phases close at 0 ns
+   instead of 5 ns. The gain-2 burst then gave a first sample within 0.63 mV
+   of the later ones (ss_cold, vin = 1.025 V) and a memory of the last hold
+   of at most 0.28 mV at every corner. Gain 1 keeps its phases.
+
+Tail boost in gain 2
+   Half a tail feed unit (two units in series) is switched in by the join
+   gate's line, so M0 carries about 250 uA in gain 2 and 200 uA in gain 1.
+   Without it the gain-2 settling at ss_cold was 40.1 ns against 38.8 ns
+   (settle bench in gain 2), and the memory of the last hold 0.38 mV against
+   0.28 mV. The boost costs 2.2 to 3.0 dB of DC gain (60.5 dB at 1.15 V at
+   ss_hot, 60.7 dB at 0.65 V at ff_hot) and about 47 uA of active current at
+   tt (337 uA in a gain-2 burst against 290 uA in gain 1).
+
+kT/C term of the noise deck
+   The noise deck took its sampling term after the two ``noise`` runs had
+   made their own plots current. A vector defined in the operating point's
+   plot is then not found, so the gain-2 term (kT on 2 pF, referred to out
+   through Cf) failed with an invalid right-hand side. The term is now taken
+   right after the operating point. ``kelvin`` had worked only because
+   ngspice keeps a constant of that name.
+
 Layout
 ------
 
