@@ -36,7 +36,16 @@ Xclamp_out out vcm bias_enb bias_en vdda vss keastep_tgate_clamp
 * Gain-2 plate p2: sampled with p in gain 2, joined to x for a whole gain-1 burst
 * In gain 1 both plates of Cs2 then sit on x, so it holds no charge and adds
 * only p2's parasitics to x. The join gate has the reset dummy's size.
-Xswitch_phi1b p2 vin phi1b_n phi1b_p vdda vss keastep_tgate
+Xswitch_phi1b p2 vin2 phi1b_n phi1b_p vdda vss keastep_tgate
+
+* Feed of the phi1b gate, cut from vin and clamped to vcm in a gain-1 burst
+* In gain 1 p2 sits on x, and the 11.5 fF that the open phi1b gate couples
+* from its input to p2 carried every move of vin in the hold into the held
+* output (5 to 7 mV for a 0.5 V step). The clamp holds vin2 still instead.
+* The two gates in parallel are closed for a whole gain-2 burst and in sleep.
+Xswitch_vin2_1 vin vin2 phij_p phij_n vdda vss keastep_tgate
+Xswitch_vin2_2 vin vin2 phij_p phij_n vdda vss keastep_tgate
+Xclamp_vin2 vin2 vcm phij_n phij_p vdda vss keastep_tgate_clamp
 Xswitch_phi2b p2 vcm phi2b_n phi2b_p vdda vss keastep_tgate
 Xswitch_join x p2 phij_n phij_p vdda vss keastep_tgate_dummy
 Xclamp_p2 p2 vcm bias_enb bias_en vdda vss keastep_tgate_clamp
