@@ -301,6 +301,71 @@ Metal4 obstruction over the straps
    0.21 to 173.79, y = 4.91 to 190.19 um), so a power grid can reach the
    straps only on metal5, at the side edges or along a strap.
 
+Area by block
+-------------
+
+The gain-2 mode adds Cs2, the phi1b and phi2b gates, a join gate, a clamp on
+p2, three drivers and a tail boost in the bias. The table gives each block's
+drawn area in the gain-1 macro of 174 by 192.1 um and what gain 2 adds, from
+the cells' bounding boxes. Lines whose charge never reaches x (phi1b, phi2b
+and phij) take the small driver, whose area is an estimate until it is drawn.
+Cs, Cs2 and Cf become two 0.5 pF units each, and the vcm decoupling six
+units of the same size, so that every capacitor sits in one array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 18
+
+   * - Block
+     - Gain 1 (um²)
+     - Gain 2 adds (um²)
+     - Basis
+   * - Drivers, 4 of 2,339
+     - 9,356
+     - 0
+     -
+   * - Small drivers, 3
+     - 0
+     - 900
+     - estimate, 8 devices each
+   * - OTA
+     - 2,927
+     - 0
+     -
+   * - Bias
+     - 812
+     - 160
+     - three PMOS and two tracks, estimate
+   * - Transmission gates, 339 each
+     - 1,019
+     - 679
+     - phi1b and phi2b gates
+   * - Reset dummy and join gate, 266 each
+     - 266
+     - 266
+     - join gate
+   * - Clamps, 99 each
+     - 298
+     - 99
+     - clamp on p2
+   * - MIM capacitors
+     - 2,721
+     - 671
+     - five of 544 become twelve of 283
+   * - Wiring, channels, tie ring and straps
+     - 16,026
+     - 3,400
+     - six phase lines, p2, a second capacitor row
+   * - Macro
+     - 33,425
+     - 6,175
+     -
+
+The target for the redrawn macro is at most 40,000 um² at today's width of
+174 um, so at most 230 um tall. That leaves 10,000 um² of the 0.05 mm² of
+the Keastep architecture for the 5 MS/s mode, which adds one more small
+driver and a slightly larger bias.
+
 Sequencer and co-simulation
 ---------------------------
 
