@@ -274,7 +274,7 @@ proc draw_keastep_bias {} {
     set track_y0 17.6
     set pitch 0.7
     set index 0
-    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
+    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda boost boost_mid} {
         set track($net) [expr {$track_y0 + $index * $pitch}]
         incr index
     }
@@ -282,13 +282,17 @@ proc draw_keastep_bias {} {
     # Set the rows and their ties
     set nmos_bottom 2.0
     set ptap_y 16.665
-    set ntap_y 24.165
-    set pmos_bottom 24.85
+    set ntap_y 25.565
+    set pmos_bottom 26.25
     set switch_ntap_y 22.665
 
     # List name, type, w, l, centre x, diffusion bottom, left net and right net
     # Type n (NMOS) and s (the supply switch) have the gate contact below and run
     # their strips up into the channel, and type p runs them down from above.
+    # The boost units XPT3 and XPT4 sit among the other tail feed units, so
+    # that all eight mirror units between the PMOS dummies see the same
+    # neighbours. The PMOS row starts 4 um left of the NMOS row, which keeps
+    # XUB and XUC beside the en riser.
     set devices [subst {
         DB0   n  10    1    1.2   $nmos_bottom  vss    vss
         XMR   n  10    1    3.6   $nmos_bottom  iref   vss
@@ -302,10 +306,12 @@ proc draw_keastep_bias {} {
         XNT   n  14    0.5  21.6  $nmos_bottom  vtail  vss
         XNC   n  2.9   3.5  25.0  $nmos_bottom  vcasn  vss
         XSW   s  20    0.5  28.4  $nmos_bottom  vddb   vdda
-        DA0   p  2     0.5  1.0   $pmos_bottom  vdda   vdda
-        XPB   p  2     0.5  3.0   $pmos_bottom  vbp    vddb
-        XPT1  p  2     0.5  5.0   $pmos_bottom  vtail  vddb
-        XPT2  p  2     0.5  7.0   $pmos_bottom  vtail  vddb
+        DA0   p  2     0.5  -3.0  $pmos_bottom  vdda   vdda
+        XPB   p  2     0.5  -1.0  $pmos_bottom  vbp    vddb
+        XPT1  p  2     0.5  1.0   $pmos_bottom  vtail  vddb
+        XPT2  p  2     0.5  3.0   $pmos_bottom  vtail  vddb
+        XPT3  p  2     0.5  5.0   $pmos_bottom  boost_mid  boost
+        XPT4  p  2     0.5  7.0   $pmos_bottom  vtail  boost_mid
         XPN1  p  2     0.5  9.0   $pmos_bottom  vcasn  vddb
         XPN2  p  2     0.5  11.0  $pmos_bottom  vcasn  vddb
         XPN3  p  2     0.5  13.0  $pmos_bottom  vcasn  vddb
@@ -313,6 +319,7 @@ proc draw_keastep_bias {} {
         XUB   p  1     0.5  17.0  $pmos_bottom  vbp    vdda
         XUC   p  2     0.5  19.0  $pmos_bottom  vcasp  vdda
         XPC   p  1.15  0.5  21.0  $pmos_bottom  vcasp  vdda
+        XSG   p  2     0.5  23.0  $pmos_bottom  boost  vddb
     }]
 
     foreach {name type w l x bottom left right} $devices {
@@ -401,10 +408,10 @@ proc draw_keastep_bias {} {
     rect psc 0.4 [expr {$ptap_y - 0.085}] 27.0 [expr {$ptap_y + 0.085}]
 
     # Draw the PMOS well and its tie row
-    rect nwell 0.0 [expr {$ntap_y - 0.445}] 22.0 27.6
-    rect nsd 0.3 [expr {$ntap_y - 0.265}] 21.7 [expr {$ntap_y + 0.265}]
-    rect li 0.42 [expr {$ntap_y - 0.145}] 21.58 [expr {$ntap_y + 0.145}]
-    rect nsc 0.5 [expr {$ntap_y - 0.085}] 21.5 [expr {$ntap_y + 0.085}]
+    rect nwell -4.0 [expr {$ntap_y - 0.445}] 24.0 29.0
+    rect nsd -3.7 [expr {$ntap_y - 0.265}] 23.7 [expr {$ntap_y + 0.265}]
+    rect li -3.58 [expr {$ntap_y - 0.145}] 23.58 [expr {$ntap_y + 0.145}]
+    rect nsc -3.5 [expr {$ntap_y - 0.085}] 23.5 [expr {$ntap_y + 0.085}]
 
     # Give the supply switch its own well and tie
     rect nwell 27.5 1.5 30.05 [expr {$switch_ntap_y + 0.445}]
@@ -458,15 +465,24 @@ proc draw_keastep_bias {} {
     }
     pin enb metal2 [expr {[lindex $enb_ends 0] - 0.2}] [expr {$enb_y - 0.15}] [expr {[lindex $enb_ends 1] + 0.2}] [expr {$enb_y + 0.15}]
 
+    # Take the boost switch's gate down to the NMOS edge on metal3
+    set boostb_x [expr {([lindex $gate(XSG) 0] + [lindex $gate(XSG) 2]) / 2.0}]
+    set boostb_y [expr {([lindex $gate(XSG) 1] + [lindex $gate(XSG) 3]) / 2.0}]
+    rect metal1 [expr {$boostb_x - 0.16}] [expr {$boostb_y - 0.16}] [expr {$boostb_x + 0.16}] [expr {$boostb_y + 0.16}]
+    rect via1 [expr {$boostb_x - 0.13}] [expr {$boostb_y - 0.13}] [expr {$boostb_x + 0.13}] [expr {$boostb_y + 0.13}]
+    rect metal2 [expr {$boostb_x - 0.19}] [expr {$boostb_y - 0.19}] [expr {$boostb_x + 0.19}] [expr {$boostb_y + 0.19}]
+    rect via2 [expr {$boostb_x - 0.14}] [expr {$boostb_y - 0.14}] [expr {$boostb_x + 0.14}] [expr {$boostb_y + 0.14}]
+    pin boostb metal3 [expr {$boostb_x - 0.2}] 0.3 [expr {$boostb_x + 0.2}] [expr {$boostb_y + 0.25}]
+
     puts "keastep_bias: drawing tracks"
 
     # Draw the channel tracks, ports and inner nets alike
-    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
+    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda boost boost_mid} {
         set y $track($net)
         if {$net in {vss vtail vcasn vcasp vdda}} {
-            pin $net metal2 0.3 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
+            pin $net metal2 -3.7 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
         } else {
-            tag $net metal2 0.3 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
+            tag $net metal2 -3.7 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
         }
     }
 }
@@ -794,12 +810,130 @@ proc draw_keastep_driver {} {
     }
 }
 
+# Small switch driver, one row of single-finger units under a channel of metal2 tracks
+# It drives lines whose charge never reaches x, so it has no gated rails and
+# no matched edges. NMOS units sit left and PMOS units right, each with its
+# gate contact below and its gate raised on metal3 over the unit. The outputs
+# leave at the left edge and the input at the right edge, so that the macro
+# places the cell right of the phase columns as drawn.
+proc draw_keastep_driver_small {} {
+    load keastep_driver_small
+    box 0um 0um 0um 0um
+
+    # Set the tap row and the channel tracks above the units
+    set tap_y 4.9
+    set track_y0 6.0
+    set pitch 0.7
+    set index 0
+    foreach net {vss middle on dvdd onb inb in} {
+        set track($net) [expr {$track_y0 + $index * $pitch}]
+        incr index
+    }
+
+    # List name, units, type, finger w, l, gate net, left net and right net
+    set devices {
+        XMNON  1  n  2     0.15  inb     on      vss
+        XMNOB  1  n  3     0.15  middle  onb     vss
+        XMNM   1  n  1     0.15  inb     middle  vss
+        XMN0   1  n  1     0.15  in      inb     vss
+        XMPON  2  p  4     0.5   inb     on      dvdd
+        XMPOB  2  p  3     0.15  middle  onb     dvdd
+        XMPM   1  p  4     0.5   inb     middle  dvdd
+        XMP0   1  p  2     0.15  in      inb     dvdd
+    }
+
+    set x 1.0
+    set gap 0.9
+    set first_p ""
+    foreach {name units type w l gate_net left right} $devices {
+        set half [expr {$l / 2.0}]
+        for {set unit 0} {$unit < $units} {incr unit} {
+
+            # Leave room between the NMOS and PMOS halves for the well edge
+            if {$type eq "p" && $first_p eq ""} {
+                set x [expr {$x + 2.5}]
+            }
+            set x [expr {$x + $half + 0.29}]
+            if {$type eq "p" && $first_p eq ""} { set first_p [expr {$x - $half - 0.29}] }
+
+            # Place the unit with its diffusion bottom on y = 0
+            if {$type eq "n"} {
+                box values [format %.3fum [expr {$x - $half - 0.29}]] [format %.3fum -0.44] \
+                    [format %.3fum [expr {$x - $half - 0.29}]] [format %.3fum -0.44]
+                magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_$unit w $w l $l nf 1 guard 0 topc 0 botc 1
+                set bar_y -0.16
+                set via_y -0.75
+                set last_n [expr {$x + $half + 0.29}]
+            } else {
+                box values [format %.3fum [expr {$x - $half - 0.47}]] [format %.3fum -0.5] \
+                    [format %.3fum [expr {$x - $half - 0.47}]] [format %.3fum -0.5]
+                magic::gencell sky130::sky130_fd_pr__pfet_01v8 ${name}_$unit w $w l $l nf 1 guard 0 topc 0 botc 1
+                set bar_y -0.205
+                set via_y -0.8
+            }
+
+            # Raise the gate to its track
+            rect metal1 [expr {$x - 0.145}] $via_y [expr {$x + 0.145}] $bar_y
+            via 1 $x $via_y
+            riser $x $via_y $track($gate_net)
+            lappend reach($gate_net) $x
+
+            # Run each strip up to its track and tie supply strips to the tap row
+            foreach net [list $left $right] side {-1 1} {
+                set strip [expr {$x + $side * ($half + 0.145)}]
+                set y $track($net)
+                lappend reach($net) $strip
+                rect metal1 [expr {$strip - 0.115}] $w [expr {$strip + 0.115}] [expr {$y + 0.16}]
+                rect metal1 [expr {$strip - 0.13}] [expr {$y - 0.16}] [expr {$strip + 0.13}] [expr {$y + 0.16}]
+                rect via1 [expr {$strip - 0.13}] [expr {$y - 0.13}] [expr {$strip + 0.13}] [expr {$y + 0.13}]
+                if {($net eq "vss" && $type eq "n") || ($net eq "dvdd" && $type eq "p")} {
+                    rect mcon [expr {$strip - 0.085}] [expr {$tap_y - 0.085}] [expr {$strip + 0.085}] [expr {$tap_y + 0.085}]
+                }
+            }
+            set x [expr {$x + $half + 0.29 + $gap}]
+        }
+    }
+    set last_p [expr {$x - $gap}]
+
+    # Draw the substrate tie over the NMOS units
+    set x0 0.7
+    set x1 [expr {$last_n + 0.3}]
+    rect psd $x0 [expr {$tap_y - 0.265}] $x1 [expr {$tap_y + 0.265}]
+    rect li [expr {$x0 + 0.12}] [expr {$tap_y - 0.145}] [expr {$x1 - 0.12}] [expr {$tap_y + 0.145}]
+    rect psc [expr {$x0 + 0.2}] [expr {$tap_y - 0.085}] [expr {$x1 - 0.2}] [expr {$tap_y + 0.085}]
+
+    # Draw the PMOS well, on dvdd, and its tie
+    set x0 [expr {$first_p - 0.3}]
+    set x1 [expr {$last_p + 0.3}]
+    set cell_right [expr {$x1 + 0.8}]
+    rect nwell [expr {$x0 - 0.8}] -1.5 $cell_right [expr {$tap_y + 0.445}]
+    rect nsd $x0 [expr {$tap_y - 0.265}] $x1 [expr {$tap_y + 0.265}]
+    rect li [expr {$x0 + 0.12}] [expr {$tap_y - 0.145}] [expr {$x1 - 0.12}] [expr {$tap_y + 0.145}]
+    rect nsc [expr {$x0 + 0.2}] [expr {$tap_y - 0.085}] [expr {$x1 - 0.2}] [expr {$tap_y + 0.085}]
+
+    # Draw each track as far as its own strips and gates, ports first in the schematic's order
+    # The port tracks reach the cell's edges, so the macro joins them there.
+    set cell_left 0.0
+    foreach net {in on onb dvdd vss inb middle} {
+        set y $track($net)
+        set left [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.4}]
+        set right [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.4}]
+        if {$net in {on onb dvdd vss}} { set left $cell_left }
+        if {$net in {in dvdd vss}} { set right $cell_right }
+        if {$net in {in on onb dvdd vss}} {
+            pin $net metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        } else {
+            tag $net metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        }
+    }
+}
+
 source [file join $root layout keastep_macro.tcl]
 
 # Draw, check and save every cell, the macro last
 # A Tcl error would leave Magic at its prompt, so stop with a failing status instead.
 if {[catch {
-    foreach cell {keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver keastep} {
+    foreach cell {keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver keastep_driver_small keastep} {
         puts "== drawing $cell"
         draw_$cell
         select top cell
