@@ -9,6 +9,9 @@ set keastep_ports {
     phi1  input  signal
     phi1e input  signal
     phi2  input  signal
+    phi1b input  signal
+    phi2b input  signal
+    phij  input  signal
     out   output analog
     vdda  inout  power
     dvdd  inout  power
@@ -52,32 +55,14 @@ proc port_y {label} {
     return [expr {($y0 + $y1) / 2.0}]
 }
 
-# Draw a MIM capacitor with its bottom plate's lower left corner at x y
-# Flipped, the bottom plate's contact strip is on the left and the top plate on the right.
-proc mim {name x y flipped} {
+# Draw a 0.5 pF MIM unit centred on x y, its bottom plate's strip on the given side (top or bottom)
+proc mim {name x y side} {
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22.21 l 22.21
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 15.7 l 15.7
     select cell $name
-    if {$flipped} {
-        sideways
-    }
-    move to [q $x]um [q $y]um
+    clockwise [expr {$side eq "top" ? 270 : 90}]
+    move to [q [expr {$x - 8.05}]]um [q [expr {$y - 8.78}]]um
     select clear
-}
-
-# Return the left and right edges of a MIM's top plate and of its strip
-proc mim_top {x flipped} {
-    if {$flipped} {
-        return [list [expr {$x + 1.855}] [expr {$x + 23.675}]]
-    }
-    return [list [expr {$x + 0.395}] [expr {$x + 22.215}]]
-}
-
-proc mim_strip {x flipped} {
-    if {$flipped} {
-        return [list [expr {$x + 0.02}] [expr {$x + 0.5}]]
-    }
-    return [list [expr {$x + 23.57}] [expr {$x + 24.05}]]
 }
 
 # Draw a via4 with its metal4 and metal5 pads
@@ -114,160 +99,230 @@ proc vwire {layer x y0 y1 w} {
 proc draw_keastep {} {
     load keastep
     box 0um 0um 0um 0um
+    set right_edge 174.0
 
-    # Set the capacitor row, left to right: vcm, Cf, Cs, vcm, vcm
-    # Cf and Cs face each other with their top plates, so x sits between
-    # them, and each has a vcm capacitor on the far side of its strip.
-    set caps_x 8.0
-    set caps_y 40.0
-    set cap_pitch 25.57
-    set index 0
-    foreach {name flipped} {cvcm1 0 cf 1 cs 0 cvcm2 1 cvcm3 0} {
-        set cap_x($name) [expr {$caps_x + $index * $cap_pitch}]
-        mim $name $cap_x($name) $caps_y $flipped
-        lassign [mim_top $cap_x($name) $flipped] top_left($name) top_right($name)
-        lassign [mim_strip $cap_x($name) $flipped] strip_left($name) strip_right($name)
-        incr index
+    # Set the capacitor array: six columns of two rows, strips on the outer edges
+    # Columns 1 to 3 hold the signal units, Cf Cs2 Cs over Cs Cs2 Cf, so the
+    # three capacitors share one centroid. Columns 0, 4 and 5 hold the vcm
+    # units, which stand as the dummy edges. x joins the top plates through
+    # the two gaps between the signal columns and the gap between the rows,
+    # and leaves through the gap left of Cs2, up to the switches and down to inn.
+    set col_pitch 17.7
+    set join_x 40.0
+    set col_x0 [expr {$join_x - 1.5 * $col_pitch}]
+    for {set col 0} {$col < 6} {incr col} {
+        set cx($col) [expr {$col_x0 + $col * $col_pitch}]
     }
-    set plate_bottom [expr {$caps_y + 0.395}]
-    set plate_top [expr {$caps_y + 22.215}]
-    set caps_top [expr {$caps_y + 22.61}]
-    set join [expr {$cap_x(cs) - 0.75}]
+    set array_bottom 45.0
+    set row_b [expr {$array_bottom + 8.78}]
+    set row_t [expr {$row_b + 17.56 + 1.2}]
+    set array_top [expr {$row_t + 8.78}]
+    set mid_y [expr {($row_b + $row_t) / 2.0}]
+    foreach {name col row} {
+        cvcm1 0 b  cs_a 1 b  cs2_a 2 b  cf_a 3 b  cvcm3 4 b  cvcm5 5 b
+        cvcm2 0 t  cf_b 1 t  cs2_b 2 t  cs_b 3 t  cvcm4 4 t  cvcm6 5 t
+    } {
+        if {$row eq "t"} {
+            mim $name $cx($col) $row_t top
+        } else {
+            mim $name $cx($col) $row_b bottom
+        }
+    }
+    set gap12 [expr {($cx(1) + $cx(2)) / 2.0}]
+    set gap23 [expr {($cx(2) + $cx(3)) / 2.0}]
+    set gap45 [expr {($cx(4) + $cx(5)) / 2.0}]
 
-    # Place the OTA on its side below the capacitors, inn under the join of Cf and Cs
+    # Place the OTA on its side below the array, inn under the gap left of Cs2
     set ota_y 9.0
     place keastep_ota ota 90 0 $ota_y
-    set ota_x [expr {$join - [port_x ota/inn]}]
+    set ota_x [expr {$join_x - [port_x ota/inn]}]
     select cell ota
     move to [q $ota_x]um [q $ota_y]um
     select clear
     set ota_top [expr {$ota_y + 24.0}]
+    set ota_right [expr {$ota_x + 121.965}]
 
-    # Place the switches above the capacitors, with each signal side over its plate
-    # Gate sides face gate sides and signal sides face signal sides, so the
-    # phase lines come down only between gate sides.
-    set row_y 72.0
+    # Place the switches above the array, gate sides facing gate sides
+    # From the left the row holds the out, x, p2 and p groups in the order of
+    # the plates they meet, so their lines never cross. Each gap between gate
+    # sides carries the drops of both cells' phase lines.
+    set row_y [expr {$array_top + 4.5}]
     set width(keastep_tgate) 13.36
     set width(keastep_tgate_dummy) 10.48
     set width(keastep_tgate_clamp) 9.52
-    set left(reset) [expr {$strip_left(cf) - 0.2}]
-    set left(clamp_out) [expr {$left(reset) - 1.5 - $width(keastep_tgate_clamp)}]
-    set left(dummy) [expr {$left(reset) + $width(keastep_tgate) + 4.0}]
-    set left(clamp_x) [expr {$left(dummy) + $width(keastep_tgate_dummy) + 1.5}]
-    set left(clamp_p) [expr {$left(clamp_x) + $width(keastep_tgate_clamp) + 4.0}]
-    set left(phi2) [expr {$left(clamp_p) + $width(keastep_tgate_clamp) + 1.5}]
-    set left(phi1) [expr {$left(phi2) + $width(keastep_tgate) + 6.0}]
-    foreach {name cell orientation} {
-        clamp_out keastep_tgate_clamp 0
-        reset     keastep_tgate       h
-        dummy     keastep_tgate_dummy 0
-        clamp_x   keastep_tgate_clamp h
-        clamp_p   keastep_tgate_clamp 0
-        phi2      keastep_tgate       h
-        phi1      keastep_tgate       0
+    set x 5.0
+    foreach {name cell orientation space} {
+        clamp_out keastep_tgate_clamp 0 1.5
+        reset     keastep_tgate       h 4.0
+        dummy     keastep_tgate_dummy 0 1.5
+        clamp_x   keastep_tgate_clamp h 6.0
+        join      keastep_tgate_dummy 0 1.5
+        clamp_p2  keastep_tgate_clamp h 6.0
+        phi2b     keastep_tgate       0 1.5
+        phi1b     keastep_tgate       h 6.0
+        phi1      keastep_tgate       0 1.5
+        phi2      keastep_tgate       h 6.0
+        clamp_p   keastep_tgate_clamp 0 0.0
     } {
-        place $cell $name $orientation $left($name) $row_y
+        set left($name) $x
+        set right($name) [expr {$x + $width($cell)}]
+        place $cell $name $orientation $x $row_y
+        set x [expr {$right($name) + $space}]
     }
     set row_top [expr {$row_y + 25.43}]
-    set row_right [expr {$left(phi1) + $width(keastep_tgate)}]
+    set row_right $right(clamp_p)
 
-    # Place the bias upside down beside the last vcm capacitor, its tracks towards the OTA
-    set bias_x [expr {$cap_x(cvcm3) + 24.07 + 4.65}]
-    set bias_y 35.0
+    # Place the bias upside down right of the array, its tracks' ends towards the array
+    set bias_x [expr {$cx(5) + 14.05}]
+    set bias_y [expr {$array_top - 32.32}]
     place keastep_bias bias 180 $bias_x $bias_y
 
     # Place the drivers above the switches, inputs on the left and outputs on the right
+    # Each small driver sits beside a driver, its dvdd track in line with the
+    # driver's, and faces its outputs left towards the phase columns.
+    set line_count 14
+    set ring_y0 [expr {$row_top + 1.45 + $line_count * 0.8 + 0.75}]
     set drive_x 12.0
-    set drive_y 108.0
+    set drive_y [expr {$ring_y0 + 2.0}]
     set y $drive_y
-    foreach name {phi1e phi2 phi1 enable} {
+    foreach name {phi1e phi2 phi1 enable} small {phi1b phi2b phij ""} {
         lassign [place keastep_driver drive_$name 0 $drive_x $y] x0 y0 x1 y1
         set drive_right $x1
+        if {$small ne ""} {
+            set small_y($small) [expr {$y + 5.4}]
+        }
         set y [expr {$y1 + 1.0}]
     }
     set drive_top [expr {$y - 1.0}]
-    set right_edge 174.0
+    set small_x [expr {$drive_right + 1.5 + $line_count * 0.9 + 1.2}]
+    foreach small {phi1b phi2b phij} {
+        lassign [place keastep_driver_small drive_$small 0 $small_x $small_y($small)] x0 y0 x1 y1
+        set small_right $x1
+    }
     set top_edge [expr {$drive_top + 3.5}]
 
     puts "keastep: wiring x"
 
-    # Join the top plates of Cf and Cs over the gap between them
-    rect metal4 [expr {$top_right(cf) - 0.5}] $plate_bottom [expr {$top_left(cs) + 0.5}] $plate_top
+    # Join the six top plates of the signal units on metal4
+    # The bus between the rows and the fills of the gaps beside Cs2 cover the
+    # same edges of Cs and Cf, so both see the same wiring.
+    rect metal4 [expr {$cx(1) - 7.655}] [expr {$row_b + 8.385}] [expr {$cx(3) + 7.655}] [expr {$row_t - 8.385}]
+    foreach gap [list $gap12 $gap23] {
+        rect metal4 [expr {$gap - 1.195}] [expr {$row_b - 6.925}] [expr {$gap + 1.195}] [expr {$row_t + 6.925}]
+    }
 
-    # Bring x down to inn on metal4, metal3 and metal2
+    # Couple x to p and to p2 below the bottom row by as much as the reset gate and the wiring couple x to out
+    # Cxo is wiring and does not follow the MIM. A replica of it on each input
+    # plate (metal4 on x over metal3 on the plate) keeps both gains at every
+    # capacitance corner, and make extract prints all three couplings.
+    set replica_top [expr {$row_b - 8.76 - 0.4}]
+    set replica_bottom 36.1
+    set replica_p 13.92
+    set replica_p2 4.67
+    rect metal4 [expr {$join_x - $replica_p}] $replica_bottom [expr {$join_x + $replica_p2}] $replica_top
+    rect metal3 [expr {$join_x - $replica_p - 0.5}] [expr {$replica_bottom - 0.3}] [expr {$cx(1) + 8.05}] [expr {$array_bottom + 0.1}]
+    rect metal3 [expr {$cx(2) - 8.05}] [expr {$replica_bottom - 0.3}] [expr {$join_x + $replica_p2 + 0.5}] [expr {$array_bottom + 0.1}]
+
+    # Take x down through the gap to the replica and on to inn
+    rect metal4 [expr {$join_x - 0.46}] [expr {$replica_top - 0.2}] [expr {$join_x + 0.46}] [expr {$row_b - 6.0}]
+    set x_stack_y [expr {$replica_bottom + 0.5}]
+    stack $join_x $x_stack_y 2 4
     lassign [port_box ota/inn] x0 y0 x1 y1
-    set x_via_y [expr {$ota_top + 4.5}]
-    rect metal2 $x0 $y0 $x1 [expr {$x_via_y + 0.2}]
-    stack $join $x_via_y 2 4
-    rect metal4 [expr {$join - 0.3}] [expr {$x_via_y - 0.2}] [expr {$join + 0.3}] [expr {$plate_bottom + 0.5}]
+    rect metal2 $x0 $y0 $x1 [expr {$x_stack_y + 0.2}]
 
-    # Couple x to p under Cs by as much as the reset gate and the wiring couple x to out
-    # Cxo is wiring and does not follow the MIM, so trimming Cf would hold the
-    # gain only at one capacitance corner. This replica (metal4 on x over
-    # metal3 on p) adds the same wiring to Cs, and make extract prints both.
-    set replica_height 5.75
-    set replica_y [expr {$caps_y - $replica_height}]
-    rect metal3 $cap_x(cs) $replica_y [expr {$cap_x(cs) + 24.0}] [expr {$caps_y + 0.2}]
-    rect metal4 [expr {$join + 0.3}] $replica_y [expr {$strip_left(cs) - 0.5}] [expr {$plate_bottom + 0.4}]
+    # Set the channel lines between the array and the switches
+    # p, p2 and out run on metal2 below x, which runs on metal4, and every
+    # vertical is metal3. Each group of switches sits over the lines of its
+    # own net, so no line crosses another.
+    set p_line_y [expr {$array_top + 1.1}]
+    set p2_line_y [expr {$array_top + 1.8}]
+    set out_line_y [expr {$array_top + 2.5}]
+    set x_line_y [expr {$array_top + 3.5}]
 
-    # Drop the switches' x terminals onto the plates
-    set x_tab_y [expr {$caps_top + 3.0}]
-    foreach label {reset/a dummy/a dummy/b clamp_x/a} {
+    # Take x up through the gap to its line and join the switches' x terminals to it
+    rect metal4 [expr {$join_x - 0.46}] [expr {$row_t + 6.0}] [expr {$join_x + 0.46}] [expr {$x_line_y + 0.2}]
+    set x_ends [list $join_x]
+    foreach label {reset/a dummy/a dummy/b clamp_x/a join/a} {
         lassign [port_box $label] x0 y0 x1 y1
         set middle [expr {($x0 + $x1) / 2.0}]
-        rect metal3 $x0 [expr {$x_tab_y - 0.2}] $x1 $y0
-        via 3 $middle $x_tab_y
-        rect metal4 [expr {$middle - 0.2}] [expr {$plate_top - 0.3}] [expr {$middle + 0.2}] [expr {$x_tab_y + 0.2}]
+        rect metal3 $x0 [expr {$x_line_y - 0.2}] $x1 $y0
+        via 3 $middle $x_line_y
+        lappend x_ends $middle
+    }
+    hwire metal4 [tcl::mathfunc::min {*}$x_ends] [tcl::mathfunc::max {*}$x_ends] $x_line_y 0.4
+
+    puts "keastep: wiring p, p2 and out"
+
+    # Join each group's terminals on its line and drop the line onto its plate's strip edge
+    # The drops land on the metal3 of the top row's plates, beside the strips.
+    set out_left 2.6
+    foreach {net line_y drop_x labels} [list \
+        out $out_line_y [expr {$cx(1) - 7.0}] {reset/b clamp_out/a} \
+        p2 $p2_line_y [expr {$cx(2) + 7.0}] {join/b clamp_p2/a phi2b/a phi1b/a} \
+        p $p_line_y [expr {$cx(3) + 7.0}] {phi1/a phi2/a clamp_p/a} \
+    ] {
+        set ends [list $drop_x]
+        foreach label $labels {
+            lassign [port_box $label] x0 y0 x1 y1
+            set middle [expr {($x0 + $x1) / 2.0}]
+            rect metal3 $x0 [expr {$line_y - 0.2}] $x1 $y0
+            via 2 $middle $line_y
+            lappend ends $middle
+        }
+        if {$net eq "out"} {
+            lappend ends $out_left
+        }
+        hwire metal2 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $line_y 0.4
+        via 2 $drop_x $line_y
+        rect metal3 [expr {$drop_x - 0.2}] [expr {$array_top - 0.4}] [expr {$drop_x + 0.2}] [expr {$line_y + 0.2}]
+        set line_end($net) [tcl::mathfunc::max {*}$ends]
     }
 
-    puts "keastep: wiring out and p"
-
-    # Join the out terminals of the reset gate and its clamp to the strip of Cf
-    set out_tab_y [expr {$caps_top + 5.0}]
-    foreach label {reset/b clamp_out/a} {
-        lassign [port_box $label] x0 y0 x1 y1
-        set middle [expr {($x0 + $x1) / 2.0}]
-        rect metal3 $x0 [expr {$out_tab_y - 0.2}] $x1 $y0
-        via 3 $middle $out_tab_y
-        lappend out_ends $middle
+    # Join the plates of each input capacitor under the array
+    # The vias sit in the plates' outer margins, clear of the capm, and the
+    # plates shield both runs from x except where they cross its gaps.
+    set top_via [expr {$row_t + 7.7}]
+    set bottom_via [expr {$row_b - 7.7}]
+    set p2_x [expr {$cx(2) + 3.0}]
+    via 2 $p2_x $top_via
+    via 2 $p2_x $bottom_via
+    vwire metal2 $p2_x $top_via $bottom_via 0.4
+    set p_top_x [expr {$cx(3) - 3.0}]
+    set p_bottom_x [expr {$cx(1) - 3.0}]
+    foreach {px py} [list $p_top_x $top_via $p_bottom_x $bottom_via] {
+        via 2 $px $py
+        via 1 $px $py
     }
-    hwire metal4 [lindex $out_ends 0] [lindex $out_ends 1] $out_tab_y 0.4
-    rect metal4 $strip_left(cf) [expr {$caps_y + 22.0}] $strip_right(cf) [expr {$out_tab_y + 0.2}]
+    vwire metal1 $p_top_x $top_via $bottom_via 0.4
+    hwire metal1 $p_top_x $p_bottom_x $bottom_via 0.4
 
-    # Take out from the OTA down to the port, and round the OTA's tail end up to the strip of Cf
-    set out_x [expr {($strip_left(cf) + $strip_right(cf)) / 2.0}]
-    set wrap_x [expr {$ota_x - 2.1}]
+    # Take out from the OTA down to the port, along the bottom and up both sides
+    # The left side meets the switches' line, and the right side, round the
+    # OTA's far end, meets the strip of the lower Cf.
     set wrap_y 2.5
+    set wrap_x [expr {$ota_right + 2.1}]
+    set low_line_y 38.0
+    set cf_x [expr {$cx(3) + 4.0}]
     lassign [port_box ota/out] x0 y0 x1 y1
     set ota_out [expr {($x0 + $x1) / 2.0}]
     rect metal2 $x0 0 $x1 $y1
     via 2 $ota_out $wrap_y
-    hwire metal3 $wrap_x $ota_out $wrap_y 0.4
-    vwire metal3 $wrap_x $wrap_y [expr {$ota_top + 5.0}] 0.4
-    via 3 $wrap_x [expr {$ota_top + 5.0}]
-    hwire metal4 $wrap_x $out_x [expr {$ota_top + 5.0}] 0.4
-    vwire metal4 $out_x [expr {$ota_top + 5.0}] [expr {$caps_y + 0.3}] 0.48
+    hwire metal3 $out_left $wrap_x $wrap_y 0.4
+    stack $out_left $wrap_y 3 4
+    vwire metal4 $out_left $wrap_y $out_line_y 0.4
+    stack $out_left $out_line_y 2 4
+    vwire metal3 $wrap_x $wrap_y $low_line_y 0.4
+    via 3 $wrap_x $low_line_y
+    hwire metal4 $wrap_x $cf_x $low_line_y 0.4
+    vwire metal4 $cf_x $low_line_y [expr {$row_b - 8.5}] 0.48
     set port_shape(out) [list metal2 $x0 0 $x1 0.4]
-
-    # Join the p terminals of the sampling, hold and clamp gates to the strip of Cs
-    set p_tab_y [expr {$caps_top + 4.0}]
-    set p_ends [list [expr {($strip_left(cs) + $strip_right(cs)) / 2.0}]]
-    foreach label {clamp_p/a phi2/a phi1/a} {
-        lassign [port_box $label] x0 y0 x1 y1
-        set middle [expr {($x0 + $x1) / 2.0}]
-        rect metal3 $x0 [expr {$p_tab_y - 0.2}] $x1 $y0
-        via 3 $middle $p_tab_y
-        lappend p_ends $middle
-    }
-    hwire metal4 [tcl::mathfunc::min {*}$p_ends] [tcl::mathfunc::max {*}$p_ends] $p_tab_y 0.4
-    rect metal4 $strip_left(cs) [expr {$caps_y + 22.0}] $strip_right(cs) [expr {$p_tab_y + 0.2}]
 
     puts "keastep: wiring vcm and vin"
 
-    # Take vcm from the OTA's inp down to the port and up on metal5 between the last two capacitors
-    set vcm_x [expr {$cap_x(cvcm3) - 0.75}]
+    # Take vcm from the OTA's inp down to the port and up on metal5 over the first column
+    set vcm_x $cx(0)
     set vcm_low 5.5
-    set vcm_bus_y 88.0
+    set vcm_bus_y [expr {$row_y + 16.0}]
     lassign [port_box ota/inp] x0 y0 x1 y1
     rect metal2 $x0 [expr {$vcm_low - 0.2}] $x1 $y1
     hwire metal2 [expr {($x0 + $x1) / 2.0}] $vcm_x $vcm_low 0.4
@@ -276,38 +331,42 @@ proc draw_keastep {} {
     stack $vcm_x $vcm_low 2 5
     vwire metal5 $vcm_x $vcm_low $vcm_bus_y 1.6
 
-    # Join the top plates of the last two capacitors and tie them to the metal5 line
-    rect metal4 [expr {$top_right(cvcm2) - 0.5}] [expr {$plate_bottom + 4.0}] [expr {$top_left(cvcm3) + 0.5}] [expr {$plate_top - 4.0}]
-    via4 $vcm_x [expr {$caps_y + 11.3}]
+    # Join the top plates of the vcm units and tie them to the metal5 lines
+    rect metal4 [expr {$cx(0) - 7.655}] [expr {$row_b + 8.385}] [expr {$cx(0) + 7.655}] [expr {$row_t - 8.385}]
+    via4 $cx(0) $mid_y
+    rect metal4 [expr {$cx(4) - 7.655}] [expr {$row_b + 8.385}] [expr {$cx(5) + 7.655}] [expr {$row_t - 8.385}]
+    rect metal4 [expr {$gap45 - 1.195}] [expr {$row_b - 6.925}] [expr {$gap45 + 1.195}] [expr {$row_t + 6.925}]
+    via4 $gap45 $mid_y
+    vwire metal5 $gap45 $mid_y $vcm_bus_y 1.6
 
-    # Tie the first capacitor's top plate up to the vcm line on a metal4 tab
-    set tab_x [expr {$cap_x(cvcm1) + 7.0}]
-    set tab_y [expr {$caps_top + 3.0}]
-    rect metal4 [expr {$tab_x - 0.59}] [expr {$plate_top - 0.5}] [expr {$tab_x + 0.59}] [expr {$tab_y + 0.59}]
-    via4 $tab_x $tab_y
-    vwire metal5 $tab_x $tab_y $vcm_bus_y 1.6
-    hwire metal5 $tab_x $vcm_x $vcm_bus_y 1.6
-
-    # Raise the switches' vcm terminals to the vcm line
-    foreach label {clamp_out/b clamp_x/b clamp_p/b phi2/b} {
+    # Raise the switches' vcm terminals to a metal5 line over the row
+    set vcm_ends [list $vcm_x $gap45]
+    foreach label {clamp_out/b clamp_x/b clamp_p2/b phi2b/b phi2/b clamp_p/b} {
         lassign [port_box $label] x0 y0 x1 y1
         set middle [expr {($x0 + $x1) / 2.0}]
         rect metal3 $x0 $y0 $x1 [expr {max($y1, $vcm_bus_y + 0.2)}]
         stack $middle $vcm_bus_y 3 5
+        lappend vcm_ends $middle
     }
+    hwire metal5 [tcl::mathfunc::min {*}$vcm_ends] [tcl::mathfunc::max {*}$vcm_ends] $vcm_bus_y 1.6
 
-    # Take vin from the sampling gate to the right edge on metal4
-    set vin_y 90.0
-    lassign [port_box phi1/b] x0 y0 x1 y1
-    via 3 [expr {($x0 + $x1) / 2.0}] $vin_y
-    rect metal4 [expr {($x0 + $x1) / 2.0 - 0.2}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]
+    # Join the sampling gates' vin terminals and take vin to the right edge on metal4
+    set vin_y [expr {$row_y + 18.0}]
+    set vin_ends {}
+    foreach label {phi1b/b phi1/b} {
+        lassign [port_box $label] x0 y0 x1 y1
+        via 3 [expr {($x0 + $x1) / 2.0}] $vin_y
+        lappend vin_ends [expr {($x0 + $x1) / 2.0}]
+    }
+    rect metal4 [expr {[lindex $vin_ends 0] - 0.2}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]
     set port_shape(vin) [list metal4 [expr {$right_edge - 0.4}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]]
 
     puts "keastep: wiring the bias"
 
     # Drop vtail, vcasn and vcasp from the bias's tracks to the OTA's pins
-    # vtail crosses under the x stub on metal1, and the other two reach their pins on metal2.
-    set bias_lines {vtail 2.0 36.5 vcasn 1.0 35.0 vcasp 0.0 35.0}
+    # vtail crosses under x's stub to inn on metal1, and the other two reach
+    # their pins on metal2. vcasp's pin lies under the bias, so it drops there.
+    set bias_lines {vtail 2.0 35.3 vcasn 1.0 34.4 vcasp 0.0 34.4}
     foreach {net offset line_y} $bias_lines {
         lassign [port_box bias/$net] x0 y0 x1 y1
         set track_y [expr {($y0 + $y1) / 2.0}]
@@ -317,8 +376,8 @@ proc draw_keastep {} {
             set drop_x $pin_x
         } else {
             set drop_x [expr {$bias_x - 1.5 - $offset}]
+            rect metal2 [expr {$drop_x - 0.2}] $y0 $x0 $y1
         }
-        rect metal2 [expr {$drop_x - 0.2}] $y0 $x0 $y1
         via 2 $drop_x $track_y
         vwire metal3 $drop_x $track_y $line_y 0.4
         via 2 $drop_x $line_y
@@ -340,52 +399,79 @@ proc draw_keastep {} {
     rect metal4 [expr {$iref_x - 0.2}] [expr {$iref_y - 0.2}] $right_edge [expr {$iref_y + 0.2}]
     set port_shape(iref) [list metal4 [expr {$right_edge - 0.4}] [expr {$iref_y - 0.2}] $right_edge [expr {$iref_y + 0.2}]]
 
+    # Tie the vcm units' bottom plates to vss: the first column to the left bus, the last two to the bias
+    set vss_x 0.5
+    foreach y [list $row_b $row_t] {
+        hwire metal3 $vss_x [expr {$cx(0) - 7.5}] $y 1.0
+        rect metal3 [expr {$cx(4) + 7.5}] [expr {$y - 1.0}] [expr {$cx(5) - 7.5}] [expr {$y + 1.0}]
+    }
+    rect metal3 [expr {$cx(5) - 8.05}] [expr {$row_b + 8.5}] [expr {$cx(5) + 8.05}] [expr {$row_t - 8.5}]
+    lassign [port_box bias/vss] x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    set tab_x [expr {$cx(5) + 8.9}]
+    rect metal3 [expr {$cx(5) + 7.5}] [expr {$y - 0.4}] [expr {$tab_x + 0.4}] [expr {$y + 0.4}]
+    via 2 $tab_x $y
+    rect metal2 $tab_x $y0 $x0 $y1
+
     puts "keastep: wiring the phases"
 
     # Set a column beside the drivers and a line above the switches for every phase net
-    # bias_enb and bias_en go on down to the bias, so their columns stand over its enb pin.
-    set nets {phi1e_n phi1e_p phi2_n phi2_p phi1_n phi1_p bias_enb bias_en}
-    lassign [port_box bias/enb] enb_x0 enb_y0 enb_x1 enb_y1
+    set nets {phi1e_n phi1e_p phi2_n phi2_p phi1_n phi1_p bias_enb bias_en phi1b_n phi1b_p phi2b_n phi2b_p phij_n phij_p}
     set index 0
     foreach net $nets {
-        if {$index < 6} {
-            set column($net) [expr {$drive_right + 1.5 + $index * 0.9}]
-        } else {
-            set column($net) [expr {$enb_x0 + 0.4 + ($index - 6) * 0.9}]
-        }
+        set column($net) [expr {$drive_right + 1.5 + $index * 0.9}]
         set line($net) [expr {$row_top + 1.45 + $index * 0.8}]
         incr index
     }
 
     # Run each driver's outputs out to their columns and down to their lines
-    foreach {driver on onb} {phi1e phi1e_n phi1e_p phi2 phi2_n phi2_p phi1 phi1_n phi1_p enable bias_en bias_enb} {
+    foreach {driver on onb} {
+        phi1e phi1e_n phi1e_p phi2 phi2_n phi2_p phi1 phi1_n phi1_p enable bias_en bias_enb
+        phi1b phi1b_n phi1b_p phi2b phi2b_n phi2b_p phij phij_n phij_p
+    } {
         foreach pin {on onb} net [list $on $onb] {
             lassign [port_box drive_$driver/$pin] x0 y0 x1 y1
             set y [expr {($y0 + $y1) / 2.0}]
-            rect metal2 $x1 $y0 [expr {$column($net) + 0.2}] $y1
+            if {$x1 < $column($net)} {
+                rect metal2 $x1 $y0 [expr {$column($net) + 0.2}] $y1
+            } else {
+                rect metal2 [expr {$column($net) - 0.2}] $y0 $x0 $y1
+            }
             via 2 $column($net) $y
             vwire metal3 $column($net) $y $line($net) 0.4
             via 3 $column($net) $line($net)
+            lappend reach($net) $column($net)
         }
     }
 
     # List each gap's drops as net and x, and the gate pins that each drop feeds
-    # A pin is fed by a metal2 stub at the given height, inside the pin's span.
+    # A pin is fed by a metal2 stub at the given height above the row, inside the pin's span.
     set gaps [list \
-        [expr {$left(clamp_out) - 2.6}] {bias_enb} {clamp_out/on 74.0} \
-        [expr {$left(clamp_out) - 1.4}] {bias_en} {clamp_out/onb 79.8} \
-        [expr {$left(dummy) - 2.7}] {phi1e_n} {reset/on 77.0 dummy/onb 92.0} \
-        [expr {$left(dummy) - 1.3}] {phi1e_p} {dummy/on 77.0 reset/onb 89.0} \
-        [expr {$left(clamp_p) - 2.7}] {bias_enb} {clamp_x/on 74.0 clamp_p/on 74.0} \
-        [expr {$left(clamp_p) - 1.3}] {bias_en} {clamp_x/onb 79.8 clamp_p/onb 79.8} \
-        [expr {$left(phi1) - 4.8}] {phi2_n} {phi2/on 77.0} \
-        [expr {$left(phi1) - 3.7}] {phi2_p} {phi2/onb 89.0} \
-        [expr {$left(phi1) - 2.3}] {phi1_p} {phi1/onb 89.0} \
-        [expr {$left(phi1) - 1.2}] {phi1_n} {phi1/on 77.0} \
+        [expr {$left(clamp_out) - 2.6}] bias_enb {clamp_out/on 2.0} \
+        [expr {$left(clamp_out) - 1.4}] bias_en {clamp_out/onb 7.8} \
+        [expr {$right(reset) + 1.3}] phi1e_n {reset/on 5.0 dummy/onb 20.0} \
+        [expr {$right(reset) + 2.7}] phi1e_p {dummy/on 5.0 reset/onb 17.0} \
+        [expr {$right(clamp_x) + 1.2}] bias_enb {clamp_x/on 2.0} \
+        [expr {$right(clamp_x) + 2.3}] bias_en {clamp_x/onb 7.8} \
+        [expr {$right(clamp_x) + 3.7}] phij_p {join/onb 17.0} \
+        [expr {$right(clamp_x) + 4.8}] phij_n {join/on 5.0} \
+        [expr {$right(clamp_p2) + 1.2}] bias_enb {clamp_p2/on 2.0} \
+        [expr {$right(clamp_p2) + 2.3}] bias_en {clamp_p2/onb 7.8} \
+        [expr {$right(clamp_p2) + 3.7}] phi2b_p {phi2b/onb 17.0} \
+        [expr {$right(clamp_p2) + 4.8}] phi2b_n {phi2b/on 5.0} \
+        [expr {$right(phi1b) + 1.2}] phi1b_n {phi1b/on 5.0} \
+        [expr {$right(phi1b) + 2.3}] phi1b_p {phi1b/onb 17.0} \
+        [expr {$right(phi1b) + 3.7}] phi1_p {phi1/onb 17.0} \
+        [expr {$right(phi1b) + 4.8}] phi1_n {phi1/on 5.0} \
+        [expr {$right(phi2) + 1.2}] phi2_n {phi2/on 5.0} \
+        [expr {$right(phi2) + 2.3}] phi2_p {phi2/onb 17.0} \
+        [expr {$right(phi2) + 3.7}] bias_en {clamp_p/onb 7.8} \
+        [expr {$right(phi2) + 4.8}] bias_enb {clamp_p/on 2.0} \
     ]
     foreach {drop_x net pins} $gaps {
         set lowest $line($net)
-        foreach {label stub_y} $pins {
+        foreach {label stub} $pins {
+            set stub_y [expr {$row_y + $stub}]
             set lowest [expr {min($lowest, $stub_y)}]
             lassign [port_box $label] x0 y0 x1 y1
             set pin_x [expr {($x0 + $x1) / 2.0}]
@@ -394,7 +480,31 @@ proc draw_keastep {} {
         }
         vwire metal3 $drop_x $lowest $line($net) 0.4
         via 3 $drop_x $line($net)
-        lappend reach($net) $drop_x $column($net)
+        lappend reach($net) $drop_x
+    }
+
+    # Take bias_en, bias_enb and phij_n down the right side to the bias on metal4 lines over it
+    set enable_y [expr {$bias_y + 29.5}]
+    set index 0
+    foreach {net pin} {bias_en en bias_enb enb phij_n boostb} {
+        set drop_x [expr {$row_right + 0.7 + $index * 0.9}]
+        set low_y [expr {$enable_y + $index * 0.8}]
+        lassign [port_box bias/$pin] x0 y0 x1 y1
+        set pin_x [expr {($x0 + $x1) / 2.0}]
+        if {$pin eq "enb"} {
+            set pin_x [expr {$x0 + 0.4}]
+            via 2 $pin_x [expr {($y0 + $y1) / 2.0}]
+            vwire metal3 $pin_x [expr {($y0 + $y1) / 2.0}] $low_y 0.4
+        } else {
+            rect metal3 $x0 [expr {$y1 - 0.5}] $x1 [expr {$low_y + 0.2}]
+        }
+        via 3 $pin_x $low_y
+        hwire metal4 $pin_x $drop_x $low_y 0.4
+        via 3 $drop_x $low_y
+        vwire metal3 $drop_x $low_y $line($net) 0.4
+        via 3 $drop_x $line($net)
+        lappend reach($net) $drop_x
+        incr index
     }
 
     # Draw the lines, each from its column to its farthest drop
@@ -404,24 +514,11 @@ proc draw_keastep {} {
 
     # Shield the switches from the lines with a vdda strip under them
     set shield_y [expr {$row_top + 0.6}]
-    rect metal4 [expr {$left(clamp_out) - 4.0}] [expr {$shield_y - 0.3}] [expr {$row_right + 2.0}] [expr {$shield_y + 0.3}]
-
-    # Take bias_en and bias_enb on down to the bias
-    set enable_y [expr {$caps_top + 2.0}]
-    vwire metal3 $column(bias_enb) $enable_y $line(bias_enb) 0.4
-    via 2 $column(bias_enb) $enable_y
-    rect metal2 [expr {$column(bias_enb) - 0.2}] $enb_y0 [expr {$column(bias_enb) + 0.2}] $enable_y
-    lassign [port_box bias/en] x0 y0 x1 y1
-    vwire metal3 $column(bias_en) $enable_y $line(bias_en) 0.4
-    via 3 $column(bias_en) $enable_y
-    hwire metal4 $column(bias_en) [expr {($x0 + $x1) / 2.0}] $enable_y 0.4
-    via 3 [expr {($x0 + $x1) / 2.0}] $enable_y
-    rect metal3 $x0 [expr {$y1 - 0.5}] $x1 [expr {$enable_y + 0.2}]
+    rect metal4 [expr {$left(clamp_out) - 4.0}] [expr {$shield_y - 0.3}] [expr {$row_right + 0.3}] [expr {$shield_y + 0.3}]
 
     puts "keastep: wiring the supplies"
 
     # Set the vertical buses: vss at the left edge, dvdd beside it, vdda at the right edge
-    set vss_x 0.5
     set dvdd_x 2.2
     set strap_x [expr {$right_edge - 2.5}]
     set vdda_x [expr {$right_edge - 0.5}]
@@ -430,14 +527,14 @@ proc draw_keastep {} {
     lassign [port_box reset/vdda] x0 vdda_y0 x1 vdda_y1
     set rail_vdda [expr {($vdda_y0 + $vdda_y1) / 2.0}]
     rect metal1 [expr {$left(clamp_out) + 0.3}] $vdda_y0 $vdda_x $vdda_y1
-    foreach clamp {clamp_out clamp_x clamp_p} {
+    foreach clamp {clamp_out clamp_x clamp_p2 clamp_p} {
         lassign [port_box $clamp/vdda] x0 y0 x1 y1
         set middle [expr {($x0 + $x1) / 2.0}]
         rect metal1 [expr {$middle - 0.25}] $y0 [expr {$middle + 0.25}] $vdda_y1
     }
 
     # Tie the shield to the vdda rail between the gaps
-    foreach cell {reset dummy phi2 phi1} {
+    foreach cell {reset dummy join phi2b phi1b phi1 phi2} {
         stack [expr {$left($cell) + 6.0}] $shield_y 1 4
         rect metal1 [expr {$left($cell) + 5.8}] $vdda_y0 [expr {$left($cell) + 6.2}] $shield_y
     }
@@ -458,30 +555,26 @@ proc draw_keastep {} {
     via 2 $vdda_x [expr {($y0 + $y1) / 2.0}]
     stack $vdda_x $rail_vdda 1 3
 
-    # Draw the right vss strap from the bias to the switch row, and tie the last capacitors to the bias
+    # Draw the right vss strap from the bias to the switch row
     lassign [port_box bias/vss] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
     vwire metal3 $strap_x $y $rail_vss 1.0
     rect metal2 $x1 $y0 $strap_x $y1
     via 2 $strap_x $y
     stack $strap_x $rail_vss 1 3
-    rect metal2 [expr {$cap_x(cvcm3) + 22.8}] $y0 $x0 $y1
-    via 2 [expr {$cap_x(cvcm3) + 23.0}] $y
-    rect metal3 [expr {$cap_x(cvcm2) + 23.7}] [expr {$caps_y + 1.0}] [expr {$cap_x(cvcm3) + 0.4}] [expr {$caps_y + 3.0}]
 
-    # Draw the vss bus and tie the OTA's tail end, the first capacitor and the switch row to it
+    # Draw the vss bus and tie the OTA's tail end and the switch row to it
     rect metal3 [expr {$vss_x - 0.5}] 1.0 [expr {$vss_x + 0.5}] $top_edge
     lassign [port_box ota/vss] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
     hwire metal1 $vss_x $x1 $y 0.6
     stack $vss_x $y 1 3
-    hwire metal3 $vss_x [expr {$cap_x(cvcm1) + 0.5}] [expr {$caps_y + 11.3}] 1.0
     stack $vss_x $rail_vss 1 3
 
     puts "keastep: wiring the drivers"
 
     # Draw the dvdd bus and tie every driver's rails and input to its bus or its input line
-    rect metal3 [expr {$dvdd_x - 0.5}] 106.0 [expr {$dvdd_x + 0.5}] $top_edge
+    rect metal3 [expr {$dvdd_x - 0.5}] [expr {$drive_y - 2.0}] [expr {$dvdd_x + 0.5}] $top_edge
     set input_x 3.8
     foreach {driver input} {enable en phi1 phi1 phi2 phi2 phi1e phi1e} {
         foreach pin {vss dvdd} x [list $vss_x $dvdd_x] {
@@ -500,8 +593,7 @@ proc draw_keastep {} {
 
     # Draw a substrate tie ring round the drivers, on vss
     set ring_x0 [expr {$drive_x - 2.3}]
-    set ring_y0 [expr {$row_top + 8.6}]
-    set ring_x1 [expr {$column(bias_en) + 1.6}]
+    set ring_x1 [expr {$small_right + 0.9}]
     set ring_y1 [expr {$drive_top + 1.8}]
     foreach {x0 y0 x1 y1} [list \
         $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + 0.53}] \
@@ -519,13 +611,37 @@ proc draw_keastep {} {
     hwire metal1 $vss_x [expr {$ring_x0 + 0.3}] $y 0.6
     stack $vss_x $y 1 3
 
+    # Feed each small driver's dvdd from its neighbour's track, its vss from the ring, and raise its input
+    # The input risers stand right of the ring and rise to the top edge.
+    set input_x [expr {$ring_x1 + 0.65}]
+    foreach small {phi1b phi2b phij} driver {phi1e phi2 phi1} {
+        lassign [port_box drive_$small/dvdd] x0 y0 x1 y1
+        lassign [port_box drive_$driver/dvdd] dx0 dy0 dx1 dy1
+        if {abs(($y0 + $y1) - ($dy0 + $dy1)) > 0.01} {
+            error "the $small driver's dvdd track is not in line with the $driver driver's"
+        }
+        rect metal2 $dx1 $y0 $x0 $y1
+        lassign [port_box drive_$small/vss] x0 y0 x1 y1
+        set ring_x [expr {$ring_x1 - 0.265}]
+        rect metal2 $x1 $y0 [expr {$ring_x + 0.2}] $y1
+        via 1 $ring_x [expr {($y0 + $y1) / 2.0}]
+        lassign [port_box drive_$small/in] x0 y0 x1 y1
+        set y [expr {($y0 + $y1) / 2.0}]
+        rect metal2 $x1 $y0 [expr {$input_x + 0.2}] $y1
+        via 2 $input_x $y
+        rect metal3 [expr {$input_x - 0.2}] [expr {$y - 0.2}] [expr {$input_x + 0.2}] $top_edge
+        set port_shape($small) [list metal3 [expr {$input_x - 0.2}] [expr {$top_edge - 0.4}] [expr {$input_x + 0.2}] $top_edge]
+        set input_x [expr {$input_x + 0.9}]
+    }
+
     # Label the inner nets that benches probe, so they keep their names in any extraction
     foreach net $nets {
         set x [expr {$column($net) - 0.2}]
         tag $net metal4 [expr {$x - 0.4}] [expr {$line($net) - 0.2}] $x [expr {$line($net) + 0.2}]
     }
-    tag x metal4 [expr {$join - 0.3}] [expr {$plate_bottom + 1.0}] [expr {$join + 0.3}] [expr {$plate_bottom + 2.0}]
-    tag p metal4 [expr {$strip_right(cs) + 1.0}] [expr {$p_tab_y - 0.2}] [expr {$strip_right(cs) + 2.0}] [expr {$p_tab_y + 0.2}]
+    tag x metal4 [expr {$join_x - 0.3}] [expr {$x_line_y - 0.2}] [expr {$join_x + 0.3}] [expr {$x_line_y + 0.2}]
+    tag p metal2 [expr {$line_end(p) - 1.0}] [expr {$p_line_y - 0.2}] $line_end(p) [expr {$p_line_y + 0.2}]
+    tag p2 metal2 [expr {$line_end(p2) - 1.0}] [expr {$p2_line_y - 0.2}] $line_end(p2) [expr {$p2_line_y + 0.2}]
     foreach {net offset line_y} $bias_lines {
         lassign [port_box bias/$net] x0 y0 x1 y1
         tag $net metal2 [expr {$x0 - 0.5}] $y0 $x0 $y1
@@ -576,4 +692,5 @@ proc draw_keastep {} {
             error "port $net is drawn but has no direction or use"
         }
     }
+    puts [format "== keastep: %.2f by %.2f um, %.0f um²" $right_edge $top_edge [expr {$right_edge * $top_edge}]]
 }
