@@ -16,6 +16,8 @@ comma := ,
 space := $(subst ,, )
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := layout/keastep_core.tcl layout/keastep_macro.tcl
+LAYOUT := $(BUILD)/lef/keastep.lef
 VENV := $(BUILD)/venv
 VENV_PYTHON := $(VENV)/bin/python
 PLOTS := $(BUILD)/plots
@@ -39,12 +41,18 @@ $(BUILD)/rtl/bias_cycles: FORCE
 	@echo $(BIAS_CYCLES) | cmp -s - $@ || echo $(BIAS_CYCLES) > $@
 
 # Draw the core cells with Magic into build/mag and build/gds
-# Magic's own report goes to build/layout.log, and only the script's lines are shown
-layout:
+# Magic's own report goes to build/layout.log, and only the script's lines are shown.
+# The macro's LEF is written last, so it stands for the whole drawing, which is
+# redrawn only when a layout script changes.
+layout: $(LAYOUT)
+
+$(LAYOUT): $(LAYOUT_SCRIPTS)
 	@mkdir -p $(BUILD)/mag $(BUILD)/gds
+	rm -f $@
 	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/keastep_core.tcl < /dev/null > $(CURDIR)/$(BUILD)/layout.log 2>&1 \
 	  || { tail -n 40 $(CURDIR)/$(BUILD)/layout.log; exit 1; }
 	@grep '^==' $(BUILD)/layout.log
+	@test -f $@
 
 # Read the macro's LEF in OpenROAD and print each pin's direction and use and each supply strap
 # OpenDB fills in a direction and a use where the LEF gives none, so the
@@ -53,10 +61,10 @@ lef-pins: layout
 	$(PYTHON) -m keastep.lef_pins $(BUILD)/lef/keastep.lef --power vdda,dvdd --ground vss --log $(BUILD)/lef/lef_pins.log
 
 # Extract the drawn cells and the macro, and print the couplings from x to out, which add to Cf
-# Then print Cxo and the gain ratio of the simulated macro at the typical,
+# Then print Cxp, Cxp2, Cxo and both gain ratios of the simulated macro at the typical,
 # high and low capacitance corners.
 extract: layout
-	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver
+	signoff extract signoff/keastep_core.toml keastep_ota keastep_bias keastep_tgate keastep_tgate_dummy keastep_tgate_clamp keastep_driver keastep_driver_small
 	signoff extract signoff/keastep_macro.toml keastep
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_ota.spice inn out keastep_ota
 	$(PYTHON) -m keastep.coupling $(BUILD)/extracted/keastep_tgate.spice a b keastep_tgate
