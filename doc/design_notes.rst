@@ -301,70 +301,111 @@ Metal4 obstruction over the straps
    0.21 to 173.79, y = 4.91 to 190.19 um), so a power grid can reach the
    straps only on metal5, at the side edges or along a strap.
 
+MIM spacing across the rows
+   The first gain-2 array had its two rows 1.0 um apart, so each capm stood
+   1.2 um from the other row's bottom plate, under the 1.34 um of rule
+   capm.11 (14 errors along the gap). The rows are now 1.2 um apart.
+
+Spacing to a wide metal4 sheet
+   The replica sheet on x and x's riser through the lower row stood 0.3 um
+   from the strips of Cs and Cs2, the spacing of narrow metal4. A sheet wider
+   than 3 um, and metal4 attached to it, needs 0.4 um (rules met4.5a and
+   met4.5b). Both now keep 0.4 um, and the riser is 0.92 um wide.
+
+Bridge between the last vcm units
+   A 2 um metal3 bridge across the row gap between the bottom plates of the
+   last column left notches beside the large plates (rule met3.3c). The
+   bridge now spans the plates' full width.
+
+Lines between the switch row and the array
+   The switch row is about 160 um wide, while the three signal columns span
+   53 um, so the nets' lines must overlap in x. With every line on one metal,
+   a net's drop to its plate would cross another net's line. p, p2 and out
+   now run on metal2, x on metal4 above them, and every vertical on metal3,
+   and the switches are grouped by net in the order of the plates below
+   (out, x, p2, p). No line then crosses another, and x's riser passes no
+   metal2 line.
+
 Area by block
 -------------
 
 The gain-2 mode adds Cs2, the phi1b and phi2b gates, a join gate, a clamp on
 p2, three drivers and a tail boost in the bias. The table gives each block's
-drawn area in the gain-1 macro of 174 by 192.1 um and what gain 2 adds, from
-the cells' bounding boxes. Lines whose charge never reaches x (phi1b, phi2b
-and phij) take the small driver, whose area is an estimate until it is drawn.
-Cs, Cs2 and Cf become two 0.5 pF units each, and the vcm decoupling six
-units of the same size, so that every capacitor sits in one array.
+drawn area in the gain-1 macro of 174 by 192.1 um, what gain 2 was planned
+to add before the layout, and what the drawn macro of 174 by 210.75 um adds,
+all from the cells' bounding boxes. Lines whose charge never reaches x
+(phi1b, phi2b and phij) take the small driver. Cs, Cs2 and Cf become two
+0.5 pF units each, and the vcm decoupling six units of the same size, so
+that every capacitor sits in one array.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 16 18
+   :widths: 30 12 14 14 30
 
    * - Block
      - Gain 1 (um²)
-     - Gain 2 adds (um²)
+     - Gain 2 adds, planned (um²)
+     - Gain 2 adds, drawn (um²)
      - Basis
    * - Drivers, 4 of 2,339
      - 9,356
+     - 0
      - 0
      -
    * - Small drivers, 3
      - 0
      - 900
-     - estimate, 8 devices each
+     - 752
+     - 21.05 by 11.9 um each
    * - OTA
      - 2,927
+     - 0
      - 0
      -
    * - Bias
      - 812
      - 160
-     - three PMOS and two tracks, estimate
+     - 165
+     - three PMOS and two tracks, 34.05 by 28.7 um
    * - Transmission gates, 339 each
      - 1,019
      - 679
+     - 679
      - phi1b and phi2b gates
    * - Reset dummy and join gate, 266 each
+     - 266
      - 266
      - 266
      - join gate
    * - Clamps, 99 each
      - 298
      - 99
+     - 99
      - clamp on p2
    * - MIM capacitors
      - 2,721
+     - 671
      - 671
      - five of 544 become twelve of 283
    * - Wiring, channels, tie ring and straps
      - 16,026
      - 3,400
+     - 613
      - six phase lines, p2, a second capacitor row
    * - Macro
      - 33,425
      - 6,175
+     - 3,245
      -
 
-The target for the redrawn macro is at most 40,000 um² at today's width of
+The target for the redrawn macro was at most 40,000 um² at today's width of
 174 um, so at most 230 um tall. That leaves 10,000 um² of the 0.05 mm² of
 the Keastep architecture for the 5 MS/s mode, which adds one more small
-driver and a slightly larger bias.
+driver and a slightly larger bias. The drawn macro needs 36,670 um², which
+``make layout`` prints, and leaves 13,330 um². Wiring grew far less than
+planned, because the small drivers fit beside the drivers, where the phase
+columns left room, and the second row of capacitors is narrower than the old
+row of five.
 
 Sequencer and co-simulation
 ---------------------------

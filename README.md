@@ -89,28 +89,49 @@ which the first script sources. The OTA (24 by 122 um) stacks the tail, the
 input pair in a common-centroid ABBA over BAAB pattern with dummies at both
 row ends, the NMOS and PMOS cascodes as mirror pairs, and the mirror M7 and
 M8 as interdigitated units on one centroid. inn runs far from out under
-grounded metal3 and metal4. The bias (812 um²) keeps its PMOS and NMOS mirror
-units in two rows with dummies. The switch gates, their dummy, the sleep
-clamps and the drivers are drawn as their own cells.
+grounded metal3 and metal4. The bias (977 um²) keeps its PMOS and NMOS mirror
+units in two rows with dummies, and the gain-2 boost units sit among the tail
+feed units between the PMOS dummies. The switch gates, their dummy, the
+sleep clamps, the drivers and the small drivers (21 by 12 um, 8 devices and
+no gated rails) are drawn as their own cells.
 
-The macro is 174 by 192.1 um (33,425 um², under the 0.04 mm² of the Keastep
-architecture). The OTA lies at the bottom with inn under the join of Cs and
-Cf. Above it a row of five 22.21 um MIM capacitors of the kit's generator
-places Cs and Cf side by side between the vcm decoupling capacitors, so both
-have the same neighbours, with their top plates on x. x runs on the shortest
-route from Cs and Cf to inn, the reset gate and its dummy, under grounded
-metal, and no phase line crosses it. The switch row above holds the clamps,
-the reset gate, its dummy and the phi1 and phi2 gates. The phase lines run on
-metal4 in one channel above the switches, with a metal4 strip on vdda between
-them and the row, from the four drivers stacked at the top edge, where the
-phases enter. A p-tap ring on vss
-surrounds the drivers, so dvdd stays apart from vdda and the input pair. A
-replica of the x-to-out coupling, metal4 on x over metal3 on p under Cs,
-gives Cs the same extra capacitance as the reset gate gives Cf, so Cs = Cf.
-Every signal port is a labelled pin at the cell's edge: en and the phases on
-the top edge, out and vcm at the bottom, and vin and iref on the right. The
-supplies are metal5 straps 5 um wide across the whole width along the top
-edge, over the drivers and far from x, p, out and the phase lines: dvdd at the
+The macro is 174 by 210.75 um (36,670 um², within the 0.05 mm² of the
+Keastep architecture with room for the 5 MS/s mode). The OTA lies on its side
+at the bottom. Above it an array of twelve 0.5 pF MIM units of the kit's
+generator stands in two rows of six. The middle three columns hold the
+signal units, Cf, Cs2 and Cs over Cs, Cs2 and Cf, so that the three
+capacitors share one centroid, and the vcm decoupling units fill the first
+and the last two columns as dummy edges. Each unit is turned so that its
+bottom plate's strip lies on the array's outer edge. x joins the six top
+plates on metal4 in the gap between the rows and in the gaps on both sides
+of Cs2, which cover the same edges of Cs and Cf. It leaves through the gap
+left of Cs2, down to inn and up to the reset gate, its dummy, the clamp on x
+and the join gate, and no phase line crosses it. The two plates of Cs and
+the two of Cs2 are joined under the array, p on metal1 and p2 on metal2,
+where the plates shield them from x. Below the array, metal4 on x over metal3
+extensions of the lower Cs and Cs2 plates forms a replica of the x-to-out
+coupling for each input capacitor, so that Cs + Cxp and Cs2 + Cxp2 both equal
+Cf + Cxo.
+
+The switch row above the array holds, from the left, the out, x, p2 and p
+groups over the plates they meet: the clamp on out and the reset gate, the
+reset dummy and the clamp on x, the join gate, the clamp on p2 and the phi2b
+and phi1b gates, then the phi1 and phi2 gates and the clamp on p. Between
+row and array p, p2 and out run on metal2 and x on metal4, and none of these
+lines crosses another. Gate sides face gate sides, and the phase lines come
+down only in the gaps between them. The 14 phase lines run on metal4 in one
+channel above the switches, with a metal4 strip on vdda between them and the
+row, from the four drivers stacked at the top edge and the three small
+drivers (phi1b, phi2b and phij) beside them on the right. A p-tap ring on vss
+surrounds all seven drivers, so dvdd stays apart from vdda and the input
+pair. The bias stands right of the array, and bias_en, bias_enb and phij_n
+run down the right side to it. out leaves the OTA at the bottom edge and
+runs along the bottom, up the left edge to the switches, and round the OTA's
+far end to the lower Cf. Every signal port is a labelled pin at the cell's
+edge: en and the phases on the top edge (phi1b, phi2b and phij at its right
+end), out and vcm at the bottom, and vin and iref on the right. The supplies
+are metal5 straps 5 um wide across the whole width along the top edge, over
+the drivers and far from x, p, p2, out and the phase lines: dvdd at the
 edge, then vss and vdda, 2 um apart. Each strap joins its metal3 bus (vss and
 dvdd on the left edge, vdda on the right) through a via stack, and each bus
 runs up to the top edge.
@@ -169,9 +190,9 @@ extract`, and none of the others:
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the OTA, bias, transmission gates, drivers and the macro `keastep` with Magic into `build/mag` and `build/gds`, and the macro's LEF into `build/lef` |
+| `make layout` | Draws the OTA, bias, transmission gates, drivers and the macro `keastep` with Magic into `build/mag` and `build/gds`, and the macro's LEF into `build/lef`, and prints the macro's size. It draws again only when a script under `layout/` has changed, so `make all` followed by `make extract` draws once |
 | `make lef-pins` | Reads `build/lef/keastep.lef` in OpenROAD with the kit's technology LEF, prints each pin's layer, direction and use and each supply strap's layer and extent, and fails when a pin lacks a direction or a use in the LEF text (OpenDB would fill in INPUT and SIGNAL) or a supply has no strap on metal4 or metal5 across the macro |
-| `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cf, Cxp, Cxo and (Cs + Cxp)/(Cf + Cxo) at each |
+| `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cs2, Cf, Cxp, Cxp2, Cxo and both held gains, (Cs + Cxp)/(Cf + Cxo) and (Cs + Cxp + Cs2 + Cxp2)/(Cf + Cxo), at each |
 | `make source-impedance` | Runs the function bench at the four corners with the input source at 1, 2 and 3 kOhm into `build/signoff/source_impedance` and prints the worst held error of each run. `SOURCE_IMPEDANCES` sets other values. |
 | `make layout-png` | Renders the macro, OTA and bias layouts into `doc/` |
 | `make diagnostics` | Prints the OTA's Vdsat margins and gm on the schematic at the four corners |
