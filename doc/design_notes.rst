@@ -326,6 +326,24 @@ Lines between the switch row and the array
    (out, x, p2, p). No line then crosses another, and x's riser passes no
    metal2 line.
 
+vin reaches x through the phi1b gate in gain 1
+   In gain 1 the join gate holds p2 on x for the whole burst, so the open
+   phi1b gate's own coupling from vin to p2 (11.5 fF in the extracted macro,
+   from the interleaved strips of keastep_tgate, like the reset gate's
+   11.4 fF from x to out) couples vin to x. The function bench moves vin
+   30 ns into each hold, and a step of 0.5 V then moves the held output by
+   about 6.8 mV. The burst bench does not drive phi1b, phi2b and phij until
+   the sequencer has them, so it was run once on a copy with phi1b and phi2b
+   at vss and phij on bias_en, as in gain 1 (``signoff sim
+   signoff/keastep_macro.toml function``, extracted macro): the held error
+   was 5.29 to 6.77 mV over the four corners, against 0.42 mV on the
+   schematic at ff_hot. With that one capacitor deleted from the extracted
+   netlist, the same run gave 0.72 mV at ff_hot. The strips' coupling grows
+   with the gate's width, so no layout of the gate removes it. The fix needs
+   a change of the schematic, for instance a second phi1b gate in series
+   whose middle node is clamped to vcm while both are open, and it is not
+   made here.
+
 Area by block
 -------------
 

@@ -15,7 +15,8 @@ bias, transmission gates and drivers simulated from their extracted layout.
 The logic figures in R6, R15 and R21 come from ``signoff sim
 signoff/keastep.toml logic --corner tt``, which runs in Icarus with no SPICE
 corner. A review of the signed-off design added R18 to R21 and R26, the
-drawn macro's loop bench added S4, and a review of the drawn macro added R30. Their SPICE figures come from the whole
+drawn macro's loop bench added S4, a review of the drawn macro added R30,
+and the review of the plans for both modes added R31 and R33. Their SPICE figures come from the whole
 macro extracted flat (every device, capacitor and wire of ``keastep``,
 capacitance only), in the runs that each row names.
 
@@ -385,3 +386,42 @@ capacitance only), in the runs that each row names.
        signoff/keastep_macro.toml``: SIGNOFF PASS, with the LEF, DRC, LVS and
        PEX of the macro, held error 0.32 to 0.51 mV at the four corners, and
        the planted layout fault caught by LVS.
+   * - R31
+     - major
+     - Gain 2 built as planned (Cs2, two gates, a clamp, a join gate and
+       three drivers of 2,339 um² each) adds about 8,400 um²: 41,900 um²
+       packed tight and about 49,600 um² at the gain-1 macro's density, over
+       the 0.04 mm² of gain 1.
+     - An area table by block came before the layout (design notes, section
+       Area by block), with a target of 40,000 um². The phi1b, phi2b and
+       phij lines take a small driver of 8 devices without gated rails
+       (250.5 um²), placed beside the drivers where the phase columns left
+       room, and Cs, Cs2, Cf and the vcm decoupling become one array of
+       twelve 0.5 pF units. The budget is 0.05 mm² with both modes.
+     - ``make layout``: the macro is 174 by 210.75 um, 36,670 um² against
+       33,425 um² in gain 1 and 39,600 um² planned, which leaves 13,330 um²
+       for the 5 MS/s mode. ``signoff run signoff/keastep_core.toml``:
+       SIGNOFF PASS, with DRC, LVS and PEX of the small driver and the
+       redrawn bias. ``signoff run signoff/keastep_macro.toml``: DRC, LVS,
+       PEX, LEF and the planted layout fault pass on the macro, and the
+       function bench fails until the sequencer drives phi1b, phi2b and phij
+       (design notes, section Macro).
+   * - R33
+     - major
+     - With Cs, Cs2 and Cf equal and only Cs's replica of Cxo, the gain-2
+       ratio is (2·1003.5 + 57)/(1003.5 + 57) = 1.946, -2.7 % or 6.7 mV at
+       the ends of the range. Trimming Cs2's MIM instead drifts by ±0.3 % over
+       the MIM corners.
+     - Cs, Cs2 and Cf are two units each on one centroid, Cf, Cs2 and Cs over
+       Cs, Cs2 and Cf, between vcm units as dummy edges, and every unit's strip
+       lies on the array's outer edge. Cs2 has its own replica of Cxo from x
+       to p2, drawn like Cs's: metal4 on x over a metal3 extension of the
+       lower Cs2 plate. In gain 1 it has both ends on x.
+     - ``make extract`` (caps at tt, ss_cold and ff_hot, extracted macro): Cxo
+       59.880 fF, Cxp 59.882 fF and Cxp2 59.886 fF; ratio error +0.0002 % in
+       gain 1 at all three, and +0.0004, +0.0004 and +0.0005 % in gain 2 at
+       typical, high and low capacitance. ``signoff sim signoff/keastep.toml
+       settle --corner ss_cold --at gain2=0,1``: 40.65 and 42.55 ns. ``signoff
+       sim signoff/keastep.toml loop --corner tt --at gain2=0,1``: beta_hold
+       0.350 and 0.279, hold margin 73.1 and 71.7 degrees, reset margin 77.1
+       and 82.9 degrees.
