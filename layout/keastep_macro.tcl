@@ -139,7 +139,6 @@ proc draw_keastep {} {
     select cell ota
     move to [q $ota_x]um [q $ota_y]um
     select clear
-    set ota_top [expr {$ota_y + 24.0}]
     set ota_right [expr {$ota_x + 121.965}]
 
     # Place the switches above the array, gate sides facing gate sides
@@ -173,6 +172,8 @@ proc draw_keastep {} {
     set row_right $right(clamp_p)
 
     # Place the bias upside down right of the array, its tracks' ends towards the array
+    # Its top stays 3.6 um under the array's, so that the lines to its enable
+    # pins pass below the channel over the array.
     set bias_x [expr {$cx(5) + 14.05}]
     set bias_y [expr {$array_top - 32.32}]
     place keastep_bias bias 180 $bias_x $bias_y
