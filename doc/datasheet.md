@@ -66,7 +66,7 @@ about 0.1 % below 1.
 
 ### Macro pins
 
-The macro `keastep` is 174 by 192.1 um. `make layout` writes its GDS to
+The macro `keastep` is 174 by 210.75 um. `make layout` writes its GDS to
 `build/gds/keastep.gds` and its LEF to `build/lef/keastep.lef`, in which
 every pin has the direction and use below (as `make lef-pins` prints them
 after reading the LEF in OpenROAD). Signal pins sit at the cell's edge. The
@@ -75,24 +75,27 @@ macro along its top edge, over the switch drivers.
 
 | Pin | Layer | Direction | Use | Place (um) |
 |---|---|---|---|---|
-| vin | met4 | INPUT | ANALOG | right edge, y = 90.0 |
-| vcm | met2 | INPUT | ANALOG | bottom edge, x = 109.53 |
-| iref | met4 | INPUT | ANALOG | right edge, y = 60.88 |
+| vin | met4 | INPUT | ANALOG | right edge, y = 103.82 |
+| vcm | met2 | INPUT | ANALOG | bottom edge, x = 13.45 |
+| iref | met4 | INPUT | ANALOG | right edge, y = 76.28 |
 | en | met3 | INPUT | SIGNAL | top edge, x = 3.8 |
 | phi1 | met3 | INPUT | SIGNAL | top edge, x = 4.8 |
 | phi1e | met3 | INPUT | SIGNAL | top edge, x = 6.8 |
 | phi2 | met3 | INPUT | SIGNAL | top edge, x = 5.8 |
-| out | met2 | OUTPUT | ANALOG | bottom edge, x = 128.71 |
-| vdda | met5 | INOUT | POWER | strap from x = 0 to 174, y = 173.1 to 178.1 |
-| vss | met5 | INOUT | GROUND | strap from x = 0 to 174, y = 180.1 to 185.1 |
-| dvdd | met5 | INOUT | POWER | strap from x = 0 to 174, y = 187.1 to 192.1 |
+| phi1b | met3 | INPUT | SIGNAL | top edge, x = 170.47 |
+| phi2b | met3 | INPUT | SIGNAL | top edge, x = 171.37 |
+| phij | met3 | INPUT | SIGNAL | top edge, x = 172.27 |
+| out | met2 | OUTPUT | ANALOG | bottom edge, x = 110.32 |
+| vdda | met5 | INOUT | POWER | strap from x = 0 to 174, y = 191.75 to 196.75 |
+| vss | met5 | INOUT | GROUND | strap from x = 0 to 174, y = 198.75 to 203.75 |
+| dvdd | met5 | INOUT | POWER | strap from x = 0 to 174, y = 205.75 to 210.75 |
 
 Connect the power grid to the straps on metal5, at the left or right edge or
 with a metal5 stripe laid along a strap of the same net. The LEF obstructs
-metal1 to metal4 over the whole macro, but metal5 only over the vcm line in
-the lower left (x = 14.2 to 110.3, y = 4.7 to 88.8). Keep every other metal5
-off the macro below the straps, because the gates on p and the vin line lie
-under the part that the LEF leaves open. Keep routing that carries clocks or
+metal1 to metal4 over the whole macro, but metal5 only over the vcm lines in
+the lower part (x = 12.65 to 166.74, y = 4.7 to 102.62). Keep every other
+metal5 off the macro below the straps, because the switch row, the vin line
+and the phase lines lie under the part that the LEF leaves open. Keep routing that carries clocks or
 digital signals off the macro, and route `vin` and `vcm` as analog nets.
 
 ## Operating conditions
@@ -224,8 +227,8 @@ match and an extraction of `keastep` with its six leaf cells, its LEF, and
 the held error on the extracted macro at every corner (0.32 to 0.51 mV
 against 5 mV), with its planted layout fault caught.
 
-The macro measures 174 by 192.1 um, 33,425 um², under the 0.04 mm² of the
-Keastep architecture. Its layout is pictured under Plots.
+The macro measures 174 by 210.75 um, 36,670 um², with both gains drawn,
+under the 0.05 mm² of the Keastep architecture. Its layout is pictured under Plots.
 
 ### Loop
 
