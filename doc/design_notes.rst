@@ -422,8 +422,8 @@ the Keastep architecture for the 5 MS/s mode, which adds one more small
 driver and a slightly larger bias. The drawn macro needs 36,670 um², which
 ``make layout`` prints, and leaves 13,330 um². Wiring grew far less than
 planned, because the small drivers fit beside the drivers, where the phase
-columns left room, and the second row of capacitors is narrower than the old
-row of five.
+columns left room, and the bias still stands beside the capacitors, so that
+only the array's second row and the six new phase lines add height.
 
 Sequencer and co-simulation
 ---------------------------
