@@ -403,8 +403,10 @@ capacitance only), in the runs that each row names.
        for the 5 MS/s mode. ``signoff run signoff/keastep_core.toml``:
        SIGNOFF PASS, with DRC, LVS and PEX of the small driver and the
        redrawn bias. ``signoff run signoff/keastep_macro.toml``: DRC, LVS,
-       PEX, LEF and the planted layout fault pass on the macro, and the
-       function bench fails until the sequencer drives phi1b, phi2b and phij
+       PEX, LEF and the planted layout fault pass on the macro. Its function
+       bench fails, because the burst bench does not drive phi1b, phi2b and
+       phij yet, and on a copy that drives them as in gain 1 the held error
+       is 5.29 to 6.77 mV, from vin coupling onto x through the phi1b gate
        (design notes, section Macro).
    * - R33
      - major
