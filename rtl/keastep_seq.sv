@@ -49,10 +49,13 @@ module keastep_seq #(
   logic [  MODE_BITS-1:0] mode_meta;
   logic [  MODE_BITS-1:0] mode_sync;
   logic [  MODE_BITS-1:0] mode;
-  logic                   waking_gain2;
+  logic                   waking_gain1;
+  logic                   track_late_gain1;
   logic                   track_gain2;
   logic                   track_gain2_late;
   logic                   hold_cut;
+  logic                   plates_held;
+  logic                   plates_cut;
   logic                   hold_gain2;
   logic                   join_closed;
 
@@ -66,6 +69,7 @@ module keastep_seq #(
   logic                   track_next;
   logic                   hold_next;
   logic                   gain2_next;
+  logic                   plates_next;
 
   // Synchronise en
   // The state flops are the second stage. Only they sample enable_meta, which
@@ -127,6 +131,11 @@ module keastep_seq #(
   assign hold_next     = sampling_next && !waking_next && slot_next >= 4'(HOLD_START);
   assign gain2_next    = mode_next[GAIN2];
 
+  // Hold the plates on vcm in a gain-2 wake until the last three clocks
+  // The first sample then tracks vin from vcm for 30 ns, as every later one
+  // does, so the residue of that tracking is the same in every sample.
+  assign plates_next   = waking_next && gain2_next && wake_count_next >= COUNT_WIDTH'(TRACK_END);
+
   // Register state and rising-edge phases
   // The mode changes on the edge where a burst starts, which is also where
   // bias_en and phi1 rise, so a phase gated by the mode register could glitch
@@ -143,8 +152,9 @@ module keastep_seq #(
       track        <= 1'b0;
       hold         <= 1'b0;
       strobe       <= 1'b0;
-      waking_gain2 <= 1'b0;
+      waking_gain1 <= 1'b0;
       track_gain2  <= 1'b0;
+      plates_held  <= 1'b0;
       hold_gain2   <= 1'b0;
       join_closed  <= 1'b0;
     end else begin
@@ -157,8 +167,9 @@ module keastep_seq #(
       track        <= track_next;
       hold         <= hold_next;
       strobe       <= sampling_next && !waking_next && slot_next == 4'(STROBE_SLOT);
-      waking_gain2 <= waking_next && gain2_next;
-      track_gain2  <= track_next && gain2_next;
+      waking_gain1 <= waking_next && !gain2_next;
+      track_gain2  <= track_next && gain2_next && !plates_next;
+      plates_held  <= plates_next;
       hold_gain2   <= hold_next && gain2_next;
       join_closed  <= burst_next && !gain2_next;
     end
@@ -172,23 +183,28 @@ module keastep_seq #(
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_late       <= 1'b0;
+      track_late_gain1 <= 1'b0;
       track_gain2_late <= 1'b0;
       hold_cut         <= 1'b0;
+      plates_cut       <= 1'b0;
     end else begin
       track_late       <= track;
-      track_gain2_late <= track && mode[GAIN2];
+      track_late_gain1 <= track && !mode[GAIN2];
+      track_gain2_late <= track_gain2;
       hold_cut         <= hold && mode[GAIN2] && slot == 4'(LAST_SLOT);
+      plates_cut       <= plates_held && wake_count == COUNT_WIDTH'(TRACK_END);
     end
   end
 
   // Combine the two edges
   // Each gate input changes on a different clock edge or both move the same
-  // way, so no phase can glitch. track_gain2 is low in sleep and in gain 1.
-  assign phi1  = track_late || waking || track_gain2;
+  // way, so no phase can glitch. The gain-2 terms are low in sleep and in
+  // gain 1, and the gain-1 terms in gain 2.
+  assign phi1  = track_late_gain1 || waking_gain1 || track_gain2 || track_gain2_late;
   assign phi1e = track && (track_late || waking || track_gain2);
-  assign phi2  = hold && !hold_cut;
-  assign phi1b = track_gain2_late || waking_gain2 || track_gain2;
-  assign phi2b = hold_gain2 && !hold_cut;
+  assign phi2  = (hold && !hold_cut) || (plates_held && !plates_cut);
+  assign phi1b = track_gain2 || track_gain2_late;
+  assign phi2b = (hold_gain2 && !hold_cut) || (plates_held && !plates_cut);
   assign phij  = join_closed;
   assign ready = strobe;
 

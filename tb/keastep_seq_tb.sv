@@ -23,8 +23,11 @@ module keastep_seq_tb #(
   localparam real READY_FALL = 90.0;
 
   // Gain 2 tracks from 0 ns and opens its hold at 95 ns, after the capture edge
+  // In a gain-2 wake phi2 and phi2b hold the plates on vcm, under the reset,
+  // until the last 30 ns before the first phi1e fall, where phi1 and phi1b close.
   localparam real GAIN2_PHI1_RISE = 0.0;
   localparam real GAIN2_PHI2_FALL = 95.0;
+  localparam real GAIN2_WAKE_TRACK_NS = 30.0;
 
   // Latency of the two-stage synchroniser from en to bias_en
   localparam real SYNC_MIN_NS = 10.0;
@@ -318,13 +321,17 @@ module keastep_seq_tb #(
   function automatic void check_levels();
     logic any_high;
     logic awake;
+    logic plates_held;
     any_high = bias_en === 1'b1 || phi1 === 1'b1 || phi1e === 1'b1 || phi2 === 1'b1 || phi1b === 1'b1
             || phi2b === 1'b1 || phij === 1'b1 || ready === 1'b1;
     awake = bias_en === 1'b1;
+    plates_held = awake && burst_gain == 2
+                  && $realtime - bias_rise_time < BIAS_CYCLES * PERIOD_NS - GAIN2_WAKE_TRACK_NS;
     check_rule(0, known(bias_en) && known(phi1) && known(phi1e) && known(phi2) && known(phi1b) && known(phi2b)
                && known(phij) && known(ready), "an output is unknown or floating");
-    check_rule(1, !(phi2 === 1'b1 && (phi1 === 1'b1 || phi1e === 1'b1)), "phi2 overlaps phi1 or phi1e");
-    check_rule(2, !(phi1e === 1'b1 && phi1 !== 1'b1), "phi1e is high outside phi1");
+    check_rule(1, !(phi2 === 1'b1 && (phi1 === 1'b1 || (phi1e === 1'b1 && !plates_held))),
+               "phi2 overlaps phi1, or phi1e outside a gain-2 wake");
+    check_rule(2, !(phi1e === 1'b1 && phi1 !== 1'b1 && !plates_held), "phi1e is high outside phi1 and a gain-2 wake");
     check_rule(3, !(ready === 1'b1 && phi2 !== 1'b1), "ready is high outside the hold");
     check_rule(4, awake || !any_high, "a phase or ready is high in sleep");
     check_rule(5, rst_n !== 1'b0 || !any_high, "an output is high in reset");
@@ -458,11 +465,11 @@ module keastep_seq_tb #(
   // Read the gain of the burst from its phases
   task automatic check_gain_seen(input int burst);
     #(SETTLE_NS);
-    if (phij === 1'b1 && phi1b === 1'b0) burst_gain_seen = 1;
-    else if (phij === 1'b0 && phi1b === 1'b1) burst_gain_seen = 2;
+    if (phij === 1'b1 && phi2b === 1'b0) burst_gain_seen = 1;
+    else if (phij === 1'b0 && phi2b === 1'b1) burst_gain_seen = 2;
     else burst_gain_seen = 0;
     if (burst_gain_seen != burst_gain)
-      fail($sformatf("burst %0d starts with phij %b and phi1b %b, expected gain %0d", burst, phij, phi1b, burst_gain));
+      fail($sformatf("burst %0d starts with phij %b and phi2b %b, expected gain %0d", burst, phij, phi2b, burst_gain));
   endtask
 
   // Check the bias restart, from the bias_en rise to the first phi1e fall
@@ -479,9 +486,15 @@ module keastep_seq_tb #(
     #(stop - $realtime + SETTLE_NS);
     if (reset_fall_time > start) return;
     expect_edges(label, BIAS, start, from, stop, 1, start, 1'b1, 0.0, 1'b0);
-    expect_pair(label, PHI1, PHI1B, gain, start, from, stop, 1, start, 1'b1, 0.0, 1'b0);
     expect_edges(label, PHI1E, start, from, stop, 2, start, 1'b1, stop, 1'b0);
-    expect_pair(label, PHI2, PHI2B, gain, start, from, stop, 0, 0.0, 1'b0, 0.0, 1'b0);
+    if (gain == 2) begin
+      expect_pair(label, PHI1, PHI1B, gain, start, from, stop, 1, stop - GAIN2_WAKE_TRACK_NS, 1'b1, 0.0, 1'b0);
+      expect_pair(label, PHI2, PHI2B, gain, start, from, stop, 2, start, 1'b1,
+                  stop - GAIN2_WAKE_TRACK_NS - PERIOD_NS / 2.0, 1'b0);
+    end else begin
+      expect_pair(label, PHI1, PHI1B, gain, start, from, stop, 1, start, 1'b1, 0.0, 1'b0);
+      expect_pair(label, PHI2, PHI2B, gain, start, from, stop, 0, 0.0, 1'b0, 0.0, 1'b0);
+    end
     expect_still(label, READY, start, from, stop);
     if (gain == 1) expect_edges(label, PHIJ, start, from, stop, 1, start, 1'b1, 0.0, 1'b0);
     else expect_still(label, PHIJ, start, from, stop);

@@ -107,14 +107,16 @@ def test_model_holds_its_equation(burst, name, gain):
 
 @pytest.mark.parametrize("gain, tau_ns", [(1, 10.0), (2, 20.0)])
 def test_model_tracks_with_the_time_constant_of_its_gain(burst, gain, tau_ns):
-    # The first sample tracks vin through the 80 ns wake, and each later one
-    # from vcm, from the phi1 rise to the phi1e fall: 25 ns in gain 1 and 30 ns
-    # in gain 2, which tracks from the start of the sample
+    # Each sample tracks vin from vcm from the phi1 rise to the phi1e fall:
+    # 25 ns in gain 1 and 30 ns in gain 2, which tracks from the start of the
+    # sample. The first sample of gain 1 tracks through the 80 ns wake, while
+    # gain 2 holds its plates on vcm until 30 ns before the first phi1e fall.
     result, samples = run_burst(burst, CASES / "slow_track.params", STIMULI[gain])
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(samples) == len(LEVELS[gain])
     for number, (held, vin) in enumerate(zip(samples, LEVELS[gain])):
-        tracked = 1 - math.exp(-(80.0 if number == 0 else 25.0 + 5.0 * (gain == 2)) / tau_ns)
+        tracking = 30.0 if gain == 2 else 80.0 if number == 0 else 25.0
+        tracked = 1 - math.exp(-tracking / tau_ns)
         assert held == pytest.approx(0.9 + gain * (vin - 0.9) * tracked, abs=5e-5)
 
 
