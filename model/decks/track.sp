@@ -4,11 +4,15 @@
 Vvdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* Reset configuration with the sampling gates closed, vin stepped full scale at 100 ns
-* In gain 2 (gain2 = 1) vin charges Cs and Cs2 together through phi1 and phi1b.
+* One sample's tracking, from the plates on vcm to vin at the end of the range
+* The reset runs first with the plates on vcm, then holds nothing until phi2
+* opens at 95 ns. phi1 and phi1e close at 100 ns and the plates track vin
+* for as long as a sample tracks: 25 ns in gain 1, and in gain 2 (gain2 = 1)
+* 30 ns, into Cs and Cs2 together.
 .param gain2=0
 .param reach={0.25/(1 + gain2)}
-Vvin vsource 0 pwl(0 {0.9 - reach} 100n {0.9 - reach} 100.1n {0.9 + reach})
+.param window={25n + 5n*gain2}
+Vvin vsource 0 {0.9 + reach}
 Rvin vsource vin 1k
 Vvcm vcmsource 0 0.9
 Rvcm vcmsource vcm 1k
@@ -16,31 +20,43 @@ Iref 0 iref 10u
 Rref iref 0 5Meg
 Cref iref 0 2p
 Ven en 0 {dvdd}
-Vphi1 phi1 0 {dvdd}
-Vphi1e phi1e 0 {dvdd}
-Vphi2 phi2 0 0
-Vphi1b phi1b 0 {gain2*dvdd}
-Vphi2b phi2b 0 0
+Vphi1 phi1 0 pwl(0 0 100n 0 100.1n {dvdd})
+Vphi1e phi1e 0 pwl(0 {dvdd} 50n {dvdd} 50.1n 0 100n 0 100.1n {dvdd})
+Vphi2 phi2 0 pwl(0 {dvdd} 95n {dvdd} 95.1n 0)
+Vphi1b phi1b 0 pwl(0 0 100n 0 100.1n {gain2*dvdd})
+Vphi2b phi2b 0 pwl(0 {gain2*dvdd} 95n {gain2*dvdd} 95.1n 0)
 Vphij phij 0 {(1 - gain2)*dvdd}
+Vwindow window_ns 0 {window*1e9}
 Xdut vin vcm iref en phi1 phi1e phi2 phi1b phi2b phij out vdda dvdd 0 keastep
 Cload out 0 1p
 
 .control
 set num_threads=1
-tran 0.02n 160n
+tran 0.02n 180n
 
-* Fit the plate's last approach, 10 to 20 ns after the step
-meas tran plate_early find v(xdut.p) at=110n
-meas tran plate_late find v(xdut.p) at=120n
-meas tran plate_end find v(xdut.p) at=159n
-meas tran target find v(vsource) at=159n
-let early = target - plate_early
-let late = target - plate_late
-if abs(target - plate_end) gt 1e-4 | late le 0 | early le late
-  echo "error: the plate does not settle on vin, so no tracking time constant can be fitted"
+* Read the plate's residue where the reset opens, and the constant that leaves it
+let tracking = v(window_ns)[0]
+let opening = (100.05 + tracking)*1e-9
+meas tran plate_start find v(xdut.p) at=99n
+meas tran plate_open find v(xdut.p) at=opening
+meas tran plate_end find v(xdut.p) at=179n
+meas tran target find v(vsource) at=179n
+* phi2 opening kicks the floating plate by up to about 20 mV before phi1
+* closes, and a residue under 1 uV (or an overshoot) is taken as 1 uV, which
+* the model then carries as a bound.
+let start = target - plate_start
+let residue = target - plate_open
+if abs(target - plate_end) gt 1e-4 | start le 1e-6 | abs(plate_start - 0.9) gt 0.05
+  echo "error: the plate does not start near vcm and settle on vin, so no tracking time constant can be read"
   quit 1
 end
-let tau = 10/ln(early/late)
+let bounded = residue
+if residue lt 1e-6
+  let bounded = 1e-6
+end
+let tau = tracking/ln(start/bounded)
+let residue_mv = residue*1000
+echo "plate_residue_mv = $&residue_mv"
 echo "tau_track_ns = $&tau"
 .endc
 .end
