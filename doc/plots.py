@@ -33,6 +33,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[
 SWEEP_LEVELS = 101
 SWEEP_LOW = 0.65
 SWEEP_HIGH = 1.15
+GAIN2_LOW = 0.775
+GAIN2_HIGH = 1.025
+VCM = 0.9
 WAKE_BAND_MV = 1.0
 SETTLE_BAND_MV = 0.5
 HOLD_LIMIT_TT_MV = 3.0
@@ -531,21 +534,26 @@ def limits(axis):
     axis.axhline(0, color="0.6", linewidth=0.5)
 
 
-def model_sweep():
-    """Held error of the model over the fine input sweep, from its own Icarus run."""
+def model_held(name, low, high, gain2=0):
+    """Held output of the model over a fine input sweep, from its own Icarus run."""
     folder = RUNS / "linearity"
     folder.mkdir(parents=True, exist_ok=True)
-    levels = [SWEEP_LOW + (SWEEP_HIGH - SWEEP_LOW) * index / (SWEEP_LEVELS - 1) for index in range(SWEEP_LEVELS)]
+    levels = [low + (high - low) * index / (SWEEP_LEVELS - 1) for index in range(SWEEP_LEVELS)]
     parameters = ROOT / "model" / "keastep_tt.params"
-    progress(f"running the model over {SWEEP_LEVELS} levels in {folder.relative_to(ROOT)}")
+    progress(f"running the model over {SWEEP_LEVELS} levels in gain {1 + gain2} in {folder.relative_to(ROOT)}")
     try:
         binary = compile_model(folder)
-        held = run_model(folder, binary, parameters, "sweep", levels)
+        held = run_model(folder, binary, parameters, name, levels, gain2)
     except MeasurementError as error:
         raise PlotError(f"model sweep: {error}") from None
     if len(held) != len(levels):
-        raise PlotError(f"model sweep: {len(held)} held samples for {len(levels)} levels; see {folder / 'sweep.model.log'}")
-    return [(level, (value - level) * 1e3) for level, (_, value) in zip(levels, held)]
+        raise PlotError(f"model sweep: {len(held)} held samples for {len(levels)} levels; see {folder / (name + '.model.log')}")
+    return [(level, value) for level, (_, value) in zip(levels, held)]
+
+
+def model_sweep():
+    """Held error of the model in gain 1 over the fine input sweep."""
+    return [(level, (value - level) * 1e3) for level, value in model_held("sweep", SWEEP_LOW, SWEEP_HIGH)]
 
 
 def plot_linearity():
@@ -579,6 +587,36 @@ def plot_linearity():
          f"+stimulus=build/plots/linearity/sweep.stimulus.\n{netlist(rows, run)} points, tt: "
          f"{command('function', '--corner tt,ss_cold,ss_hot,ff_hot')}.")
     return {"model_error_span_mv": spread, "model_line_residual_uv": residual * 1e3}
+
+
+def plot_gains():
+    gain1 = model_held("sweep", SWEEP_LOW, SWEEP_HIGH)
+    gain2 = model_held("sweep_gain2", GAIN2_LOW, GAIN2_HIGH, 1)
+    slopes = {}
+    for name, sweep, gain in (("gain1", gain1, 1), ("gain2", gain2, 2)):
+        (first, low), (last, high) = sweep[0], sweep[-1]
+        slopes[name] = (high - low) / (last - first)
+        progress(f"model sweep, gain {gain}: out {low:.4f} to {high:.4f} V, slope {slopes[name]:.5f}")
+
+    plt = pyplot()
+    figure, (axis, error_axis) = plt.subplots(2, 1, figsize=(SIZE_INCHES[0], 5.0), sharex=True)
+    for sweep, gain, colour in ((gain1, 1, "tab:blue"), (gain2, 2, "tab:red")):
+        axis.plot([vin for vin, _ in sweep], [out for _, out in sweep], color=colour, linewidth=1.2, label=f"gain {gain}")
+        error_axis.plot([vin for vin, _ in sweep], [(out - VCM - gain * (vin - VCM)) * 1e3 for vin, out in sweep],
+                        color=colour, linewidth=1.2, label=f"gain {gain}")
+    axis.axhspan(SWEEP_LOW, SWEEP_HIGH, color="0.92", zorder=0)
+    axis.set_ylabel("held out (V)")
+    axis.legend(loc="upper left")
+    axis.set_title("Held output against vin at tt, both gains")
+    error_axis.set_xlabel("vin (V)")
+    error_axis.set_ylabel("out - vcm - G(vin - vcm) (mV)")
+    error_axis.axhline(0, color="0.6", linewidth=0.5)
+    error_axis.legend(loc="lower left")
+    save(figure, "plot_gains.png",
+         "Real-number model, tt: vvp keastep_burst_tb +keastep_params=model/keastep_tt.params "
+         "+stimulus=build/plots/linearity/sweep.stimulus and sweep_gain2.stimulus (gain2 1), "
+         f"{SWEEP_LEVELS} levels each.\nThe parameters come from the model bench on the extracted macro at tt.")
+    return {"model_slope_gain1": slopes["gain1"], "model_slope_gain2": slopes["gain2"]}
 
 
 def line_residual(points):
@@ -756,8 +794,8 @@ def plot_supply():
     return {"active_tt_ua": pins["tt"]["active"], "sleep_ff_hot_na": pins["ff_hot"]["sleep"]}
 
 
-PLOTS = (plot_wake, plot_settling, plot_loop_gain, plot_held_error, plot_linearity, plot_offset, plot_mismatch,
-         plot_noise, plot_supply)
+PLOTS = (plot_wake, plot_settling, plot_loop_gain, plot_held_error, plot_linearity, plot_gains, plot_offset,
+         plot_mismatch, plot_noise, plot_supply)
 
 
 def main():
