@@ -5,15 +5,11 @@ Vdda vdda 0 {vdd}
 Ven en 0 {dvdd}
 Venb enb 0 0
 
-* Tail boost of the gain-2 mode, low to enable (--at gain2=1)
-.param gain2=0
-Vboostb boostb 0 {gain2 ? 0 : dvdd}
-
 * bias from the bench reference
 Iref 0 iref 10u
 Rref iref 0 5meg
 Cref iref 0 2p
-Xbias iref en enb boostb vtail vcasn vcasp vdda 0 keastep_bias
+Xbias iref en enb vtail vcasn vcasp vdda 0 keastep_bias
 
 * OTA in unity gain at vcm
 Vin in 0 0.9

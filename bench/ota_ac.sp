@@ -4,10 +4,6 @@
 Vdda vdda 0 {vdd}
 Ven en 0 {dvdd}
 Venb enb 0 0
-
-* Tail boost of the gain-2 mode, low to enable (--at gain2=1)
-.param gain2=0
-Vboostb boostb 0 {gain2 ? 0 : dvdd}
 Vcm cm 0 0.9
 
 * output targets
@@ -19,7 +15,7 @@ Vtarget_high target_high 0 1.15
 Iref_mid 0 iref_mid 10u
 Rref_mid iref_mid 0 5meg
 Cref_mid iref_mid 0 2p
-Xbias_mid iref_mid en enb boostb vtail_mid vcasn_mid vcasp_mid vdda 0 keastep_bias
+Xbias_mid iref_mid en enb vtail_mid vcasn_mid vcasp_mid vdda 0 keastep_bias
 Vin_mid in_mid 0 0.9 ac 1
 Rin_mid in_mid inp_mid 1k
 Xota_mid inp_mid inn_mid out_mid vtail_mid vcasn_mid vcasp_mid vdda 0 keastep_ota
@@ -32,7 +28,7 @@ Cloop_mid inn_mid 0 1
 Iref_low 0 iref_low 10u
 Rref_low iref_low 0 5meg
 Cref_low iref_low 0 2p
-Xbias_low iref_low en enb boostb vtail_low vcasn_low vcasp_low vdda 0 keastep_bias
+Xbias_low iref_low en enb vtail_low vcasn_low vcasp_low vdda 0 keastep_bias
 Vin_low in_low 0 0.9 ac 1
 Rin_low in_low inp_low 1k
 Xota_low inp_low inn_low out_low vtail_low vcasn_low vcasp_low vdda 0 keastep_ota
@@ -45,7 +41,7 @@ Cloop_low inn_low 0 1
 Iref_high 0 iref_high 10u
 Rref_high iref_high 0 5meg
 Cref_high iref_high 0 2p
-Xbias_high iref_high en enb boostb vtail_high vcasn_high vcasp_high vdda 0 keastep_bias
+Xbias_high iref_high en enb vtail_high vcasn_high vcasp_high vdda 0 keastep_bias
 Vin_high in_high 0 0.9 ac 1
 Rin_high in_high inp_high 1k
 Xota_high inp_high inn_high out_high vtail_high vcasn_high vcasp_high vdda 0 keastep_ota

@@ -4,10 +4,6 @@
 Vdda vdda 0 {vdd}
 Ven en 0 {dvdd}
 Venb enb 0 0
-
-* Tail boost of the gain-2 mode, low to enable (--at gain2=1)
-.param gain2=0
-Vboostb boostb 0 {gain2 ? 0 : dvdd}
 Vcm cm 0 0.9
 Vtarget_mid target_mid 0 0.9
 
@@ -15,7 +11,7 @@ Vtarget_mid target_mid 0 0.9
 Iref_mid 0 iref_mid 10u
 Rref_mid iref_mid 0 5meg
 Cref_mid iref_mid 0 2p
-Xbias_mid iref_mid en enb boostb vtail_mid vcasn_mid vcasp_mid vdda 0 keastep_bias
+Xbias_mid iref_mid en enb vtail_mid vcasn_mid vcasp_mid vdda 0 keastep_bias
 Vin_mid in_mid 0 0.9
 Rin_mid in_mid inp_mid 1k
 Xota_mid inp_mid inn_mid out_mid vtail_mid vcasn_mid vcasp_mid vdda 0 keastep_ota

@@ -3,7 +3,7 @@
 
 * Amplifier and bias
 Xota vcm x out vtail vcasn vcasp vdda vss keastep_ota
-Xbias iref bias_en bias_enb phij_n vtail vcasn vcasp vdda vss keastep_bias
+Xbias iref bias_en bias_enb vtail vcasn vcasp vdda vss keastep_bias
 
 * Gate phases, one driver each
 Xdrive_enable en bias_en bias_enb dvdd vss keastep_driver

@@ -1,5 +1,5 @@
 * Keastep bias generator
-.subckt keastep_bias iref en enb boostb vtail vcasn vcasp vdda vss
+.subckt keastep_bias iref en enb vtail vcasn vcasp vdda vss
 
 * reference diode, in weak inversion for a fast iref node
 * Only gates hang on iref and the reference current keeps flowing in sleep, so the pin is never recharged at wake.
@@ -16,11 +16,6 @@ XPB vbp vbp vddb vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 * tail gate, 20 uA from two units into a diode trimmed for 200 uA in M0
 XPT1 vtail vbp vddb vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT2 vtail vbp vddb vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Gain-2 boost, half a unit (two units in series) switched in by boostb low, for 250 uA in M0
-* boostb is the join gate's line, high for a gain-1 burst. In sleep vddb is cut, so its level then does not matter.
-XSG boost boostb vddb vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT3 boost_mid vbp boost vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT4 vtail vbp boost_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNT vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * NMOS cascode gate, 30 uA from three units into a long narrow diode

@@ -208,14 +208,21 @@ Tracking of two input capacitors
    of the later ones (ss_cold, vin = 1.025 V) and a memory of the last hold
    of at most 0.28 mV at every corner. Gain 1 keeps its phases.
 
-Tail boost in gain 2
-   Half a tail feed unit (two units in series) is switched in by the join
-   gate's line, so M0 carries about 250 uA in gain 2 and 200 uA in gain 1.
-   Without it the gain-2 settling at ss_cold was 40.1 ns against 38.8 ns
-   (settle bench in gain 2), and the memory of the last hold 0.38 mV against
-   0.28 mV. The boost costs 2.2 to 3.0 dB of DC gain (60.5 dB at 1.15 V at
-   ss_hot, 60.7 dB at 0.65 V at ff_hot) and about 47 uA of active current at
-   tt (337 uA in a gain-2 burst against 290 uA in gain 1).
+Tail boost in gain 2, removed
+   The Keastep architecture (section Gain of 2) expected the gain-2 hold
+   loop, at beta near 0.26, to need about 52 ns at ss_cold and to buy that
+   back with more tail current in gain 2 alone. Half a tail feed unit,
+   switched in by the join gate's line, gave M0 about 250 uA in gain 2. On the
+   drawn OTA and bias it cost 2.6 to 3.0 dB of DC gain (``ota_ac --at
+   gain2=1``: 60.59 dB at 0.65 V at ff_hot and 60.63 dB at 1.15 V at ss_hot,
+   0.6 dB above the row, where the crossings of gain 1 already read 1.2 dB
+   lower), and about 47 uA of active current at tt (337 uA against 290 uA on
+   the schematic). The gain-2 burst on the schematic, with the final feed of
+   the phi1b gate and the final gain-2 wake, bought little with it: settling
+   38.0 against 39.1 ns, held error 1.96 against 2.00 mV and memory of the last
+   hold 0.50 against 0.62 mV, each the worst of the four corners. The hold
+   settles within the 50 ns before the capture edge without it, so the boost
+   was taken out, and gain 2 runs the OTA at the bias of gain 1.
 
 kT/C term of the noise deck
    The noise deck took its sampling term after the two ``noise`` runs had

@@ -117,8 +117,8 @@ def sweep_columns(path, names):
     return columns
 
 
-def chord_gains(folder, name="gain"):
-    out, inn = sweep_columns(folder / name / "gain.dat", ("v(out)", "v(inn)"))
+def chord_gains(folder):
+    out, inn = sweep_columns(folder / "gain" / "gain.dat", ("v(out)", "v(inn)"))
 
     def at_level(level):
         for index in range(1, len(out)):
@@ -317,8 +317,6 @@ def main():
     loop_gain2.write_text(with_parameters(loop_gain2.read_text(), GAIN2))
     runs = {
         "gain": write_deck(folder, "gain", "Keastep model: OTA chord gain", expand(DECKS / "gain.sp")),
-        "gain_gain2": write_deck(folder, "gain_gain2", "Keastep model: OTA chord gain at the gain-2 bias",
-                                 with_parameters(expand(DECKS / "gain.sp"), GAIN2)),
         "loop": write_loop_deck(folder / "loop", "Keastep model: hold loop"),
         "loop_gain2": loop_gain2,
         "restart": write_deck(folder, "restart", "Keastep model: bias restart", expand(DECKS / "restart.sp"), restart_top),
@@ -342,7 +340,8 @@ def main():
     # Take the model's parameters
     figures = {}
     gains = chord_gains(folder)
-    gains_gain2 = chord_gains(folder, "gain_gain2")
+    # Gain 2 runs the OTA at the bias of gain 1, so its chord gains are the same
+    gains_gain2 = dict(gains)
     figures.update(loop_figures(outputs["loop"]))
     figures.update({f"{name}_gain2": value for name, value in loop_figures(outputs["loop_gain2"]).items()})
     figures.update(capacitance.model_capacitances(capacitance.summing_node(capacitances, outputs["caps"])))
@@ -375,8 +374,6 @@ def main():
     print(f"gain_low = {gains[0.65]:.1f}")
     print(f"gain_mid = {gains[0.9]:.1f}")
     print(f"gain_high = {gains[1.15]:.1f}")
-    print(f"gain_gain2_low = {gains_gain2[0.65]:.1f}")
-    print(f"gain_gain2_high = {gains_gain2[1.15]:.1f}")
     for suffix in ("", "_gain2"):
         print(f"beta{suffix} = {figures['beta' + suffix]:.5f}")
         print(f"gbw{suffix}_mhz = {figures['gbw' + suffix] / 1e6:.3f}")

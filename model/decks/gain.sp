@@ -4,10 +4,6 @@
 Vdda vdda 0 {vdd}
 Ven en 0 {dvdd}
 Venb enb 0 0
-
-* Tail boost of the gain-2 mode, low to enable (--at gain2=1)
-.param gain2=0
-Vboostb boostb 0 {gain2 ? 0 : dvdd}
 Vcm cm 0 0.9
 
 * OTA and bias, held at each target by a DC-only loop
@@ -16,7 +12,7 @@ Vcm cm 0 0.9
 Iref 0 iref 10u
 Rref iref 0 5meg
 Cref iref 0 2p
-Xbias iref en enb boostb vtail vcasn vcasp vdda 0 keastep_bias
+Xbias iref en enb vtail vcasn vcasp vdda 0 keastep_bias
 Xota cm inn out vtail vcasn vcasp vdda 0 keastep_ota
 Cload out 0 1p
 Vtarget target 0 0.9
