@@ -178,6 +178,27 @@ proc draw_keastep {} {
     set bias_y [expr {$array_top - 32.32}]
     place keastep_bias bias 180 $bias_x $bias_y
 
+    # Place the vin2 gates and the clamp on vin2 in a column right of the bias
+    # The two gates stand below the bias's vdda line, and the clamp between its
+    # vss line and the iref line, under clamp_p, so that its vcm terminal drops
+    # straight from clamp_p's. The gates face their vin2 and vin terminals
+    # towards the bias, so both risers pass left of the clamp.
+    set feed_x [expr {$bias_x + 35.9}]
+    set feed_y 1.0
+    set feed_pitch 27.5
+    set clamp_y [expr {$bias_y + 14.0}]
+    place keastep_tgate vin2_2 h $feed_x $feed_y
+    lassign [place keastep_tgate vin2_1 h $feed_x [expr {$feed_y + $feed_pitch}]] x0 y0 x1 feed_top
+    place keastep_tgate_clamp clamp_vin2 0 $left(clamp_p) $clamp_y
+    lassign [port_box bias/vdda] x0 y0 x1 y1
+    if {$feed_top > $y0 - 0.5} {
+        error "the vin2 gates reach the bias's vdda line"
+    }
+    lassign [port_box bias/vss] x0 y0 x1 y1
+    if {$clamp_y < $y1 + 2.0} {
+        error "the clamp on vin2 reaches the bias's vss line"
+    }
+
     # Place the drivers above the switches, inputs on the left and outputs on the right
     # Each small driver sits beside a driver, its dvdd track in line with the
     # driver's, and faces its outputs left towards the phase columns.
@@ -351,16 +372,63 @@ proc draw_keastep {} {
     }
     hwire metal5 [tcl::mathfunc::min {*}$vcm_ends] [tcl::mathfunc::max {*}$vcm_ends] $vcm_bus_y 1.6
 
-    # Join the sampling gates' vin terminals and take vin to the right edge on metal4
+    # Take vin from the phi1 gate to the right edge on metal4
     set vin_y [expr {$row_y + 18.0}]
-    set vin_ends {}
-    foreach label {phi1b/b phi1/b} {
-        lassign [port_box $label] x0 y0 x1 y1
-        via 3 [expr {($x0 + $x1) / 2.0}] $vin_y
-        lappend vin_ends [expr {($x0 + $x1) / 2.0}]
-    }
-    rect metal4 [expr {[lindex $vin_ends 0] - 0.2}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]
+    lassign [port_box phi1/b] x0 y0 x1 y1
+    set vin_x [expr {($x0 + $x1) / 2.0}]
+    via 3 $vin_x $vin_y
+    rect metal4 [expr {$vin_x - 0.2}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]
     set port_shape(vin) [list metal4 [expr {$right_edge - 0.4}] [expr {$vin_y - 0.2}] $right_edge [expr {$vin_y + 0.2}]]
+
+    puts "keastep: wiring vin2"
+
+    # Set the channel lines of vin and vin2 right of the p2 group, vin2 below vin
+    # vin2 runs from the phi1b gate, vin from the phi1 gate, each to its own
+    # riser in the column, so the two never cross, and neither passes x, out
+    # or a p2 line. vin2 crosses only the riser from the p2 line to the phi1b gate.
+    set vin2_line_y [expr {$array_top + 2.6}]
+    set vin_line_y [expr {$array_top + 3.5}]
+
+    # Drop vin from the phi1 gate and vin2 from the phi1b gate to their lines
+    foreach {label line_y} [list phi1/b $vin_line_y phi1b/b $vin2_line_y] {
+        lassign [port_box $label] x0 y0 x1 y1
+        set middle [expr {($x0 + $x1) / 2.0}]
+        rect metal3 $x0 [expr {$line_y - 0.2}] $x1 $y0
+        via 3 $middle $line_y
+        set line_start($label) $middle
+    }
+
+    # Raise the column's vin and vin2 terminals to their lines, joining both gates on each riser
+    foreach {net terminal line_y start} [list \
+        vin a $vin_line_y $line_start(phi1/b) \
+        vin2 b $vin2_line_y $line_start(phi1b/b) \
+    ] {
+        lassign [port_box vin2_1/$terminal] x0 y0 x1 y1
+        lassign [port_box vin2_2/$terminal] lx0 ly0 lx1 ly1
+        if {abs($lx0 - $x0) > 0.001} {
+            error "the vin2 gates' $terminal terminals are not in line"
+        }
+        set riser($net) [expr {($x0 + $x1) / 2.0}]
+        rect metal3 $x0 $ly0 $x1 [expr {$line_y + 0.2}]
+        via 3 $riser($net) $line_y
+        hwire metal4 $start $riser($net) $line_y 0.4
+    }
+
+    # Tie the clamp's vin2 terminal to the riser between its NMOS and PMOS rings, clear of its gate pins
+    lassign [port_box clamp_vin2/a] x0 y0 x1 y1
+    set middle [expr {($x0 + $x1) / 2.0}]
+    set stub_y [expr {$clamp_y + 4.67}]
+    via 2 $riser(vin2) $stub_y
+    hwire metal2 $riser(vin2) $middle $stub_y 0.4
+    via 2 $middle $stub_y
+
+    # Drop vcm from clamp_p to the clamp on vin2 below it
+    lassign [port_box clamp_p/b] x0 y0 x1 y1
+    lassign [port_box clamp_vin2/b] bx0 by0 bx1 by1
+    if {abs($bx0 - $x0) > 0.001} {
+        error "the clamp on vin2 is not under clamp_p"
+    }
+    rect metal3 $x0 $by0 $x1 $y0
 
     puts "keastep: wiring the bias"
 
@@ -505,7 +573,36 @@ proc draw_keastep {} {
         vwire metal3 $drop_x $low_y $line($net) 0.4
         via 3 $drop_x $line($net)
         lappend reach($net) $drop_x
+        set right_drop($net) $drop_x
         incr index
+    }
+
+    # Continue phij_n and add phij_p down the right side to the vin2 gates and their clamp
+    # The stubs come from the right, at heights where the pin that they pass is
+    # not drawn, and each clamp stub runs clear of the clamp's metal2 buses.
+    set right_drop(phij_p) [expr {$row_right + 0.7 + $index * 0.9}]
+    set feed_pins(phij_p) [list \
+        vin2_2/on [expr {$feed_y + 5.0}] \
+        vin2_1/on [expr {$feed_y + $feed_pitch + 5.0}] \
+        clamp_vin2/onb [expr {$clamp_y + 9.45}] \
+    ]
+    set feed_pins(phij_n) [list \
+        vin2_2/onb [expr {$feed_y + 17.0}] \
+        vin2_1/onb [expr {$feed_y + $feed_pitch + 17.0}] \
+        clamp_vin2/on [expr {$clamp_y + 0.85}] \
+    ]
+    foreach net {phij_p phij_n} {
+        set drop_x $right_drop($net)
+        set lowest $line($net)
+        foreach {label stub_y} $feed_pins($net) {
+            lassign [port_box $label] x0 y0 x1 y1
+            via 2 $drop_x $stub_y
+            hwire metal2 $drop_x [expr {($x0 + $x1) / 2.0}] $stub_y 0.3
+            set lowest [expr {min($lowest, $stub_y)}]
+        }
+        vwire metal3 $drop_x $lowest $line($net) 0.4
+        via 3 $drop_x $line($net)
+        lappend reach($net) $drop_x
     }
 
     # Draw the lines, each from its column to its farthest drop
@@ -556,13 +653,23 @@ proc draw_keastep {} {
     via 2 $vdda_x [expr {($y0 + $y1) / 2.0}]
     stack $vdda_x $rail_vdda 1 3
 
-    # Draw the right vss strap from the bias to the switch row
+    # Draw the right vss strap from the foot of the vin2 column to the switch row
+    lassign [port_box vin2_2/vss] x0 y0 x1 y1
+    vwire metal3 $strap_x [expr {($y0 + $y1) / 2.0}] $rail_vss 1.0
     lassign [port_box bias/vss] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
-    vwire metal3 $strap_x $y $rail_vss 1.0
     rect metal2 $x1 $y0 $strap_x $y1
     via 2 $strap_x $y
     stack $strap_x $rail_vss 1 3
+
+    # Tie the rails of the vin2 column to the vdda bus and the right vss strap
+    foreach cell {vin2_2 vin2_1 clamp_vin2} {
+        foreach pin {vdda vss} x [list $vdda_x $strap_x] {
+            lassign [port_box $cell/$pin] x0 y0 x1 y1
+            rect metal1 $x1 $y0 $x $y1
+            stack $x [expr {($y0 + $y1) / 2.0}] 1 3
+        }
+    }
 
     # Draw the vss bus and tie the OTA's tail end and the switch row to it
     rect metal3 [expr {$vss_x - 0.5}] 1.0 [expr {$vss_x + 0.5}] $top_edge
@@ -643,6 +750,7 @@ proc draw_keastep {} {
     tag x metal4 [expr {$join_x - 0.3}] [expr {$x_line_y - 0.2}] [expr {$join_x + 0.3}] [expr {$x_line_y + 0.2}]
     tag p metal2 [expr {$line_end(p) - 1.0}] [expr {$p_line_y - 0.2}] $line_end(p) [expr {$p_line_y + 0.2}]
     tag p2 metal2 [expr {$line_end(p2) - 1.0}] [expr {$p2_line_y - 0.2}] $line_end(p2) [expr {$p2_line_y + 0.2}]
+    tag vin2 metal4 [expr {$riser(vin2) - 1.0}] [expr {$vin2_line_y - 0.2}] $riser(vin2) [expr {$vin2_line_y + 0.2}]
     foreach {net offset line_y} $bias_lines {
         lassign [port_box bias/$net] x0 y0 x1 y1
         tag $net metal2 [expr {$x0 - 0.5}] $y0 $x0 $y1
