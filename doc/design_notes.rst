@@ -394,16 +394,47 @@ vin reaches x through the phi1b gate in gain 1
    was 5.29 to 6.77 mV over the four corners, against 0.42 mV on the
    schematic at ff_hot. With that one capacitor deleted from the extracted
    netlist, the same run gave 0.72 mV at ff_hot. The strips' coupling grows
-   with the gate's width, so no layout of the gate removes it. The fix needs
-   a change of the schematic, for instance a second phi1b gate in series
-   whose middle node is clamped to vcm while both are open, and it is not
-   made here.
+   with the gate's width, so no layout of the gate removes it.
+
+   The phi1b gate now takes its input from its own net vin2. Two gates in
+   parallel pass vin to vin2 in a gain-2 burst and in sleep, and a clamp
+   holds vin2 at vcm in a gain-1 burst, so the gate's coupling carries only
+   the short kick that a step of vin leaves on vin2. The three cells stand
+   in the empty column right of the bias, and vin2 and vin run below the
+   switch row to the phi1b and phi1 gates without crossing each other, x, out
+   or a p2 line. In the flat extraction (``make extract``) vin couples to
+   neither p2 nor x above the extractor's floor of 1 aF, vin2 couples to p2
+   by 12.14 fF (the gate's own 11.43 fF and 0.71 fF of wiring at the p2 riser)
+   and to x by less than 1 aF, and every capacitance on x and out is as
+   before. In one ngspice run of a copy of the function deck at tt with vin2
+   saved, a step of vin of 0.5 V moved vin2 by 14 mV, and 16 ns later vin2
+   was back within 0.02 mV of vcm. ``signoff run
+   signoff/keastep_macro.toml`` (function, gain 1, extracted macro) then
+   gives a held error of 0.58, 0.43, 0.42 and 0.66 mV at tt, ss_cold,
+   ss_hot and ff_hot.
+
+Gain-2 burst with the vin2 feed
+   The burst bench steps vin 19.6 ns before the capture of sample 4, one of
+   the three samples against which it reads the wake, and these must agree
+   within 0.1 mV. On the extracted macro the coupling of vin onto p and of
+   vin2 onto p2 has not died away at that capture. ``signoff sim
+   signoff/keastep.toml burst --corner ss_cold --at gain2=1 --at vin=1.025``
+   holds samples 2 to 4 at 1147.164, 1147.170 and 1147.063 mV on the macro
+   with the vin2 feed, 0.107 mV apart, so the bench stops without figures.
+   The same run on a copy with the previous schematic and macro held them
+   0.087 mV apart. The feed also slows the tracking of p2 in gain 2, because
+   the vin2 gates are in series with the phi1b gate. On the schematic
+   (``--schematic``) the same run gives a held error of 1.96 mV and a first
+   sample 1.37 mV away from the later ones, so the wake is read as the whole
+   run (947.35 ns), against 1.23 mV, 0.63 mV and 146.6 ns with vin on the
+   phi1b gate. Neither is addressed in the layout.
 
 Area by block
 -------------
 
 The gain-2 mode adds Cs2, the phi1b and phi2b gates, a join gate, a clamp on
-p2, three drivers and a tail boost in the bias. The table gives each block's
+p2, the feed of the phi1b gate (two gates and a clamp on vin2), three
+drivers and a tail boost in the bias. The table gives each block's
 drawn area in the gain-1 macro of 174 by 192.1 um, what gain 2 was planned
 to add before the layout, and what the drawn macro of 174 by 210.75 um adds,
 all from the cells' bounding boxes. Lines whose charge never reaches x
@@ -443,8 +474,8 @@ that every capacitor sits in one array.
    * - Transmission gates, 339 each
      - 1,019
      - 679
-     - 679
-     - phi1b and phi2b gates
+     - 1,357
+     - phi1b and phi2b gates, and the two vin2 gates
    * - Reset dummy and join gate, 266 each
      - 266
      - 266
@@ -453,8 +484,8 @@ that every capacitor sits in one array.
    * - Clamps, 99 each
      - 298
      - 99
-     - 99
-     - clamp on p2
+     - 198
+     - clamps on p2 and vin2
    * - MIM capacitors
      - 2,721
      - 671
@@ -463,8 +494,8 @@ that every capacitor sits in one array.
    * - Wiring, channels, tie ring and straps
      - 16,026
      - 3,400
-     - 613
-     - six phase lines, p2, a second capacitor row
+     - -164
+     - six phase lines, p2, a second capacitor row, less the vin2 column
    * - Macro
      - 33,425
      - 6,175
@@ -478,7 +509,10 @@ driver and a slightly larger bias. The drawn macro needs 36,670 um², which
 ``make layout`` prints, and leaves 13,330 um². Wiring grew far less than
 planned, because the small drivers fit beside the drivers, where the phase
 columns left room, and the bias still stands beside the capacitors, so that
-only the array's second row and the six new phase lines add height.
+only the array's second row and the six new phase lines add height. The
+feed of the phi1b gate (777 um²) was added after the macro was drawn and
+fills the empty column right of the bias, so the macro keeps its size. The
+wiring line is the rest of the macro's area, so it falls by that much.
 
 Sequencer and co-simulation
 ---------------------------

@@ -437,7 +437,10 @@ capacitance only), in the runs that each row names.
        phij lines take a small driver of 8 devices without gated rails
        (250.5 um²), placed beside the drivers where the phase columns left
        room, and Cs, Cs2, Cf and the vcm decoupling become one array of
-       twelve 0.5 pF units. The budget is 0.05 mm² with both modes.
+       twelve 0.5 pF units. The budget is 0.05 mm² with both modes. The
+       phi1b gate is fed from vin2, which two gates pass from vin in gain 2
+       and a clamp holds at vcm in gain 1, and the three cells fill the
+       empty column right of the bias, so the macro keeps its size.
      - ``make layout``: the macro is 174 by 210.75 um, 36,670 um² against
        33,425 um² in gain 1 and 39,600 um² planned, which leaves 13,330 um²
        for the 5 MS/s mode. ``signoff run signoff/keastep_core.toml``:
@@ -447,7 +450,13 @@ capacitance only), in the runs that each row names.
        bench fails, because the burst bench does not drive phi1b, phi2b and
        phij yet, and on a copy that drives them as in gain 1 the held error
        is 5.29 to 6.77 mV, from vin coupling onto x through the phi1b gate
-       (design notes, section Macro).
+       (design notes, section Macro). With the feed through vin2 drawn,
+       ``make extract`` gives no coupling from vin to p2 or x and none from
+       vin2 to x above 1 aF, and 12.14 fF from vin2 to p2, and both
+       ``signoff run signoff/keastep_core.toml`` and ``signoff run
+       signoff/keastep_macro.toml`` end in SIGNOFF PASS, the latter with a
+       held error of 0.58, 0.43, 0.42 and 0.66 mV in gain 1 (tt, ss_cold,
+       ss_hot, ff_hot).
    * - R33
      - major
      - With Cs, Cs2 and Cf equal and only Cs's replica of Cxo, the gain-2

@@ -76,7 +76,8 @@ signoff/keastep_core.toml` judges the drawn leaf cells alone: zero DRC errors
 and an LVS match for each, and dc_gain on the extracted OTA and bias. `signoff
 run signoff/keastep_macro.toml` judges the drawn macro: zero DRC errors, an
 LVS match and an extraction of `keastep`, its LEF, and hold_accuracy on the
-extracted macro at every corner (0.32 to 0.51 mV). Both end in SIGNOFF PASS.
+extracted macro at every corner (0.42 to 0.66 mV, gain 1). Both end in
+SIGNOFF PASS.
 What is still estimated: the extraction holds no resistance, the MIM
 capacitors are the kit's device model, and the noise is the estimate above.
 The user guide with plots is `doc/datasheet.md`.
@@ -135,6 +136,17 @@ the drivers and far from x, p, p2, out and the phase lines: dvdd at the
 edge, then vss and vdda, 2 um apart. Each strap joins its metal3 bus (vss and
 dvdd on the left edge, vdda on the right) through a via stack, and each bus
 runs up to the top edge.
+
+The phi1b gate takes its input from vin2. Two gates in parallel pass vin to
+vin2 in a gain-2 burst and in sleep, and a clamp holds vin2 at vcm in a
+gain-1 burst, when p2 sits on x. The three cells stand in a column right of
+the bias, below its iref and enable lines: the two gates one above the other,
+and the clamp directly below the clamp on p, whose vcm terminal drops
+straight to it. phij_n and phij_p come down the right side to them. Below the
+switch row vin2 runs on metal4 from the phi1b gate to the column, and vin
+from the phi1 gate, vin2 below vin, so the two never cross and neither comes
+near x or out. vin2 crosses only the riser from the p2 line to the phi1b
+gate, and vin meets no p2 wiring.
 
 The script gives every port its LEF direction and use from one table,
 `keastep_ports`, in the schematic's port order, and it stops on a port that is

@@ -249,12 +249,12 @@ The locked rows name the supply currents "analog supply current". Both
 figures count keastep's vdda and dvdd pins, because the switch drivers sit on
 dvdd. `signoff run signoff/keastep_core.toml` judges the drawn leaf cells
 alone and ended in SIGNOFF PASS: zero DRC errors and an LVS match for the
-OTA, the bias, the three transmission gates and the driver, and the DC gain
-on the extracted OTA and bias. `signoff run signoff/keastep_macro.toml`
+OTA, the bias, the three transmission gates and both drivers, and the DC
+gain on the extracted OTA and bias. `signoff run signoff/keastep_macro.toml`
 judges the drawn macro and ended in SIGNOFF PASS: zero DRC errors, an LVS
-match and an extraction of `keastep` with its six leaf cells, its LEF, and
-the held error on the extracted macro at every corner (0.32 to 0.51 mV
-against 5 mV), with its planted layout fault caught.
+match and an extraction of `keastep` with its seven leaf cells, its LEF, and
+the held error on the extracted macro in gain 1 at every corner (0.42 to
+0.66 mV against 5 mV), with its planted layout fault caught.
 
 The macro measures 174 by 210.75 um, 36,670 um², with both gains drawn,
 under the 0.05 mm² of the Keastep architecture. Its layout is pictured under Plots.
