@@ -274,7 +274,7 @@ proc draw_keastep_bias {} {
     set track_y0 17.6
     set pitch 0.7
     set index 0
-    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda boost boost_mid} {
+    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
         set track($net) [expr {$track_y0 + $index * $pitch}]
         incr index
     }
@@ -282,17 +282,13 @@ proc draw_keastep_bias {} {
     # Set the rows and their ties
     set nmos_bottom 2.0
     set ptap_y 16.665
-    set ntap_y 25.565
-    set pmos_bottom 26.25
+    set ntap_y 24.165
+    set pmos_bottom 24.85
     set switch_ntap_y 22.665
 
     # List name, type, w, l, centre x, diffusion bottom, left net and right net
     # Type n (NMOS) and s (the supply switch) have the gate contact below and run
     # their strips up into the channel, and type p runs them down from above.
-    # The boost units XPT3 and XPT4 sit among the other tail feed units, so
-    # that all eight mirror units between the PMOS dummies see the same
-    # neighbours. The PMOS row starts 4 um left of the NMOS row, which keeps
-    # XUB and XUC beside the en riser.
     set devices [subst {
         DB0   n  10    1    1.2   $nmos_bottom  vss    vss
         XMR   n  10    1    3.6   $nmos_bottom  iref   vss
@@ -306,12 +302,10 @@ proc draw_keastep_bias {} {
         XNT   n  14    0.5  21.6  $nmos_bottom  vtail  vss
         XNC   n  2.9   3.5  25.0  $nmos_bottom  vcasn  vss
         XSW   s  20    0.5  28.4  $nmos_bottom  vddb   vdda
-        DA0   p  2     0.5  -3.0  $pmos_bottom  vdda   vdda
-        XPB   p  2     0.5  -1.0  $pmos_bottom  vbp    vddb
-        XPT1  p  2     0.5  1.0   $pmos_bottom  vtail  vddb
-        XPT2  p  2     0.5  3.0   $pmos_bottom  vtail  vddb
-        XPT3  p  2     0.5  5.0   $pmos_bottom  boost_mid  boost
-        XPT4  p  2     0.5  7.0   $pmos_bottom  vtail  boost_mid
+        DA0   p  2     0.5  1.0   $pmos_bottom  vdda   vdda
+        XPB   p  2     0.5  3.0   $pmos_bottom  vbp    vddb
+        XPT1  p  2     0.5  5.0   $pmos_bottom  vtail  vddb
+        XPT2  p  2     0.5  7.0   $pmos_bottom  vtail  vddb
         XPN1  p  2     0.5  9.0   $pmos_bottom  vcasn  vddb
         XPN2  p  2     0.5  11.0  $pmos_bottom  vcasn  vddb
         XPN3  p  2     0.5  13.0  $pmos_bottom  vcasn  vddb
@@ -319,7 +313,6 @@ proc draw_keastep_bias {} {
         XUB   p  1     0.5  17.0  $pmos_bottom  vbp    vdda
         XUC   p  2     0.5  19.0  $pmos_bottom  vcasp  vdda
         XPC   p  1.15  0.5  21.0  $pmos_bottom  vcasp  vdda
-        XSG   p  2     0.5  23.0  $pmos_bottom  boost  vddb
     }]
 
     foreach {name type w l x bottom left right} $devices {
@@ -408,10 +401,10 @@ proc draw_keastep_bias {} {
     rect psc 0.4 [expr {$ptap_y - 0.085}] 27.0 [expr {$ptap_y + 0.085}]
 
     # Draw the PMOS well and its tie row
-    rect nwell -4.0 [expr {$ntap_y - 0.445}] 24.0 29.0
-    rect nsd -3.7 [expr {$ntap_y - 0.265}] 23.7 [expr {$ntap_y + 0.265}]
-    rect li -3.58 [expr {$ntap_y - 0.145}] 23.58 [expr {$ntap_y + 0.145}]
-    rect nsc -3.5 [expr {$ntap_y - 0.085}] 23.5 [expr {$ntap_y + 0.085}]
+    rect nwell 0.0 [expr {$ntap_y - 0.445}] 22.0 27.6
+    rect nsd 0.3 [expr {$ntap_y - 0.265}] 21.7 [expr {$ntap_y + 0.265}]
+    rect li 0.42 [expr {$ntap_y - 0.145}] 21.58 [expr {$ntap_y + 0.145}]
+    rect nsc 0.5 [expr {$ntap_y - 0.085}] 21.5 [expr {$ntap_y + 0.085}]
 
     # Give the supply switch its own well and tie
     rect nwell 27.5 1.5 30.05 [expr {$switch_ntap_y + 0.445}]
@@ -465,24 +458,15 @@ proc draw_keastep_bias {} {
     }
     pin enb metal2 [expr {[lindex $enb_ends 0] - 0.2}] [expr {$enb_y - 0.15}] [expr {[lindex $enb_ends 1] + 0.2}] [expr {$enb_y + 0.15}]
 
-    # Take the boost switch's gate down to the NMOS edge on metal3
-    set boostb_x [expr {([lindex $gate(XSG) 0] + [lindex $gate(XSG) 2]) / 2.0}]
-    set boostb_y [expr {([lindex $gate(XSG) 1] + [lindex $gate(XSG) 3]) / 2.0}]
-    rect metal1 [expr {$boostb_x - 0.16}] [expr {$boostb_y - 0.16}] [expr {$boostb_x + 0.16}] [expr {$boostb_y + 0.16}]
-    rect via1 [expr {$boostb_x - 0.13}] [expr {$boostb_y - 0.13}] [expr {$boostb_x + 0.13}] [expr {$boostb_y + 0.13}]
-    rect metal2 [expr {$boostb_x - 0.19}] [expr {$boostb_y - 0.19}] [expr {$boostb_x + 0.19}] [expr {$boostb_y + 0.19}]
-    rect via2 [expr {$boostb_x - 0.14}] [expr {$boostb_y - 0.14}] [expr {$boostb_x + 0.14}] [expr {$boostb_y + 0.14}]
-    pin boostb metal3 [expr {$boostb_x - 0.2}] 0.3 [expr {$boostb_x + 0.2}] [expr {$boostb_y + 0.25}]
-
     puts "keastep_bias: drawing tracks"
 
     # Draw the channel tracks, ports and inner nets alike
-    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda boost boost_mid} {
+    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
         set y $track($net)
         if {$net in {vss vtail vcasn vcasp vdda}} {
-            pin $net metal2 -3.7 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
+            pin $net metal2 0.3 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
         } else {
-            tag $net metal2 -3.7 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
+            tag $net metal2 0.3 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
         }
     }
 }

@@ -175,7 +175,7 @@ proc draw_keastep {} {
     # Its top stays 3.6 um under the array's, so that the lines to its enable
     # pins pass below the channel over the array.
     set bias_x [expr {$cx(5) + 14.05}]
-    set bias_y [expr {$array_top - 32.32}]
+    set bias_y [expr {$array_top - 30.92}]
     place keastep_bias bias 180 $bias_x $bias_y
 
     # Place the vin2 gates and the clamp on vin2 in a column right of the bias
@@ -186,7 +186,7 @@ proc draw_keastep {} {
     set feed_x [expr {$bias_x + 35.9}]
     set feed_y 1.0
     set feed_pitch 27.5
-    set clamp_y [expr {$bias_y + 14.0}]
+    set clamp_y [expr {$bias_y + 12.6}]
     place keastep_tgate vin2_2 h $feed_x $feed_y
     lassign [place keastep_tgate vin2_1 h $feed_x [expr {$feed_y + $feed_pitch}]] x0 y0 x1 feed_top
     place keastep_tgate_clamp clamp_vin2 0 $left(clamp_p) $clamp_y
@@ -552,10 +552,10 @@ proc draw_keastep {} {
         lappend reach($net) $drop_x
     }
 
-    # Take bias_en, bias_enb and phij_n down the right side to the bias on metal4 lines over it
-    set enable_y [expr {$bias_y + 29.5}]
+    # Take bias_en and bias_enb down the right side to the bias on metal4 lines over it
+    set enable_y [expr {$bias_y + 28.1}]
     set index 0
-    foreach {net pin} {bias_en en bias_enb enb phij_n boostb} {
+    foreach {net pin} {bias_en en bias_enb enb} {
         set drop_x [expr {$row_right + 0.7 + $index * 0.9}]
         set low_y [expr {$enable_y + $index * 0.8}]
         lassign [port_box bias/$pin] x0 y0 x1 y1
@@ -577,9 +577,11 @@ proc draw_keastep {} {
         incr index
     }
 
-    # Continue phij_n and add phij_p down the right side to the vin2 gates and their clamp
+    # Take phij_n and phij_p down the right side to the vin2 gates and their clamp
     # The stubs come from the right, at heights where the pin that they pass is
     # not drawn, and each clamp stub runs clear of the clamp's metal2 buses.
+    set right_drop(phij_n) [expr {$row_right + 0.7 + $index * 0.9}]
+    incr index
     set right_drop(phij_p) [expr {$row_right + 0.7 + $index * 0.9}]
     set feed_pins(phij_p) [list \
         vin2_2/on [expr {$feed_y + 5.0}] \
