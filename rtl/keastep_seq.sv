@@ -54,6 +54,7 @@ module keastep_seq #(
   logic                   track_gain2;
   logic                   track_gain2_late;
   logic                   hold_cut;
+  logic                   reset_early;
   logic                   plates_held;
   logic                   plates_cut;
   logic                   hold_gain2;
@@ -180,18 +181,23 @@ module keastep_seq #(
   // edge samples it. In gain 2 the hold opens at 95 ns, after the capture
   // edge, and tracking starts at 0 ns, because vin charges 2 pF through its
   // source and 25 ns of tracking left about 2 mV of the plates' start at vcm.
+  // The reset closes at 95 ns as well, where the burst goes on, so that out
+  // returns to vcm before the plates meet vin. A sample then kept under
+  // 0.1 mV of the last hold, against 0.6 mV with the reset from 0 ns.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_late       <= 1'b0;
       track_late_gain1 <= 1'b0;
       track_gain2_late <= 1'b0;
       hold_cut         <= 1'b0;
+      reset_early      <= 1'b0;
       plates_cut       <= 1'b0;
     end else begin
       track_late       <= track;
       track_late_gain1 <= track && !mode[GAIN2];
       track_gain2_late <= track_gain2;
       hold_cut         <= hold && mode[GAIN2] && slot == 4'(LAST_SLOT);
+      reset_early      <= hold && mode[GAIN2] && slot == 4'(LAST_SLOT) && enable_meta;
       plates_cut       <= plates_held && wake_count == COUNT_WIDTH'(TRACK_END);
     end
   end
@@ -201,7 +207,7 @@ module keastep_seq #(
   // way, so no phase can glitch. The gain-2 terms are low in sleep and in
   // gain 1, and the gain-1 terms in gain 2.
   assign phi1  = track_late_gain1 || waking_gain1 || track_gain2 || track_gain2_late;
-  assign phi1e = track && (track_late || waking || track_gain2);
+  assign phi1e = (track && (track_late || waking || track_gain2)) || reset_early;
   assign phi2  = (hold && !hold_cut) || (plates_held && !plates_cut);
   assign phi1b = track_gain2 || track_gain2_late;
   assign phi2b = (hold_gain2 && !hold_cut) || (plates_held && !plates_cut);

@@ -25,8 +25,10 @@ module keastep_seq_tb #(
   // Gain 2 tracks from 0 ns and opens its hold at 95 ns, after the capture edge
   // In a gain-2 wake phi2 and phi2b hold the plates on vcm, under the reset,
   // until the last 30 ns before the first phi1e fall, where phi1 and phi1b close.
+  // phi1e closes at 95 ns too, as phi2 opens, where the burst goes on.
   localparam real GAIN2_PHI1_RISE = 0.0;
   localparam real GAIN2_PHI2_FALL = 95.0;
+  localparam real GAIN2_PHI1E_RISE = 95.0;
   localparam real GAIN2_WAKE_TRACK_NS = 30.0;
 
   // Latency of the two-stage synchroniser from en to bias_en
@@ -331,7 +333,8 @@ module keastep_seq_tb #(
                && known(phij) && known(ready), "an output is unknown or floating");
     check_rule(1, !(phi2 === 1'b1 && (phi1 === 1'b1 || (phi1e === 1'b1 && !plates_held))),
                "phi2 overlaps phi1, or phi1e outside a gain-2 wake");
-    check_rule(2, !(phi1e === 1'b1 && phi1 !== 1'b1 && !plates_held), "phi1e is high outside phi1 and a gain-2 wake");
+    check_rule(2, !(phi1e === 1'b1 && phi1 !== 1'b1 && !plates_held && !(awake && burst_gain == 2 && phi2 !== 1'b1)),
+               "phi1e is high outside phi1, a gain-2 wake and the gap before a gain-2 sample");
     check_rule(3, !(ready === 1'b1 && phi2 !== 1'b1), "ready is high outside the hold");
     check_rule(4, awake || !any_high, "a phase or ready is high in sleep");
     check_rule(5, rst_n !== 1'b0 || !any_high, "an output is high in reset");
@@ -555,6 +558,7 @@ module keastep_seq_tb #(
     window_end = window_start + PHI2_FALL;
 
     // Note en at the capture edge, which decides whether the burst goes on
+    // In gain 2 the next sample's reset then closes at 95 ns, inside this window.
     #(origin + READY_FALL - $realtime);
     en_at_capture = en;
     #(end_time - $realtime + SETTLE_NS);
@@ -571,9 +575,21 @@ module keastep_seq_tb #(
     expect_still(label, PHIJ, origin, from, window_end);
     if (first) begin
       expect_pair(label, PHI1, PHI1B, gain, origin, from, window_end, 1, origin + PHI1_FALL, 1'b0, 0.0, 1'b0);
-      expect_still(label, PHI1E, origin, from, window_end);
     end else begin
       expect_pair(label, PHI1, PHI1B, gain, origin, from, window_end, 2, track_start, 1'b1, origin + PHI1_FALL, 1'b0);
+    end
+    if (gain == 2) begin
+      if (first && en_at_capture === 1'b1)
+        expect_edges(label, PHI1E, origin, from, window_end, 1, origin + GAIN2_PHI1E_RISE, 1'b1, 0.0, 1'b0);
+      else if (first)
+        expect_still(label, PHI1E, origin, from, window_end);
+      else if (en_at_capture === 1'b1)
+        expect_edges(label, PHI1E, origin, from, window_end, 2, origin + PHI1E_FALL, 1'b0, origin + GAIN2_PHI1E_RISE, 1'b1);
+      else
+        expect_edges(label, PHI1E, origin, from, window_end, 1, origin + PHI1E_FALL, 1'b0, 0.0, 1'b0);
+    end else if (first) begin
+      expect_still(label, PHI1E, origin, from, window_end);
+    end else begin
       expect_edges(label, PHI1E, origin, from, window_end, 2, track_start, 1'b1, origin + PHI1E_FALL, 1'b0);
     end
     expect_pair(label, PHI2, PHI2B, gain, origin, from, window_end, 2, origin + PHI2_RISE, 1'b1, hold_end, 1'b0);
