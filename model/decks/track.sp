@@ -6,9 +6,10 @@ Vdvdd dvdd 0 {dvdd}
 
 * One sample's tracking, from the plates on vcm to vin at the end of the range
 * The reset runs first with the plates on vcm, then holds nothing until phi2
-* opens at 95 ns. phi1 and phi1e close at 100 ns and the plates track vin
-* for as long as a sample tracks: 25 ns in gain 1, and in gain 2 (gain2 = 1)
-* 30 ns, into Cs and Cs2 together.
+* opens at 95 ns. phi1 closes at 100 ns and the plates track vin for as long
+* as a sample tracks: 25 ns in gain 1, and in gain 2 (gain2 = 1) 30 ns, into
+* Cs and Cs2 together. phi1e closes with phi1 in gain 1 and with the opening
+* of phi2 in gain 2, as the sequencer closes them.
 .param gain2=0
 .param reach={0.25/(1 + gain2)}
 .param window={25n + 5n*gain2}
@@ -21,7 +22,8 @@ Rref iref 0 5Meg
 Cref iref 0 2p
 Ven en 0 {dvdd}
 Vphi1 phi1 0 pwl(0 0 100n 0 100.1n {dvdd})
-Vphi1e phi1e 0 pwl(0 {dvdd} 50n {dvdd} 50.1n 0 100n 0 100.1n {dvdd})
+.param reset_close={100n - 5n*gain2}
+Vphi1e phi1e 0 pwl(0 {dvdd} 50n {dvdd} 50.1n 0 {reset_close} 0 {reset_close + 0.1n} {dvdd})
 Vphi2 phi2 0 pwl(0 {dvdd} 95n {dvdd} 95.1n 0)
 Vphi1b phi1b 0 pwl(0 0 100n 0 100.1n {gain2*dvdd})
 Vphi2b phi2b 0 pwl(0 {gain2*dvdd} 95n {gain2*dvdd} 95.1n 0)
