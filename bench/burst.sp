@@ -3,12 +3,13 @@ Keastep burst with the wake, every held sample and the settling of the last
 
 * Samples 1 to 4 at vin, one end of the mode's range, and 5 to 7 stepping full scale
 * The row sets vin, and --at gain2=1 runs the gain-2 mode, whose range is
-* 0.775 to 1.025 V. The first step comes just after the capture edge of
-* sample 4, which the wake is read against, and the others 30 ns into a hold,
-* so that samples 5 and 6 hold through a full-scale step of vin.
+* 0.775 to 1.025 V. Sample 5 holds through a full-scale step of vin 30 ns
+* into its hold. The other steps come just after a capture edge, so that the
+* samples that the wake is read against (2 to 4), and samples 4 and 6, whose
+* difference is the memory of the last hold, see none.
 .param vin=0.775
 .param far={1.8 - vin}
-Vvin vsource 0 pwl(0 {vin} 513.7n {vin} 514.7n {far} 592.7n {far} 593.7n {vin} 692.7n {vin} 693.7n {far})
+Vvin vsource 0 pwl(0 {vin} 513.7n {vin} 514.7n {far} 592.7n {far} 593.7n {vin} 713.7n {vin} 714.7n {far})
 
 * Enable 0.1 ns after a rising clock edge, dropped in the hold of the seventh sample
 Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 777.6n {dvdd} 777.7n 0)
