@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 CAP_CORNERS := tt ss_cold ff_hot
 SOURCE_IMPEDANCES := 1k 2k 3k
 VCM_IMPEDANCES := 1k 2k 3k
-# Gains of the vcm sweep, each with its bench and the --at arguments that select it
+# Gains of the source sweeps, each with its bench and the --at arguments that select it
 # Gain 2 runs the burst bench, whose input range is that of gain 2, at both of its vin starts.
 GAINS := 1 2
 GAIN_BENCH_1 := function
@@ -21,6 +21,7 @@ GAIN_OVER_2 := vin
 CROSSINGS := sf_cold fs_cold sf_hot fs_hot ff_hot_low ff_cold ss_cold_high ss_cold_caplow ff_hot_caphigh
 CROSSING_BENCHES := ota_ac switch loop settle
 SAMPLES ?= 20
+SWEEP_JOBS ?= 2
 JOBS ?= 4
 comma := ,
 space := $(subst ,, )
@@ -141,21 +142,22 @@ mismatch: all
 crossings: all
 	signoff sim bench/crossings/keastep.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) -j $(JOBS) --out $(BUILD)/signoff/crossings
 
-# Run the whole circuit at every corner with the input source at 1, 2 and 3 kOhm,
-# outside CI, and print the worst held error of each run
+# Run the whole circuit at every corner with the input source at 1, 2 and 3 kOhm in
+# each gain, outside CI, and print the worst held error of each run
 # signoff sim's exit status is ignored, because the sweep judges rows past their
 # own conditions, so hold_accuracy_tt misses at ss_cold. The table fails on any
 # run that printed no error.
 source-impedance: all
-	signoff sim $(CONFIG) function --corner $(subst $(space),$(comma),$(CORNERS)) --at rsource=$(subst $(space),$(comma),$(SOURCE_IMPEDANCES)) -j 2 --out $(BUILD)/signoff/source_impedance || true
-	$(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/source_impedance --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(SOURCE_IMPEDANCES)) --parameter rsource
+	$(foreach gain,$(GAINS),$(if $(filter undefined,$(origin GAIN_AT_$(gain))),$(error GAIN_AT_$(gain) is not defined, so no run can select gain $(gain))))
+	$(foreach gain,$(GAINS),signoff sim $(CONFIG) $(GAIN_BENCH_$(gain)) --corner $(subst $(space),$(comma),$(CORNERS)) --at rsource=$(subst $(space),$(comma),$(SOURCE_IMPEDANCES)) $(GAIN_AT_$(gain)) -j $(SWEEP_JOBS) --out $(BUILD)/signoff/source_impedance/gain$(gain) || true;)
+	$(foreach gain,$(GAINS),echo "== gain $(gain)" && $(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/source_impedance/gain$(gain) --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(SOURCE_IMPEDANCES)) --parameter rsource --bench $(GAIN_BENCH_$(gain)) --over "$(GAIN_OVER_$(gain))" || exit 1;)
 
 # Run the whole circuit at every corner with the vcm source at 1, 2 and 3 kOhm in
 # each gain, outside CI, and print the worst held error and the largest charge
 # from vcm of each run, failing on any run that printed no figure
 vcm-impedance: all
 	$(foreach gain,$(GAINS),$(if $(filter undefined,$(origin GAIN_AT_$(gain))),$(error GAIN_AT_$(gain) is not defined, so no run can select gain $(gain))))
-	$(foreach gain,$(GAINS),signoff sim $(CONFIG) $(GAIN_BENCH_$(gain)) --corner $(subst $(space),$(comma),$(CORNERS)) --at rvcm=$(subst $(space),$(comma),$(VCM_IMPEDANCES)) $(GAIN_AT_$(gain)) -j 2 --out $(BUILD)/signoff/vcm_impedance/gain$(gain) || true;)
+	$(foreach gain,$(GAINS),signoff sim $(CONFIG) $(GAIN_BENCH_$(gain)) --corner $(subst $(space),$(comma),$(CORNERS)) --at rvcm=$(subst $(space),$(comma),$(VCM_IMPEDANCES)) $(GAIN_AT_$(gain)) -j $(SWEEP_JOBS) --out $(BUILD)/signoff/vcm_impedance/gain$(gain) || true;)
 	$(foreach gain,$(GAINS),echo "== gain $(gain)" && $(PYTHON) -m keastep.source_impedance $(BUILD)/signoff/vcm_impedance/gain$(gain) --corners $(subst $(space),$(comma),$(CORNERS)) --sources $(subst $(space),$(comma),$(VCM_IMPEDANCES)) --parameter rvcm --figures error_mv,vcm_charge_pc --bench $(GAIN_BENCH_$(gain)) --over "$(GAIN_OVER_$(gain))" || exit 1;)
 
 # Draw the datasheet plots into doc, after running each bench whose output is missing
