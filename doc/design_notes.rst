@@ -180,14 +180,14 @@ unless a note says otherwise.
 
 Tracking of two input capacitors
    In gain 2, vin charges Cs and Cs2 from vcm through its 1 kOhm source in
-   every sample, and the first sample after a wake tracks for 80 ns. With the
+   every sample, and the first sample after a wake tracked for 80 ns. With the
    phases of gain 1 (25 ns of tracking before phi1e opens), the first sample
    of a burst sat 1.87 mV above the later ones at ss_cold and vin = 1.025 V,
    and a sample kept up to 0.87 mV of the hold before it, so the wake could
-   not read the first sample. The bench that fits the plates' approach
-   (``track``, vin stepped with phi1, phi1b and phi1e closed) gave a tracking
-   time constant of 4.49 ns at ss_cold with the phi1 and phi1b gates at
-   40/120 um. Three changes were tried against it:
+   not read the first sample. The plates' approach (bench ``track``, vin
+   stepped with phi1, phi1b and phi1e closed) gave a time constant of 4.49 ns
+   at ss_cold with the phi1 and phi1b gates at 40/120 um. Three changes were
+   tried against it:
 
    - Wider phi1 and phi1b gates (60/180 um) gave 4.41 ns. At 90/270 and
      120/360 um the first sample stood 2.17 and 2.75 mV off, worse than with
@@ -199,14 +199,25 @@ Tracking of two input capacitors
      (60/180 um gates), so the 1 kOhm source into 2.25 pF (high capacitance)
      alone sets about 2.3 ns, and the reset loop adds about 0.8 ns.
 
-   The time constant of 3.5 ns that the Keastep architecture (section Gain of
-   2) asks for is therefore out of reach by widening the gates, and the phi1
-   and phi1b gates stay at 40/120 um, which keeps the junctions of p2 off x in
-   gain 1. Gain 2 instead tracks 5 ns longer: its hold opens at 95 ns, after
-   the capture edge at 90 ns, and its sampling and reset phases close at 0 ns
-   instead of 5 ns. The gain-2 burst then gave a first sample within 0.63 mV
-   of the later ones (ss_cold, vin = 1.025 V) and a memory of the last hold
-   of at most 0.28 mV at every corner. Gain 1 keeps its phases.
+   The 3.5 ns that the Keastep architecture (section Gain of 2) asks of wider
+   gates is therefore out of reach, and the phi1 and phi1b gates stay at
+   40/120 um, which keeps the junctions of p2 off x in gain 1. The residue is
+   handled by the phases of gain 2 instead, which gain 1 does not share:
+
+   - The hold opens at 95 ns, after the capture edge at 90 ns, and the plates
+     track from 0 ns, 30 ns before the reset opens.
+   - The reset closes at 95 ns too, as phi2 opens, so out returns to vcm
+     before the plates meet vin. With the reset from 0 ns a sample kept
+     0.50 mV of the last hold at ss_cold (schematic), and with it 0.08 mV.
+   - In the wake, phi2 and phi2b hold the plates on vcm under the reset until
+     30 ns before the first reset opens, so the first sample tracks as every
+     later one does. Its difference from the later ones fell from 1.37 mV to
+     0.17 mV at ss_cold (schematic).
+
+   The residue of 30 ns of tracking then stays in every sample alike, as a
+   gain error of about 0.3 % at ss_cold, which the model carries as its
+   tracking term. The track bench now reads that term where a sample does:
+   from the plates on vcm, over the 25 or 30 ns that each gain tracks.
 
 Tail boost in gain 2, removed
    The Keastep architecture (section Gain of 2) expected the gain-2 hold
