@@ -2,6 +2,7 @@
 
 import os
 
+from keastep.burst import mode_gain
 from keastep.waveform import MeasurementError, average, load, logic_level, pulses, run_figures
 
 PINS = ("vdda", "dvdd")
@@ -75,11 +76,17 @@ def measure(folder):
     waveform = load(os.path.join(folder, "supply.dat"), ["i" + pin for pin in PINS] + ["bias_en", "phi2"])
     level = logic_level()
     active = active_currents(waveform, level)
+    figures = {"active_ua": sum(active.values()) * 1e6}
+    figures.update({f"active_{pin}_ua": active[pin] * 1e6 for pin in PINS})
+
+    # Read the active current alone in gain 2, whose run ends after the burst
+    # The sleep of the IP does not depend on the gain of the burst before it.
+    if mode_gain(os.environ.get("SIGNOFF_GAIN2")) == 2:
+        return figures
+
     early, late = sleep_currents(waveform, level)
     worst = max((early, late), key=lambda window: sum(window.values()))
 
-    figures = {"active_ua": sum(active.values()) * 1e6}
-    figures.update({f"active_{pin}_ua": active[pin] * 1e6 for pin in PINS})
     figures["powerdown_na"] = sum(worst.values()) * 1e9
     figures.update({f"powerdown_{pin}_na": worst[pin] * 1e9 for pin in PINS})
     figures["powerdown_early_na"] = sum(early.values()) * 1e9

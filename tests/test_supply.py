@@ -171,6 +171,24 @@ def test_refuses_truncated_run(tmp_path):
         supply.measure(tmp_path)
 
 
+def test_gain2_run_gives_the_active_current_alone(tmp_path, monkeypatch):
+    print("supply: gain-2 run that ends 100 ns after the burst")
+    monkeypatch.setenv("SIGNOFF_GAIN2", "1")
+    write_supply(tmp_path, burst_current(240e-6, 30e-9), burst_current(9e-6, 12e-9), duration=OFF + 100 * NS)
+    figures = supply.measure(tmp_path)
+    share = 1.5 * 0.6 + 0.5 * 0.4
+    assert figures["active_ua"] == pytest.approx(249 * share, rel=0.01)
+    assert "powerdown_na" not in figures and "sleep_entry_peak_ua" not in figures
+
+
+def test_gain1_run_that_ends_after_the_burst_fails(tmp_path, monkeypatch):
+    print("supply: gain-1 run that ends 100 ns after the burst")
+    monkeypatch.setenv("SIGNOFF_GAIN2", "0")
+    write_supply(tmp_path, burst_current(240e-6, 30e-9), burst_current(9e-6, 12e-9), duration=OFF + 100 * NS)
+    with pytest.raises(MeasurementError):
+        supply.measure(tmp_path)
+
+
 def test_refuses_short_burst(tmp_path):
     print("supply: two samples in the burst")
     write_supply(tmp_path, burst_current(200e-6, 30e-9), burst_current(5e-6, 10e-9), holds=HOLDS[:2])
