@@ -3,6 +3,10 @@
 .include circuit/keastep.sp
 .include $ROOT/bench/keastep_seq_cosim.sp
 
+* Solve with KLU, which gives these transients the same figures in three quarters of the time
+* .noise cannot use it, so it stays out of the shared options.
+.options klu
+
 * Supplies
 * Feed keastep's dvdd pin from its own source, so that the supply bench can
 * tell it from the sequencer's standard cells, which keep dvdd.

@@ -285,11 +285,14 @@ def run_model(folder, binary, parameters, name, levels, gain2=0):
 
 
 def compare(folder, binary, parameters, name, levels, gain2=0):
-    """Model minus transistors at every capture edge of the same burst, in volts."""
-    model = run_model(folder, binary, parameters, name, levels, gain2)
+    """Model minus transistors at every capture edge of the same burst after its calibration samples, in volts."""
+    burst = CALIBRATION_LEVELS + tuple(levels)
+    model = run_model(folder, binary, parameters, name, burst, gain2)
     transistors = held_samples(folder, name)
-    if len(model) != len(transistors) or len(transistors) != len(levels):
-        raise MeasurementError(f"{name}: {len(transistors)} transistor and {len(model)} model samples for {len(levels)} levels")
+    if len(model) != len(transistors) or len(transistors) != len(burst):
+        raise MeasurementError(f"{name}: {len(transistors)} transistor and {len(model)} model samples for {len(burst)} levels")
+    skip = len(CALIBRATION_LEVELS)
+    model, transistors = model[skip:], transistors[skip:]
     errors = []
     for number, ((model_time, model_out), (time, out)) in enumerate(zip(model, transistors), start=1):
         if abs(model_time - time) > TIMING_AGREEMENT_NS * 1e-9:
@@ -299,9 +302,11 @@ def compare(folder, binary, parameters, name, levels, gain2=0):
 
 
 def held_offset(folder, name):
-    offsets = [held - VCM for _, held in held_samples(folder, name)]
-    if len(offsets) < 2:
-        raise MeasurementError(f"the {name} burst flags {len(offsets)} samples")
+    """Held offset of the calibration samples at vcm that start a burst, the last of them, and their spread."""
+    held = held_samples(folder, name)
+    if len(held) < len(CALIBRATION_LEVELS):
+        raise MeasurementError(f"the {name} burst flags {len(held)} samples")
+    offsets = [value - VCM for _, value in held[:len(CALIBRATION_LEVELS)]]
     return offsets[-1], max(offsets) - min(offsets)
 
 
@@ -324,11 +329,9 @@ def main():
         "track_gain2": write_deck(folder, "track_gain2", "Keastep model: tracking in gain 2",
                                   with_parameters(expand(DECKS / "track.sp"), GAIN2), restart_top),
         "caps": write_deck(folder, "caps", "Keastep model: capacitors", capacitance.capacitance_deck(capacitances.summing_mims())),
-        "offset": write_deck(folder, "offset", "Keastep model: offset at vcm", burst_deck("offset", CALIBRATION_LEVELS)),
-        "offset_gain2": write_deck(folder, "offset_gain2", "Keastep model: offset at vcm in gain 2",
-                                   burst_deck("offset_gain2", CALIBRATION_LEVELS, 1)),
-        "levels": write_deck(folder, "levels", "Keastep model: levels", burst_deck("levels", LEVELS)),
-        "levels_gain2": write_deck(folder, "levels_gain2", "Keastep model: levels in gain 2", burst_deck("levels_gain2", LEVELS_GAIN2, 1)),
+        "levels": write_deck(folder, "levels", "Keastep model: offset and levels", burst_deck("levels", CALIBRATION_LEVELS + LEVELS)),
+        "levels_gain2": write_deck(folder, "levels_gain2", "Keastep model: offset and levels in gain 2",
+                                   burst_deck("levels_gain2", CALIBRATION_LEVELS + LEVELS_GAIN2, 1)),
     }
 
     # Run the decks two at a time
@@ -349,8 +352,8 @@ def main():
     figures["tau_wake"] = restart / math.log(1 / RESTART_BAND)
     figures["tau_track"] = tracking_constant(outputs["track"])
     figures["tau_track_gain2"] = tracking_constant(outputs["track_gain2"])
-    figures["vos"], spread = held_offset(folder, "offset")
-    figures["vos_gain2"], spread_gain2 = held_offset(folder, "offset_gain2")
+    figures["vos"], spread = held_offset(folder, "levels")
+    figures["vos_gain2"], spread_gain2 = held_offset(folder, "levels_gain2")
     parameters = folder / "keastep_model.params"
     write_parameters(parameters, figures, gains, gains_gain2)
 

@@ -27,6 +27,7 @@ Cload out 0 1p
 Xtail_sense tail_sense xdut.vtail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vtail_sense tail_sense 0 0.25
 
+.options klu
 .control
 set num_threads=1
 tran 0.05n 220n

@@ -32,6 +32,7 @@ Vwindow window_ns 0 {window*1e9}
 Xdut vin vcm iref en phi1 phi1e phi2 phi1b phi2b phij out vdda dvdd 0 keastep
 Cload out 0 1p
 
+.options klu
 .control
 set num_threads=1
 tran 0.02n 180n
