@@ -156,12 +156,51 @@ def loop_figures(output):
     return {"beta": beta, "gbw": unity / beta, "p2": p2, "crossover": crossover, "margin": margin}
 
 
-def tracking_constant(output):
-    """Time constant of the input plates' tracking, printed by the track deck."""
-    tau = decks.echoed(output, "tau_track_ns") * 1e-9
-    if not 0 < tau < 20e-9:
-        raise MeasurementError(f"a tracking time constant of {tau * 1e9:.3g} ns is not that of a closed sampling gate")
-    return tau
+TRACK_LEVELS = 6
+# Tracking windows from the phi1 rise to the phi1e fall, and the smallest residue kept
+TRACK_WINDOW = {0: 25e-9, 1: 30e-9}
+TRACK_FLOOR = 1e-5
+
+
+def table_value(table, level):
+    """Linear interpolation of a {level: value} table, flat beyond its ends, as the model reads it."""
+    points = sorted(table.items())
+    if level <= points[0][0]:
+        return points[0][1]
+    for (low, low_value), (high, high_value) in zip(points, points[1:]):
+        if level <= high:
+            return low_value + (high_value - low_value) * (level - low) / (high - low)
+    return points[-1][1]
+
+
+def tracking_table(output, figures, gains, gain2):
+    """Level and tracking time constant at each sample of the track deck, levels rising.
+
+    Each sample tracks vin from vcm for the window of its gain. What its held
+    output falls short of the level that the other terms of the model give is
+    the share of vin - vcm that the plates kept of their start at vcm, and
+    the time constant is the one that leaves that share over the window. A
+    share under the floor, or past vin, is taken as the floor.
+    """
+    suffix = "_gain2" if gain2 else ""
+    moved_per_volt = (figures["cs"] + (figures["cs2"] if gain2 else 0.0)) / (figures["cf"] + figures["cxo"])
+    offset = figures["vos" + suffix]
+    window = TRACK_WINDOW[gain2]
+    table = []
+    for number in range(1, TRACK_LEVELS + 1):
+        level = decks.echoed(output, f"track_level_v{number}")
+        held = decks.echoed(output, f"track_held_v{number}")
+        moved = moved_per_volt * (level - VCM)
+        if abs(moved) < 1e-3:
+            raise MeasurementError(f"the track deck's level {level:.4f} V lies too near vcm to read its tracking")
+        settled = moved * (1 - 1 / (table_value(gains, VCM + offset + moved) * figures["beta" + suffix]))
+        share = 1 - (held - VCM - offset) / settled
+        if share >= 1:
+            raise MeasurementError(f"the sample at {level:.4f} V holds {held:.5f} V, which tracked nothing")
+        table.append((level, window / math.log(1 / max(share, TRACK_FLOOR))))
+    if any(later[0] <= earlier[0] for earlier, later in zip(table, table[1:])):
+        raise MeasurementError("the track deck's levels do not rise")
+    return table
 
 
 def restart_time(folder):
@@ -236,16 +275,16 @@ def write_parameters(path, figures, gains, gains_gain2):
         f"p2 {figures['p2']:.6e}",
         f"vos {figures['vos']:.6e}",
         f"tau_wake {figures['tau_wake']:.6e}",
-        f"tau_track {figures['tau_track']:.6e}",
         f"cs2 {figures['cs2']:.6e}",
         f"beta_gain2 {figures['beta_gain2']:.6f}",
         f"gbw_gain2 {figures['gbw_gain2']:.6e}",
         f"p2_gain2 {figures['p2_gain2']:.6e}",
         f"vos_gain2 {figures['vos_gain2']:.6e}",
-        f"tau_track_gain2 {figures['tau_track_gain2']:.6e}",
     ]
     lines += [f"gain {level:.3f} {gain:.2f}" for level, gain in sorted(gains.items())]
     lines += [f"gain_gain2 {level:.3f} {gain:.2f}" for level, gain in sorted(gains_gain2.items())]
+    lines += [f"track {level:.4f} {tau:.6e}" for level, tau in figures["track"]]
+    lines += [f"track_gain2 {level:.4f} {tau:.6e}" for level, tau in figures["track_gain2"]]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -302,12 +341,16 @@ def compare(folder, binary, parameters, name, levels, gain2=0):
 
 
 def held_offset(folder, name):
-    """Held offset of the calibration samples at vcm that start a burst, the last of them, and their spread."""
+    """Held offset of the calibration samples at vcm that start a burst, and their spread.
+
+    The offset is the second sample's. The third holds through vin's step to
+    the first level, and the first follows the wake.
+    """
     held = held_samples(folder, name)
     if len(held) < len(CALIBRATION_LEVELS):
         raise MeasurementError(f"the {name} burst flags {len(held)} samples")
     offsets = [value - VCM for _, value in held[:len(CALIBRATION_LEVELS)]]
-    return offsets[-1], max(offsets) - min(offsets)
+    return offsets[1], max(offsets) - min(offsets)
 
 
 def main():
@@ -350,10 +393,10 @@ def main():
     figures.update(capacitance.model_capacitances(capacitance.summing_node(capacitances, outputs["caps"])))
     restart = restart_time(folder)
     figures["tau_wake"] = restart / math.log(1 / RESTART_BAND)
-    figures["tau_track"] = tracking_constant(outputs["track"])
-    figures["tau_track_gain2"] = tracking_constant(outputs["track_gain2"])
     figures["vos"], spread = held_offset(folder, "levels")
     figures["vos_gain2"], spread_gain2 = held_offset(folder, "levels_gain2")
+    figures["track"] = tracking_table(outputs["track"], figures, gains, 0)
+    figures["track_gain2"] = tracking_table(outputs["track_gain2"], figures, gains_gain2, 1)
     parameters = folder / "keastep_model.params"
     write_parameters(parameters, figures, gains, gains_gain2)
 
@@ -389,8 +432,8 @@ def main():
     print(f"cxo_ff = {figures['cxo'] * 1e15:.4f}")
     print(f"restart_ns = {restart * 1e9:.3f}")
     print(f"tau_wake_ns = {figures['tau_wake'] * 1e9:.4f}")
-    print(f"tau_track_ns = {figures['tau_track'] * 1e9:.4f}")
-    print(f"tau_track_gain2_ns = {figures['tau_track_gain2'] * 1e9:.4f}")
+    print(f"tau_track_ns = {max(tau for _, tau in figures['track']) * 1e9:.4f}")
+    print(f"tau_track_gain2_ns = {max(tau for _, tau in figures['track_gain2']) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

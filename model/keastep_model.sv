@@ -24,8 +24,12 @@
 // Every parameter comes from a file named by +keastep_params=FILE, written by
 // model/calibrate.py from block runs at one corner. The file holds cs, cs2, cf,
 // cxo (F), beta, beta_gain2, gbw, gbw_gain2, p2 and p2_gain2 (Hz), vos and
-// vos_gain2 (V), tau_wake, tau_track and tau_track_gain2 (s), and at least two
-// lines each of "gain LEVEL A" and "gain_gain2 LEVEL A".
+// vos_gain2 (V) and tau_wake (s), and at least two lines each of "gain LEVEL A"
+// and "gain_gain2 LEVEL A", and of "track LEVEL TAU" and "track_gain2 LEVEL
+// TAU" (s). A plate tracks vin with the time constant of the table at the
+// level of vin: Cs alone in gain 1, and Cs and Cs2 together in gain 2, where
+// vin charges both through one source. The gates' Ron varies over the input
+// range, so the residue that a sample keeps is not in proportion to vin - vcm.
 //
 // What the model leaves out:
 // - Noise. The held output carries no kT/C, OTA or reset noise.
@@ -35,9 +39,9 @@
 //   than on the transistors.
 // - The reset level. out in reset sits at vcm + vos, pedestal included, which
 //   the transistors only show after phi1e opens.
-// - The tracking's input dependence. A plate moves towards vin with one time
-//   constant, tau_track for Cs alone and tau_track_gain2 for Cs and Cs2
-//   together, while the gates' Ron varies over the input range.
+// - The tracking's shape. A plate moves towards vin on one exponential, whose
+//   time constant the tables give at the level of vin, and the tables come
+//   from the residue where the reset opens.
 // - Supply and temperature. They act only through the corner's parameters.
 // - Mismatch. The parameters are those of one run, with no spread.
 // - Sleep leakage. In sleep out is clamped to vcm and no charge drifts.
@@ -63,14 +67,16 @@ module keastep_model (
   localparam int MAX_LEVELS = 32;
   localparam int GAIN1 = 0;
   localparam int GAIN2 = 1;
-  localparam int PARAMETERS = 15;
+  localparam int PARAMETERS = 13;
+  localparam int TRACK1 = 2;
+  localparam int TRACK2 = 3;
 
   // Names of the parameter file
   string names[] = '{
       "cs", "cs2", "cf", "cxo", "beta", "beta_gain2", "gbw", "gbw_gain2", "p2", "p2_gain2", "vos", "vos_gain2",
-      "tau_wake", "tau_track", "tau_track_gain2"
+      "tau_wake"
   };
-  string table_names[] = '{"gain", "gain_gain2"};
+  string table_names[] = '{"gain", "gain_gain2", "track", "track_gain2"};
 
   // Parameters read from the file
   real cs;
@@ -82,11 +88,9 @@ module keastep_model (
   real p2[2];
   real vos[2];
   real tau_wake;
-  real tau_track;
-  real tau_track_gain2;
-  real gain_level[2][MAX_LEVELS];
-  real gain_value[2][MAX_LEVELS];
-  int  gain_count[2];
+  real gain_level[4][MAX_LEVELS];
+  real gain_value[4][MAX_LEVELS];
+  int  gain_count[4];
 
   // State
   int  mode;
@@ -98,8 +102,6 @@ module keastep_model (
   real vp2_ref;
   real residue;
   real enabled_at;
-  real track_share;
-  real track_share_gain2;
   logic biased;
   logic charge_valid;
   logic awake;
@@ -119,8 +121,7 @@ module keastep_model (
     logic found[PARAMETERS];
 
     for (int number = 0; number < PARAMETERS; number++) found[number] = 1'b0;
-    gain_count[GAIN1] = 0;
-    gain_count[GAIN2] = 0;
+    for (int number = 0; number < table_names.size(); number++) gain_count[number] = 0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "keastep_model: cannot open %s", path);
     while ($fgets(line, file) != 0) begin
@@ -131,7 +132,7 @@ module keastep_model (
       curve = -1;
       for (int number = 0; number < table_names.size(); number++) if (name == table_names[number]) curve = number;
       if (curve >= 0) begin
-        if (fields != 3) $fatal(1, "keastep_model: %s: a gain line needs a level and a value: %s", path, line);
+        if (fields != 3) $fatal(1, "keastep_model: %s: a table line needs a level and a value: %s", path, line);
         if (gain_count[curve] == MAX_LEVELS)
           $fatal(1, "keastep_model: %s: more than %0d %s levels", path, MAX_LEVELS, name);
         gain_level[curve][gain_count[curve]] = first;
@@ -174,17 +175,20 @@ module keastep_model (
     vos[GAIN1]      = value[10];
     vos[GAIN2]      = value[11];
     tau_wake        = value[12];
-    tau_track       = value[13];
-    tau_track_gain2 = value[14];
-    if (cs <= 0 || cs2 <= 0 || cf <= 0 || tau_wake <= 0 || tau_track <= 0 || tau_track_gain2 <= 0)
+    if (cs <= 0 || cs2 <= 0 || cf <= 0 || tau_wake <= 0)
       $fatal(1, "keastep_model: %s holds a parameter out of range", path);
+    for (int number = TRACK1; number <= TRACK2; number++)
+      for (int point = 0; point < gain_count[number]; point++)
+        if (!(gain_value[number][point] > 0))
+          $fatal(1, "keastep_model: %s: a %s time constant is not positive", path, table_names[number]);
     for (int number = GAIN1; number <= GAIN2; number++)
       if (beta[number] <= 0 || beta[number] > 1 || gbw[number] <= 0 || p2[number] <= 0)
         $fatal(1, "keastep_model: %s holds a loop figure out of range", path);
   endfunction
 
-  // Interpolate the chord gain at a held level, flat beyond the table
-  function automatic real chord_gain(input int curve, input real level);
+  // Interpolate a table at a level, flat beyond its ends
+  // The chord gain is read at the held level, the tracking constant at vin.
+  function automatic real table_value(input int curve, input real level);
     if (level <= gain_level[curve][0]) return gain_value[curve][0];
     for (int index = 1; index < gain_count[curve]; index++)
       if (level <= gain_level[curve][index])
@@ -199,15 +203,13 @@ module keastep_model (
     real ideal;
     moved = (cs * (vp_ref - vp) + cs2 * (vp2_ref - vp2)) / (cf + cxo);
     ideal = vcm + vos[mode] + residue + moved;
-    return vcm + vos[mode] + residue + moved * (1.0 - 1.0 / (chord_gain(mode, ideal) * beta[mode]));
+    return vcm + vos[mode] + residue + moved * (1.0 - 1.0 / (table_value(mode, ideal) * beta[mode]));
   endfunction
 
   initial begin
     string path;
     if (!$value$plusargs("keastep_params=%s", path)) $fatal(1, "keastep_model: no +keastep_params=FILE");
     read_parameters(path);
-    track_share = 1.0 - $exp(-STEP_NS * 1e-9 / tau_track);
-    track_share_gain2 = 1.0 - $exp(-STEP_NS * 1e-9 / tau_track_gain2);
     unknown = 0.0;
     unknown = unknown / unknown;
     mode = GAIN1;
@@ -267,7 +269,7 @@ module keastep_model (
       // vin charges both capacitors through one source while phi1 and phi1b
       // are closed together, so both plates then track more slowly. A plate
       // whose gates short vin to vcm or to x stays unknown until sleep.
-      share = (phi1 === 1'b1 && phi1b === 1'b1) ? track_share_gain2 : track_share;
+      share = 1.0 - $exp(-step / table_value((phi1 === 1'b1 && phi1b === 1'b1) ? TRACK2 : TRACK1, vin));
       if (phi1 === 1'b1 && phi2 === 1'b1) vp = unknown;
       else if (phi1 === 1'b1) vp = vp + share * (vin - vp);
       else if (phi2 === 1'b1) vp = vcm;

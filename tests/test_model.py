@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from keastep.waveform import MeasurementError
-from model.calibrate import loop_figures, stimulus
+from model.calibrate import TRACK_FLOOR, loop_figures, stimulus, table_value, tracking_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
@@ -30,6 +30,48 @@ def test_loop_fit_gives_back_its_pole():
 def test_loop_fit_refuses_a_margin_past_ninety_degrees():
     with pytest.raises(MeasurementError):
         loop_figures("fc_hold_mhz = 40\npm_hold_deg = 95\nbeta_hold = 0.4\n")
+
+
+FIGURES = {"cs": 1e-12, "cs2": 1e-12, "cf": 0.95e-12, "cxo": 0.05e-12, "beta": 0.35, "beta_gain2": 0.28,
+           "vos": 0.2e-3, "vos_gain2": -0.1e-3}
+GAINS = {0.6: 1000.0, 1.2: 3000.0}
+
+
+def track_output(gain, shares):
+    """Track deck lines whose samples keep the given shares of vin - vcm."""
+    lines = []
+    offset = FIGURES["vos_gain2" if gain == 2 else "vos"]
+    beta = FIGURES["beta_gain2" if gain == 2 else "beta"]
+    for number, (level, share) in enumerate(zip((0.79, 0.83, 0.88, 0.92, 0.97, 1.01), shares), start=1):
+        moved = gain * (level - 0.9)
+        held = 0.9 + offset + moved * (1 - 1 / (table_value(GAINS, 0.9 + offset + moved) * beta)) * (1 - share)
+        lines += [f"track_level_v{number} = {level}", f"track_held_v{number} = {held:.9f}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("gain, window_ns", [(1, 25.0), (2, 30.0)])
+def test_tracking_table_gives_back_each_share(gain, window_ns):
+    shares = (2e-3, 1e-3, 4e-3, 8e-3, 3e-3, 5e-4)
+    table = tracking_table(track_output(gain, shares), FIGURES, GAINS, gain - 1)
+    assert [level for level, _ in table] == [0.79, 0.83, 0.88, 0.92, 0.97, 1.01]
+    for (_, tau), share in zip(table, shares):
+        assert tau * 1e9 == pytest.approx(window_ns / math.log(1 / share), rel=1e-3)
+
+
+def test_tracking_table_bounds_a_sample_past_vin():
+    table = tracking_table(track_output(2, (1e-3, -1e-3, 1e-3, 1e-3, 1e-3, 1e-3)), FIGURES, GAINS, 1)
+    assert table[1][1] == pytest.approx(30e-9 / math.log(1 / TRACK_FLOOR), rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "track_level_v1 = 0.79\n", "track_level_v1 = 0.79\ntrack_held_v1 = x\n"])
+def test_tracking_table_refuses_a_short_or_garbled_deck(text):
+    with pytest.raises(MeasurementError):
+        tracking_table(text, FIGURES, GAINS, 1)
+
+
+def test_tracking_table_refuses_a_sample_that_tracked_nothing():
+    with pytest.raises(MeasurementError):
+        tracking_table(track_output(2, (1e-3, 1e-3, 1.0, 1e-3, 1e-3, 1e-3)), FIGURES, GAINS, 1)
 
 
 def test_stimulus_changes_each_level_inside_a_hold():
@@ -120,7 +162,21 @@ def test_model_tracks_with_the_time_constant_of_its_gain(burst, gain, tau_ns):
         assert held == pytest.approx(0.9 + gain * (vin - 0.9) * tracked, abs=5e-5)
 
 
-@pytest.mark.parametrize("name", ["missing.params", "missing_gain2.params", "one_gain2_level.params"])
+@pytest.mark.parametrize("gain", [1, 2])
+def test_model_tracks_with_the_time_constant_at_the_level_of_vin(burst, gain):
+    # The tables run from 5 to 17 ns (gain 1) and 8 to 26 ns (gain 2) over
+    # 0.6 to 1.2 V, so a sample at a higher input keeps more of its start
+    result, samples = run_burst(burst, CASES / "sloped_track.params", STIMULI[gain])
+    assert result.returncode == 0, result.stdout + result.stderr
+    low, high = {1: (5.0, 17.0), 2: (8.0, 26.0)}[gain]
+    for number, (held, vin) in enumerate(zip(samples, LEVELS[gain])):
+        tau_ns = low + (high - low) * (vin - 0.6) / 0.6
+        tracking = 30.0 if gain == 2 else 80.0 if number == 0 else 25.0
+        tracked = 1 - math.exp(-tracking / tau_ns)
+        assert held == pytest.approx(0.9 + gain * (vin - 0.9) * tracked, abs=5e-5)
+
+
+@pytest.mark.parametrize("name", ["missing.params", "missing_gain2.params", "one_gain2_level.params", "missing_track.params"])
 def test_model_refuses_a_missing_parameter(burst, name):
     result, _ = run_burst(burst, CASES / name)
     assert "FATAL" in result.stdout + result.stderr

@@ -4,16 +4,18 @@
 Vvdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* One sample's tracking, from the plates on vcm to vin at the end of the range
-* The reset runs first with the plates on vcm, then holds nothing until phi2
-* opens at 95 ns. phi1 closes at 100 ns and the plates track vin for as long
-* as a sample tracks: 25 ns in gain 1, and in gain 2 (gain2 = 1) 30 ns, into
-* Cs and Cs2 together. phi1e closes with phi1 in gain 1 and with the opening
-* of phi2 in gain 2, as the sequencer closes them.
+* Six samples with the phases of the sequencer, each at its own input level
+* The samples start at 100 ns and every 100 ns after it, each captured 90 ns
+* in, and vin moves to the next level just after a capture. The reset and
+* the hold of vcm on the plates run from the start. Gain 1 tracks from 5 to
+* 30 ns of a sample, and gain 2 (gain2 = 1) from 0 to 30 ns, with its reset
+* closed from -5 ns and its hold open from 95 ns. The levels lie between
+* those that the model is compared on.
 .param gain2=0
 .param reach={0.25/(1 + gain2)}
-.param window={25n + 5n*gain2}
-Vvin vsource 0 {0.9 + reach}
+.param lead={5n*gain2}
+.options klu
+Vvin vsource 0 pwl(0 {0.9 + -0.9*reach} 191n {0.9 + -0.9*reach} 192n {0.9 + -0.54*reach} 291n {0.9 + -0.54*reach} 292n {0.9 + -0.18*reach} 391n {0.9 + -0.18*reach} 392n {0.9 + 0.18*reach} 491n {0.9 + 0.18*reach} 492n {0.9 + 0.54*reach} 591n {0.9 + 0.54*reach} 592n {0.9 + 0.9*reach})
 Rvin vsource vin 1k
 Vvcm vcmsource 0 0.9
 Rvcm vcmsource vcm 1k
@@ -21,45 +23,38 @@ Iref 0 iref 10u
 Rref iref 0 5Meg
 Cref iref 0 2p
 Ven en 0 {dvdd}
-Vphi1 phi1 0 pwl(0 0 100n 0 100.1n {dvdd})
-.param reset_close={100n - 5n*gain2}
-Vphi1e phi1e 0 pwl(0 {dvdd} 50n {dvdd} 50.1n 0 {reset_close} 0 {reset_close + 0.1n} {dvdd})
-Vphi2 phi2 0 pwl(0 {dvdd} 95n {dvdd} 95.1n 0)
-Vphi1b phi1b 0 pwl(0 0 100n 0 100.1n {gain2*dvdd})
-Vphi2b phi2b 0 pwl(0 {gain2*dvdd} 95n {gain2*dvdd} 95.1n 0)
 Vphij phij 0 {(1 - gain2)*dvdd}
-Vwindow window_ns 0 {window*1e9}
+Vphi1 phi1 0 pwl(0 0 35.1n 0 {105n - lead} 0 {105.1n - lead} {dvdd} 135n {dvdd} 135.1n 0 r=35.1n)
+Vphi1b phi1b 0 pwl(0 0 35.1n 0 {105n - lead} 0 {105.1n - lead} {gain2*dvdd} 135n {gain2*dvdd} 135.1n 0 r=35.1n)
+Vphi1e phi1e 0 pwl(0 {dvdd} 130n {dvdd} 130.1n 0 {205n - 2*lead} 0 {205.1n - 2*lead} {dvdd} 230n {dvdd} 230.1n 0 r=130.1n)
+Vphi2 phi2 0 pwl(0 {dvdd} {100n - lead} {dvdd} {100.1n - lead} 0 140n 0 140.1n {dvdd} {200n - lead} {dvdd} {200.1n - lead} 0 240n 0 r=140n)
+Vphi2b phi2b 0 pwl(0 {gain2*dvdd} {100n - lead} {gain2*dvdd} {100.1n - lead} 0 140n 0 140.1n {gain2*dvdd} {200n - lead} {gain2*dvdd} {200.1n - lead} 0 240n 0 r=140n)
+Vreach reach_v 0 {reach}
 Xdut vin vcm iref en phi1 phi1e phi2 phi1b phi2b phij out vdda dvdd 0 keastep
 Cload out 0 1p
 
-.options klu
 .control
 set num_threads=1
-tran 0.02n 180n
+tran 0.1n 696n
 
-* Read the plate's residue where the reset opens, and the constant that leaves it
-let tracking = v(window_ns)[0]
-let opening = (100.05 + tracking)*1e-9
-meas tran plate_start find v(xdut.p) at=99n
-meas tran plate_open find v(xdut.p) at=opening
-meas tran plate_end find v(xdut.p) at=179n
-meas tran target find v(vsource) at=179n
-* phi2 opening kicks the floating plate by up to about 20 mV before phi1
-* closes, and a residue under 1 uV (or an overshoot) is taken as 1 uV, which
-* the model then carries as a bound.
-let start = target - plate_start
-let residue = target - plate_open
-if abs(target - plate_end) gt 1e-4 | start le 1e-6 | abs(plate_start - 0.9) gt 0.05
-  echo "error: the plate does not start near vcm and settle on vin, so no tracking time constant can be read"
-  quit 1
+* Print each sample's level and the output at its capture
+let reach = v(reach_v)[0]
+let fractions = vector(6)
+let fractions[0] = -0.9
+let fractions[1] = -0.54
+let fractions[2] = -0.18
+let fractions[3] = 0.18
+let fractions[4] = 0.54
+let fractions[5] = 0.9
+let index = 0
+repeat 6
+  let capture = (190.05 + 100*index)*1e-9
+  let level = 0.9 + fractions[index]*reach
+  let number = index + 1
+  meas tran held find v(out) at=$&capture
+  echo "track_level_v$&number = $&level"
+  echo "track_held_v$&number = $&held"
+  let index = index + 1
 end
-let bounded = residue
-if residue lt 1e-6
-  let bounded = 1e-6
-end
-let tau = tracking/ln(start/bounded)
-let residue_mv = residue*1000
-echo "plate_residue_mv = $&residue_mv"
-echo "tau_track_ns = $&tau"
 .endc
 .end
