@@ -107,12 +107,17 @@ proc draw_keastep {} {
     # units, which stand as the dummy edges. x joins the top plates through
     # the two gaps between the signal columns and the gap between the rows,
     # and leaves through the gap left of Cs2, up to the switches and down to inn.
+    # The gaps beside Cs2 are 1 um wider than the others, so that a vss line
+    # fits 1.34 um from both capm (rule capm.11) and shields p2 from p and out.
     set col_pitch 17.7
+    set shield_pitch 18.7
     set join_x 40.0
-    set col_x0 [expr {$join_x - 1.5 * $col_pitch}]
-    for {set col 0} {$col < 6} {incr col} {
-        set cx($col) [expr {$col_x0 + $col * $col_pitch}]
-    }
+    set cx(1) [expr {$join_x - $shield_pitch / 2.0}]
+    set cx(0) [expr {$cx(1) - $col_pitch}]
+    set cx(2) [expr {$join_x + $shield_pitch / 2.0}]
+    set cx(3) [expr {$cx(2) + $shield_pitch}]
+    set cx(4) [expr {$cx(3) + $col_pitch}]
+    set cx(5) [expr {$cx(4) + $col_pitch}]
     set array_bottom 45.0
     set row_b [expr {$array_bottom + 8.78}]
     set row_t [expr {$row_b + 17.56 + 1.2}]
@@ -183,7 +188,7 @@ proc draw_keastep {} {
     # vss line and the iref line, under clamp_p, so that its vcm terminal drops
     # straight from clamp_p's. The gates face their vin2 and vin terminals
     # towards the bias, so both risers pass left of the clamp.
-    set feed_x [expr {$bias_x + 35.9}]
+    set feed_x [expr {$left(clamp_p) - 4.92}]
     set feed_y 1.0
     set feed_pitch 27.5
     set clamp_y [expr {$bias_y + 12.6}]
@@ -229,8 +234,8 @@ proc draw_keastep {} {
     # The bus between the rows and the fills of the gaps beside Cs2 cover the
     # same edges of Cs and Cf, so both see the same wiring.
     rect metal4 [expr {$cx(1) - 7.655}] [expr {$row_b + 8.385}] [expr {$cx(3) + 7.655}] [expr {$row_t - 8.385}]
-    foreach gap [list $gap12 $gap23] {
-        rect metal4 [expr {$gap - 1.195}] [expr {$row_b - 6.925}] [expr {$gap + 1.195}] [expr {$row_t + 6.925}]
+    foreach {before after} {1 2 2 3} {
+        rect metal4 [expr {$cx($before) + 7.655}] [expr {$row_b - 6.925}] [expr {$cx($after) - 7.655}] [expr {$row_t + 6.925}]
     }
 
     # Couple x to p and to p2 below the bottom row by as much as the reset gate and the wiring couple x to out
@@ -239,16 +244,17 @@ proc draw_keastep {} {
     # capacitance corner, and make extract prints all three couplings.
     set replica_top [expr {$row_b - 8.76 - 0.4}]
     set replica_bottom 36.1
-    set replica_p 13.92
-    set replica_p2 4.67
+    set replica_p 14.615
+    set replica_p2 5.445
     rect metal4 [expr {$join_x - $replica_p}] $replica_bottom [expr {$join_x + $replica_p2}] $replica_top
     rect metal3 [expr {$join_x - $replica_p - 0.5}] [expr {$replica_bottom - 0.3}] [expr {$cx(1) + 8.05}] [expr {$array_bottom + 0.1}]
     rect metal3 [expr {$cx(2) - 8.05}] [expr {$replica_bottom - 0.3}] [expr {$join_x + $replica_p2 + 0.5}] [expr {$array_bottom + 0.1}]
 
     # Take x down through the gap to the replica and on to inn
     rect metal4 [expr {$join_x - 0.46}] [expr {$replica_top - 0.2}] [expr {$join_x + 0.46}] [expr {$row_b - 6.0}]
-    set x_stack_y [expr {$replica_bottom + 0.5}]
+    set x_stack_y [expr {$replica_bottom - 0.8}]
     stack $join_x $x_stack_y 2 4
+    vwire metal4 $join_x $x_stack_y $replica_bottom 0.4
     lassign [port_box ota/inn] x0 y0 x1 y1
     rect metal2 $x0 $y0 $x1 [expr {$x_stack_y + 0.2}]
 
@@ -256,8 +262,9 @@ proc draw_keastep {} {
     # p, p2 and out run on metal2 below x, which runs on metal4, and every
     # vertical is metal3. Each group of switches sits over the lines of its
     # own net, so no line crosses another.
-    set p_line_y [expr {$array_top + 1.1}]
-    set p2_line_y [expr {$array_top + 1.8}]
+    set p_line_y [expr {$array_top + 0.6}]
+    set shield_line_y [expr {$array_top + 1.4}]
+    set p2_line_y [expr {$array_top + 2.2}]
     set out_line_y [expr {$array_top + 2.5}]
     set x_line_y [expr {$array_top + 3.5}]
 
@@ -300,23 +307,63 @@ proc draw_keastep {} {
         set line_end($net) [tcl::mathfunc::max {*}$ends]
     }
 
+    # Run a vss line between the p and p2 lines, from the gap right of Cs2 past the phi1b gate
+    # It takes vss from the row's rail between clamp_p2 and phi2b.
+    hwire metal2 $gap23 [expr {$right(phi1b) + 1.5}] $shield_line_y 0.4
+    set tie_x [expr {($right(clamp_p2) + $left(phi2b)) / 2.0}]
+    lassign [port_box reset/vss] x0 y0 x1 y1
+    via 1 $tie_x $shield_line_y
+    vwire metal1 $tie_x $shield_line_y [expr {($y0 + $y1) / 2.0}] 0.4
+
     # Join the plates of each input capacitor under the array
-    # The vias sit in the plates' outer margins, clear of the capm, and the
-    # plates shield both runs from x except where they cross its gaps.
+    # The vias sit in the plates' outer margins, clear of the capm. p2 runs
+    # under its own plates. p passes Cs2 below the array, halfway up a vss
+    # floor on metal2 that reaches from p2's lower via down to x's stack and
+    # covers Cs2's replica plate, because the extractor counts the fringe of
+    # a plate up to 8 um away.
     set top_via [expr {$row_t + 7.7}]
     set bottom_via [expr {$row_b - 7.7}]
+    set p2_bottom_via [expr {$row_b - 7.5}]
+    set floor_bottom [expr {$x_stack_y + 0.5}]
+    set floor_top [expr {$p2_bottom_via - 0.5}]
+    set p_join_y [expr {($floor_bottom + $floor_top) / 2.0}]
     set p2_x [expr {$cx(2) + 3.0}]
     via 2 $p2_x $top_via
-    via 2 $p2_x $bottom_via
-    vwire metal2 $p2_x $top_via $bottom_via 0.4
+    via 2 $p2_x $p2_bottom_via
+    vwire metal2 $p2_x $top_via $p2_bottom_via 0.4
     set p_top_x [expr {$cx(3) - 3.0}]
     set p_bottom_x [expr {$cx(1) - 3.0}]
     foreach {px py} [list $p_top_x $top_via $p_bottom_x $bottom_via] {
         via 2 $px $py
         via 1 $px $py
+        vwire metal1 $px $py $p_join_y 0.4
     }
-    vwire metal1 $p_top_x $top_via $bottom_via 0.4
-    hwire metal1 $p_top_x $p_bottom_x $bottom_via 0.4
+    hwire metal1 $p_top_x $p_bottom_x $p_join_y 0.4
+    rect metal2 [expr {$gap12 - 1.0}] $floor_bottom [expr {$p_top_x - 1.0}] $floor_top
+
+    # Guard p's join from vtail, which runs on metal1 below it, with vss on metal1 tied to the floor
+    set guard_low [expr {$floor_bottom + 0.5}]
+    hwire metal1 [expr {$p_bottom_x - 1.5}] [expr {$p_top_x + 1.5}] $guard_low 0.4
+    foreach x [list [expr {$gap12 - 0.5}] [expr {$p_top_x - 1.5}]] {
+        via 1 $x $guard_low
+    }
+
+    # Run a vss line up each gap beside Cs2, between its plates and those of p and out
+    # The left line goes on down between the replica plates to x's stack, and
+    # the right one up to the vss line between the p and p2 lines. The floor
+    # under Cs2 joins them.
+    set floor_via_y [expr {$array_bottom - 0.4}]
+    rect metal3 [expr {$gap12 - 0.15}] [expr {$x_stack_y + 0.55}] [expr {$gap12 + 0.15}] $array_top
+    rect metal3 [expr {$gap23 - 0.15}] [expr {$floor_via_y - 0.19}] [expr {$gap23 + 0.15}] $shield_line_y
+    via 2 $gap12 $floor_via_y
+    via 2 $gap23 $shield_line_y
+
+    # Guard the ends of the plates' strips across the right gap with vss on metal4, where no riser of x passes
+    set guard_y [expr {$array_top + 0.4}]
+    stack $gap23 $floor_via_y 2 4
+    stack $gap23 $guard_y 3 4
+    rect metal4 [expr {$gap23 - 0.6}] [expr {$floor_via_y - 0.2}] [expr {$gap23 + 0.6}] [expr {$array_bottom + 0.7}]
+    rect metal4 [expr {$gap23 - 0.6}] [expr {$array_top - 0.7}] [expr {$gap23 + 0.6}] [expr {$guard_y + 0.2}]
 
     # Take out from the OTA down to the port, along the bottom and up both sides
     # The left side meets the switches' line, and the right side, round the
