@@ -447,12 +447,85 @@ Gain-2 burst with the vin2 feed
    run (947.35 ns), against 1.23 mV, 0.63 mV and 146.6 ns with vin on the
    phi1b gate. Neither is addressed in the layout.
 
+Couplings of p2 in gain 1
+   In gain 1 the join gate holds p2 on x for the whole burst, so every
+   coupling from p2 to a net that moves in the hold becomes a coupling from
+   x. The flat extraction gave p2 5.64 fF to p and 1.33 fF to out, which
+   add to Cs and Cf and raise the held gain of gain 1 by about 0.4 %, while
+   the caps bench, which reads x alone, printed +0.0002 %. Four paths carried
+   most of it: the p and p2 lines in the channel, 0.3 um apart over 32.5 um,
+   the metal3 plates of Cs2 and of its neighbours across the 1.6 um gaps
+   beside it (about 0.6 fF for each facing pair, p and out alike), p's
+   metal1 join under the margin of the lower Cs2, and the facing edges of the
+   two replica plates.
+
+   The gaps beside Cs2 now have an 18.7 um pitch, so that a vss line 0.3 um
+   wide on metal3 stands 1.34 um from both capm (rule capm.11). The left one
+   continues down between the replica plates to x's stack, which moved
+   1.3 um lower, and the right one rises to a vss line on metal2 between the
+   p and p2 lines. p's join runs below the array, halfway up a vss floor on
+   metal2 that reaches from p2's lower via down to x's stack, and vss metal4
+   covers the ends of the plates' strips across the right gap. The array is
+   2 um wider, and the macro keeps its 174 by 210.75 um. In ``make extract``
+   p2 couples to p by 0.154 fF and to out by 0.0025 fF, to the phi1e lines by
+   0.006 and 0.004 fF, and to vin and the phi1 and phi2 lines by less than
+   1 aF. The shields add static capacitance: p2 to vss went from 23.5 to
+   36.4 fF and x to vss from 25.2 to 32.9 fF, so x carries about 21 fF more
+   in gain 1. Both replicas were retrimmed (14.615 and 5.445 um) to Cxp
+   59.705 fF and Cxp2 59.706 fF against Cxo 59.705 fF, and the ratio error is
+   +0.0001 % in both gains at the typical, high and low capacitance corners.
+
+Fringe past a shield
+   With the vss lines in place and a vss floor on metal2 only under the band
+   of the lower Cs2, over p's join, the extracted coupling from p to p2 was
+   still 0.47 fF. The extraction counts the fringe of an edge out to 8 um,
+   and a shield on a plane between the two nets blocks it only where the
+   shield lies, while a shield on the plane of either net does not block it
+   at all. In a Magic extraction of the flat layout with the array's vias
+   cut to split the nets, the p2 line kept 72 aF to the upper edge of the
+   upper Cs whether the vss line beside it was 0.4 or 0.8 um wide. p's join
+   now runs halfway up a floor 8.7 um tall, which gave 0.21 fF, and the
+   metal4 pieces at the strips' ends and a floor down to the foot of the
+   replica plates (10 um) gave 0.15 fF.
+
+Spacing to the wide floor
+   The floor, wider than 3 um, first stood 0.20 um from the pad of x's via
+   and 0.24 um from p2's lower via, under the 0.28 um of rule met2.3b (two
+   Magic DRC errors). Both now keep at least 0.3 um.
+
+p beside vtail
+   Below the array p's join ran about 5 um from vtail, which crosses under
+   x's stub on metal1, and p coupled to vtail by 0.29 fF against 0.08 fF
+   before. A vss guard on metal1 between them, tied to the floor, brings it
+   to 0.04 fF.
+
+Held error without the coupling of p2
+   The coupling of p2 to p had offset part of the loss to finite loop gain.
+   On a copy of the macro before the shields, ``signoff sim
+   signoff/keastep_macro.toml function`` gave 0.58, 0.43, 0.42 and 0.66 mV
+   at tt, ss_cold, ss_hot and ff_hot, with the held gain about 0.16 % high
+   (-0.38 mV at 0.65 V and +0.40 mV at 1.15 V at tt). ``signoff run
+   signoff/keastep_macro.toml`` on the shielded macro gives 0.61, 0.91, 0.81
+   and 0.67 mV, with the gain about 0.24 % low (+0.61 and -0.59 mV at tt),
+   within the 5 mV of hold_accuracy.
+
+Fault with Cs2's replica left out
+   The Keastep architecture (section Gain of 2) expects a gain-2 ratio 2.7 %
+   low without Cs2's replica, as if x coupled to p2 only through it. Each
+   MIM unit's own strip and overlap, the gap fills and the join gate give
+   Cs2 most of Cxo already, and the replica adds only 4.1 fF of its
+   59.7 fF. On a copy with the replica left out (sheet stopped at x's riser,
+   no extension of the lower Cs2 plate), ``signoff sim signoff/keastep.toml
+   caps`` gives ratio_gain2_error_pct 0.1924 % at tt, 0.1716 % at ss_cold and
+   0.2171 % at ff_hot, with Cxp2 at 55.608 fF, against the 0.15 % of
+   gain_ratio_gain2, and the gain-1 error stays at 0.0001 %.
+
 Area by block
 -------------
 
 The gain-2 mode adds Cs2, the phi1b and phi2b gates, a join gate, a clamp on
-p2, the feed of the phi1b gate (two gates and a clamp on vin2), three
-drivers and a tail boost in the bias. The table gives each block's
+p2, the feed of the phi1b gate (two gates and a clamp on vin2) and three
+drivers. A tail boost in the bias was planned and drawn, then taken out. The table gives each block's
 drawn area in the gain-1 macro of 174 by 192.1 um, what gain 2 was planned
 to add before the layout, and what the drawn macro of 174 by 210.75 um adds,
 all from the cells' bounding boxes. Lines whose charge never reaches x
@@ -487,8 +560,8 @@ that every capacitor sits in one array.
    * - Bias
      - 812
      - 160
-     - 165
-     - three PMOS and two tracks, 34.05 by 28.7 um
+     - 0
+     - the tail boost taken out, 30.05 by 27.01 um
    * - Transmission gates, 339 each
      - 1,019
      - 679
@@ -512,7 +585,7 @@ that every capacitor sits in one array.
    * - Wiring, channels, tie ring and straps
      - 16,026
      - 3,400
-     - -164
+     - 1
      - six phase lines, p2, a second capacitor row, less the vin2 column
    * - Macro
      - 33,425

@@ -475,4 +475,12 @@ capacitance only), in the runs that each row names.
        settle --corner ss_cold --at gain2=0,1``: 40.65 and 42.55 ns. ``signoff
        sim signoff/keastep.toml loop --corner tt --at gain2=0,1``: beta_hold
        0.350 and 0.279, hold margin 73.1 and 71.7 degrees, reset margin 77.1
-       and 82.9 degrees.
+       and 82.9 degrees. Once p2 was shielded from p and out (design notes,
+       section Macro), ``make extract`` gives p2 to p 0.154 fF and p2 to out
+       0.0025 fF against 5.64 and 1.33 fF, and x to p, p2 and out 59.705,
+       59.706 and 59.705 fF against 59.882, 59.886 and 59.880 fF with both
+       replicas retrimmed, for a ratio error of +0.0001 % in both gains at all
+       three corners. The planted layout fault that leaves out Cs2's replica
+       gives ratio_gain2_error_pct 0.1924 % at tt in ``signoff sim
+       signoff/keastep.toml caps``, because Cs2's own units and the join gate
+       give it most of Cxo and the replica carries only 4.1 fF.

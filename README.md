@@ -76,7 +76,7 @@ signoff/keastep_core.toml` judges the drawn leaf cells alone: zero DRC errors
 and an LVS match for each, and dc_gain on the extracted OTA and bias. `signoff
 run signoff/keastep_macro.toml` judges the drawn macro: zero DRC errors, an
 LVS match and an extraction of `keastep`, its LEF, and hold_accuracy on the
-extracted macro at every corner (0.42 to 0.66 mV, gain 1). Both end in
+extracted macro at every corner (0.61 to 0.91 mV, gain 1). Both end in
 SIGNOFF PASS.
 What is still estimated: the extraction holds no resistance, the MIM
 capacitors are the kit's device model, and the noise is the estimate above.
@@ -90,9 +90,8 @@ which the first script sources. The OTA (24 by 122 um) stacks the tail, the
 input pair in a common-centroid ABBA over BAAB pattern with dummies at both
 row ends, the NMOS and PMOS cascodes as mirror pairs, and the mirror M7 and
 M8 as interdigitated units on one centroid. inn runs far from out under
-grounded metal3 and metal4. The bias (977 um²) keeps its PMOS and NMOS mirror
-units in two rows with dummies, and the gain-2 boost units sit among the tail
-feed units between the PMOS dummies. The switch gates, their dummy, the
+grounded metal3 and metal4. The bias (812 um²) keeps its PMOS and NMOS mirror
+units in two rows with dummies. The switch gates, their dummy, the
 sleep clamps, the drivers and the small drivers (21 by 12 um, 8 devices and
 no gated rails) are drawn as their own cells.
 
@@ -107,19 +106,33 @@ bottom plate's strip lies on the array's outer edge. x joins the six top
 plates on metal4 in the gap between the rows and in the gaps on both sides
 of Cs2, which cover the same edges of Cs and Cf. It leaves through the gap
 left of Cs2, down to inn and up to the reset gate, its dummy, the clamp on x
-and the join gate, and no phase line crosses it. The two plates of Cs and
-the two of Cs2 are joined under the array, p on metal1 and p2 on metal2,
-where the plates shield them from x. Below the array, metal4 on x over metal3
-extensions of the lower Cs and Cs2 plates forms a replica of the x-to-out
-coupling for each input capacitor, so that Cs + Cxp and Cs2 + Cxp2 both equal
-Cf + Cxo.
+and the join gate, and no phase line crosses it. Below the array, metal4 on
+x over metal3 extensions of the lower Cs and Cs2 plates forms a replica of
+the x-to-out coupling for each input capacitor, so that Cs + Cxp and
+Cs2 + Cxp2 both equal Cf + Cxo.
+
+In gain 1 the join gate holds p2 on x for the whole burst, so a coupling
+from p2 to p or out, which move in the hold, adds to Cs or Cf. p2 is
+therefore shielded from both. The gaps on both sides of Cs2 are 1 um wider
+than the others (18.7 um pitch against 17.7 um), and each carries a vss line
+on metal3 between Cs2's plates and those of Cs and Cf, 1.34 um from both
+capm. The left one runs on down between the replica plates. Pieces of vss
+metal4 close the ends of the plates' strips across the gap right of Cs2,
+where no riser of x passes. The two plates of Cs2 are joined on metal2 under
+their own plates. p joins the two plates of Cs on metal1 below the array,
+halfway up a vss floor on metal2 that covers Cs2's replica plate, with a vss
+guard on metal1 between it and vtail. In `make extract` p2 couples to p by
+0.15 fF and to out by 0.003 fF, and to no other net that moves in a gain-1
+hold (vin and the phi1, phi1e and phi2 lines) above 0.01 fF.
 
 The switch row above the array holds, from the left, the out, x, p2 and p
 groups over the plates they meet: the clamp on out and the reset gate, the
 reset dummy and the clamp on x, the join gate, the clamp on p2 and the phi2b
 and phi1b gates, then the phi1 and phi2 gates and the clamp on p. Between
 row and array p, p2 and out run on metal2 and x on metal4, and none of these
-lines crosses another. Gate sides face gate sides, and the phase lines come
+lines crosses another. A vss line on metal2 runs between the p and p2 lines
+from the gap right of Cs2 past the phi1b gate, and it takes vss from the
+row's rail. Gate sides face gate sides, and the phase lines come
 down only in the gaps between them. The 14 phase lines run on metal4 in one
 channel above the switches, with a metal4 strip on vdda between them and the
 row, from the four drivers stacked at the top edge and the three small

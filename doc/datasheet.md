@@ -253,8 +253,8 @@ OTA, the bias, the three transmission gates and both drivers, and the DC
 gain on the extracted OTA and bias. `signoff run signoff/keastep_macro.toml`
 judges the drawn macro and ended in SIGNOFF PASS: zero DRC errors, an LVS
 match and an extraction of `keastep` with its seven leaf cells, its LEF, and
-the held error on the extracted macro in gain 1 at every corner (0.42 to
-0.66 mV against 5 mV), with its planted layout fault caught.
+the held error on the extracted macro in gain 1 at every corner (0.61 to
+0.91 mV against 5 mV), with its planted layout fault caught.
 
 The macro measures 174 by 210.75 um, 36,670 um², with both gains drawn,
 under the 0.05 mm² of the Keastep architecture. Its layout is pictured under Plots.
