@@ -507,7 +507,11 @@ Held error without the coupling of p2
    (-0.38 mV at 0.65 V and +0.40 mV at 1.15 V at tt). ``signoff run
    signoff/keastep_macro.toml`` on the shielded macro gives 0.61, 0.91, 0.81
    and 0.67 mV, with the gain about 0.24 % low (+0.61 and -0.59 mV at tt),
-   within the 5 mV of hold_accuracy.
+   within the 5 mV of hold_accuracy. The model, whose capacitances hold no
+   coupling of p2, now follows the macro more closely: ``signoff sim
+   signoff/keastep.toml model --corner tt`` gives model_match 0.34 mV in
+   gain 1 against 0.70 mV on the copy before the shields, and 0.36 against
+   0.35 mV in gain 2.
 
 Fault with Cs2's replica left out
    The Keastep architecture (section Gain of 2) expects a gain-2 ratio 2.7 %
