@@ -235,6 +235,17 @@ Tail boost in gain 2, removed
    settles within the 50 ns before the capture edge without it, so the boost
    was taken out, and gain 2 runs the OTA at the bias of gain 1.
 
+Planted slip of the gain-2 path
+   The first planted slip of gain 2 wired the join gate to the enable lines
+   of the clamp beside it, so it closed in every burst. Gain 1 was unchanged,
+   and in gain 2 the loop bench stopped on its operating-point check (out at
+   0.84 V in hold, not at vcm) instead of printing a margin. signoff counts a
+   fault as caught only where a row's figure goes from met to missed, so a
+   bench that stops does not catch it. The planted slip is now Cs2's replica
+   of Cxo left out, which the caps bench, a short one, reads as a gain-2
+   ratio error of 0.19 % at tt, over the 0.15 % of its row, with gain 1
+   unchanged.
+
 kT/C term of the noise deck
    The noise deck took its sampling term after the two ``noise`` runs had
    made their own plots current. A vector defined in the operating point's
