@@ -10,6 +10,13 @@ capacitor, a wake is one short bias restart plus one sample. A SystemVerilog
 sequencer enables the bias, times the phases on both edges of a 100 MHz clock
 and strobes `ready` on each held sample.
 
+A second 1 pF input capacitor, Cs2, gives a held gain of 2 around vcm, for
+droops of tens of millivolts: out = vcm + 2(vin - vcm) over an input range
+of 0.775 to 1.025 V. The sequencer's `gain2` input selects it at each wake.
+In gain 1 a join gate holds Cs2's plate p2 on the summing node x for the
+whole burst, so Cs2 holds no charge, and the IP works as it did before
+Cs2 was added.
+
 ```
                     +-------------+
   en -------------->|             |-- bias_en -----------> keastep_bias <---- iref 10 uA
@@ -218,8 +225,8 @@ extract`, and none of the others:
 | `make layout` | Draws the OTA, bias, transmission gates, drivers and the macro `keastep` with Magic into `build/mag` and `build/gds`, and the macro's LEF into `build/lef`, and prints the macro's size. It draws again only when a script under `layout/` has changed, so `make all` followed by `make extract` draws once |
 | `make lef-pins` | Reads `build/lef/keastep.lef` in OpenROAD with the kit's technology LEF, prints each pin's layer, direction and use and each supply strap's layer and extent, and fails when a pin lacks a direction or a use in the LEF text (OpenDB would fill in INPUT and SIGNAL) or a supply has no strap on metal4 or metal5 across the macro |
 | `make extract` | Extracts the drawn cells and prints the coupling from inn to out in the OTA and from x to out in the reset gate, which both add to Cf. It then runs the caps bench at tt, ss_cold and ff_hot (typical, high and low capacitance) into `build/signoff/caps` and prints Cs, Cs2, Cf, Cxp, Cxp2, Cxo and both held gains, (Cs + Cxp)/(Cf + Cxo) and (Cs + Cxp + Cs2 + Cxp2)/(Cf + Cxo), at each |
-| `make source-impedance` | Runs the function bench at the four corners with the input source at 1, 2 and 3 kOhm into `build/signoff/source_impedance` and prints the worst held error of each run. `SOURCE_IMPEDANCES` sets other values. |
-| `make vcm-impedance` | Runs the function bench at the four corners with the vcm source at 1, 2 and 3 kOhm into `build/signoff/vcm_impedance/gain1` and prints the worst held error and the largest charge from vcm of each run. `VCM_IMPEDANCES` sets other values, and `GAINS` the gains swept (1 today). |
+| `make source-impedance` | Runs the function bench (gain 1) and the burst bench in gain 2 at both of its vin starts, at the four corners with the input source at 1, 2 and 3 kOhm, into `build/signoff/source_impedance/gainN`, and prints the worst held error of each. `SOURCE_IMPEDANCES` sets other values, `GAINS` the gains and `SWEEP_JOBS` the parallel runs (2). |
+| `make vcm-impedance` | Runs the same benches with the vcm source at 1, 2 and 3 kOhm into `build/signoff/vcm_impedance/gainN` and prints the worst held error and the largest charge from vcm of each. `VCM_IMPEDANCES` sets other values. |
 | `make layout-png` | Renders the macro, OTA and bias layouts into `doc/` |
 | `make diagnostics` | Prints the OTA's Vdsat margins and gm on the schematic at the four corners |
 | `make mismatch` | Runs the function and wake benches with 20 fixed-seed mismatch samples at tt and ss_cold |
@@ -232,41 +239,62 @@ extract`, and none of the others:
 
 ## Ports
 
+The macro `keastep`:
+
 | Port | Direction | Function |
 |---|---|---|
-| vin | in | Input, sampled during phi1 |
+| vin | in | Input, sampled during phi1 (and phi1b in gain 2) |
 | vcm | in | 0.9 V common mode, decoupled by 3 pF inside |
 | iref | in | 10 uA reference current into the pin, flowing in sleep too |
 | en | in | Bias enable (bias_en of the sequencer) |
 | phi1, phi1e, phi2 | in | Sampling, reset and hold phases from the sequencer |
+| phi1b, phi2b | in | Sampling and hold phases of Cs2, gain 2 only |
+| phij | in | Join gate, p2 held on x through a gain-1 burst |
 | out | out | Held output, loaded by 1 pF |
 | vdda | supply | Analog supply |
 | dvdd | supply | Switch driver supply |
 | vss | supply | Ground |
 
+The sequencer `keastep_seq` takes `clk`, `rst_n`, `en` and `gain2`, and
+drives `bias_en`, the six phases and `ready`.
+
 ## Timing
 
 Each sample lasts 100 ns. After `en`, a two-stage synchroniser raises
-`bias_en` 10 to 20 ns later, and phi1 and phi1e close at the same edge so the
-OTA restarts in unity gain while Cs tracks vin. `BIAS_CYCLES` clocks later
-the first reset opens and samples repeat. `BIAS_CYCLES` is 8, set from the
-measured bias restart (at most 41.4 ns, at ss_hot, on the extracted bias) plus
-20 ns for the reset loop, with 18.6 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
+`bias_en` 10 to 20 ns later, and the reset closes at the same edge, so the
+OTA restarts in unity gain. `BIAS_CYCLES` clocks later the first reset opens
+and samples repeat. `BIAS_CYCLES` is 8, set from the measured bias restart
+(at most 41.4 ns, at ss_hot, on the extracted bias) plus 20 ns for the reset
+loop, with 18.6 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
 
-| Signal | Rises (ns) | Falls (ns) |
-|---|---|---|
-| phi1 | 5 | 35 |
-| phi1e | 5 | 30 |
-| phi2 | 40 | 100 |
-| ready | 80 | 90 |
+| Signal | Gain 1, rises (ns) | Gain 1, falls (ns) | Gain 2, rises (ns) | Gain 2, falls (ns) |
+|---|---|---|---|---|
+| phi1 (and phi1b in gain 2) | 5 | 35 | 0 | 35 |
+| phi1e | 5 | 30 | -5 | 30 |
+| phi2 (and phi2b in gain 2) | 40 | 100 | 40 | 95 |
+| ready | 80 | 90 | 80 | 90 |
+| phij | with `bias_en` | with `bias_en` | low | low |
+
+Gain 2 tracks 5 ns longer, because vin charges 2 pF through its source, and
+its reset closes as phi2 opens, so that out is back at vcm before the plates
+meet vin. In a gain-1 wake phi1 closes with the reset and Cs tracks vin
+through the wake. In a gain-2 wake phi2 and phi2b hold both plates on vcm
+until 30 ns before the first reset opens, so the first sample tracks as every
+later one does.
 
 Capture `out` on the rising clock edge that ends a `ready` strobe, 10 ns
-before phi2 opens. The edge that opens phi2 kicks `out` within a nanosecond,
-so it must never be used. Dropping `en` ends the burst after the current
-sample, and `bias_en` falls one clock after that sample's phi2 falls. A drop in
-the last 10 ns of a sample, after its capture edge, leaves one more sample. In sleep
-every phase is low and small switches clamp x, p and out to vcm, so a wake
-starts from a known state.
+before phi2 opens in gain 1 and 5 ns before in gain 2. The edge that opens
+phi2 kicks `out` within a nanosecond, so it must never be used. Dropping `en`
+ends the burst after the current sample, and `bias_en` falls one clock after
+that sample's phi2 falls. A drop in the last 10 ns of a sample, after its
+capture edge, leaves one more sample. In sleep every phase is low and small
+switches clamp x, p, p2 and out to vcm, so a wake starts from a known state.
+
+`gain2` passes two flops and is latched on the clock where a burst starts.
+It must be steady from three clocks before `en` rises until `bias_en` falls.
+A change inside that window gives one whole burst in one gain, and a change
+during a burst, also during a low pulse of `en` too short to end it, takes
+effect at the next wake.
 
 ## Repository
 
