@@ -22,7 +22,9 @@ Vtail_sense tail_sense 0 0.25
 
 * Steps of at most 1 ns: the default limit of 0.1 ns made the run 1.8 times
 * longer, and moved the wake at tt by 0.05 ns
-.tran 0.1n {second + 900n} 0 1n
+* The second burst runs to the capture of its fourth sample, because the wake
+* is read against samples 2 to 4, as in the burst bench.
+.tran 0.1n {second + 480n} 0 1n
 
 .control
 save v(clk) v(en) v(bias_en) v(phi1e) v(phi2) v(ready) v(out) i(vtail_sense) v(xdut.vcasn) v(xdut.vcasp)

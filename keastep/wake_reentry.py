@@ -6,6 +6,7 @@ from keastep import wake
 from keastep.stress import NETS, oxide_figures
 from keastep.waveform import MeasurementError, load, logic_level, run_figures
 
+FINAL_SAMPLES = (1, 2, 3)
 COLUMNS = ("clk", "en", "bias_en", "phi1e", "phi2", "ready", "out") + wake.BIAS_NODES + NETS
 
 
@@ -29,8 +30,8 @@ def measure(folder):
     level = logic_level()
     edge, fall = reentry(waveform, level)
 
-    # Judge the second burst as the wake bench judges the first
-    wake_seconds, final = wake.wake_time(waveform, level, index=1)
+    # Judge the second burst's first sample against its samples 2 to 4, as the burst bench does
+    wake_seconds, final = wake.wake_time(waveform, level, index=1, final_samples=FINAL_SAMPLES)
     restarts = wake.restart_times(waveform, level, index=1)
     return {
         "wake_ns": wake_seconds * 1e9,

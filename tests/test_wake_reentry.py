@@ -131,8 +131,8 @@ def test_refuses_a_burst_that_never_ended(tmp_path):
 # Missing or garbled input
 
 def test_refuses_truncated_run(tmp_path):
-    print("reentry: run ends after five samples of the second burst")
-    reentry_waveform(tmp_path / "wake_reentry.dat", samples=5)
+    print("reentry: run ends after three samples of the second burst, which reads its wake against samples 2 to 4")
+    reentry_waveform(tmp_path / "wake_reentry.dat", samples=3)
     with pytest.raises(MeasurementError):
         wake_reentry.measure(tmp_path)
 
