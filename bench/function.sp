@@ -16,6 +16,9 @@ Vvin vsource 0 pwl(0 0.65 192.7n 0.65 193.7n 1.15 292.7n 1.15 293.7n 0.65 392.7n
 save v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready) v(vcmsource)
 save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
 + v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
+* Save every net of keastep, which the measurement lists from the netlist that is simulated
+setcs keastep_nets = ( `env PYTHONPATH=$ROOT python3 -m keastep.device_range --nets` )
+save $keastep_nets
 tran 0.1n 960n
 
 * Write the resistance as a column beside the waveforms
@@ -26,5 +29,8 @@ wrdata function.dat v(vsource) v(out) v(clk) v(bias_en) v(phi1) v(phi2) v(ready)
 + v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
 + v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
 + v(vcmsource) rvcm
+
+* Write the nets of keastep, for the voltage range of each device
+wrdata function_nodes.dat $keastep_nets
 .endc
 .end

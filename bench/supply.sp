@@ -15,6 +15,9 @@ Vvin vsource 0 pwl(0 {0.9 - reach} 192.7n {0.9 - reach} 193.7n {0.9 + reach} 292
 
 .control
 save v(bias_en) v(phi2) i(vvdda) i(vdvdd_dut)
+* Save every net of keastep, which the measurement lists from the netlist that is simulated
+setcs keastep_nets = ( `env PYTHONPATH=$ROOT python3 -m keastep.device_range --nets` )
+save $keastep_nets
 run
 
 * Take the current into each of keastep's supply pins
@@ -23,5 +26,8 @@ let idvdd = -i(vdvdd_dut)
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat ivdda idvdd v(bias_en) v(phi2)
+
+* Write the nets of keastep, for the voltage range of each device
+wrdata supply_nodes.dat $keastep_nets
 .endc
 .end

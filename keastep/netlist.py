@@ -155,19 +155,21 @@ def passive(letter, name, nodes, positional, parameters, line):
     return Device(letter, name, nodes, None, (f"{letter}={text}",))
 
 
-def flatten(cells, top):
+def flatten(cells, top, hierarchy=None):
     """Devices of one subcircuit with every instance of a defined subcircuit expanded.
 
     The top's ports keep their names, and the inner nets of an instance are
     named as the flat extraction names them (xota_d5). Two nets or two devices
-    that would get the same name are an error.
+    that would get the same name are an error. A dict passed as hierarchy
+    gets each inner net's name as the simulator gives it in the hierarchy
+    (xota.d5).
     """
     if top not in cells:
         raise NetlistError(f"no subcircuit {top} in the netlist")
     origins = {port: ("", port) for port in cells[top].ports}
     devices = []
 
-    def visit(cell, mapping, path, stack):
+    def visit(cell, mapping, path, dotted, stack):
         def net(node):
             if node in GROUNDS:
                 return node
@@ -178,6 +180,8 @@ def flatten(cells, top):
             if origin != (path, node):
                 first, second = ("/".join(filter(None, where)) for where in (origin, (path, node)))
                 raise NetlistError(f"net {flat} names both {first} and {second}")
+            if hierarchy is not None:
+                hierarchy[flat] = f"{dotted}.{node}" if dotted else node
             return flat
 
         for line in cells[cell].lines:
@@ -205,7 +209,8 @@ def flatten(cells, top):
                 ports = cells[model].ports
                 if len(given) != len(ports):
                     raise NetlistError(f"{where} gives {len(given)} nodes to {model}, which has {len(ports)} ports")
-                visit(model, dict(zip(ports, (net(node) for node in given))), where, stack + (model,))
+                inner = f"{dotted}.{name}" if dotted else name
+                visit(model, dict(zip(ports, (net(node) for node in given))), where, inner, stack + (model,))
                 continue
 
             # Keep kit transistors and MIM capacitors
@@ -221,7 +226,7 @@ def flatten(cells, top):
                 raise NetlistError(f"{where} is an instance of {model}, which is neither defined nor a kit device")
             devices.append(Device(kind, where, tuple(net(node) for node in given), model, parameters))
 
-    visit(top, {}, "", (top,))
+    visit(top, {}, "", "", (top,))
     repeated = sorted(name for name, count in collections.Counter(device.name for device in devices).items() if count > 1)
     if repeated:
         raise NetlistError(f"two flattened devices are named {repeated[0]}")
