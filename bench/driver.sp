@@ -1,4 +1,4 @@
-Keastep switch driver from a long sleep through a burst and back to sleep
+Keastep switch drivers from a long sleep through a burst and back to sleep
 
 * Supplies
 Vvdda vdda 0 {vdd}
@@ -17,11 +17,25 @@ Rvin vsource vin 1k
 Vvin vsource 0 0.65
 Cp p 0 1p
 
+* Small driver on the same input, with the gates that phij drives in keastep
+Xsmall in small_n small_p dvdd 0 keastep_driver_small
+Xjoin x p2 small_n small_p vdda 0 keastep_tgate_dummy
+Xvin2_1 vin vin2 small_p small_n vdda 0 keastep_tgate
+Xvin2_2 vin vin2 small_p small_n vdda 0 keastep_tgate
+Xclamp_vin2 vin2 vcm small_n small_p vdda 0 keastep_tgate_clamp
+Vx x 0 0.9
+Vvcm vcm 0 0.9
+Cp2 p2 0 1p
+Cvin2 vin2 0 0.2p
+
 .control
-save all
+* Save the nets of both drivers, which the measurement lists from the netlist that is simulated
+setcs driver_nets = ( `env PYTHONPATH=$ROOT python3 -m keastep.device_range --nets --instance xdut` )
+setcs small_nets = ( `env PYTHONPATH=$ROOT python3 -m keastep.device_range --nets --instance xsmall` )
+save $driver_nets $small_nets
 tran 0.05n 3800n 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata driver.dat allv
+wrdata driver.dat $driver_nets $small_nets
 .endc
 .end

@@ -45,6 +45,21 @@ Leakage of short PMOS
    A 0.15 um PMOS leaks about 82 nA/um at ff_hot. Every bias switch is 0.5 um
    long.
 
+Floating PMOS rail at power-down
+   The PMOS mirror units sat on ``vddb``, which a 20 um switch cut from vdda
+   in sleep. As ``enb`` rose, the switch's channel charge and the rise of
+   vbp to vdda through the units' gates lifted the floating rail 0.22 V above
+   vdda at ff_hot, with 2.05 V from vddb to vtail (function, extracted
+   macro). The switch is gone. XUB holds vbp at vdda in sleep, so
+   every unit is off at 0.5 um, where it leaks about 4.5 pA/um at ff_hot.
+
+vbp above vdda at a wake
+   As ``en`` rose, the channel charge that XUB gave up and XSB drew lifted
+   vbp, which holds only gates then, to vdda + 0.11 V at ff_hot (bias with its
+   driver, schematic). XUB is now 0.42 um by 0.25 um and XSB 0.5 um wide,
+   which leaves vbp within 0.03 V of vdda, and vtail still settles within 1 %
+   17 to 21 ns after ``en`` over the corners.
+
 Gain at the ends of the swing
    Gain at 1.15 V at ss_hot was 59.8 dB with 42 mV of margin on M6, and at
    0.65 V at ff_hot 60.3 dB. Widening M5 and M6, then M3 and M4, gives 63.5 and
@@ -59,11 +74,12 @@ Sleep leakage on dvdd
    With dvdd counted, the drivers drew 2698 nA in sleep at ff_hot (5.4 nA at
    tt), against 0.5 nA from vdda. In sleep every driver input is low, and the
    four devices that close a switch (MN0, MPM, MPON and MNOB) were 0.15 um
-   devices with dvdd across them. These four now hang from a 0.5 um header
+   devices with dvdd across them. These four were hung from a 0.5 um header
    and footer that a slow sleep detector turns off about 1 us after the input
-   falls, and small 0.5 um devices hold the gated rails in sleep. The sleep
-   current is 4.12 nA at ff_hot (3.59 nA of it from dvdd), and 5.70 nA with
-   the drivers drawn. The detector's weak pull-up draws about 1 uA a driver
+   falls, with small 0.5 um devices holding the gated rails in sleep. The
+   sleep current was 4.12 nA at ff_hot (3.59 nA of it from dvdd), and 5.70 nA
+   with the drivers drawn. The footer and the holds of the gated rails were
+   taken out later (Gated rails pushed past the supply at a wake). The detector's weak pull-up draws about 1 uA a driver
    while the input is high, so the active current at tt is 297.1 uA with both
    pins counted. That is over the 280 uA budget line of the Keastep
    architecture (section Budgets), which left dvdd out, and under the
@@ -80,7 +96,9 @@ Stacked short devices
    0.18 um pairs leak little, but their inner nodes settle over microseconds,
    so the two sleep windows drifted 7 % apart at tt and the pedestal moved by
    0.77 mV. A floating gated ground, pushed to -0.11 V as the footer turned
-   off, drifted the same way. No node of the driver floats in sleep now.
+   off, drifted the same way. The driver has no such node, and top, which
+   rests at a leakage balance in sleep, has a keeper to dvdd and carries no
+   current from dvdd as it settles.
 
 Sleep detector sizing
    A 20 um weak NMOS in the detector made the operating point fail at
@@ -96,15 +114,14 @@ Crowbar at sleep entry
    1.1 V, both conducted, and so did the footer with its hold on awake and
    the detector's own inverter. keastep drew 93 uA from dvdd at ff_hot, 463 ns
    after ``bias_en`` fell, and 20.5 pC a burst, extracted. The sleep node
-   still ramps slowly, but nothing switches on it. top is held by four
+   still ramps slowly, but nothing switches on it. top was then held by four
    0.42 x 10 um NMOS in series on the sleep gate, which pass at most 1.4 uA,
-   so where their current meets the header's on the ramp both are under
-   1 uA. awake has no inverter of its own. In sleep a small NMOS joins it to
-   top, so the footer turns off only as top falls, after the header, and its
-   gate charge leaves through the same stack. bottom is charged through three
-   0.42 x 10 um PMOS in series behind a switch on awake. The peak is now
-   5.8 uA at ff_hot, and about 4 uA of it is the leakage of the short output
-   PMOS, about 1 uA a driver, which flows until top falls.
+   and awake and bottom by similar limited paths. The peak fell to 5.8 uA at
+   ff_hot, about 4 uA of it the leakage of the short output PMOS, about 1 uA
+   a driver, which flows until the header is off. Those holds pulled their
+   nodes past the rails at each wake and were taken out (Gated rails pushed
+   past the supply at a wake). Nothing but the header now conducts from dvdd
+   on the ramp, and the peak is 3.85 uA at ff_hot (supply, extracted macro).
 
 Threshold stage with a snap
    A dynamic detector that tripped near 0.6 V, snapped sleep to dvdd through
@@ -118,28 +135,90 @@ Threshold stage with a snap
 Gate charge of long devices
    A weak device is also a large gate, and a PMOS gate that falls or an NMOS
    gate that rises draws its charge from dvdd. A 0.42 x 20 um PMOS hold on
-   awake drew a 15 uA spike at tt as awake fell. Only 0.42 x 0.5 um switches
-   sit on nodes that move quickly, and the long devices have their gates on
-   a rail or on the slow sleep node.
+   awake drew a 15 uA spike at tt as awake fell. The slow sleep node is slow
+   only while it rises, and it falls within a nanosecond at every wake, so
+   no long device has its gate on it now (Gated rails pushed past the supply
+   at a wake).
 
 Charge stored in a limiter
    Long limiters with their gates on a rail hold channel charge. An NMOS
    stack with its gates on dvdd, below a switch on top, dumped about 190 fC
    when the switch opened, 7 uA a driver at ff_hot. The limiters of bottom
-   sit on the dvdd side, where their channels stay at dvdd while the switch
-   next to bottom is open, and the stack that holds top has its gates on
-   sleep, so it is off in the burst with no charge to dump.
+   were put on the dvdd side, and the stack that held top had its gates on
+   sleep, so that it was off in the burst with no charge to dump. Both were
+   later taken out.
 
 Floating node between two PMOS
    A pull-up of awake made of two PMOS in series, one on sleep and one on the
    hold signal, left their middle node floating in sleep. It sat at 2.0 V,
-   above dvdd, and the current it drew decayed over microseconds. awake has
-   a single pull-up now.
+   above dvdd, and the current it drew decayed over microseconds. awake then
+   had a single pull-up, and it went with the footer.
 
 Long devices at the slow corners
    0.42 x 20 um devices stop the simulation at ss_cold and ss_hot, because
    the kit's model bin gives a negative Pclm there. The long devices are
    10 um at most and are stacked.
+
+Gated rails pushed past the supply at a wake
+   Every device of keastep is now held to the kit's range for its 1.8 V
+   devices (at most 1.95 V between two terminals, and a source or drain
+   junction forward biased by at most 0.3 V for NMOS and 0.1 V for PMOS) by
+   the rows device_voltage and nmos_forward_bias and pmos_forward_bias, over
+   the function, supply and gain-2 burst runs. Their first run, on the
+   extracted macro at tt, gave 2.56 V across the first device of a hold
+   stack and 172 devices past 1.95 V. At each wake ``sleep`` fell in about a
+   nanosecond and dumped the channel charge of the four 0.42 x 10 um hold
+   devices into their inner nodes, which only small junctions held, so the
+   nodes went to -0.84 V and stayed below -0.25 V through the burst. The
+   same edge pulled top to -0.72 V through the header's overlap before the
+   header conducted, and awake rising through the footer lifted bottom, and
+   inb behind it, 0.4 V above dvdd (driver bench, schematic, tt).
+
+   - The stack's gates on a node that followed sleep through 300 kOhm still
+     left the inner nodes at -0.45 V. A long channel that turns off slowly
+     hands its charge to its inner nodes as well, because the stack conducts
+     too little to carry it away, and top still fell to -0.62 V.
+   - Any hold of top at a rail is pulled past that rail by the header's gate,
+     which swings the whole supply at every wake and sleep entry. top now
+     rests in sleep about 0.3 V below dvdd, where the leakage of the header
+     and of a keeper diode to dvdd meets that of MPM and MPON, whose gates
+     are then 0.3 V past their sources. The dip at a wake starts there and
+     stays above 1.2 V (driver bench, extracted, every corner).
+   - The footer went, with awake, the hold of bottom and its feed. MN0 and
+     MNOB sit on vss and leak 0.45 nA a driver at ff_hot with dvdd across
+     them. The power-down current is 11.7 nA at ff_hot (supply, extracted
+     macro), and the first close after a sleep comes 0.3 to 0.45 ns after
+     the input instead of 1.5 to 2.1 ns (driver bench, schematic).
+
+   The driver bench runs one driver and one small driver alone, from a long
+   sleep through eight phi1 pulses and a 3 us sleep entry, and prints the
+   same figures as the rows.
+
+top above dvdd at a sleep entry
+   With nothing to hold it, top rose 0.16 V above dvdd at ss_cold as sleep
+   rose through the rest of its swing after the header turned off, and
+   nothing leaked that charge away. A 250 fF NMOS capacitor from top to vss
+   holds the rise to 0.05 V (driver bench, schematic).
+
+Kicks in the small driver
+   Once the drivers were mended, the rows found the small driver of phij:
+   middle rose to 1.97 V at tt at the sleep entry and fell to -0.12 V at the
+   wake (function, extracted macro). Its 4 um by 0.5 um middle pull-up, still
+   conducting as inb rose, coupled that edge into middle through its gate, by
+   an amount that grows as the square of its length.
+
+   - Pull-ups of 0.25 um, which leak 9 pA/um at ff_hot against 4.5 pA/um at
+     0.5 um and 82 nA/um at 0.15 um, with a weaker input inverter, left
+     middle at 1.94 to 1.97 V at ff_hot on the extracted cell, because 2 fF
+     of wiring join inb and middle. The weak input inverter also let phij's
+     own edges push inb 85 mV below vss.
+   - onb driven straight from the input removed middle, but phij_p then fell
+     before phij_n rose at the wake, and through the channels of the vin2
+     gates it pushed phij_n to -0.077 V at ff_hot just as phij_n's pull-down
+     handed over to its pull-up.
+   - onb now follows on (in, inb, on, onb), so each line moves only while the
+     other stands at a rail. The small driver alone stays within 1.92 V at
+     ff_hot (driver bench, extracted).
 
 Switches
 --------
@@ -271,7 +350,8 @@ Stale cells on disk
 
 Bias switch latch-up distance
    The far end of the 20 um supply switch was more than 15 um from its only
-   n-tap (rule LU.3). A second tap now runs beside the switch inside its well.
+   n-tap (rule LU.3). A second tap ran beside the switch inside its well,
+   until the switch was taken out (Floating PMOS rail at power-down).
    A 0.125 um metal1 notch beside the en via stack (rule met1.2) was filled.
 
 Finger pitch of short devices
@@ -395,6 +475,13 @@ Spacing to a wide metal4 sheet
    from the strips of Cs and Cs2, the spacing of narrow metal4. A sheet wider
    than 3 um, and metal4 attached to it, needs 0.4 um (rules met4.5a and
    met4.5b). Both now keep 0.4 um, and the riser is 0.92 um wide.
+
+Input risers of the small drivers
+   In gain 2 at ff_hot, phi2b's falling edge pushed the phi1b pin 65 mV below
+   vss through 0.5 um of metal3 along their risers, 1.955 V from dvdd across
+   the small driver's input gates. Only the kit buffer outside holds the pin.
+   The three risers now stand 2 um apart, and the worst device of that run
+   sees 1.938 V (burst, extracted macro).
 
 Bridge between the last vcm units
    A 2 um metal3 bridge across the row gap between the bottom plates of the
@@ -611,8 +698,9 @@ that every capacitor sits in one array.
 The target for the redrawn macro was at most 40,000 um² at today's width of
 174 um, so at most 230 um tall. That leaves 10,000 um² of the 0.05 mm² of
 the Keastep architecture for the 5 MS/s mode, which adds one more small
-driver and a slightly larger bias. The drawn macro needs 36,670 um², which
-``make layout`` prints, and leaves 13,330 um². Wiring grew far less than
+driver and a slightly larger bias. The drawn macro needed 36,670 um². Since
+the drivers were mended it needs 35,696 um², which ``make layout`` prints,
+and leaves 14,304 um². Wiring grew far less than
 planned, because the small drivers fit beside the drivers, where the phase
 columns left room, and the bias still stands beside the capacitors, so that
 only the array's second row and the six new phase lines add height. The

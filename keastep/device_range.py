@@ -183,6 +183,7 @@ def main():
                                                  "or the nets that a deck must write for it.")
     parser.add_argument("data", nargs="?", help="wrdata file of the block's nets, in the run folder")
     parser.add_argument("--instance", default="xdut", help="instance of the block in the deck")
+    parser.add_argument("--prefix", default="", help="text before each figure's name")
     parser.add_argument("--nets", action="store_true",
                         help="print the block's nets as the deck's save and wrdata take them, from the current folder")
     arguments = parser.parse_args()
@@ -193,7 +194,7 @@ def main():
             return
         if not arguments.data:
             raise MeasurementError("no data file is named")
-        found = figures(os.environ.get("SIGNOFF_DIR", "."), arguments.data, arguments.instance)
+        found = figures(os.environ.get("SIGNOFF_DIR", "."), arguments.data, arguments.instance, arguments.prefix)
     except MeasurementError as error:
         print(f"error: {error}")
         sys.exit(1)

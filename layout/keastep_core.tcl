@@ -274,7 +274,7 @@ proc draw_keastep_bias {} {
     set track_y0 17.6
     set pitch 0.7
     set index 0
-    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
+    foreach net {vss nb nc vtail vcasn vcasp vbp vdda} {
         set track($net) [expr {$track_y0 + $index * $pitch}]
         incr index
     }
@@ -284,11 +284,10 @@ proc draw_keastep_bias {} {
     set ptap_y 16.665
     set ntap_y 24.165
     set pmos_bottom 24.85
-    set switch_ntap_y 22.665
 
     # List name, type, w, l, centre x, diffusion bottom, left net and right net
-    # Type n (NMOS) and s (the supply switch) have the gate contact below and run
-    # their strips up into the channel, and type p runs them down from above.
+    # Type n has the gate contact below and runs its strips up into the
+    # channel, and type p runs them down from above.
     set devices [subst {
         DB0   n  10    1    1.2   $nmos_bottom  vss    vss
         XMR   n  10    1    3.6   $nmos_bottom  iref   vss
@@ -296,21 +295,20 @@ proc draw_keastep_bias {} {
         XNP1  n  10    1    8.4   $nmos_bottom  nc     vss
         XNP2  n  10    1    10.8  $nmos_bottom  nc     vss
         DB1   n  10    1    13.2  $nmos_bottom  vss    vss
-        XSB   n  2     0.5  15.6  $nmos_bottom  nb     vbp
+        XSB   n  0.5   0.5  15.6  $nmos_bottom  nb     vbp
         XSC   n  4     0.5  17.6  $nmos_bottom  nc     vcasp
         XDT   n  1     0.5  19.6  $nmos_bottom  vss    vtail
         XNT   n  14    0.5  21.6  $nmos_bottom  vtail  vss
         XNC   n  2.9   3.5  25.0  $nmos_bottom  vcasn  vss
-        XSW   s  20    0.5  28.4  $nmos_bottom  vddb   vdda
         DA0   p  2     0.5  1.0   $pmos_bottom  vdda   vdda
-        XPB   p  2     0.5  3.0   $pmos_bottom  vbp    vddb
-        XPT1  p  2     0.5  5.0   $pmos_bottom  vtail  vddb
-        XPT2  p  2     0.5  7.0   $pmos_bottom  vtail  vddb
-        XPN1  p  2     0.5  9.0   $pmos_bottom  vcasn  vddb
-        XPN2  p  2     0.5  11.0  $pmos_bottom  vcasn  vddb
-        XPN3  p  2     0.5  13.0  $pmos_bottom  vcasn  vddb
+        XPB   p  2     0.5  3.0   $pmos_bottom  vbp    vdda
+        XPT1  p  2     0.5  5.0   $pmos_bottom  vtail  vdda
+        XPT2  p  2     0.5  7.0   $pmos_bottom  vtail  vdda
+        XPN1  p  2     0.5  9.0   $pmos_bottom  vcasn  vdda
+        XPN2  p  2     0.5  11.0  $pmos_bottom  vcasn  vdda
+        XPN3  p  2     0.5  13.0  $pmos_bottom  vcasn  vdda
         DA1   p  2     0.5  15.0  $pmos_bottom  vdda   vdda
-        XUB   p  1     0.5  17.0  $pmos_bottom  vbp    vdda
+        XUB   p  0.42  0.25 17.0  $pmos_bottom  vbp    vdda
         XUC   p  2     0.5  19.0  $pmos_bottom  vcasp  vdda
         XPC   p  1.15  0.5  21.0  $pmos_bottom  vcasp  vdda
     }]
@@ -328,14 +326,6 @@ proc draw_keastep_bias {} {
                 magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
                 set gate_y0 [expr {$bottom - 0.39}]
                 set gate_y1 [expr {$bottom - 0.16}]
-            }
-            s {
-                set x0 [expr {$x - $half - 0.47}]
-                set y0 [expr {$bottom - 0.5}]
-                box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
-                magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
-                set gate_y0 [expr {$bottom - 0.435}]
-                set gate_y1 [expr {$bottom - 0.205}]
             }
             p {
                 set x0 [expr {$x - $half - 0.47}]
@@ -366,8 +356,7 @@ proc draw_keastep_bias {} {
             if {$net eq "vss"} {
                 rect mcon [expr {$strip - 0.085}] [expr {$ptap_y - 0.085}] [expr {$strip + 0.085}] [expr {$ptap_y + 0.085}]
             } elseif {$net eq "vdda"} {
-                set tap_y [expr {$type eq "s" ? $switch_ntap_y : $ntap_y}]
-                rect mcon [expr {$strip - 0.085}] [expr {$tap_y - 0.085}] [expr {$strip + 0.085}] [expr {$tap_y + 0.085}]
+                rect mcon [expr {$strip - 0.085}] [expr {$ntap_y - 0.085}] [expr {$strip + 0.085}] [expr {$ntap_y + 0.085}]
             }
         }
 
@@ -406,17 +395,6 @@ proc draw_keastep_bias {} {
     rect li 0.42 [expr {$ntap_y - 0.145}] 21.58 [expr {$ntap_y + 0.145}]
     rect nsc 0.5 [expr {$ntap_y - 0.085}] 21.5 [expr {$ntap_y + 0.085}]
 
-    # Give the supply switch its own well and tie
-    rect nwell 27.5 1.5 30.05 [expr {$switch_ntap_y + 0.445}]
-    rect nsd 27.7 [expr {$switch_ntap_y - 0.265}] 29.83 [expr {$switch_ntap_y + 0.265}]
-    rect li 27.82 [expr {$switch_ntap_y - 0.145}] 28.98 [expr {$switch_ntap_y + 0.145}]
-    rect nsc 27.9 [expr {$switch_ntap_y - 0.085}] 28.9 [expr {$switch_ntap_y + 0.085}]
-
-    # Run a tie along the switch so that its far end stays within the latch-up distance
-    rect nsd 29.3 2.0 29.83 [expr {$switch_ntap_y + 0.265}]
-    rect li 29.445 2.12 29.685 22.3
-    rect nsc 29.48 2.2 29.65 22.22
-
     puts "keastep_bias: wiring gates"
 
     # Join the reference mirror gates (iref carries gates only)
@@ -448,20 +426,17 @@ proc draw_keastep_bias {} {
     rect metal1 [expr {$en_x - 0.16}] [expr {$en_high - 0.16}] [expr {$ub_x + 0.115}] [lindex $gate(XUC) 3]
     rect metal1 [expr {$en_x - 0.16}] [lindex $gate(XUC) 1] [lindex $gate(XUC) 2] [lindex $gate(XUC) 3]
 
-    # Drop both enb gates to one metal2 line under the NMOS row
+    # Drop the enb gate of XDT to a metal2 pin under the NMOS row
     set enb_y 0.75
-    foreach name {XDT XSW} {
-        set x [expr {([lindex $gate($name) 0] + [lindex $gate($name) 2]) / 2.0}]
-        rect metal1 [expr {$x - 0.13}] [expr {$enb_y - 0.16}] [expr {$x + 0.13}] [lindex $gate($name) 3]
-        rect via1 [expr {$x - 0.13}] [expr {$enb_y - 0.13}] [expr {$x + 0.13}] [expr {$enb_y + 0.13}]
-        lappend enb_ends $x
-    }
-    pin enb metal2 [expr {[lindex $enb_ends 0] - 0.2}] [expr {$enb_y - 0.15}] [expr {[lindex $enb_ends 1] + 0.2}] [expr {$enb_y + 0.15}]
+    set x [expr {([lindex $gate(XDT) 0] + [lindex $gate(XDT) 2]) / 2.0}]
+    rect metal1 [expr {$x - 0.13}] [expr {$enb_y - 0.16}] [expr {$x + 0.13}] [lindex $gate(XDT) 3]
+    rect via1 [expr {$x - 0.13}] [expr {$enb_y - 0.13}] [expr {$x + 0.13}] [expr {$enb_y + 0.13}]
+    pin enb metal2 [expr {$x - 0.6}] [expr {$enb_y - 0.15}] [expr {$x + 0.6}] [expr {$enb_y + 0.15}]
 
     puts "keastep_bias: drawing tracks"
 
     # Draw the channel tracks, ports and inner nets alike
-    foreach net {vss nb nc vtail vcasn vcasp vbp vddb vdda} {
+    foreach net {vss nb nc vtail vcasn vcasp vbp vdda} {
         set y $track($net)
         if {$net in {vss vtail vcasn vcasp vdda}} {
             pin $net metal2 0.3 [expr {$y - 0.15}] 29.2 [expr {$y + 0.15}]
@@ -552,7 +527,7 @@ proc draw_keastep_tgate_clamp {} {
     draw_tgate keastep_tgate_clamp 2 2 3 4
 }
 
-# Place one long, narrow unit of a driver column with its diffusion bottom at base
+# Place one long, narrow unit with its diffusion bottom at base
 # Return the x of its left and right strips and the y of its gate contact bar.
 proc column_unit {type name x base w l} {
     set half [expr {$l / 2.0}]
@@ -570,36 +545,13 @@ proc column_unit {type name x base w l} {
     return [list [expr {$x - $half - 0.145}] [expr {$x + $half + 0.145}] $bar]
 }
 
-# Join the strips at x of two column units, bases upper and lower, outside the column
-# side is -1 for the left edge and 1 for the right edge.
-proc column_link {x side upper lower w} {
-    set inner [expr {$x - $side * 0.115}]
-    set outer [expr {$x + $side * 0.6}]
-    set rail [expr {$x + $side * 0.3}]
-    rect metal1 [tcl::mathfunc::min $inner $outer] $upper [tcl::mathfunc::max $inner $outer] [expr {$upper + $w}]
-    rect metal1 [tcl::mathfunc::min $inner $outer] $lower [tcl::mathfunc::max $inner $outer] [expr {$lower + $w}]
-    rect metal1 [tcl::mathfunc::min $rail $outer] $lower [tcl::mathfunc::max $rail $outer] [expr {$upper + $w}]
-}
-
-# Raise a column strip at x, on a unit with base, to metal3 just outside the column
-proc column_riser {x side base w top} {
-    set inner [expr {$x - $side * 0.115}]
-    set outer [expr {$x + $side * 0.6}]
-    set xv [expr {$x + $side * 0.45}]
-    rect metal1 [tcl::mathfunc::min $inner $outer] $base [tcl::mathfunc::max $inner $outer] [expr {$base + $w}]
-    via 1 $xv [expr {$base + $w / 2.0}]
-    riser $xv [expr {$base + $w / 2.0}] $top
-}
-
 # Switch driver, one row of single-finger units under a channel of metal2 tracks
 # NMOS units sit left and PMOS units right, each with its gate contact below, and
 # every gate rises on metal3 over its own unit to the channel. The two output
 # stages meet at the well edge in the same order on both sides, so on and onb
-# are equally short, with the dvdd track between them. The long, narrow hold
-# devices are stacked in two columns at the ends, the NMOS one left and the PMOS
-# one right, and join their series nodes inside the column. The port tracks run
-# to the cell's edges: in to the left, on and onb to the right, dvdd and vss to
-# both.
+# are equally short, with the dvdd track between them. The long, narrow
+# pull-up of sleep stands alone at the right end. The port tracks run to the
+# cell's edges: in to the left, on and onb to the right, dvdd and vss to both.
 proc draw_keastep_driver {} {
     load keastep_driver
     box 0um 0um 0um 0um
@@ -609,65 +561,32 @@ proc draw_keastep_driver {} {
     set track_y0 10.0
     set pitch 0.7
     set index 0
-    foreach net {vss middle delayed top on dvdd onb bottom inb in sleep awake} {
+    foreach net {vss middle delayed top on dvdd onb inb in sleep} {
         set track($net) [expr {$track_y0 + $index * $pitch}]
         incr index
     }
 
-    # Stack the NMOS hold of top at the left edge, top unit first
-    # The stack runs top, hold1, hold2, hold3, vss and turns at alternate edges.
-    set hold_x 5.8
-    set hold_w 0.42
-    set hold_l 10
-    set column_pitch 1.4
-    set column_top 7.0
-    set bases {}
-    foreach k {1 2 3 4} {
-        set base [expr {$column_top - ($k - 1) * $column_pitch}]
-        lassign [column_unit n XMNT${k}_0 $hold_x $base $hold_w $hold_l] left right bar
-        lappend bases $base
-        set bars($k) $bar
-    }
-    lassign $bases b1 b2 b3 b4
-    column_link $right 1 $b1 $b2 $hold_w
-    column_link $left -1 $b2 $b3 $hold_w
-    column_link $right 1 $b3 $b4 $hold_w
-    column_riser $left -1 $b4 $hold_w $track(vss)
-    rect metal1 [expr {$left - 0.115}] [expr {$b1 + $hold_w}] [expr {$left + 0.115}] [expr {$track(top) + 0.16}]
-    rect metal1 [expr {$left - 0.13}] [expr {$track(top) - 0.16}] [expr {$left + 0.13}] [expr {$track(top) + 0.16}]
-    rect via1 [expr {$left - 0.13}] [expr {$track(top) - 0.13}] [expr {$left + 0.13}] [expr {$track(top) + 0.13}]
-    lappend reach(top) $left
-    lappend reach(vss) [expr {$left - 0.45}]
-
-    # Join the four gates down the middle and raise them to sleep
-    rect metal1 [expr {$hold_x - 0.15}] [expr {$bars(4) - 0.115}] [expr {$hold_x + 0.15}] [expr {$bars(1) + 0.115}]
-    via 1 $hold_x $bars(1)
-    riser $hold_x $bars(1) $track(sleep)
-    lappend reach(sleep) $hold_x
-    set first_n [expr {$hold_x - $hold_l / 2.0 - 0.29}]
-    set cell_left [expr {$left - 0.45 - 0.2}]
-
     # List name, units, type, finger w, l, gate net, left net and right net
     set devices {
-        XMNA   1  n  0.42  0.5   sleep    awake   top
+        XMCT   1  n  6     5     top      vss     vss
         XMNS   2  n  3     0.5   in       sleep   vss
-        XMNF   10 n  8     0.5   awake    bottom  vss
-        XMN0   1  n  1     0.15  in       inb     bottom
+        XMN0   1  n  1     0.15  in       inb     vss
         XMND   1  n  1     0.15  dvdd     inb     delayed
         XMNM   1  n  1.5   0.15  inb      middle  vss
         XMNON  2  n  2     0.15  delayed  on      vss
-        XMNOB  2  n  2.5   0.15  middle   onb     bottom
+        XMNOB  2  n  2.5   0.15  middle   onb     vss
         XMPON  2  p  6     0.15  delayed  on      top
         XMPOB  2  p  6     0.15  middle   onb     dvdd
         XMPM   1  p  3.5   0.15  inb      middle  top
         XMPD   1  p  2.5   0.15  vss      inb     delayed
         XMP0   1  p  2.5   0.15  in       inb     dvdd
+        XMPK   1  p  0.42  0.5   top      top     dvdd
         XMPH   20 p  7.5   0.5   sleep    top     dvdd
-        XMPA   2  p  3     0.5   sleep    awake   dvdd
     }
 
-    set x [expr {$hold_x + $hold_l / 2.0 + 0.29 + 1.5}]
+    set x 0.6
     set gap 0.9
+    set first_n ""
     set first_p ""
     foreach {name units type w l gate_net left right} $devices {
         set half [expr {$l / 2.0}]
@@ -678,6 +597,7 @@ proc draw_keastep_driver {} {
                 set x [expr {$x + 2.5}]
             }
             set x [expr {$x + $half + 0.29}]
+            if {$type eq "n" && $first_n eq ""} { set first_n [expr {$x - $half - 0.29}] }
             if {$type eq "p" && $first_p eq ""} { set first_p [expr {$x - $half - 0.29}] }
 
             # Place the unit with its diffusion bottom on y = 0
@@ -717,50 +637,28 @@ proc draw_keastep_driver {} {
             set x [expr {$x + $half + 0.29 + $gap}]
         }
     }
+    set cell_left [expr {$first_n - 0.6}]
 
-    # Stack the PMOS pull-up of sleep and the limited feed of bottom at the right edge
-    # XMPS runs sleep to dvdd, then XMPL1 to XMPL3 run dvdd, feed1, feed2, feed3,
-    # and the short switch XMPB runs feed3 to bottom at the foot.
-    set feed_x [expr {$x + 1.5 + $hold_l / 2.0 + 0.47}]
-    set bases {}
-    foreach name {XMPS XMPL1 XMPL2 XMPL3} k {1 2 3 4} {
-        set base [expr {$column_top - ($k - 1) * $column_pitch}]
-        lassign [column_unit p ${name}_0 $feed_x $base $hold_w $hold_l] left right bar
-        lappend bases $base
-        set bars($k) $bar
-    }
-    lassign $bases b1 b2 b3 b4
-    set b5 [expr {$b4 - $column_pitch}]
-    set switch_x [expr {$left + 0.25 + 0.145}]
-    lassign [column_unit p XMPB_0 $switch_x $b5 $hold_w 0.5] switch_left switch_right switch_bar
-    column_link $right 1 $b1 $b2 $hold_w
-    column_link $left -1 $b2 $b3 $hold_w
-    column_link $right 1 $b3 $b4 $hold_w
-    column_link $left -1 $b4 $b5 $hold_w
-    column_riser $switch_right 1 $b5 $hold_w $track(bottom)
-    lappend reach(bottom) [expr {$switch_right + 0.45}]
-
-    # Run sleep and dvdd up from the top unit, and tie dvdd to the tap row
+    # Place the PMOS pull-up of sleep at the right end, sleep on its left strip and dvdd on its right
+    set pull_w 0.42
+    set pull_l 10
+    set pull_x [expr {$x + 1.5 + $pull_l / 2.0 + 0.47}]
+    set pull_base 7.0
+    lassign [column_unit p XMPS_0 $pull_x $pull_base $pull_w $pull_l] left right bar
     foreach net {sleep dvdd} strip [list $left $right] {
         set y $track($net)
         lappend reach($net) $strip
-        rect metal1 [expr {$strip - 0.115}] [expr {$b1 + $hold_w}] [expr {$strip + 0.115}] [expr {$y + 0.16}]
+        rect metal1 [expr {$strip - 0.115}] [expr {$pull_base + $pull_w}] [expr {$strip + 0.115}] [expr {$y + 0.16}]
         rect metal1 [expr {$strip - 0.13}] [expr {$y - 0.16}] [expr {$strip + 0.13}] [expr {$y + 0.16}]
         rect via1 [expr {$strip - 0.13}] [expr {$y - 0.13}] [expr {$strip + 0.13}] [expr {$y + 0.13}]
     }
     rect mcon [expr {$right - 0.085}] [expr {$tap_y - 0.085}] [expr {$right + 0.085}] [expr {$tap_y + 0.085}]
 
-    # Join the four limiter gates and raise them to vss, and the switch gate to awake
-    rect metal1 [expr {$feed_x - 0.15}] [expr {$bars(4) - 0.115}] [expr {$feed_x + 0.15}] [expr {$bars(1) + 0.115}]
-    via 1 $feed_x $bars(1)
-    riser $feed_x $bars(1) $track(vss)
-    lappend reach(vss) $feed_x
-    set gate_x [expr {$switch_x + 2.0}]
-    rect metal1 [expr {$switch_x - 0.23}] [expr {$switch_bar - 0.16}] [expr {$gate_x + 0.16}] [expr {$switch_bar + 0.16}]
-    via 1 $gate_x $switch_bar
-    riser $gate_x $switch_bar $track(awake)
-    lappend reach(awake) $gate_x
-    set last_p [expr {$feed_x + $hold_l / 2.0 + 0.29}]
+    # Raise its gate to vss
+    via 1 $pull_x $bar
+    riser $pull_x $bar $track(vss)
+    lappend reach(vss) $pull_x
+    set last_p [expr {$pull_x + $pull_l / 2.0 + 0.29}]
 
     # Draw the substrate tie over the NMOS units
     set x0 [expr {$first_n - 0.3}]
@@ -780,7 +678,7 @@ proc draw_keastep_driver {} {
 
     # Draw each track as far as its own strips and gates, ports first in the schematic's order
     # The port tracks reach the cell's edges, so the macro joins them there.
-    foreach net {in on onb dvdd vss bottom delayed middle inb top sleep awake} {
+    foreach net {in on onb dvdd vss delayed middle inb top sleep} {
         set y $track($net)
         set left [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.4}]
         set right [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.4}]
@@ -809,7 +707,7 @@ proc draw_keastep_driver_small {} {
     set track_y0 6.0
     set pitch 0.7
     set index 0
-    foreach net {vss middle on dvdd onb inb in} {
+    foreach net {vss on inb dvdd onb in} {
         set track($net) [expr {$track_y0 + $index * $pitch}]
         incr index
     }
@@ -817,12 +715,10 @@ proc draw_keastep_driver_small {} {
     # List name, units, type, finger w, l, gate net, left net and right net
     set devices {
         XMNON  1  n  2     0.15  inb     on      vss
-        XMNOB  1  n  3     0.15  middle  onb     vss
-        XMNM   1  n  1     0.15  inb     middle  vss
+        XMNOB  1  n  3     0.15  on      onb     vss
         XMN0   1  n  1     0.15  in      inb     vss
-        XMPON  2  p  4     0.5   inb     on      dvdd
-        XMPOB  2  p  3     0.15  middle  onb     dvdd
-        XMPM   1  p  4     0.5   inb     middle  dvdd
+        XMPON  2  p  2     0.25  inb     on      dvdd
+        XMPOB  2  p  3     0.15  on      onb     dvdd
         XMP0   1  p  2     0.15  in      inb     dvdd
     }
 
@@ -898,7 +794,7 @@ proc draw_keastep_driver_small {} {
     # Draw each track as far as its own strips and gates, ports first in the schematic's order
     # The port tracks reach the cell's edges, so the macro joins them there.
     set cell_left 0.0
-    foreach net {in on onb dvdd vss inb middle} {
+    foreach net {in on onb dvdd vss inb} {
         set y $track($net)
         set left [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.4}]
         set right [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.4}]

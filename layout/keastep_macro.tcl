@@ -206,15 +206,21 @@ proc draw_keastep {} {
 
     # Place the drivers above the switches, inputs on the left and outputs on the right
     # Each small driver sits beside a driver, its dvdd track in line with the
-    # driver's, and faces its outputs left towards the phase columns.
+    # driver's, and faces its outputs left towards the phase columns. The
+    # drivers' right edges stand at drive_right, so that the phase columns,
+    # the small drivers and their input risers end 1.5 um inside the right edge.
     set line_count 14
     set ring_y0 [expr {$row_top + 1.45 + $line_count * 0.8 + 0.75}]
-    set drive_x 12.0
+    set width(keastep_driver) 91.3
+    set drive_right 132.565
+    set drive_x [expr {$drive_right - $width(keastep_driver)}]
     set drive_y [expr {$ring_y0 + 2.0}]
     set y $drive_y
     foreach name {phi1e phi2 phi1 enable} small {phi1b phi2b phij ""} {
         lassign [place keastep_driver drive_$name 0 $drive_x $y] x0 y0 x1 y1
-        set drive_right $x1
+        if {abs($x1 - $drive_right) > 0.001} {
+            error "the $name driver ends at $x1 um, not at $drive_right um"
+        }
         if {$small ne ""} {
             set small_y($small) [expr {$y + 5.4}]
         }
@@ -608,7 +614,6 @@ proc draw_keastep {} {
         lassign [port_box bias/$pin] x0 y0 x1 y1
         set pin_x [expr {($x0 + $x1) / 2.0}]
         if {$pin eq "enb"} {
-            set pin_x [expr {$x0 + 0.4}]
             via 2 $pin_x [expr {($y0 + $y1) / 2.0}]
             vwire metal3 $pin_x [expr {($y0 + $y1) / 2.0}] $low_y 0.4
         } else {
@@ -769,7 +774,9 @@ proc draw_keastep {} {
     stack $vss_x $y 1 3
 
     # Feed each small driver's dvdd from its neighbour's track, its vss from the ring, and raise its input
-    # The input risers stand right of the ring and rise to the top edge.
+    # The input risers stand right of the ring and rise to the top edge, 2 um
+    # apart, because each couples its edges into the next, which only the kit
+    # buffer outside holds.
     set input_x [expr {$ring_x1 + 0.65}]
     foreach small {phi1b phi2b phij} driver {phi1e phi2 phi1} {
         lassign [port_box drive_$small/dvdd] x0 y0 x1 y1
@@ -788,7 +795,7 @@ proc draw_keastep {} {
         via 2 $input_x $y
         rect metal3 [expr {$input_x - 0.2}] [expr {$y - 0.2}] [expr {$input_x + 0.2}] $top_edge
         set port_shape($small) [list metal3 [expr {$input_x - 0.2}] [expr {$top_edge - 0.4}] [expr {$input_x + 0.2}] $top_edge]
-        set input_x [expr {$input_x + 0.9}]
+        set input_x [expr {$input_x + 2.0}]
     }
 
     # Label the inner nets that benches probe, so they keep their names in any extraction
