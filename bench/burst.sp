@@ -29,9 +29,6 @@ Ven en 0 pwl(0 0 52.6n 0 52.7n {dvdd} 777.6n {dvdd} 777.7n 0)
 save v(vsource) v(vcmsource) v(out) v(clk) v(en) v(bias_en) v(phi1) v(phi1e) v(phi2) v(ready)
 save v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
 save v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm)
-* Save every net of keastep, which the measurement lists from the netlist that is simulated
-setcs keastep_nets = ( `env PYTHONPATH=$ROOT python3 -m keastep.device_range --nets` )
-save $keastep_nets
 tran 0.1n 1000n
 
 * Write the resistance as a column beside the waveforms
@@ -41,8 +38,5 @@ set wr_vecnames
 wrdata burst.dat v(vsource) v(vcmsource) v(out) v(clk) v(en) v(bias_en) v(phi1) v(phi1e) v(phi2) v(ready)
 + v(xdut.phi1_n) v(xdut.phi1_p) v(xdut.phi1e_n) v(xdut.phi1e_p) v(xdut.phi2_n) v(xdut.phi2_p)
 + v(xdut.phi1b_n) v(xdut.phi1b_p) v(xdut.phi2b_n) v(xdut.phi2b_p) v(xdut.p) v(xdut.p2) v(xdut.x) v(vin) v(vcm) rvcm
-
-* Write the nets of keastep, for the voltage range of each device
-wrdata burst_nodes.dat $keastep_nets
 .endc
 .end

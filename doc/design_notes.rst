@@ -194,6 +194,13 @@ Gated rails pushed past the supply at a wake
    sleep through eight phi1 pulses and a 3 us sleep entry, and prints the
    same figures as the rows.
 
+   The burst bench starts out and x at a rail (``.ic``), where the sleep
+   clamps never let them rest. As the clamps pull x from vdda to vcm, the
+   OTA's inner nodes, which float in sleep, follow it to -0.36 V at ff_hot
+   and are still at -0.26 V at the wake, 2.0 V from vcasn to vbp (burst,
+   vin = 0.775 V, extracted macro). The gain-2 rows therefore read the supply
+   bench in gain 2, which starts from a long sleep.
+
 top above dvdd at a sleep entry
    With nothing to hold it, top rose 0.16 V above dvdd at ss_cold as sleep
    rose through the rest of its swing after the header turned off, and
