@@ -164,7 +164,7 @@ Gated rails pushed past the supply at a wake
    devices (at most 1.95 V between two terminals, and a source or drain
    junction forward biased by at most 0.3 V for NMOS and 0.1 V for PMOS) by
    the rows device_voltage and nmos_forward_bias and pmos_forward_bias, over
-   the function, supply and gain-2 burst runs. Their first run, on the
+   the function run and the supply runs of both gains. Their first run, on the
    extracted macro at tt, gave 2.56 V across the first device of a hold
    stack and 172 devices past 1.95 V. At each wake ``sleep`` fell in about a
    nanosecond and dumped the channel charge of the four 0.42 x 10 um hold
@@ -189,6 +189,16 @@ Gated rails pushed past the supply at a wake
      them. The power-down current is 11.7 nA at ff_hot (supply, extracted
      macro), and the first close after a sleep comes 0.3 to 0.45 ns after
      the input instead of 1.5 to 2.1 ns (driver bench, schematic).
+   - With its decoupling, top relaxes to its rest over tens of microseconds,
+     and until then MPM and MPON leak at nearly their full rate through the
+     header. The sleep current at tt is 4.35 nA instead of 0.89 nA, and the
+     later sleep window reads up to 6 % less than the earlier one.
+
+   Every device now stays within 1.940 V, and no junction is forward biased
+   by more than 0.071 V (sign-off run, extracted macro). The last 10 mV at
+   ff_hot belong to ordinary edges: the middle inverter of a driver is kicked
+   50 mV above dvdd as its input switches, and so is the phi2b pin as the
+   kit buffer outside drives it.
 
    The driver bench runs one driver and one small driver alone, from a long
    sleep through eight phi1 pulses and a 3 us sleep entry, and prints the
@@ -1294,7 +1304,9 @@ Run time of the long transients
    starts from a burst of one sample instead of five, because only the sleep
    entry after the burst bears on it. ``.ci/run`` on a clean clone with an
    empty HOME then took 20 minutes, 13 of them in the spec check of
-   ``signoff/keastep.toml``.
+   ``signoff/keastep.toml``. Once the function and supply runs saved every
+   net of ``keastep`` for the device rows (25 to 45 MB of waveform each), it
+   took 20.3 minutes, 18.5 of them in that spec check.
 
 Phase margin past a whole turn
    With vcm fed from 5 kOhm, the hold loop broken at the input-pair gates
@@ -1405,35 +1417,41 @@ Datasheet plots
         - Main figure
       * - plot_wake.png
         - wake at tt, vin = 0.65 V
-        - Wake 136.2 ns
+        - Wake 138.4 ns
       * - plot_settling.png
         - settle at ss_cold
-        - 37.6 ns up, 33.1 ns down
+        - 41.3 ns up, 39.1 ns down
       * - plot_loop_gain.png
         - loop at tt and ss_cold
-        - Hold margin 70.9 and 76.6 deg, reset margin 76.3 and 72.5 deg
+        - Hold margin 73.4 and 77.8 deg, reset margin 76.6 and 71.9 deg
       * - plot_held_error.png
         - function at the four corners
-        - Worst 0.51 mV, at ff_hot
+        - Worst 0.90 mV, at ss_cold
       * - plot_linearity.png
         - Model at tt, 101 levels, and function at tt
-        - Model within 6.2 uV of a straight line
+        - Model within 27.4 uV of a straight line
       * - plot_offset.png
         - offset at tt, 40 samples
-        - Sigma 1.51 mV
+        - Sigma 1.31 mV
       * - plot_mismatch.png
         - function at tt and ss_cold, 20 samples
-        - Worst 3.60 mV at tt and 3.56 mV at ss_cold
+        - Worst 4.03 mV at tt and 4.36 mV at ss_cold
       * - plot_noise.png
         - noise at the four corners
-        - 277 uV at tt, 317 uV at ff_hot
+        - 277 uV at tt, 318 uV at ff_hot
       * - plot_supply.png
         - supply at the four corners
-        - 300.1 uA active at tt, 5.98 nA in sleep at ff_hot
+        - 299.4 uA active at tt, 11.75 nA in sleep at ff_hot
 
    Every whole-circuit run above simulates the extracted macro; offset runs
    on the extracted OTA and bias. ``make plots`` took 37 minutes with four
-   jobs, most of it in the 42 mismatch runs.
+   jobs, most of it in the 42 mismatch runs. The plots were drawn again from
+   fresh runs once the switch drivers and the bias's sleep switches were
+   redrawn. The offset sigma over the same 40 seeds then moved from 1.51 to
+   1.31 mV with the OTA unchanged, and the worst mismatch sample from 3.60 to
+   4.03 mV at tt, which suggests that the seeds draw differently now that the
+   bias and the drivers hold fewer devices. No mismatch run was made to tell
+   the two apart.
 
 Figures of the plots
    ``spec/values.csv`` holds only the rows' figures, so the per-sample and

@@ -16,7 +16,8 @@ The logic figures in R6, R15 and R21 come from ``signoff sim
 signoff/keastep.toml logic --corner tt``, which runs in Icarus with no SPICE
 corner. A review of the signed-off design added R18 to R21 and R26, the
 drawn macro's loop bench added S4, a review of the drawn macro added R28
-to R30, and the review of the plans for both modes added R31 and R33.
+to R30, the review of the plans for both modes added R31 and R33, and the
+rows of device voltage added S5.
 Their SPICE figures come from the whole
 macro extracted flat (every device, capacitor and wire of ``keastep``,
 capacitance only), in the runs that each row names.
@@ -484,3 +485,9 @@ capacitance only), in the runs that each row names.
        gives ratio_gain2_error_pct 0.1924 % at tt in ``signoff sim
        signoff/keastep.toml caps``, because Cs2's own units and the join gate
        give it most of Cxo and the replica carries only 4.1 fF.
+   * - S5
+     - major
+     - Each wake pulled the drivers' hold stacks and gated rails past the
+       supplies, 2.56 V across one device.
+     - Gated rails rest between the supplies, held at no rail.
+     - device_voltage and forward-bias rows (function, supply, burst).

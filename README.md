@@ -47,38 +47,45 @@ capacitors, wiring and leaf cells, and the sequencer's buffers from the kit's
 extracted layout. ota_ac and offset run on the extracted OTA and bias. The
 model row compares the real-number model with the extracted macro. The logic
 and flow rows run once, with no SPICE corner, and are shown under tt. The
-last three rows are the project's own.
+last six rows are the project's own.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_gain (dB), lowest of 0.65, 0.9 and 1.15 V | ota_ac | >= 60 | 67.6 | 67.7 | 63.6 | 62.7 |
-| phase_margin (deg) | loop | >= 60 | 70.9 | 76.6 | 71.8 | 71.6 |
-| reset_phase_margin (deg) | loop | >= 60 | 76.3 | 72.5 | 77.2 | 77.0 |
-| settling (ns) | settle | <= 60 | 32.3 | 37.6 | 36.3 | 30.6 |
-| offset_sigma (mV), 40 samples | offset | <= 3 | 1.51 | | | |
-| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 136.2 / 136.8 | 139.5 / 141.2 | 140.0 / 140.5 | 134.8 / 135.6 |
+| dc_gain (dB), lowest of 0.65, 0.9 and 1.15 V | ota_ac | >= 60 | 67.6 | 67.7 | 63.7 | 62.7 |
+| phase_margin (deg) | loop | >= 60 | 73.4 | 77.8 | 74.2 | 74.2 |
+| reset_phase_margin (deg) | loop | >= 60 | 76.6 | 71.9 | 77.5 | 77.5 |
+| settling (ns) | settle | <= 60 | 34.8 | 41.3 | 38.9 | 33.6 |
+| offset_sigma (mV), 40 samples | offset | <= 3 | 1.31 | | | |
+| wake (ns), vin 0.65 / 1.15 V | wake | <= 300 | 138.4 / 138.9 | 141.7 / 143.4 | 142.3 / 142.6 | 137.5 / 138.0 |
 | wake_fast (ns), stretch | wake | <= 150 | met | met | met | met |
-| hold_accuracy_tt (mV) | function | <= 3 | 0.32 | | | |
-| hold_accuracy (mV) | function | <= 5 | 0.32 | 0.33 | 0.37 | 0.51 |
-| active_current (uA), vdda and dvdd | supply | <= 400 | 300.1 | | | |
-| powerdown_current (nA), vdda and dvdd | supply | <= 100 | | | | 5.98 |
-| noise (uV), stretch estimate | noise | <= 150 | 277 | 269 | 304 | 317 |
-| model_match (mV), model against the extracted macro | model | <= 1 | 0.099 | 0.109 | 0.132 | 0.147 |
+| hold_accuracy_tt (mV) | function | <= 3 | 0.61 | | | |
+| hold_accuracy (mV) | function | <= 5 | 0.61 | 0.90 | 0.81 | 0.68 |
+| active_current (uA), vdda and dvdd | supply | <= 400 | 299.4 | | | |
+| powerdown_current (nA), vdda and dvdd | supply | <= 100 | | | | 11.7 |
+| noise (uV), stretch estimate | noise | <= 150 | 277 | 271 | 304 | 318 |
+| model_match (mV), model against the extracted macro | model | <= 1 | 0.280 | 0.619 | 0.432 | 0.250 |
 | sequencer_bench, failures | logic | <= 0 | 0 | | | |
 | sequencer_reset, unknown outputs | logic | <= 0 | 0 | | | |
-| sequencer_setup_slack (ns), slow and fast, 5 % derate | flow | >= 0 | 0.384 | | | |
-| sequencer_hold_slack (ns), slow and fast, 5 % derate | flow | >= 0 | 0.268 | | | |
+| sequencer_setup_slack (ns), slow and fast, 5 % derate | flow | >= 0 | 0.226 | | | |
+| sequencer_hold_slack (ns), slow and fast, 5 % derate | flow | >= 0 | 0.143 | | | |
 | sequencer_route, violations | flow | <= 0 | 0 | | | |
-| gain_ratio (%), (Cs + Cxp)/(Cf + Cxo) from 1 | caps | <= 0.15 | 0.0031 | 0.0028 | | 0.0035 |
-| sleep_entry_peak (uA), dvdd | supply | <= 10 | 3.97 | 3.18 | 2.57 | 5.81 |
-| wake_reentry (ns), vin 0.65 / 1.15 V | wake_reentry | <= 300 | 134.8 / 135.6 | 137.8 / 139.5 | 138.1 / 138.6 | 133.7 / 134.5 |
+| gain_ratio (%), (Cs + Cxp)/(Cf + Cxo) from 1 | caps | <= 0.15 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| sleep_entry_peak (uA), dvdd | supply | <= 10 | 0.75 | 0.58 | 0.54 | 3.85 |
+| wake_reentry (ns), vin 0.65 / 1.15 V | wake_reentry | <= 300 | 138.4 / 138.8 | 141.7 / 143.3 | 142.3 / 142.5 | 137.5 / 137.9 |
+| device_voltage (V), any two terminals of any device | function | <= 1.95 | 1.861 | 1.780 | 1.767 | 1.940 |
+| nmos_forward_bias (V), NMOS source or drain junction | function | <= 0.3 | 0.041 | 0.059 | 0.040 | 0.035 |
+| pmos_forward_bias (V), PMOS source or drain junction | function | <= 0.1 | 0.061 | 0.070 | 0.055 | 0.050 |
 
 The noise figure is an estimate from `.noise` of the hold and reset
 configurations plus kT/Cs, because ngspice has no periodic noise analysis.
 Its stretch row is missed at every corner. Three attempts to meet it are in
 `doc/design_notes.rst`, and it stands in `signoff/pending` with its best
-figure. gain_ratio runs at tt, ss_cold and ff_hot, the typical, high and low
-capacitance corners (ss_hot shares ss_cold's). `signoff run
+figure. The last three rows hold every transistor and MIM capacitor of
+`keastep` to the range of the kit's 1.8 V devices from a long sleep through a
+wake and a full-scale burst. The same rows over the supply bench's sleep
+entry in gain 1 and its burst in gain 2 reach at most 1.940 V, 0.059 V and
+0.071 V. At ff_hot the worst device is the middle inverter of a switch
+driver, kicked 50 mV above dvdd as its input switches. `signoff run
 signoff/keastep_core.toml` judges the drawn leaf cells alone: zero DRC errors
 and an LVS match for each, and dc_gain on the extracted OTA and bias. `signoff
 run signoff/keastep_macro.toml` judges the drawn macro: zero DRC errors, an
@@ -97,12 +104,12 @@ which the first script sources. The OTA (24 by 122 um) stacks the tail, the
 input pair in a common-centroid ABBA over BAAB pattern with dummies at both
 row ends, the NMOS and PMOS cascodes as mirror pairs, and the mirror M7 and
 M8 as interdigitated units on one centroid. inn runs far from out under
-grounded metal3 and metal4. The bias (812 um²) keeps its PMOS and NMOS mirror
+grounded metal3 and metal4. The bias (789 um²) keeps its PMOS and NMOS mirror
 units in two rows with dummies. The switch gates, their dummy, the
-sleep clamps, the drivers and the small drivers (21 by 12 um, 8 devices and
-no gated rails) are drawn as their own cells.
+sleep clamps, the drivers (91 by 18 um) and the small drivers (17 by 11 um,
+6 devices and no gated rails) are drawn as their own cells.
 
-The macro is 174 by 210.75 um (36,670 um², within the 0.05 mm² of the
+The macro is 174 by 205.15 um (35,696 um², within the 0.05 mm² of the
 Keastep architecture with room for the 5 MS/s mode). The OTA lies on its side
 at the bottom. Above it an array of twelve 0.5 pF MIM units of the kit's
 generator stands in two rows of six. The middle three columns hold the
@@ -264,8 +271,8 @@ Each sample lasts 100 ns. After `en`, a two-stage synchroniser raises
 `bias_en` 10 to 20 ns later, and the reset closes at the same edge, so the
 OTA restarts in unity gain. `BIAS_CYCLES` clocks later the first reset opens
 and samples repeat. `BIAS_CYCLES` is 8, set from the measured bias restart
-(at most 41.4 ns, at ss_hot, on the extracted bias) plus 20 ns for the reset
-loop, with 18.6 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
+(at most 38.3 ns, at ss_hot, on the extracted macro) plus 20 ns for the
+reset loop, with 21.7 ns to spare. `make rtl BIAS_CYCLES=N` builds another value.
 
 | Signal | Gain 1, rises (ns) | Gain 1, falls (ns) | Gain 2, rises (ns) | Gain 2, falls (ns) |
 |---|---|---|---|---|

@@ -37,7 +37,7 @@ moves onto Cf, so
 
 where Cxo is the capacitance from x to out in the layout, Cxp that from x to
 the input plate p, A the OTA's gain and β the hold loop's feedback factor
-(0.384 to 0.404 on the extracted macro, from the loop bench). Cs and Cf are equal
+(0.335 to 0.361 on the extracted macro, from the loop bench). Cs and Cf are equal
 MIM capacitors of the kit's generator, drawn side by side. The reset gate and
 the wiring couple 56.9 fF from x to out, which does not follow the MIM, so a
 replica of that coupling under Cs adds 57.0 fF from x to p, and the ratio
@@ -66,7 +66,7 @@ about 0.1 % below 1.
 
 ### Macro pins
 
-The macro `keastep` is 174 by 210.75 um. `make layout` writes its GDS to
+The macro `keastep` is 174 by 205.15 um. `make layout` writes its GDS to
 `build/gds/keastep.gds` and its LEF to `build/lef/keastep.lef`, in which
 every pin has the direction and use below (as `make lef-pins` prints them
 after reading the LEF in OpenROAD). Signal pins sit at the cell's edge. The
@@ -76,24 +76,24 @@ macro along its top edge, over the switch drivers.
 | Pin | Layer | Direction | Use | Place (um) |
 |---|---|---|---|---|
 | vin | met4 | INPUT | ANALOG | right edge, y = 103.82 |
-| vcm | met2 | INPUT | ANALOG | bottom edge, x = 13.45 |
+| vcm | met2 | INPUT | ANALOG | bottom edge, x = 12.95 |
 | iref | met4 | INPUT | ANALOG | right edge, y = 76.28 |
 | en | met3 | INPUT | SIGNAL | top edge, x = 3.8 |
 | phi1 | met3 | INPUT | SIGNAL | top edge, x = 4.8 |
 | phi1e | met3 | INPUT | SIGNAL | top edge, x = 6.8 |
 | phi2 | met3 | INPUT | SIGNAL | top edge, x = 5.8 |
-| phi1b | met3 | INPUT | SIGNAL | top edge, x = 170.47 |
-| phi2b | met3 | INPUT | SIGNAL | top edge, x = 171.37 |
-| phij | met3 | INPUT | SIGNAL | top edge, x = 172.27 |
+| phi1b | met3 | INPUT | SIGNAL | top edge, x = 166.36 |
+| phi2b | met3 | INPUT | SIGNAL | top edge, x = 168.36 |
+| phij | met3 | INPUT | SIGNAL | top edge, x = 170.36 |
 | out | met2 | OUTPUT | ANALOG | bottom edge, x = 110.32 |
-| vdda | met5 | INOUT | POWER | strap from x = 0 to 174, y = 191.75 to 196.75 |
-| vss | met5 | INOUT | GROUND | strap from x = 0 to 174, y = 198.75 to 203.75 |
-| dvdd | met5 | INOUT | POWER | strap from x = 0 to 174, y = 205.75 to 210.75 |
+| vdda | met5 | INOUT | POWER | strap from x = 0 to 174, y = 186.15 to 191.15 |
+| vss | met5 | INOUT | GROUND | strap from x = 0 to 174, y = 193.15 to 198.15 |
+| dvdd | met5 | INOUT | POWER | strap from x = 0 to 174, y = 200.15 to 205.15 |
 
 Connect the power grid to the straps on metal5, at the left or right edge or
 with a metal5 stripe laid along a strap of the same net. The LEF obstructs
 metal1 to metal4 over the whole macro, but metal5 only over the vcm lines in
-the lower part (x = 12.65 to 166.74, y = 4.7 to 102.62). Keep every other
+the lower part (x = 12.15 to 166.74, y = 4.7 to 102.62). Keep every other
 metal5 off the macro below the straps, because the switch row, the vin line
 and the phase lines lie under the part that the LEF leaves open. Keep routing that carries clocks or
 digital signals off the macro, and route `vin` and `vcm` as analog nets.
@@ -127,9 +127,9 @@ corners with the source at 1, 2 and 3 kOhm:
 
 The largest source impedance that keeps the held error within 5 mV at every
 corner is 3 kOhm, the largest value run, with 0.24 mV to spare at ss_cold on
-nominal devices. Mismatch adds up to 3.6 mV (the worst of 20 samples at
-1 kOhm, see Linearity and mismatch), so drive `vin` from 2 kOhm or less
-(1.16 mV on nominal devices) to keep 5 mV with mismatch.
+nominal devices. Mismatch adds up to 4.4 mV (the worst of 20 samples at
+1 kOhm, see Linearity and mismatch), so drive `vin` from 1 kOhm, where the
+rows are judged, to keep 5 mV with mismatch.
 
 ### Common-mode source impedance
 
@@ -179,9 +179,9 @@ before phi2 opens. Never use the edge at 100 ns, which opens phi2 and kicks
 After `en` rises, a two-stage synchroniser raises `bias_en` 10 to 20 ns later.
 phi1 and phi1e close at the same edge, so the OTA restarts in unity gain while
 Cs tracks `vin`. Eight clocks later (`BIAS_CYCLES`) the first reset opens, and
-`ready` strobes in the first hold. The bias restart takes at most 41.4 ns
-(ss_hot), which leaves 18.6 ns of the 80 ns for the reset loop beyond its
-20 ns. When `en` falls, the burst ends after the current sample, and
+`ready` strobes in the first hold. The bias restart takes at most 38.3 ns
+(ss_hot, wake bench, extracted macro), which leaves 21.7 ns of the 80 ns for
+the reset loop beyond its 20 ns. When `en` falls, the burst ends after the current sample, and
 `bias_en` falls one clock after that sample's phi2 falls, so the last sample
 is captured with the bias on. A drop in the last 10 ns of a sample, after its
 capture edge, leaves one more sample. In sleep every phase, `bias_en` and `ready` are
@@ -204,8 +204,9 @@ with a full restart.
 
 ## Results
 
-The table is copied from `build/signoff/keastep/spec/table.md` of a run of
-`signoff run signoff/keastep.toml`, which ended in SIGNOFF PASS, with a
+The table is copied from `build/signoff/keastep/spec/table.md` of the run of
+`signoff run signoff/keastep.toml` that `.ci/run` makes on a clean clone,
+which ended in SIGNOFF PASS, with a
 column added for the bench and the view that each figure comes from. Every
 SPICE figure is the worst of the corners tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), unless a row names
@@ -219,31 +220,34 @@ as their benches take them.
 
 | Row | Limit | Worst | Unit | Where | Status | Bench, view |
 |---|---|---|---|---|---|---|
-| OTA open-loop DC gain, lowest of 0.65, 0.9 and 1.15 V | at least 60 | 62.684 | dB | ff_hot | met | ota_ac, extracted OTA and bias |
-| Phase margin of the hold-phase loop with a 1 pF load | at least 60 | 70.938 | deg | tt | met | loop, extracted macro |
-| Phase margin of the unity-gain reset loop | at least 60 | 72.523 | deg | ss_cold | met | loop, extracted macro |
-| Hold-phase settling to 0.1 % for a 0.5 V output step | at most 60 | 37.642 | ns | ss_cold | met | settle, extracted macro |
-| OTA input-referred offset sigma, untrimmed, 40 samples | at most 3 | 1.5063 | mV | tt | met | offset, extracted OTA and bias |
-| Wake-up from enable to within 1 mV of the final held output | at most 300 | 141.2 | ns | ss_cold, vin = 1.15 V | met | wake, extracted macro |
-| Wake-up within 150 ns (stretch) | at most 150 | 141.2 | ns | ss_cold, vin = 1.15 V | met | wake, extracted macro |
-| Held output against the sampled input, typical | at most 3 | 0.32264 | mV | tt | met | function, extracted macro |
-| Held output against the sampled input | at most 5 | 0.50768 | mV | ff_hot | met | function, extracted macro |
-| Active supply current, vdda and dvdd, bench reference excluded | at most 400 | 300.14 | uA | tt | met | supply, extracted macro |
-| Power-down supply current, vdda and dvdd, bench reference and logic excluded | at most 100 | 5.9788 | nA | ff_hot | met | supply, extracted macro |
-| Sampled output noise, rms, an estimate (stretch) | at most 150 | 317.16 | uV | ff_hot | missed (stretch) | noise, extracted macro |
-| Real-number model against the transistors' settled hold output | at most 1 | 0.1474 | mV | ff_hot | met | model, model against extracted macro |
+| OTA open-loop DC gain, lowest of 0.65, 0.9 and 1.15 V | at least 60 | 62.699 | dB | ff_hot | met | ota_ac, extracted OTA and bias |
+| Phase margin of the hold-phase loop with a 1 pF load | at least 60 | 73.383 | deg | tt | met | loop, extracted macro |
+| Phase margin of the unity-gain reset loop | at least 60 | 71.861 | deg | ss_cold | met | loop, extracted macro |
+| Hold-phase settling to 0.1 % for a 0.5 V output step | at most 60 | 41.334 | ns | ss_cold | met | settle, extracted macro |
+| OTA input-referred offset sigma, untrimmed, 40 samples | at most 3 | 1.3060 | mV | tt | met | offset, extracted OTA and bias |
+| Wake-up from enable to within 1 mV of the final held output | at most 300 | 143.37 | ns | ss_cold, vin = 1.15 V | met | wake, extracted macro |
+| Wake-up within 150 ns (stretch) | at most 150 | 143.37 | ns | ss_cold, vin = 1.15 V | met | wake, extracted macro |
+| Held output against the sampled input, typical | at most 3 | 0.60971 | mV | tt | met | function, extracted macro |
+| Held output against the sampled input | at most 5 | 0.90497 | mV | ss_cold | met | function, extracted macro |
+| Active supply current, vdda and dvdd, bench reference excluded | at most 400 | 299.44 | uA | tt | met | supply, extracted macro |
+| Power-down supply current, vdda and dvdd, bench reference and logic excluded | at most 100 | 11.748 | nA | ff_hot | met | supply, extracted macro |
+| Sampled output noise, rms, an estimate (stretch) | at most 150 | 317.95 | uV | ff_hot | missed (stretch) | noise, extracted macro |
+| Real-number model against the transistors' settled hold output | at most 1 | 0.619 | mV | ss_cold | met | model, model against extracted macro |
 | Self-checking sequencer bench failures | at most 0 | 0 | | no corner | met | logic, RTL with the model |
 | Sequencer outputs unknown after reset | at most 0 | 0 | | no corner | met | logic, RTL |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.384 | ns | slow | met | flow, routed sequencer |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.268 | ns | fast | met | flow, routed sequencer |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.226 | ns | slow | met | flow, routed sequencer |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.143 | ns | fast | met | flow, routed sequencer |
 | Violations after detailed routing | at most 0 | 0 | | | met | flow, routed sequencer |
 | Reset gate on-resistance at 0.9 V | at most 1500 | 1180.2 | Ohm | ss_cold | met | switch, extracted gate |
 | Worst on-resistance of the phi1 and phi2 gates, 0.65 to 1.15 V | at most 2000 | 1422.4 | Ohm | ss_cold | met | switch, extracted gate |
 | Switch gate-to-channel voltage beyond dvdd plus 50 mV, burst | at most 0 | 0 | mV | every corner | met | function, extracted macro |
 | Switch gate-to-channel voltage beyond dvdd plus 50 mV, wake from the far rail | at most 0 | 0 | mV | every corner | met | wake, extracted macro |
-| Own row: deviation of (Cs + Cxp)/(Cf + Cxo) from 1 | at most 0.15 | 0.0035 | % | ff_hot (low capacitance) | met | caps, extracted macro |
-| Own row: peak dvdd current in the sleep entry | at most 10 | 5.8129 | uA | ff_hot | met | supply, extracted macro |
-| Own row: wake from an `en` that returns during the sleep entry | at most 300 | 139.46 | ns | ss_cold, vin = 1.15 V | met | wake_reentry, extracted macro |
+| Own row: deviation of (Cs + Cxp)/(Cf + Cxo) from 1 | at most 0.15 | 0.0001 | % | every corner | met | caps, extracted macro |
+| Own row: peak dvdd current in the sleep entry | at most 10 | 3.8455 | uA | ff_hot | met | supply, extracted macro |
+| Own row: wake from an `en` that returns during the sleep entry | at most 300 | 143.32 | ns | ss_cold, vin = 1.15 V | met | wake_reentry, extracted macro |
+| Own row: largest voltage between two terminals of any device, wake and full-scale burst | at most 1.95 | 1.9399 | V | ff_hot | met | function, extracted macro |
+| Own row: largest forward bias of an NMOS source or drain junction, wake and full-scale burst | at most 0.3 | 0.05893 | V | ss_cold | met | function, extracted macro |
+| Own row: largest forward bias of a PMOS source or drain junction, wake and full-scale burst | at most 0.1 | 0.070012 | V | ss_cold | met | function, extracted macro |
 
 The locked rows name the supply currents "analog supply current". Both
 figures count keastep's vdda and dvdd pins, because the switch drivers sit on
@@ -254,9 +258,9 @@ gain on the extracted OTA and bias. `signoff run signoff/keastep_macro.toml`
 judges the drawn macro and ended in SIGNOFF PASS: zero DRC errors, an LVS
 match and an extraction of `keastep` with its seven leaf cells, its LEF, and
 the held error on the extracted macro in gain 1 at every corner (0.61 to
-0.91 mV against 5 mV), with its planted layout fault caught.
+0.90 mV against 5 mV), with its planted layout fault caught.
 
-The macro measures 174 by 210.75 um, 36,670 um², with both gains drawn,
+The macro measures 174 by 205.15 um, 35,696 um², with both gains drawn,
 under the 0.05 mm² of the Keastep architecture. Its layout is pictured under Plots.
 
 ### Loop
@@ -274,10 +278,10 @@ Figures from the sign-off run above.
 
 | Corner | β | Hold margin, gate break (deg) | Hold margin, output break (deg) | Reset margin, gate break (deg) | Hold crossover (MHz) |
 |---|---|---|---|---|---|
-| tt | 0.394 | 70.9 | 77.0 | 76.3 | 55.9 |
-| ss_cold | 0.404 | 76.6 | 86.0 | 72.5 | 58.1 |
-| ss_hot | 0.402 | 71.8 | 77.9 | 77.2 | 49.4 |
-| ff_hot | 0.384 | 71.6 | 76.2 | 77.0 | 52.6 |
+| tt | 0.348 | 73.4 | 78.1 | 76.6 | 47.1 |
+| ss_cold | 0.361 | 77.8 | 85.5 | 71.9 | 49.5 |
+| ss_hot | 0.357 | 74.2 | 78.9 | 77.5 | 41.6 |
+| ff_hot | 0.335 | 74.2 | 77.5 | 77.5 | 43.6 |
 
 ### Supply currents
 
@@ -289,19 +293,21 @@ from the sign-off run above, on the extracted macro.
 
 | Corner | Active vdda (uA) | Active dvdd (uA) | Active total (uA) | Sleep vdda (nA) | Sleep dvdd (nA) | Sleep total (nA) | Sleep entry peak (uA) | Sleep entry charge (pC) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 274.4 | 25.7 | 300.1 | 0.40 | 0.49 | 0.89 | 3.97 | 3.73 |
-| ss_cold | 263.2 | 22.8 | 286.0 | 0.36 | 0.39 | 0.75 | 3.18 | 3.46 |
-| ss_hot | 278.2 | 23.5 | 301.7 | 0.95 | 3.32 | 4.27 | 2.57 | 3.87 |
-| ff_hot | 290.8 | 33.7 | 324.5 | 0.96 | 5.02 | 5.98 | 5.81 | 6.42 |
+| tt | 274.1 | 25.3 | 299.4 | 0.52 | 3.84 | 4.35 | 0.75 | 1.12 |
+| ss_cold | 263.0 | 22.4 | 285.5 | 0.46 | 0.15 | 0.61 | 0.58 | 1.02 |
+| ss_hot | 277.2 | 23.2 | 300.4 | 1.28 | 6.14 | 7.41 | 0.54 | 1.12 |
+| ff_hot | 290.2 | 33.8 | 324.0 | 1.36 | 10.39 | 11.75 | 3.85 | 3.09 |
 
-In sleep, most of the current at the hot corners flows from dvdd, as leakage
-of the switch drivers. As the drivers go to sleep, each driver's sleep node
-rises slowly, and its header and the hold devices of its gated rails overlap
-on that ramp. The holds are current-limited stacks of long devices, so the
-overlap draws at most a few microamps: 5.8 uA at ff_hot, of which about 4 uA
-is the leakage of the short output PMOS until their gated rail falls. A wake
-that arrives during the sleep entry gives a settled first sample in 133.7 to
-139.5 ns (row wake_reentry).
+In sleep, most of the current at tt and the hot corners flows from dvdd, as
+leakage of the switch drivers. As a driver goes to sleep, its sleep node
+rises slowly and turns off the header of its closing PMOS, and nothing else
+conducts from dvdd on that ramp. The peak is the leakage of those short PMOS
+until the header is off, 3.85 uA at ff_hot. Their gated rail then relaxes
+from dvdd to its rest about 0.3 V lower over tens of microseconds, and each
+driver draws up to about 1 nA from dvdd meanwhile, so the later sleep window
+reads 3 to 6 % less than the earlier one. A wake that arrives during the
+sleep entry gives a settled first sample in 137.5 to 143.3 ns (row
+wake_reentry).
 
 ### Noise
 
@@ -309,21 +315,22 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate:
 the kT/C of sampling onto Cs, the hold-phase output noise from `.noise` of the
 hold configuration, and the noise that x keeps when the reset opens, from
 `.noise` of the reset configuration, added in power. The estimate comes from
-`signoff run signoff/keastep.toml` (bench noise, extracted macro).
+the noise runs of `make plots` (bench noise, extracted macro), which give the
+sign-off run's figures.
 
 | Corner | kT/C of sampling (uV) | Hold phase (uV) | Reset (uV) | Total (uV) |
 |---|---|---|---|---|
-| tt | 64.4 | 227.0 | 145.4 | 277.2 |
-| ss_cold | 61.4 | 202.9 | 164.9 | 268.6 |
-| ss_hot | 71.8 | 247.4 | 162.0 | 304.4 |
-| ff_hot | 71.8 | 265.7 | 157.6 | 317.2 |
+| tt | 64.4 | 233.0 | 135.3 | 277.0 |
+| ss_cold | 61.4 | 208.5 | 161.5 | 270.8 |
+| ss_hot | 71.8 | 253.6 | 151.5 | 304.0 |
+| ff_hot | 71.8 | 273.8 | 144.9 | 317.9 |
 
 In the hold phase at tt, each device's integrated share (from the noise
 bench's `hold_devices.txt`, extracted macro, each flat unit matched to its
-schematic device by its nets) is 124 uV from M2 and 120 uV from M1 of the
-input pair, 68 and 67 uV from the mirror M8 and M7, 55 and 51 uV from the
-bias's tail diode and reference mirror, and 36 uV from the bench's 1 kOhm
-source on vcm. The output sees the input pair's noise times
+schematic device by its nets) is 129 uV from M2 and 125 uV from M1 of the
+input pair, 70 and 69 uV from the mirror M8 and M7, 52 uV each from the
+bias's PMOS-line mirror XMB and its tail diode, 42 uV from the cascode M4,
+and 41 uV from the bench's 1 kOhm source on vcm. The output sees the input pair's noise times
 1/β, about 2.5. The estimate overstates the flicker part, because the reset
 takes back noise slower than a sample and `.noise` applies 1/β at every
 frequency.
@@ -332,16 +339,16 @@ frequency.
 
 The held output's linearity over a fine sweep is run on the model, because a
 record of 101 samples is too long for the transistors in CI. Over 0.65 to
-1.15 V the model's held error spans 0.45 mV and lies within 6.2 uV of a
-straight line, so the error is a gain error of about -0.09 % and an offset.
+1.15 V the model's held error spans 0.58 mV and lies within 27.4 uV of a
+straight line, so the error is a gain error of about -0.11 % and an offset.
 The transistors' eight function points at tt (extracted macro) lie within
-about 0.1 mV of the model's line, and the ends of the range are the farthest.
+about 0.3 mV of the model's line, and the ends of the range are the farthest.
 
 With mismatch, `make plots` ran 20 fixed-seed samples of the function bench
 at tt and ss_cold on the extracted macro (the run of `make mismatch`). The
-mean held error of a sample has a mean of -0.13 mV and a sigma of 1.28 mV at
-tt (-0.18 and 1.27 mV at ss_cold), and the worst sample's error is 3.60 mV at
-tt and 3.56 mV at ss_cold. It follows the OTA offset (offset_sigma 1.51 mV
+mean held error of a sample has a mean of -0.19 mV and a sigma of 1.46 mV at
+tt (-0.25 and 1.46 mV at ss_cold), and the worst sample's error is 4.03 mV at
+tt and 4.36 mV at ss_cold. It follows the OTA offset (offset_sigma 1.31 mV
 over 40 samples), which the reset does not remove. The accuracy rows are
 judged on nominal devices; with mismatch, the worst of these 20 samples lies
 over the 3 mV of the typical row and under the 5 mV of the row over all
@@ -355,23 +362,23 @@ view in its caption. "Extracted macro" means one flat extraction of
 
 The wake at tt with vin = 0.65 V (bench wake, extracted macro). `bias_en`
 follows `en` after the synchroniser, the tail current restarts within about
-35 ns, and out settles within 1 mV in the first hold, 136.2 ns after `en`.
+35 ns, and out settles within 1 mV in the first hold, 138.4 ns after `en`.
 
 ![Wake](plot_wake.png)
 
 A settling step of 0.5 V each way at ss_cold, the slowest corner (bench
-settle, extracted macro): 37.6 ns rising and 33.1 ns falling to 0.5 mV.
+settle, extracted macro): 41.3 ns rising and 39.1 ns falling to 0.5 mV.
 
 ![Settling](plot_settling.png)
 
 The hold and reset loop gains at tt and ss_cold, broken at the input-pair
-gates on x (bench loop, extracted macro): hold margin 70.9 and 76.6 degrees,
-reset margin 76.3 and 72.5 degrees.
+gates on x (bench loop, extracted macro): hold margin 73.4 and 77.8 degrees,
+reset margin 76.6 and 71.9 degrees.
 
 ![Loop gains](plot_loop_gain.png)
 
 The held error against input at the four corners (bench function, extracted
-macro), with the limits of the accuracy rows: worst 0.51 mV, at ff_hot.
+macro), with the limits of the accuracy rows: worst 0.90 mV, at ss_cold.
 
 ![Held error](plot_held_error.png)
 
@@ -381,12 +388,12 @@ transistors' function points at tt (extracted macro).
 ![Linearity](plot_linearity.png)
 
 The offset over 40 mismatch samples at tt (bench offset, extracted OTA and
-bias): sigma 1.51 mV.
+bias): sigma 1.31 mV.
 
 ![Offset](plot_offset.png)
 
 The held error of 20 mismatch samples at tt and ss_cold (bench function,
-extracted macro): worst 3.60 and 3.56 mV.
+extracted macro): worst 4.03 and 4.36 mV.
 
 ![Held error with mismatch](plot_mismatch.png)
 
@@ -401,10 +408,10 @@ The supply currents of both pins, active and in sleep, at the four corners
 ![Supply](plot_supply.png)
 
 The drawn macro, then the OTA and the bias, rendered from the GDS by `make
-layout-png`. In the macro the OTA lies on its side at the bottom, the five
-MIM capacitors (vcm, Cf, Cs, vcm, vcm) above it, the switch row and the
-phase-line channel above them, and the four drivers in their tie ring at the
-top under the three supply straps, with the bias at the right.
+layout-png`. In the macro the OTA lies on its side at the bottom, the twelve
+MIM units in two rows above it, the switch row and the phase-line channel
+above them, and the four drivers and three small drivers in their tie ring
+at the top under the three supply straps, with the bias at the right.
 
 ![Macro layout](keastep_layout.png)
 
@@ -427,7 +434,7 @@ temperature except through the parameters, mismatch and sleep leakage.
 
 ## What is not met or not run
 
-- The noise stretch row (150 uV) is missed at every corner: 269 to 317 uV,
+- The noise stretch row (150 uV) is missed at every corner: 271 to 318 uV,
   an estimate on the extracted macro. Three attempts (a wider input pair, a longer one, and 1 pF
   more at out) are recorded in the design notes. The noise of a single-stage
   loop falls only with its load, and a load large enough for 150 uV would need
@@ -454,6 +461,12 @@ temperature except through the parameters, mismatch and sleep leakage.
   only.
 - The mismatch runs of the whole circuit (`make mismatch`) and the plots run
   outside CI, once, on the committed design.
+- The device voltage and forward-bias rows ran at the four corners only, on
+  nominal devices. At ff_hot the worst device is 10 mV inside 1.95 V.
+- `make source-impedance` and `make vcm-impedance` were not run again once
+  the switch drivers and the bias's sleep switches were redrawn, so the
+  tables under Source impedance and Common-mode source impedance come from
+  the design before them.
 - The sequencer's routed netlist from the flow was not simulated. Its bench
   ran on the RTL and on a Yosys netlist of the kit's cells with their
   functional models (`make logic-netlist`), outside CI.
