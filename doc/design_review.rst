@@ -184,12 +184,13 @@ capacitance only), in the runs that each row names.
        ff_hot, 27 times the power-down limit.
      - The supply bench feeds keastep's dvdd from its own source, and both
        supply figures are the sum of the two pins, with each part printed.
-       The four driver devices that close a switch hang from a 0.5 um header
-       and footer that a slow sleep detector turns off in sleep, and no driver
-       node floats in sleep.
-     - ``supply`` at every corner: powerdown_current 5.70 nA at ff_hot
-       (0.69 nA vdda, 5.01 nA dvdd), 0.89 nA at tt. active_current 297.1 uA at
-       tt (274.4 uA vdda, 22.7 uA dvdd), 321.4 uA at ff_hot. Measurement tests
+       The short PMOS that close a switch hang from a 0.5 um header that a
+       slow sleep detector turns off in sleep, and their gated rail then
+       rests about 0.3 V below dvdd (S5). The NMOS sit on vss.
+     - ``supply`` at every corner, in the sign-off run of ``.ci/run``
+       (extracted macro): powerdown_current 11.75 nA at ff_hot (1.36 nA vdda,
+       10.39 nA dvdd), 4.35 nA at tt. active_current 299.4 uA at tt
+       (274.1 uA vdda, 25.3 uA dvdd), 324.0 uA at ff_hot. Measurement tests
        in ``tests/test_supply.py`` check each pin's part and its order.
    * - R13
      - minor
@@ -267,33 +268,30 @@ capacitance only), in the runs that each row names.
        together, with the footer and its hold on awake. keastep drew 93 uA
        peak from dvdd about 460 ns after ``bias_en`` fell at ff_hot, 20.5 pC a
        burst.
-     - Nothing switches on the slow sleep node any more, and no hold device
-       can carry more than about 1.4 uA. top is held at vss by four 0.42 by
-       10 um NMOS in series on the sleep gate, and bottom at dvdd through
-       three 0.42 by 10 um PMOS in series behind a small switch on awake.
-       awake has no inverter of its own: in sleep a small NMOS joins it to
-       top, so the footer turns off only as top falls, after the header.
-       Where the hold stack meets the header on the ramp both pass under
-       1 uA, so they do still overlap, at that current, rather than break
-       before make. A threshold stage with a snap, the literal break before
-       make, was tried first and drew 9 to 21 uA a driver at ff_hot (schematic, one driver), because
-       the fast edge coupled into top through the header (design notes). The
-       header and footer still stay on through a burst's longest low phase
-       (75 ns): sleep rises by at most 150 mV in it.
-     - ``supply`` at every corner (own row sleep_entry_peak, at most 10 uA,
-       peak from 10 ns after ``bias_en`` falls to the first sleep window):
-       peak 3.97 uA at tt, 3.18 uA at ss_cold, 2.57 uA at ss_hot
-       and 5.81 uA at ff_hot, against 93 uA at ff_hot before, and charge
-       from the fall to the first sleep window 3.73, 3.46, 3.87 and
-       6.42 pC, against 20.5 pC. Of the 5.8 uA at ff_hot about 4 uA is
-       leakage of the short output PMOS, which flows until top falls. Sleep
-       current 5.98 nA at ff_hot and active current 300.1 uA at tt stay
-       within their rows. Own row wake_reentry: ``bench/wake_reentry.sp`` drops ``en``
-       after a five-sample burst and raises it again 1220 ns after
-       ``bias_en`` falls, inside the sleep entry at every corner, and scores
-       the second burst as the wake bench does: 133.7 to 139.5 ns over the four corners
-       (139.5 ns at ss_cold, vin = 1.15 V), against 134.8 to 141.2 ns for the
-       wake from a cold start.
+     - Nothing switches on the slow sleep node, and nothing but the header
+       conducts from dvdd on its ramp: the footer and the holds of the gated
+       rails, once current-limited stacks that overlapped the header below
+       1 uA, went with S5. A threshold stage with a snap, the literal break
+       before make, was tried first and drew 9 to 21 uA a driver at ff_hot
+       (schematic, one driver), because the fast edge coupled into top
+       through the header (design notes). The header still stays on through
+       a burst's longest low phase (75 ns): sleep rises by at most 150 mV in
+       it.
+     - ``supply`` at every corner, in the sign-off run of ``.ci/run``
+       (extracted macro; own row sleep_entry_peak, at most 10 uA, peak from
+       10 ns after ``bias_en`` falls to the first sleep window): peak
+       0.75 uA at tt, 0.58 uA at ss_cold, 0.54 uA at ss_hot and 3.85 uA at
+       ff_hot, against 93 uA at ff_hot before, and charge from the fall to
+       the first sleep window 1.12, 1.02, 1.12 and 3.09 pC, against 20.5 pC.
+       The peak at ff_hot is leakage of the short output PMOS until the
+       header is off. Sleep current 11.75 nA at ff_hot and active current
+       299.4 uA at tt stay within their rows. Own row wake_reentry:
+       ``bench/wake_reentry.sp`` drops ``en`` after a five-sample burst and
+       raises it again 1220 ns after ``bias_en`` falls, inside the sleep
+       entry at every corner, and scores the second burst as the wake bench
+       does: 137.5 to 143.3 ns over the four corners (143.3 ns at ss_cold,
+       vin = 1.15 V), against 137.5 to 143.4 ns for the wake from a cold
+       start.
    * - R19
      - minor
      - On a fresh clone ``make test`` stopped with "No module named pytest",

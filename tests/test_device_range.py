@@ -64,26 +64,20 @@ def test_quiet_block_reads_its_supply_and_no_forward_bias(tmp_path):
     assert figures["pmos_forward_v"] == pytest.approx(0.0)
 
 
-def test_node_below_ground_stresses_both_devices_and_biases_the_nmos(tmp_path):
-    # mid falls to -0.5 V: 2.3 V from the gates on b and the PMOS body, 0.5 V of NMOS forward bias
-    figures = run(tmp_path, {"in": steady(0.0), "out": steady(1.8), "v(xdut.mid)": pulse(0.9, -0.5, 5 * NS),
+# mid dips to -0.5 V: 2.3 V from the gates on b and the PMOS body, 0.5 V of NMOS forward bias
+# mid rises to 2.05 V: 2.05 V across the NMOS and the MIM, 0.25 V of PMOS forward bias
+@pytest.mark.parametrize("peak, expected", [
+    (-0.5, {"terminal_v": 2.3, "terminal_over": 2, "nmos_forward_v": 0.5, "nmos_forward_over": 1,
+            "pmos_forward_v": 0.0, "pmos_forward_over": 0}),
+    (2.05, {"terminal_v": 2.05, "terminal_over": 2, "nmos_forward_v": 0.0, "nmos_forward_over": 0,
+            "pmos_forward_v": 0.25, "pmos_forward_over": 1}),
+])
+def test_node_past_a_rail_stresses_devices_and_biases_junctions(tmp_path, peak, expected):
+    figures = run(tmp_path, {"in": steady(0.0), "out": steady(1.8), "v(xdut.mid)": pulse(0.9, peak, 5 * NS),
                              "supply": steady(1.8)})
-    print(f"figures: {figures}")
-    assert figures["terminal_v"] == pytest.approx(2.3, abs=1e-6)
-    assert figures["terminal_over"] == 2
-    assert figures["nmos_forward_v"] == pytest.approx(0.5, abs=1e-6)
-    assert figures["nmos_forward_over"] == 1
-    assert figures["pmos_forward_v"] == pytest.approx(0.0)
-
-
-def test_node_above_supply_biases_the_pmos(tmp_path):
-    figures = run(tmp_path, {"in": steady(0.0), "out": steady(1.8), "v(xdut.mid)": pulse(0.9, 2.05, 5 * NS),
-                             "supply": steady(1.8)})
-    print(f"figures: {figures}")
-    assert figures["pmos_forward_v"] == pytest.approx(0.25, abs=1e-6)
-    assert figures["pmos_forward_over"] == 1
-    assert figures["terminal_v"] == pytest.approx(2.05, abs=1e-6)
-    assert figures["terminal_over"] == 2
+    print(f"mid to {peak} V: {figures}")
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
 
 
 @pytest.mark.parametrize("first, second", [(1.2, 1.6), (1.6, 1.2)])

@@ -108,6 +108,7 @@ digital signals off the macro, and route `vin` and `vcm` as analog nets.
 | vcm | 0.9 V from a source of 1 kOhm |
 | iref | 10 uA from a source of 5 MOhm with 2 pF |
 | Load on out | 1 pF |
+| en and phase pins | each from one sky130_fd_sc_hd__buf_2 on dvdd, the only driver tested. At ff_hot its edges kick a pin 48 mV past the rail, which leaves the input gates 12 mV inside 1.95 V, so a stronger driver or lines run side by side outside the macro need their own check |
 | Clock | 100 MHz |
 | Devices | nfet_01v8, pfet_01v8 and cap_mim_m3_1 only |
 
