@@ -215,7 +215,7 @@ work:
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the sequencer and the layout, then runs the whole circuit (the extracted macro) with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. It takes about 8 minutes. |
+| `make run` | Builds the sequencer and the layout, then runs the whole circuit (the extracted macro) with its sequencer at typical (function, wake and supply benches) and prints the results. `CORNER=ss_cold` picks another corner. It took 14.4 minutes on a fresh clone with an empty HOME. |
 | `make test` | Makes `build/venv` from `requirements.txt` if it is missing or older, runs the measurement tests, and reruns the loop, settle and caps benches on planted copies that must fail. |
 
 Both work on a fresh clone with no other step: each target that needs a
