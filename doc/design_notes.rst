@@ -1339,18 +1339,18 @@ Parameters of a command bench's decks
 Runs outside CI
 ---------------
 
-These runs were made once on the committed design, with the drawn macro
-simulated as one flat extraction wherever a bench takes the whole circuit.
-They gate nothing.
+These runs were made on the committed design unless an entry names an
+earlier one, with the drawn macro simulated as one flat extraction wherever
+a bench takes the whole circuit. They gate nothing.
 
 Mismatch
    ``make mismatch`` ran 20 fixed-seed samples of the function bench and of
-   the wake bench (at vin = 0.65 and 1.15 V) at tt and ss_cold, on the
-   extracted macro (the function half through ``make plots``, which runs the
-   same command). No wake sample failed a row. One function sample at each
-   corner held an error over the 3 mV of hold_accuracy_tt, a row that the
-   specification judges on nominal devices, and none reached the 5 mV of
-   hold_accuracy.
+   the wake bench (at vin = 0.65 and 1.15 V) at tt and ss_cold, in gain 1,
+   on the extracted macro (the function half through ``make plots``, which
+   runs the same command). No wake sample failed a row. One function sample
+   at tt and two at ss_cold held an error over the 3 mV of
+   hold_accuracy_tt, a row that the specification judges on nominal
+   devices, and none reached the 5 mV of hold_accuracy.
 
    .. list-table::
       :header-rows: 1
@@ -1359,45 +1359,43 @@ Mismatch
         - tt
         - ss_cold
       * - Worst held error of a sample, least, median and largest (mV)
-        - 0.25, 1.13, 3.60
-        - 0.26, 1.07, 3.56
+        - 0.61, 1.71, 4.03
+        - 0.95, 1.88, 4.36
       * - Mean held error of a sample, mean and sigma (mV)
-        - -0.13, 1.28
-        - -0.18, 1.27
+        - -0.19, 1.46
+        - -0.25, 1.46
       * - Wake at vin = 0.65 V, least to largest (ns)
-        - 135.4 to 137.0
-        - 138.9 to 140.1
+        - 137.5 to 139.3
+        - 141.2 to 142.1
       * - Wake at vin = 1.15 V, least to largest (ns)
-        - 135.9 to 137.8
-        - 140.4 to 141.8
+        - 137.8 to 139.9
+        - 142.7 to 143.9
       * - Bias restart, largest (ns)
-        - 38.3
-        - 39.5
+        - 35.9
+        - 37.7
 
-   The held error spreads like the OTA offset (offset_sigma 1.51 mV over 40
-   samples), which the reset leaves in the held output. On the leaf cells
-   with wire-load estimates the same seeds gave a worst of 2.24 mV and a
-   sigma of 1.01 mV. The flat extraction holds its devices in another
-   order and under other names, so the same seeds need not draw the same
-   offsets, and 20 samples estimate a sigma near 1.5 mV only roughly. This
-   was not checked further. The wake moves by less than
-   2 ns, because BIAS_CYCLES, not the bias, sets it.
+   The held error spreads like the OTA offset (offset_sigma 1.31 mV over 40
+   samples), which the reset leaves in the held output. The wake moves by
+   at most 1.1 ns from its nominal figure, because BIAS_CYCLES, not the
+   bias, sets it. No sample
+   was run in gain 2.
 
 Crossings
    ``make crossings`` ran ota_ac, switch, loop and settle at the corners of
    ``bench/crossings/keastep.toml``: sf and fs at 0 and 100 C (1.71 V, high
    passives), ff at 100 C and 1.71 V, ff at 0 C and 1.89 V, ss at 0 C and
    1.89 V, ss at 0 C with low passives, and ff at 100 C with high passives.
-   loop and settle ran on the extracted macro, ota_ac on the extracted OTA
-   and bias, and switch on the extracted gates. Every block works and every
-   row that these benches print is met there. The tightest cases are the
-   gain at 0.65 V at sf_hot (61.5 dB, against 62.7 dB at ff_hot), the hold
-   margin at ss at 0 C and 1.89 V (70.1 degrees, against 70.9 at tt), the
-   reset margin at ss with low passives (68.0 degrees, against 72.5 at
-   ss_cold) and the settling at sf_cold (36.3 ns, against 37.6 ns at
-   ss_cold). The switches stay at or under their ss_cold resistance (1180 and
-   1422 Ohm) at every crossing, and the pedestal stays within -0.52 to
-   +0.17 mV. No case needed mending, so no row was added.
+   loop and settle ran on the extracted macro, loop in both gains, ota_ac on
+   the extracted OTA and bias, and switch on the extracted gates. Every
+   block works and every row that these benches print is met there. The
+   tightest cases are the gain at 0.65 V at sf_hot (61.5 dB, against
+   62.7 dB at ff_hot), the hold margin at ss at 0 C and 1.89 V (72.4 degrees
+   in gain 1 and 71.7 in gain 2, against 73.4 and 72.9 at tt), the reset
+   margin at ss with low passives (67.7 degrees in gain 1 and 71.3 in gain 2,
+   against 71.9 and 76.0 at ss_cold) and the settling at sf_cold (38.5 ns,
+   against 41.3 ns at ss_cold). The switches stay at or under their ss_cold
+   resistance (1180 and 1422 Ohm) at every crossing, and the pedestal stays
+   within -0.59 to +0.08 mV. No case needed mending, so no row was added.
 
 Datasheet plots
    ``make plots`` runs the benches that the plots read into ``build/plots``,
@@ -1430,6 +1428,9 @@ Datasheet plots
       * - plot_linearity.png
         - Model at tt, 101 levels, and function at tt
         - Model within 27.4 uV of a straight line
+      * - plot_gains.png
+        - Model at tt, 101 levels in each gain
+        - Slope 0.9989 in gain 1 and 1.992 in gain 2
       * - plot_offset.png
         - offset at tt, 40 samples
         - Sigma 1.31 mV
@@ -1473,71 +1474,40 @@ Aspect of the layout pictures
    scale now takes the larger of 900 pixels on the long side and 200 on the
    short side, and both sides follow it.
 
-vcm source impedance
-   ``make vcm-impedance`` ran the function bench on the extracted macro at
-   the four corners with the vcm source at 1, 2 and 3 kOhm, in gain 1, the
-   only gain built, into ``build/signoff/vcm_impedance/gain1``. It took 10
-   minutes with two jobs. Each hold moves the charge of Cs and of the
-   parasitics on p into vcm at the phi2 edge, and the kick decays through the
-   source and the 3 pF on vcm before the capture edge 50 ns later.
+Source impedance
+   The datasheet had stated 3 kOhm on vin and on vcm as the largest source
+   that keeps the held error within 5 mV at every corner, from sweeps of
+   ``make source-impedance`` and ``make vcm-impedance`` (1, 2 and 3 kOhm,
+   gain 1) on the macro before Cs2, the shields of p2 and the redrawn
+   drivers. Nothing ran them again after those changes. On the macro as
+   built, ``signoff sim signoff/keastep.toml function`` (extracted macro)
+   gives:
 
    .. list-table::
       :header-rows: 1
 
-      * - Figure
-        - vcm source
-        - tt
-        - ss_cold
-        - ss_hot
-        - ff_hot
-      * - Worst held error (mV)
-        - 1 kOhm
-        - 0.32
-        - 0.33
-        - 0.37
-        - 0.51
-      * -
-        - 2 kOhm
-        - 0.36
-        - 0.25
-        - 0.30
-        - 0.72
-      * -
-        - 3 kOhm
-        - 1.96
-        - 3.37
-        - 3.95
-        - 1.33
-      * - Largest charge from vcm in a hold (pC)
-        - 1 kOhm
-        - 0.324
-        - 0.354
-        - 0.364
-        - 0.306
-      * -
-        - 2 kOhm
-        - 0.324
-        - 0.353
-        - 0.363
-        - 0.306
-      * -
-        - 3 kOhm
-        - 0.320
-        - 0.346
-        - 0.357
-        - 0.304
+      * - Run
+        - Worst held error (mV)
+        - Limit (mV)
+      * - ``--corner ss_cold --at rsource=3k``
+        - 6.87 (sample 7, vin 1.15 V)
+        - 5
+      * - ``--corner ss_hot --at rvcm=3k``
+        - 5.42 (sample 3, vin 0.65 V)
+        - 5
+      * - ``--corner tt --at rvcm=5k``
+        - 16.62 (sample 3, vin 0.65 V)
+        - 5
 
-   The charge is largest at full scale (vin at 0.65 or 1.15 V) and has the
-   sign of vcm minus vin. Over the whole sample, from the rise of phi1 to the
-   fall of phi2, it reaches 0.365 pC, so nearly all of it flows in the hold.
-   At 1 kOhm the full-scale samples fall short of vin by about 0.3 mV towards
-   vcm, as the finite loop gain leaves them. The kick's residue at 2 kOhm
-   moves them away from vcm, so the held error at ss_cold and ss_hot is
-   below its 1 kOhm figure. At 3 kOhm the residue dominates (-3.37 mV at
-   0.65 V and +3.01 mV at 1.15 V at ss_cold). From 5 kOhm, one run of the
-   function bench at tt (``--at rvcm=5k``) held 12.50 mV.
+   Cause: the figures were carried over from runs of an earlier layout, and
+   the 1 kOhm figures they rested on have since risen from 0.32 to 0.51 mV to
+   0.61 to 0.90 mV. Fix: the datasheet states 1 kOhm on each, the source of
+   every row, and 3 kOhm as seen to fail, and gives the charge per hold from
+   the sign-off run (0.369 pC in gain 1 and 0.394 pC in gain 2, at ss_hot).
+   No value between 1 and 3 kOhm was run on the macro as built.
 
 Loop with vcm from 5 kOhm
+   On the gain-1 macro before Cs2 was added,
    ``signoff sim signoff/keastep.toml loop --corner tt,ss_cold,ss_hot,ff_hot
    --at rvcm=1k,5k -j 1`` and ``signoff sim bench/crossings/keastep.toml loop
    --corner ss_cold_caplow --at rvcm=5k`` ran on the extracted macro, after

@@ -20,7 +20,11 @@ to R30, the review of the plans for both modes added R31 and R33, and the
 rows of device voltage added S5.
 Their SPICE figures come from the whole
 macro extracted flat (every device, capacitor and wire of ``keastep``,
-capacitance only), in the runs that each row names.
+capacitance only), in the runs that each row names, on the design of the
+row's time. Rows R18, R20, R26, R28, S4 and R30 give the figures of the
+design as committed: those of one ``signoff run`` of each configuration
+(the sign-off run, for ``signoff/keastep.toml``), or of the single runs
+that they name.
 
 .. list-table::
    :header-rows: 1
@@ -307,12 +311,13 @@ capacitance only), in the runs that each row names.
      - The largest source impedance was stated nowhere. The phi1 gate tracks
        for only 25 ns after a hold, so a slow source leaves part of the step
        from vcm in every sample after the first.
-     - The datasheet states 3 kOhm, the largest tested source that keeps the
-       held error within 5 mV at every corner, and recommends 2 kOhm when
-       mismatch is counted.
-     - ``make source-impedance`` (function at the four corners with the
-       source at 1, 2 and 3 kOhm, extracted macro): worst 0.51, 1.16 and
-       4.76 mV, the last at ss_cold. Every figure is in the design notes.
+     - The datasheet states 1 kOhm, the source of every row, as the largest
+       source impedance that it gives, says that 3 kOhm failed the 5 mV row
+       at ss_cold, and says that no value between them was run on the macro
+       as built.
+     - ``signoff sim signoff/keastep.toml function --corner ss_cold --at
+       rsource=3k`` (extracted macro): 6.87 mV at sample 7, vin = 1.15 V,
+       against 0.90 mV from 1 kOhm in the sign-off run.
    * - R21
      - minor
      - A 4 ns ``en`` pulse is ignored when it falls between rising edges and
@@ -335,11 +340,10 @@ capacitance only), in the runs that each row names.
        reset gate and the routing add from x to out. Own row gain_ratio
        holds (Cs + Cxp)/(Cf + Cxo) within 0.15 % of 1 at each capacitance
        corner.
-     - ``make extract`` (caps bench at tt, ss_cold and ff_hot, extracted
-       macro): Cxp 56.98 fF, Cxo 56.95 fF, ratio error +0.0031, +0.0028 and
-       +0.0035 % at typical, high and low capacitance. ``function``:
-       held error 0.32 mV at tt, 0.33 mV at ss_cold, 0.37 mV at
-       ss_hot and 0.51 mV at ff_hot (``signoff run signoff/keastep.toml``).
+     - caps and function in the sign-off run (extracted macro): Cxp
+       59.705 fF, Cxo 59.705 fF, ratio error +0.0001 % at every corner
+       (typical, high and low capacitance); held error 0.61 mV at tt,
+       0.90 mV at ss_cold, 0.81 mV at ss_hot and 0.68 mV at ff_hot.
    * - S4
      - minor
      - Broken at the input-pair gates on x, the hold loop of the extracted
@@ -353,11 +357,13 @@ capacitance only), in the runs that each row names.
        gain equals A times beta from ota_ac and the netlist within 1 dB. With
        1 uF added on the bench's vcm node the two breaks agree within 0.4
        degree.
-     - ``loop`` at every corner: hold margin at the gate break 70.9, 76.6, 71.8 and 71.6
-       degrees (tt, ss_cold, ss_hot, ff_hot), at the output break 77.0,
-       86.0, 77.9 and 76.2 degrees; reset margin 76.3, 72.5, 77.2 and 77.0
-       degrees at the gate break. Low-frequency loop gain within 0.01 dB of
-       A times beta at every corner, beta 0.384 to 0.404.
+     - ``loop`` at every corner in the sign-off run: hold margin at the gate
+       break 73.4, 77.8, 74.2 and 74.2 degrees (tt, ss_cold, ss_hot,
+       ff_hot), at the output break 78.1, 85.5, 78.9 and 77.5 degrees; reset
+       margin 76.6, 71.9, 77.5 and 77.5 degrees at the gate break.
+       Low-frequency loop gain within 0.01 dB of A times beta at every
+       corner, beta 0.335 to 0.361. The 1 uF case was run on an earlier
+       layout and not since.
    * - R30
      - minor
      - The macro's LEF gave no pin a direction or a use, and vdda, dvdd and
@@ -375,35 +381,33 @@ capacitance only), in the runs that each row names.
        technology LEF, reads the LEF text as well, and fails on a pin without
        a direction or a use, or a supply without a strap on metal4 or metal5
        across the macro.
-     - ``make lef-pins``: 11 pins, each with its direction and use, and the
-       vdda, vss and dvdd straps on met5 from x = 0 to 174 um (y = 173.1 to
-       178.1, 180.1 to 185.1 and 187.1 to 192.1 um). Its tests fail a LEF
+     - ``make lef-pins``: 14 pins, each with its direction and use, and the
+       vdda, vss and dvdd straps on met5 from x = 0 to 174 um (y = 186.15 to
+       191.15, 193.15 to 198.15 and 200.15 to 205.15 um). Its tests fail a LEF
        without the USE of vss, one without the DIRECTION of en, a supply
        stub, a strap 1 um short of the edge and the macro's LEF from before
-       the straps. ``make extract`` (extracted macro): Cxp 56.981 fF and Cxo
-       56.949 fF, ratio error +0.0031, +0.0028 and +0.0035 % at typical, high
-       and low capacitance, as before the straps. ``signoff run
-       signoff/keastep_macro.toml``: SIGNOFF PASS, with the LEF, DRC, LVS and
-       PEX of the macro, held error 0.32 to 0.51 mV at the four corners, and
-       the planted layout fault caught by LVS.
+       the straps. ``signoff run signoff/keastep_macro.toml``: SIGNOFF
+       PASS, with the LEF, DRC, LVS and PEX of the macro, held error 0.61 to
+       0.90 mV at the four corners, and the planted layout fault caught by
+       LVS.
    * - R28
      - major
-     - Each hold moves the charge of Cs and of the parasitics on p, up to
-       0.36 pC, into ``vcm`` at the phi2 edge, and the kick decays through the
-       vcm source's resistance. The datasheet gave 1 kOhm as the bench's
-       condition and no largest value, and from 5 kOhm the held error is
-       12.5 mV at tt.
-     - The datasheet states 3 kOhm, the largest tested vcm source that keeps
-       the held error within 5 mV at every corner in gain 1, recommends
-       2 kOhm when mismatch is counted, and gives the 0.36 pC per sample that
-       the vcm driver must absorb within the hold. The function bench prints
-       that charge for every sample, and its worst as vcm_charge_pc. Gain 2 is
-       not built, so nothing was run in gain 2.
-     - ``make vcm-impedance`` (function at the four corners with vcm from 1, 2
-       and 3 kOhm, gain 1, extracted macro): worst held error 0.51, 0.72 and
-       3.95 mV, the last at ss_hot, and largest charge 0.364 pC, at ss_hot.
-       ``function`` at tt with ``--at rvcm=5k``: 12.50 mV. Every figure is in
-       the design notes.
+     - Each hold moves the charge of Cs (and Cs2) and of the parasitics on
+       their plates, up to 0.37 pC in gain 1 and 0.39 pC in gain 2, into
+       ``vcm`` at the phi2 edge, and the kick decays through the vcm source's
+       resistance. The datasheet gave 1 kOhm as the bench's condition and no
+       largest value, and from 5 kOhm the held error is 16.6 mV at tt.
+     - The datasheet states 1 kOhm, the vcm source of every row, as the
+       largest that it gives, says that 3 kOhm failed the 5 mV row at ss_hot,
+       and gives the charge per hold that the vcm driver must absorb within
+       the 50 ns to the capture edge. The function bench prints that charge
+       for every sample, and the function and burst benches its worst as
+       vcm_charge_pc.
+     - function and burst in the sign-off run (extracted macro): largest
+       charge 0.369 pC in gain 1 and 0.394 pC in gain 2, both at ss_hot.
+       ``signoff sim signoff/keastep.toml function --corner ss_hot --at
+       rvcm=3k``: 5.42 mV at sample 3, vin = 0.65 V. ``--corner tt --at
+       rvcm=5k``: 16.62 mV.
    * - R29
      - minor
      - With vcm from 5 kOhm the hold margin at the gate break printed 427 to

@@ -613,7 +613,7 @@ def plot_gains():
     error_axis.axhline(0, color="0.6", linewidth=0.5)
     error_axis.legend(loc="lower left")
     save(figure, "plot_gains.png",
-         "Real-number model, tt: vvp keastep_burst_tb +keastep_params=model/keastep_tt.params "
+         "Real-number model, tt: vvp keastep_burst_tb +keastep_params=model/keastep_tt.params\n"
          "+stimulus=build/plots/linearity/sweep.stimulus and sweep_gain2.stimulus (gain2 1), "
          f"{SWEEP_LEVELS} levels each.\nThe parameters come from the model bench on the extracted macro at tt.")
     return {"model_slope_gain1": slopes["gain1"], "model_slope_gain2": slopes["gain2"]}

@@ -47,7 +47,9 @@ capacitors, wiring and leaf cells, and the sequencer's buffers from the kit's
 extracted layout. ota_ac and offset run on the extracted OTA and bias. The
 model row compares the real-number model with the extracted macro. The logic
 and flow rows run once, with no SPICE corner, and are shown under tt. The
-last six rows are the project's own.
+last six rows are the project's own. The run's other own rows (the device
+rows over the sleep entry, the settling before the capture edge and every
+row of gain 2) are in the datasheet's Results, with the same figures.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
