@@ -81,8 +81,8 @@ row of gain 2) are in the datasheet's Results, with the same figures.
 The noise figure is an estimate from `.noise` of the hold and reset
 configurations plus kT/Cs, because ngspice has no periodic noise analysis.
 Its stretch row is missed at every corner. Three attempts to meet it are in
-`doc/design_notes.rst`, and it stands in `signoff/pending` with its best
-figure. The last three rows hold every transistor and MIM capacitor of
+the design notes ("Noise stretch row, three attempts"), and it stands in
+`signoff/pending` with its best figure. The last three rows hold every transistor and MIM capacitor of
 `keastep` to the range of the kit's 1.8 V devices from a long sleep through a
 wake and a full-scale burst. The same rows over the supply bench's sleep
 entry in gain 1 and its burst in gain 2 reach at most 1.940 V, 0.059 V and
@@ -92,11 +92,12 @@ signoff/keastep_core.toml` judges the drawn leaf cells alone: zero DRC errors
 and an LVS match for each, and dc_gain on the extracted OTA and bias. `signoff
 run signoff/keastep_macro.toml` judges the drawn macro: zero DRC errors, an
 LVS match and an extraction of `keastep`, its LEF, and hold_accuracy on the
-extracted macro at every corner (0.61 to 0.91 mV, gain 1). Both end in
+extracted macro at every corner (0.61 to 0.90 mV, gain 1). Both end in
 SIGNOFF PASS.
 What is still estimated: the extraction holds no resistance, the MIM
 capacitors are the kit's device model, and the noise is the estimate above.
-The user guide with plots is `doc/datasheet.md`.
+The user guide with plots is the datasheet, "Keastep sample-and-hold", in
+`doc/`.
 
 ## Layout
 
