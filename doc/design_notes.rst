@@ -1480,24 +1480,10 @@ Source impedance
    ``make source-impedance`` and ``make vcm-impedance`` (1, 2 and 3 kOhm,
    gain 1) on the macro before Cs2, the shields of p2 and the redrawn
    drivers. Nothing ran them again after those changes. On the macro as
-   built, ``signoff sim signoff/keastep.toml function`` (extracted macro)
-   gives:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Run
-        - Worst held error (mV)
-        - Limit (mV)
-      * - ``--corner ss_cold --at rsource=3k``
-        - 6.87 (sample 7, vin 1.15 V)
-        - 5
-      * - ``--corner ss_hot --at rvcm=3k``
-        - 5.42 (sample 3, vin 0.65 V)
-        - 5
-      * - ``--corner tt --at rvcm=5k``
-        - 16.62 (sample 3, vin 0.65 V)
-        - 5
+   built, the function bench (extracted macro) fails the 5 mV row with 3 kOhm on either
+   input (the datasheet, section Source impedance, gives the two runs), and
+   ``signoff sim signoff/keastep.toml function --corner tt --at rvcm=5k``
+   holds 16.62 mV (sample 3, vin 0.65 V).
 
    Cause: the figures were carried over from runs of an earlier layout, and
    the 1 kOhm figures they rested on have since risen from 0.32 to 0.51 mV to
